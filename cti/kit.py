@@ -25,7 +25,10 @@ class Kit:
 
     @property
     def pdk_path(self) -> Path:
-        return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set")
+        return Path(root) / self.pdk
 
     def layer(self, name):
         try:

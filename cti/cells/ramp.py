@@ -67,17 +67,13 @@ def layout(kit, devices):
     mim_ring = prim.guard_ring(d, array.grow(nm(1.0)), "p")
     for side in (mim_ring.metal[0], mim_ring.metal[1]):
         for fraction in (0.2, 0.5, 0.8):
-            cx = side.x0 + int(side.width * fraction)
-            cx -= cx % d.grid
-            stack = Box(cx - 200, side.cy - 200, cx + 200, side.cy + 200)
-            stack = Box(stack.x0, stack.y0 - stack.y0 % d.grid, stack.x1, stack.y0 - stack.y0 % d.grid + 400)
+            stack = d.centred(side.x0 + int(side.width * fraction), side.cy, 400, 400)
             prim.via_stack(d, stack, "met1", "met3")
 
     # RAMP LEAVES ON MET4 TO A MET3 TRUNK
     middle = mim.top[cap.rows * cap.columns + cap.rows // 2]
     trunk_x = mim.plate.x1 + nm(1.6)
-    island = Box(trunk_x, middle.cy - 500, trunk_x + 1000, middle.cy + 500)
-    island = Box(island.x0, island.y0 - island.y0 % d.grid, island.x1, island.y0 - island.y0 % d.grid + 1000)
+    island = d.centred(trunk_x + 500, middle.cy, 1000, 1000)
     d.rect("met4", Box(middle.x1 - 1000, island.y0, island.x1, island.y1))
     prim.cut_array(d, "via3", island, prim.cut_margin(d, "via3"))
     d.rect("met3", island)
@@ -86,7 +82,7 @@ def layout(kit, devices):
     column_x = trunk_x + nm(4.0)
     sink_y = nm(2.0)
     sink_shape = prim.mos(d, "nmos", sink.width, sink.length, sink.fingers, column_x / 1000, sink_y / 1000)
-    cascode_y = sink_y + nm(sink.width) + 660 + 1040 - 410
+    cascode_y = sink_shape.drain.y1 - prim.source_rail_top(d)
     cascode_shape = prim.mos(d, "nmos", cascode.width, cascode.length, cascode.fingers,
                              column_x / 1000, cascode_y / 1000, source_cuts=False)
     n_extent = sink_shape.extent.union(cascode_shape.extent)
@@ -95,7 +91,7 @@ def layout(kit, devices):
     d.rect("met1", Box(sink_shape.source.x0, bottom_side.y1 - 10, sink_shape.source.x1, sink_shape.source.y0 + 10))
 
     # PMOS RESET SWITCH IN ITS N-WELL RING
-    reset_y = n_ring.outer.y1 + nm(3.0) + 1040
+    reset_y = n_ring.outer.y1 + nm(3.0) + prim.RAIL - prim.source_rail_top(d)
     reset_shape = prim.mos(d, "pmos", reset.width, reset.length, reset.fingers, column_x / 1000, reset_y / 1000)
     p_ring = prim.guard_ring(d, reset_shape.extent.grow(nm(0.6)), "n")
     p_bottom = p_ring.metal[0]

@@ -84,6 +84,14 @@ class Drawing:
             if value % self.grid:
                 raise GridError(f"{value} nm is off the {self.grid} nm grid in {self.cell.name}")
 
+    def centred(self, cx, cy, width, height):
+        """Box of the given size whose lower left corner is snapped down to the grid."""
+        x0 = cx - width // 2
+        y0 = cy - height // 2
+        x0 -= x0 % self.grid
+        y0 -= y0 % self.grid
+        return Box(x0, y0, x0 + width, y0 + height)
+
     def rect(self, layer, box):
         if box.width <= 0 or box.height <= 0:
             raise GridError(f"empty {layer} rectangle {box} in {self.cell.name}")

@@ -84,6 +84,15 @@ def pin(d, metal, box, text):
     return box
 
 
+RAIL = 410                            # rail height that holds a via2 stack
+
+
+def source_rail_top(d):
+    """Top of a MOS source rail, relative to the bottom of its diffusion."""
+    bar = d.rule("licon", "size") + 2 * d.rule("poly", "licon_enclosure")
+    return -(d.rule("poly", "endcap") + bar + d.rule("li", "space"))
+
+
 @dataclass
 class MosShape:
     gate: Box
@@ -114,7 +123,7 @@ def mos(d, kind, width, length, fingers, x, y, source_cuts=True):
     poly_enclosure = d.rule("poly", "licon_enclosure")
     li_extension = d.rule("li", "licon_extension")
     li_space = d.rule("li", "space")
-    rail = 410
+    rail = RAIL
     if w < licon + 2 * enclosure:
         raise ValueError(f"finger width {width} um holds no contact")
 
@@ -229,7 +238,8 @@ def guard_ring(d, inner, kind):
         # the left and right sides stop short of the corners, which the others hold
         if index >= 2:
             side = Box(side.x0, side.y0 + licon + d.rule("licon", "space") // 2, side.x1, side.y1 - licon - d.rule("licon", "space") // 2)
-        _cuts_along(d, "licon", side, margin)
+        # end contacts keep li.5 on the two edges that meet at the ring corner
+        _cuts_along(d, "licon", side, margin + d.rule("li", "licon_extension") - conductor)
         _cuts_along(d, "mcon", side, margin)
     metal = [Box(metal_outer.x0, metal_outer.y0, metal_outer.x1, metal_inner.y0),
              Box(metal_outer.x0, metal_inner.y1, metal_outer.x1, metal_outer.y1),
@@ -295,8 +305,7 @@ def mim_array(d, unit_width, unit_length, rows, columns, x, y, space=1.2, strap=
     strap_width = nm(strap)
     top = []
     for unit in units:
-        core = Box(unit.cx - patch // 2, unit.cy - patch // 2, unit.cx + patch // 2, unit.cy + patch // 2)
-        core = Box(core.x0 - core.x0 % d.grid, core.y0 - core.y0 % d.grid, core.x1 - core.x1 % d.grid, core.y1 - core.y1 % d.grid)
+        core = d.centred(unit.cx, unit.cy, patch, patch)
         cut_array(d, "via3", core, d.rule("met4", "via3_enclosure"), space=250)
         d.rect("met4", core)
         top.append(core)

@@ -1,0 +1,174 @@
+Design review table
+===================
+
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Only the ramp generator cell ``cti_ramp`` is built today, so most of the tests and runs below are not built yet and stand in ``signoff/pending`` under the names given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - The tt check used to run inside ``cti build``. A planted halved ramp capacitor (gain -50 %) or a half-width input device (offset near 5 % FS) therefore made the fault's build fail, and signoff recorded a failed build instead of a caught fault.
+     - Stops the faults check.
+     - ``cti check`` is a stage of its own, run by ``make`` after ``cti build``. Fault builds run ``cti build`` alone.
+     - Not built yet. The halved-capacitor fault of the converter is listed as ``release1:fault:halved_ramp_capacitor``, the half-width fault as ``release1:fault:half_width_input_device`` and ``cti check`` as ``release1:tool:typical_check``. The pytest case in which ``cti check`` fails on the halved-capacitor netlist is not written yet.
+   * - R2
+     - At FF 85 C the offset budget referred the comparator offsets to nominal R (9.8 mV instead of 7.0 mV at the lowest R) and the mirror and R1/R2 mismatch to Is,max instead of Ir. It also left nothing for the mean (trip delay difference and charge returned to RAMP). Mean plus 3 sigma came to 2.1 % to 3.1 % FS against a 2 % limit.
+     - Stops the offset row.
+     - The budget is kept in nA at the lowest-R corner with mirror and resistor terms referred to Ir. The mean is held to 15 nA (dtau at most 3 ns) and 3 sigma to 85 % of its share.
+     - Not built yet. The offset row at all nine corners is listed as ``cti_converter:spec:offset``. The unit test of the budget function against a hand calculation waits for the sizing (``release1:tool:sizing``).
+   * - R3
+     - At SS -40 C with high R, the card's tc1 of -1.47e-3/K raises R·Is,max to 0.83 V and puts TH2 at 0.78 V, below the comparator input range. ngspice drops tc1 on the expression-valued res_xhigh_po body and gives 73.89 kOhm at every temperature, so simulation cannot show the case.
+     - INL and gain at risk in silicon, only margin lost in simulation.
+     - R near 110 kOhm and RT near 12 kOhm. Headroom is checked with the card's coefficient applied.
+     - Not built yet. The sizing test at SS -40 C with the coefficient waits for ``release1:tool:sizing``. The crossing run with R scaled by the coefficient is listed as ``release1:study:crossings``.
+   * - R4
+     - Release from power-down at SS with high R and C. Copy gates pulled to ground in power-down need about 2 us to recharge and settle, while a fixed 0.2 us one-shot started the ramp well before that. The bench also looked at mid-range Is only.
+     - Stops the release row.
+     - Power-down cuts the copies at their cascode gates and leaves the mirror gates on their diodes. The reset is held for a minimum time that the sizing derives. The figure is taken at Is,min and Is,max and the larger value is reported.
+     - Not built yet. The release row at all corners is listed as ``cti_converter:spec:release``. The unit test that the figure script reports the larger value in either order is not written yet.
+   * - R5
+     - A plain XOR pulses for a few ns at every re-arm and reads an input below Ir (an open mux channel) as C·R, which looks like Is = 2·Ir. After power-up with the MiM at 0 V both triggers report tripped, so an edge-fired one-shot never fires. If the upper OTA returned its tail at t1, VT would dip by RT·Ir while the lower comparator is still deciding.
+     - Can spoil every row while no row fails.
+     - Latched trips, both OTAs returned together at the end of the conversion, OUT = T1 AND NOT T2 AND NOT RESET and a level-sensitive reset. The typed specification must keep Is,min - Ir at twice the offset limit or more. P1 later changes when the reset ends.
+     - Not built yet. The own benches of ``cti check`` (VDD ramp with PD low, no pulse at Is = 0, one OUT pulse per EOC over five conversions at Is,min and Is,max) wait for the converter netlist and ``release1:tool:typical_check``. The typed-spec test of the range rule waits for ``release1:tool:typed_spec``.
+   * - R6
+     - On a 2-core runner, the offset row (nine corners by 40 runs at 3 s) run three times, together with transfer, faults, tables, DRC and LVS, did not fit in 60 minutes, and no stage had been timed.
+     - Stops CI from landing.
+     - A core-second budget of 4,510 against 7,200. An offset sample is one ngspice run of at most 1.5 s, tables are swept only at the specification's corners, the three signoff runs go side by side and SG13G2 carries no faults in the first release.
+     - Partly in place. CI prints the time of each stage, and the CI budget note will hold measured core-seconds for DRC, LVS, extraction and one ramp bench run. The offset sample and the transfer run that the fix asks to measure are not built yet (``cti_converter:spec:offset`` and ``cti_converter:spec:gain``).
+   * - R7
+     - Two comparators sized for the offset budget add 2 % to 4 % of C to RAMP as device capacitance, which equation (4) with extracted C leaves out. Pairs enlarged for R2 push this towards 5 %.
+     - Uses up most of the gain margin.
+     - The sizing computes the load from the tables and chooses C and the input pairs together, keeping the load under 3 % of C. Where it cannot, the pairs go into an isolated p-well tied to their common source.
+     - Not built yet. The load line of the design record waits for ``release1:tool:sizing``, and the gain row at all corners is listed as ``cti_converter:spec:gain``. The ``ramp_slope`` row has no comparator on RAMP and does not show this load.
+   * - R8
+     - A positive human-body-model pulse on a pad reaches VSS only through the pd2nw diode, VDD and a rail clamp that the plan did not contain. A bench that holds VDD with an ideal source hides the missing clamp.
+     - Risk to the stretch row.
+     - The mux carries its own VDD-to-VSS clamp built from own devices, and the bench leaves VDD floating on the block's decoupling.
+     - Not built yet. The bench for both polarities is listed as ``release1:bench:hbm`` and the mux cell as ``release1:cell:cti_mux4``.
+   * - P1
+     - EOC is high only while both latches are tripped, and the reset ended when EOC fell once its minimum time had passed. On a slow VDD ramp with PD low and C at 0 V, both latches set and the minimum time runs out while the comparators are still waking. If comparator 2 reports armed a few ns before comparator 1, T2 clears, EOC falls and the reset ends with T1 still set. OUT rises at once and stays high until t2, about 0.59 us at Is,min (164 mV at 0.278 V/us) instead of 0.1 us, which reads 1.5 uA in place of 0.25 uA. The VDD-ramp bench and the one-pulse-per-EOC bench would both pass.
+     - False first reading after power-up that no row or own bench shows.
+     - The reset starts when both latches are tripped and ends only when both latches are clear and the minimum time from its start has passed. The rule is stated in "CTI converter", section "Reset and latches".
+     - Not built yet. The VDD-ramp bench with comparator skew in both directions and a check of the first pulse width, listed with ``cti check`` as ``release1:tool:typical_check``. Its run at the crossings waits for ``release1:study:crossings``.
+   * - P2
+     - Sensors source current into the pads and a deselected pad is open. Nothing limits the source's compliance, so a sensor on a higher supply lifts its pad until the pd2nw clamp conducts into VDD, and the pad-side junction of the deselected PMOS is forward biased and can inject current into OUT. With two muxes, three deselected sensors at 5 uA and three references at 1 uA put 18 uA into VDD while the converter draws under 0.2 uA in power-down. A regulator that cannot sink current then lets VDD climb above 1.8 V. The leakage row sweeps the pad only up to VDD and the other benches hold VDD with an ideal source, so every row would pass.
+     - Can lift VDD and disturb the selected channel in the application, and no row shows it.
+     - Pad sources must be fed from the mux's own VDD, so that an open pad stops at VDD. The rule is stated in the port table of "CTI input mux".
+     - Not built yet. A mux bench with every deselected pad driven by a source whose compliance ends at VDD and with VDD from a source that cannot sink current, listed with the leakage row as ``cti_mux4:spec:leakage``. The mux cell is listed as ``release1:cell:cti_mux4``.
+   * - P3
+     - release_us stopped at the first OUT pulse with the settled width, so wrong pulses before it were skipped, and a user cannot tell them from valid ones. The start-up budget assumed that a second conversion cannot end inside 5 us at Is,max. With low R and C, t2 is about 1.64 us (528 mV at 0.323 V/us), so with a 0.2 us reset two conversions end by about 3.7 us, and at Is,min one conversion takes about 0.8 us. A first pulse that is 20 % wrong because a copy or comparator has not settled, followed by a right one, gives a figure under 5 us.
+     - The release row can pass although the first reading delivered is false.
+     - release_us runs to the trailing edge of the first OUT pulse of any width after release, and the figure fails if that pulse is not within 0.5 % of full-scale dt of the settled width. The definition is stated in "CTI converter", section "Release from power-down".
+     - Not built yet. The release row with the changed figure at Is,min and Is,max, listed as ``cti_converter:spec:release``. The unit test of the figure script with a wrong first pulse followed by a right one is not written yet.
+
+Review of the reset, pad-source and release rules
+-------------------------------------------------
+
+The review of the plan changes made for P1 to P3 is recorded below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 24 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - Q1
+     - By reasoning. The rule table in "CTI converter", section "Reset and latches", starts the reset only when T1 and T2 are both set and counts the minimum time from that start, while the section "Release from power-down" holds the reset after the fall of PD. Take PD asserted between t1 and t2 at Is,min. If the reset follows the table, release finds T1 set, T2 clear and no reset, and OUT is high from the ramp start to t2, about 0.59 us where 0.1 us is correct. If the reset is held through PD but timed from a start before PD, its minimum time has run out at release. The ramp then starts as soon as the comparators wake, while the cascode gates are still recovering, and the first pulse misses the window by far more than 7.5 ns.
+     - Blocks the release row if built from the table.
+     - RESET is high while PD is high, and its minimum time is counted from the later of the reset start and the fall of PD, with the timer held cleared during PD. The RESET row of the table names PD as a second start. We adopted this fix in "CTI converter", section "Reset and latches".
+     - Not built yet. The release bench of ``cti_converter:spec:release`` with PD asserted between t1 and t2 and again during the reset, besides the release from an idle state.
+   * - Q2
+     - By reasoning. On a slow VDD ramp with PD low, the reset starts as soon as the latches and comparators work, and its minimum time runs out long before VDD settles. Nothing holds the reset until VDD is final, so the first conversions run on a rising supply. VT and both thresholds follow VDD while RAMP falls at Ir/C, so dt is short by s/(Ir/C + s) for a VDD slew s. A 100 us ramp to 1.8 V (18 mV/us against 0.278 V/us) makes dt at Is,max about 6 % short (about 90 ns), and a 1 ms ramp still gives 0.64 % (9.6 ns) against the 7.5 ns window. The VDD-ramp bench of "CTI converter", section "Benches", then fails its first-pulse check unless the ramp is slower than about 1.3 ms, and the bench does not state the ramp time.
+     - Risk to the own VDD-ramp bench. No row would show it.
+     - A supply detector holds the reset until VDD is within a few percent of its final value, and the minimum time is counted from its release. Without a detector, the bench states its ramp time and checks the first conversion that starts after VDD has settled, and the datasheet asks the user to hold PD during the supply ramp.
+     - Not built yet. The VDD-ramp bench of ``cti check`` (``release1:tool:typical_check``) with a 100 us and a 1 ms ramp, at Is,min and Is,max.
+   * - Q3
+     - By reasoning. At power-up the latches and RESET take whatever state the supply ramp leaves, and the gates and latches work at a lower VDD than the folded-cascode comparators. A guess is logic from about 1.0 V to 1.2 V at SS -40 C, where the pfet needs 1.0 V to 1.15 V at 1 uA, and comparators from somewhat higher. If T1 comes up set with T2 and RESET clear, OUT is high from the moment the logic works until comparator 2 wakes and sets T2. On a 1 ms ramp this pulse can last tens to hundreds of us, and EOC follows it as it would a valid reading.
+     - Risk to the own VDD-ramp bench. No row would show it.
+     - While the supply detector of Q2 reports low VDD, both latches are forced set and RESET high, which also holds OUT low. A latch skewed to power up set is not enough on a slow ramp.
+     - Not built yet. The VDD-ramp bench with initial conditions on T1, T2 and RESET in each of their states, because one run of ngspice resolves the power-up state only one way.
+   * - Q4
+     - By reasoning. A minimum time "counted from the start of the reset" invites a timer fired by the start event. If VDD comes up with RESET high and the timer idle, the held reset keeps RAMP at VDD, both comparators report armed and both latches clear. The start condition (both latches set) then never occurs, the timer never runs and RESET never ends. The block stays dead until PD is toggled, which is the failure the level-sensitive reset was meant to remove.
+     - No row would show it.
+     - The timer runs whenever RESET is high and is cleared whenever RESET is low (for example a current charging a capacitor that RESET discharges), so its state follows the level of RESET and nothing waits for an edge. We adopted this fix in the same section.
+     - Not built yet. The VDD-ramp bench with initial conditions on the RESET latch and the timer node.
+   * - Q5
+     - By reasoning. During the reset both thresholds sit at VT, so a comparator reports armed only once RAMP is above VT by more than its offset. VDD - VT = RT·(Ir + Is) is 23 mV at Is,min with low RT, but at Is = 0 (an open IS channel) it is only RT·Ir, 12 mV nominal and 10.2 mV with low RT. If the ramp sink stays on during the reset, the PMOS reset switch also drops Ir·Ron, a guess of 5 mV to 10 mV at SS -40 C. A 3-sigma comparator offset of 3.6 mV then leaves a few mV or nothing. With this change a latch that does not clear holds the reset for ever, where the earlier rule gave a false pulse. The own bench "Is = 0 gives no OUT pulse" passes on a hung block.
+     - No row would show it.
+     - Size the reset switch so that Ir·Ron stays below about 1 mV at SS -40 C (a guess of 10 um by 0.25 um), or turn the ramp sink off while RESET is high. The sizing checks RAMP - VT at Is = 0 against the switch drop and the 3-sigma offset at every corner. The Is = 0 bench also requires EOC at the expected rate, because at Is = 0 a conversion ends at t1 (about 0.44 us at tt).
+     - Not built yet. The Is = 0 bench of ``cti check`` with an EOC count, and the re-arm check of the sizing under ``release1:tool:sizing``.
+   * - Q6
+     - By reasoning. The planted half-width input device gives an offset near 5 % FS, which is 17.5 mV at the thresholds with low R. If its sign works against re-arming, only about 5 mV of the 23 mV margin at Is,min with low RT is left, before the switch drop of Q5. The fault copy can then hang on the transfer bench at the ff corners and deliver no figure at all. Which sign the patch produces is a guess.
+     - Minor.
+     - A missing figure in a fault run counts as an error of the run, never as a catch. The fault is planted on the input device whose offset helps re-arming, so the offset row catches it by value.
+     - Not built yet. The half-width fault run (``release1:fault:half_width_input_device``) with a check that the offset figure is present.
+   * - Q7
+     - By reasoning. The reset starts only when both latches are set, and no timeout ends a conversion. Above the range, TH2 = VT - R·Is leaves the comparator input range, whose bottom the plan puts near 0.85 V. This happens once R·Is passes about 0.88 V, at about 8 uA nominal, 7 uA with high R and 6.3 uA at SS -40 C with the card's coefficient, only about 25 % above Is,max. A sensor at the end of its compliance or a short at the pad gives such a current. If comparator 2 does not trip before RAMP reaches the compliance of the sink, T2 never sets, OUT stays high and no EOC comes until PD is toggled. Whether the starved comparator still trips at 6 uA to 8 uA is a guess, and at a few times Is,max it cannot.
+     - No row would show it.
+     - A floor detector on RAMP, or a conversion timeout from the reset timer, sets T2 when RAMP falls below the lowest valid threshold with margin, or when a conversion lasts about 1.5 times the longest valid one. An over-range input then gives a full-length pulse and a normal reset, which the datasheet states.
+     - Not built yet. An own over-range bench at Is = 10 uA (twice Is,max) that requires EOC to continue, at tt and at the crossings (``release1:study:crossings``).
+   * - Q8
+     - By reasoning. Ir feeds the ramp sink and the comparator bias, and the IR mux opens IR when EN is low and during a select change. With Ir at 0 the ramp stops and the comparators lose their bias. If IR opens between t1 and t2, OUT stays high through the outage, so 1 us of outage at Is,min turns a 0.1 us pulse into 1.1 us, which reads Is - Ir = 2.75 uA. If IR opens during the reset, the latches cannot clear until Ir returns, and by then the minimum time has run out, so the ramp starts with unsettled copies as in Q1. Every bench keeps IR connected.
+     - No row would show it.
+     - The IR mux is enabled and switched only while PD is high, which the converter and mux notes state, so the held reset after PD covers the restart. A detector that holds RESET while the Ir mirror gate is low would also cover a reference that opens by itself.
+     - Not built yet. An own bench that opens IR for 1 us between t1 and t2 and again during the reset, and one that switches the IR mux under PD and checks the first pulse after release.
+   * - Q9
+     - By reasoning. When the minimum time has already passed (after power-up, or after PD with the timing of Q1), the reset ends on the clearing of the last latch. If that latch is T1 and the reset logic sees T1 fall before the OUT gate does, OUT = T1 AND NOT T2 AND NOT RESET is high for the skew between the two paths, a guess of 0.1 ns to 1 ns. The release figure counts a pulse of a few ns as the first pulse, and the one-pulse-per-EOC bench would count one pulse too many. Charge from the opening reset switch lifts RAMP away from both thresholds, so no comparator trips at this point.
+     - Minor. Risk to the release row if the runt reaches the threshold of the figure script.
+     - Only the falling edge of RESET is delayed at the OUT gate, by a few gate delays (about 1 ns), so the gate sees RESET fall after both latch outputs are low.
+     - Not built yet. The release bench and the VDD-ramp bench with comparator 1 waking last, and a unit test of the figure script with a 0.3 ns runt before the right pulse.
+   * - Q10
+     - By reasoning. At SS with high R and C (about 126.5 kOhm and 4.1 pF, slope 0.244 V/us) the first conversion at Is,max ends about 2.93 us after the ramp start (83 mV from VDD to VT plus 0.63 V), so the held reset and the comparator wake must fit in about 2.0 us. The window there is 0.5 % of 1.95 us, 9.7 ns, which is 2.4 mV at TH2, or 19 nA (0.38 %) of the 5 uA tail copy at the instant of t2. A ramp-sink error common to t1 and t2 cancels, so the sink needs about 0.5 % on average between t1 (about 0.86 us after the start) and t2, and each comparator delay must be within about 3 ns of its settled value. With the mirror gates kept on their diodes these targets look reachable if the cascode gates and the comparator bias recover within about 1 us, which is a guess. The plan derives the minimum time "from the mirror settling" without a target, so the sizing has nothing to check it against.
+     - Risk to the release row.
+     - The sizing derives the hold after PD from these targets at every corner, writes the release budget (hold, wake and first conversion at Is,min and Is,max) into the design record and rejects a specification whose budget exceeds 5 us.
+     - Not built yet. A test of the release budget against a hand calculation under ``release1:tool:sizing``, and the release row at ss_cold and ss_hot (``cti_converter:spec:release``).
+   * - Q11
+     - By reasoning. The same minimum time ends every reset and the hold after PD. If the hold must be 1.5 us to meet Q10, every conversion at Is,max at SS takes about 2.93 us plus 1.5 us, which is 226 kS/s, where the plan's 0.2 us reset gave about 320 kS/s. A 2.0 us hold gives 203 kS/s. In silicon the card's coefficient lengthens t2 to about 3.2 us at SS -40 C, and a 2.0 us hold then gives 193 kS/s, which runs with the flat R of the models do not show.
+     - Risk to the stretch rate row.
+     - The sizing gives two times, a short reset for every conversion (RAMP recharge and comparator recovery, about 0.2 us) and a longer hold after PD and after the supply detector of Q2. Each is checked against its own row.
+     - Not built yet. The rate row (``transfer.rate_ksps``) at ss_cold, and the crossing run with R scaled by the coefficient (``release1:study:crossings``).
+   * - Q12
+     - By reasoning. The figure takes the first OUT pulse after release and passes over conversions that end with EOC but no pulse. If the first conversion at Is,min swaps its trip order (the Is tail copy more than 20 % behind the Ir copy at t1, or a stale T2 as in Q1), it reports Is at or below Ir, and the figure moves on to the second conversion. At SS with high R and C a conversion at Is,min takes about 0.8 us plus the reset, so the second pulse ends before 5 us for any hold below about 1.7 us, and the larger time still comes from the first pulse at Is,max. The row passes with the first reading lost.
+     - Risk to the release row.
+     - The figure runs to the end of the first conversion after release, marked by its EOC, and fails if that conversion carries no OUT pulse, more than one, or a width outside the window.
+     - Not built yet. A unit test of the figure script with an EOC-only first conversion followed by a right pulse, which must fail, beside ``cti_converter:spec:release``.
+   * - Q13
+     - By reasoning. The row holds only a maximum of 5 us. The definition makes the figure fail on a first pulse outside the window, but a time is still measured. If the script reports that time (3.2 us, for example) and flags the window elsewhere, signoff passes the row. The same applies when no pulse comes at all (a hung block as in Q4), where a missing figure could be skipped.
+     - Risk to the release row.
+     - A first pulse outside the window, a missing pulse or a missing EOC is reported as a release time above the limit (infinity), and the definition says so.
+     - Not built yet. The unit tests of the figure script check the row result in signoff, not only the script output, and include a run with no pulse.
+   * - Q14
+     - By reasoning. The 7.5 ns window is quoted at the nominal gain. Full-scale dt is about 1.95 us at SS with high R and C (9.7 ns) and about 1.09 us at FF with low R and C (5.4 ns). A fixed 7.5 ns is therefore 38 % looser than 0.5 % at FF and 23 % tighter at SS. The settled width is not defined, and full-scale dt needs the settled widths of both runs, which are taken separately. A settled width from the fifth conversion at SS makes the Is,max run about 20 us long, which the start-up line of the CI budget (400 core-seconds for both kits) has to carry. That run time is a guess.
+     - Minor.
+     - The window is 0.005·(dt(Is,max) - dt(Is,min)) from the settled widths at the same corner, combined after both runs, and the settled width is the width of a stated later conversion.
+     - Not built yet. Unit tests of the figure script with corner-dependent widths, and one timed release run at ss_cold before the CI budget is fixed.
+   * - Q15
+     - By reasoning. The power-down current row measures the VDD current with PD high and both input currents applied. If its bench follows the new rule of "CTI input mux", section "Ports", and feeds IS and IR from the same 1.8 V supply, Ir plus Is,max (6 uA) appears in ``powerdown.idd_pd_na`` against 200 nA, thirty times the limit. In the application the supply also carries these currents in power-down.
+     - Risk to the power-down current row through the bench wiring. Minor otherwise.
+     - The figure definition states that the input sources sit on a separate supply and are not counted, and the datasheet states that power-down does not stop the pad sources.
+     - Not built yet. The power-down bench, with a check that no source current flows in the measured VDD branch.
+   * - Q16
+     - By reasoning. A source whose compliance ends at VDD cannot lift a pad above VDD, so the supply bench of "CTI input mux", section "Supply bench", passes for any mux, including one with a leaky pd2nw clamp or switch. The rule binds the user's circuit, and no bench of the block can show that it is kept.
+     - No row would show it.
+     - The datasheet gives the pad range as VSS to VDD and states the rule as an application condition. The supply bench drives the deselected pads with sources whose compliance ends above VDD (3.3 V, for example) and prints the rise of VDD and the current into OUT, so the cost of breaking the rule is a figure.
+     - Not built yet. The supply bench, listed with the leakage row as ``cti_mux4:spec:leakage``.
+   * - Q17
+     - By reasoning. The rule parks every open pad at VDD, so the last point of the leakage sweep becomes the operating point of every deselected pad. A sweep from 0 V to VDD in 0.3 V steps reaches 1.8 V only at the sixth step, and 6 × 0.3 in floating point is just below 1.8. A half-open range up to VDD therefore stops at 1.5 V, and at a supply that is not a multiple of 0.3 V (a low-supply crossing, for example) the grid never reaches VDD. The error is small because diode leakage varies little between 1.5 V and 1.8 V, but the point the rule relies on is not measured.
+     - Minor.
+     - The sweep points are 0 V and every 0.3 V step below VDD, with VDD itself as the last point.
+     - Not built yet. A unit test of the sweep points at 1.8 V and at a supply that is not a multiple of 0.3 V, beside ``cti_mux4:spec:leakage``.
+   * - Q18
+     - By reasoning. With the rule every deselected pad waits at VDD, 1.2 V above the IS or IR pin (about 0.6 V). Selecting it dumps the charge of the pad, its clamps and the sensor wiring into the input diode. With a guessed 5 pF this is 6 pC, as much as 1.25 uA delivers in 4.8 us. The last few mV decay with the diode's 1/gm (about 30 kOhm near 1 uA) and 5 pF, about 0.15 us per time constant, so reaching 0.38 % takes about 1 us. The conversion in progress at a select change is wrong, and on the IR mux the ramp slope and the comparator bias move as well. No row or bench switches a channel.
+     - No row would show it.
+     - Each deselected pad is steered into a dummy NMOS diode like the IS and IR input, so it waits near the operating level, which also makes the pad-source rule unnecessary. The cost is the deselected source currents, 18 uA for both muxes. Otherwise the datasheet asks for a select change under PD, or for the first conversion after it to be dropped.
+     - Not built yet. A channel-switch bench of the mux and converter with the extracted pad capacitance plus a sensor load, which checks the first and second pulse after a select change.
