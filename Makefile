@@ -3,13 +3,18 @@ KIT ?= sky130
 CONFIGS = cti_converter cti_mux4 cti_converter_sg13g2
 STAMP = build/.installed
 
-.PHONY: all views test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all deps views test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
+# the package runs from the checkout, so only its pinned dependencies are installed
 $(STAMP): pyproject.toml
-	$(PYTHON) -m pip install --quiet --no-build-isolation -e ".[test]"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $$($(PYTHON) -c \
+	  'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	   print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 	@mkdir -p build && touch $@
+
+deps: $(STAMP)
 
 # VIEWS
 views: $(STAMP)
