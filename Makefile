@@ -38,7 +38,7 @@ signoff: $(addprefix signoff-,$(CONFIGS))
 $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	@mkdir -p build/ci
 	@start=$$(date +%s); \
-	signoff run signoff/$*.toml > build/ci/$*.out 2>&1; status=$$?; \
+	signoff run signoff/$*.toml -v > build/ci/$*.out 2>&1; status=$$?; \
 	cat build/ci/$*.out; \
 	echo "stage signoff $*: $$(( $$(date +%s) - start )) s"; exit $$status
 
