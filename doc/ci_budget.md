@@ -14,7 +14,7 @@ The figures below were measured at commit 70e8425 on the cell `cti_ramp`, with e
 | One ramp bench run at tt, with its extraction | `signoff sim signoff/cti_converter.toml ramp --corner tt` | 2.2 | 2.2 |
 | The ngspice run of that bench alone | `ngspice -b ramp_slope.sp` in the run folder | 0.4 | 0.4 |
 
-The whole `.ci/run` on a clean clone at commit 9891add plus the install change of the next commit, pinned to two cores, took 23.6 s of wall time and 32.6 core-seconds. Of that, `make test` took 22 s, pytest 7 s and the `cti_converter` signoff run 14 s (including the planted fault and the slope bench at nine corners).
+The whole `.ci/run` on a clean clone of commit 5ecf7c6 with an empty HOME, pinned to two cores, took 20.2 s of wall time and 28.9 core-seconds. Of that, `make test` took 19 s, pytest 5 s and the `cti_converter` signoff run 13 s, which includes the planted fault and the slope bench at nine corners. The slope row gave -0.098 % to -0.085 % over the nine corners in that run, and the planted fault read +49.0 % to +49.2 %.
 
 ## Not measured yet
 
