@@ -91,25 +91,21 @@ def slope_error_pct(slope, current, design_capacitance, wiring):
     return 100.0 * (slope / expected - 1.0)
 
 
-def design(path):
-    """The MiM array of the device list that cti build wrote beside the views."""
+def load_record(path):
+    """The device list that cti build wrote beside the views."""
     try:
-        record = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
         raise BenchError(f"device list {path} is missing; run cti build first") from None
     except json.JSONDecodeError as error:
         raise BenchError(f"device list {path} is not JSON: {error}") from None
-    for device in record.get("devices", []):
-        if device.get("type") == "MimArray":
-            return device
-    raise BenchError(f"device list {path} has no MiM array")
 
 
-def sink(record):
+def find_device(record, key, value):
     for device in record.get("devices", []):
-        if device.get("role") == "mirror":
+        if device.get(key) == value:
             return device
-    raise BenchError("device list has no mirror device for the bias diode")
+    raise BenchError(f"device list has no device with {key} {value}")
 
 
 def deck(header, netlist, mim, mirror):
@@ -138,9 +134,9 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = Path(environment("SIGNOFF_NETLIST"))
         folder = Path(environment("SIGNOFF_DIR"))
-        record_path = ROOT / "build" / "sky130" / "cti_ramp.json"
-        mim = design(record_path)
-        mirror = sink(json.loads(record_path.read_text()))
+        record = load_record(ROOT / "build" / "sky130" / "cti_ramp.json")
+        mim = find_device(record, "type", "MimArray")
+        mirror = find_device(record, "role", "mirror")
         wiring = wiring_capacitance(netlist.read_text())
         path = folder / "ramp_slope.sp"
         path.write_text(deck(header, netlist, mim, mirror))

@@ -106,13 +106,17 @@ def test_script_without_signoff_environment(root, tmp_path):
     assert "SIGNOFF_" in run.stderr
 
 
-def test_script_without_device_record(root, cases, tmp_path):
-    # Run a copy of the bench. The script finds the device record beside its own
-    # checkout, and a copy in tmp_path has no build folder.
+def run_copy(root, cases, tmp_path, record=None):
+    # The script finds the device record beside its own checkout, so a copy in
+    # tmp_path sees only the record written here.
     benches = tmp_path / "benches"
     benches.mkdir()
     for name in ("ramp_slope.py", "ramp_slope.sp"):
         shutil.copy(root / "benches" / name, benches / name)
+    if record is not None:
+        folder = tmp_path / "build" / "sky130"
+        folder.mkdir(parents=True)
+        (folder / "cti_ramp.json").write_text(record)
     run_folder = tmp_path / "run"
     run_folder.mkdir()
     header = tmp_path / "header.spice"
@@ -122,7 +126,21 @@ def test_script_without_device_record(root, cases, tmp_path):
                        SIGNOFF_DIR=str(run_folder))
     run = subprocess.run([sys.executable, str(benches / "ramp_slope.py")], cwd=tmp_path,
                          env=environment, capture_output=True, text=True, timeout=60)
+    return run, run_folder
+
+
+def test_script_without_device_record(root, cases, tmp_path):
+    run, run_folder = run_copy(root, cases, tmp_path)
     assert run.returncode != 0
     assert not FIGURE_LINE.search(run.stdout), run.stdout
     assert "cti_ramp.json" in run.stderr
+    assert list(run_folder.iterdir()) == []
+
+
+@pytest.mark.parametrize("record", ['{"devices": [', '{"devices": [{"type": "Mos", "role": "mirror"}]}'])
+def test_script_with_garbled_device_record(root, cases, tmp_path, record):
+    run, run_folder = run_copy(root, cases, tmp_path, record)
+    assert run.returncode != 0
+    assert not FIGURE_LINE.search(run.stdout), run.stdout
+    assert "device list" in run.stderr
     assert list(run_folder.iterdir()) == []

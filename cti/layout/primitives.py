@@ -124,6 +124,8 @@ def mos(d, kind, width, length, fingers, x, y, source_cuts=True):
     li_extension = d.rule("li", "licon_extension")
     li_space = d.rule("li", "space")
     rail = RAIL
+    if fingers < 1:
+        raise ValueError("a MOS device needs at least one finger")
     if w < licon + 2 * enclosure:
         raise ValueError(f"finger width {width} um holds no contact")
 
@@ -160,8 +162,6 @@ def mos(d, kind, width, length, fingers, x, y, source_cuts=True):
     rect("npc", gate_licon.grow(d.rule("poly", "npc_enclosure")))
     rect("li", gate_pad)
 
-    sources = [c for i, c in enumerate(columns) if i % 2 == 0]
-    drains = [c for i, c in enumerate(columns) if i % 2 == 1]
     for i, cx in enumerate(columns):
         for k in range(count):
             cy = first + k * (licon + licon_space)
@@ -176,10 +176,8 @@ def mos(d, kind, width, length, fingers, x, y, source_cuts=True):
     # both rails span the whole device so that a via2 stack fits on them
     source_rail = Box(columns[0] - 80, source_rail.y0, columns[-1] + licon + 80, source_rail.y1)
     rect("li", source_rail)
-    drain = None
-    if drains:
-        drain_rail = Box(columns[0] - 80, drain_rail.y0, columns[-1] + licon + 80, drain_rail.y1)
-        rect("li", drain_rail)
+    drain_rail = Box(columns[0] - 80, drain_rail.y0, columns[-1] + licon + 80, drain_rail.y1)
+    rect("li", drain_rail)
 
     for layer, box in shapes:
         d.rect(layer, box)
@@ -191,12 +189,9 @@ def mos(d, kind, width, length, fingers, x, y, source_cuts=True):
         via_stack(d, source_rail, "li", "met1")
     else:
         d.rect("met1", source_rail)
-    if drains:
-        drain = place(drain_rail)
-        via_stack(d, drain, "li", "met1")
-    extent = gate_pad.union(source_rail).union(place(diff))
-    if drain:
-        extent = extent.union(drain)
+    drain = place(drain_rail)
+    via_stack(d, drain, "li", "met1")
+    extent = gate_pad.union(source_rail).union(place(diff)).union(drain)
     return MosShape(gate=gate_pad, source=source_rail, drain=drain, extent=extent, fingers=gates)
 
 
