@@ -1,0 +1,200 @@
+"""gm/ID lookups on the kit tables through pygmid, raising where pygmid would warn, extrapolate or return NaN."""
+
+import contextlib
+import io
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+import pygmid
+from scipy.interpolate import PchipInterpolator
+
+from .tables import FIELDS, TableError
+
+AXES = ("L", "VGS", "VDS", "VSB", "W")
+TOLERANCE = 1e-9
+
+
+class Table:
+    def __init__(self, path):
+        self.path = Path(path)
+        self.name = self.path.name
+        if not self.path.is_file():
+            raise TableError(f"table {self.path} is missing")
+        try:
+            with contextlib.redirect_stdout(io.StringIO()):
+                self.lookup = pygmid.Lookup(str(self.path))
+        except Exception as error:
+            # scipy raises several kinds of error on a damaged file
+            raise TableError(f"table {self.path} is unreadable ({type(error).__name__}: {error})") from None
+        missing = [field for field in AXES + FIELDS if field not in self.lookup]
+        if missing:
+            raise TableError(f"table {self.path} lacks {', '.join(missing)}")
+        self.lengths = np.atleast_1d(self.lookup["L"]).astype(float)
+        self.vgs_axis = np.atleast_1d(self.lookup["VGS"]).astype(float)
+        self.vds_axis = np.atleast_1d(self.lookup["VDS"]).astype(float)
+        self.vsb_axis = np.atleast_1d(self.lookup["VSB"]).astype(float)
+        self.memo = {}                  # lookups repeat many times in one sizing
+
+    @property
+    def info(self):
+        return "".join(np.atleast_1d(self.lookup["INFO"]).astype(str))
+
+    # CHECKS
+
+    def _length(self, length):
+        matches = np.flatnonzero(np.abs(self.lengths - length) <= TOLERANCE)
+        if not matches.size:
+            grid = ", ".join(f"{value:g}" for value in self.lengths)
+            raise TableError(f"{self.name}: L = {length} um is not a table length ({grid})")
+        return float(self.lengths[matches[0]])
+
+    def _within(self, label, value, axis):
+        if not axis[0] - TOLERANCE <= value <= axis[-1] + TOLERANCE:
+            raise TableError(f"{self.name}: {label} = {value} V is outside the table's {axis[0]:g} to {axis[-1]:g} V")
+
+    def _bias(self, length, vds, vsb, vgs=None):
+        length = self._length(length)
+        self._within("VDS", vds, self.vds_axis)
+        self._within("VSB", vsb, self.vsb_axis)
+        if vgs is not None:
+            self._within("VGS", vgs, self.vgs_axis)
+        return length
+
+    def _name(self, name):
+        parts = name.upper().split("_")
+        if len(parts) > 2 or any(part not in FIELDS + ("W",) for part in parts):
+            raise TableError(f"{self.name}: '{name}' is not a stored field or a ratio of two")
+        return "_".join(parts)
+
+    def _call(self, what, bias, function, *args, **kwargs):
+        """One pygmid call that must print nothing and give one finite number."""
+        printed = io.StringIO()
+        try:
+            with contextlib.redirect_stdout(printed):
+                result = function(*args, **kwargs)
+        except (ValueError, IndexError) as error:
+            raise TableError(f"{self.name}: {what} at {bias} failed in pygmid ({error})") from None
+        warning = printed.getvalue().strip()
+        if warning:
+            raise TableError(f"{self.name}: {what} at {bias}: pygmid warns '{warning.splitlines()[0]}'")
+        value = np.asarray(result, dtype=float).reshape(-1)
+        if value.size != 1 or not np.isfinite(value).all():
+            raise TableError(f"{self.name}: {what} at {bias} gives {result!r}, not one finite number")
+        return float(value[0])
+
+    def _curve(self, name, length, vds, vsb):
+        key = ("curve", name, float(length), float(vds), float(vsb))
+        if key not in self.memo:
+            self.memo[key] = self._sweep(name, length, vds, vsb)
+        return self.memo[key]
+
+    def _sweep(self, name, length, vds, vsb):
+        bias = f"L={length} um, VDS={vds} V, VSB={vsb} V"
+        with contextlib.redirect_stdout(io.StringIO()):
+            curve = np.atleast_1d(self.lookup.look_up(name, VGS=self.vgs_axis, L=length, VDS=vds, VSB=vsb))
+        if curve.shape != self.vgs_axis.shape or not np.isfinite(curve).all():
+            raise TableError(f"{self.name}: {name} over VGS at {bias} is not finite")
+        return curve, bias
+
+    # RANGES
+
+    def _branch(self, length, vds, vsb):
+        """gm/ID over VGS from its peak to the point before VDD, the part pygmid's ratio lookup reads."""
+        length = self._bias(length, vds, vsb)
+        curve, bias = self._curve("GM_ID", length, vds, vsb)
+        peak = int(np.argmax(curve))
+        branch, gates = curve[peak:-1], self.vgs_axis[peak:-1]
+        if branch.size < 2:
+            raise TableError(f"{self.name}: gm/ID peaks at the top of the VGS range at {bias}")
+        return branch, gates, bias
+
+    def gm_id_range(self, length, vds, vsb=0.0):
+        branch, _, _ = self._branch(length, vds, vsb)
+        return float(branch.min()), float(branch.max())
+
+    def max_gm_id(self, length, vds, vsb=0.0):
+        return self.gm_id_range(length, vds, vsb)[1]
+
+    def _gm_id(self, gm_id, length, vds, vsb):
+        branch, gates, bias = self._branch(length, vds, vsb)
+        if not branch.min() <= gm_id <= branch.max():
+            raise TableError(f"{self.name}: gm/ID = {gm_id} /V at {bias} is outside the table's "
+                             f"{branch.min():.4g} to {branch.max():.4g} /V")
+        return self._length(length), f"gm/ID={gm_id} /V, {bias}", branch, gates
+
+    def _last_crossing(self, gm_id, branch, gates, bias):
+        """VGS where gm/ID falls through the target for the last time, by pchip on that falling run."""
+        breaks = np.flatnonzero(np.diff(branch) >= 0) + 1
+        for run in reversed(np.split(np.arange(branch.size), breaks)):
+            if run.size >= 2 and branch[run].min() <= gm_id <= branch[run].max():
+                return float(PchipInterpolator(branch[run][::-1], gates[run][::-1])(gm_id))
+        raise TableError(f"{self.name}: no falling run of gm/ID holds {gm_id} /V at {bias}")
+
+    # LOOKUPS
+
+    def vgs(self, gm_id, length, vds, vsb=0.0):
+        length, bias, branch, gates = self._gm_id(gm_id, length, vds, vsb)
+        if (np.diff(branch) < 0).all():
+            return self._call("VGS", bias, self.lookup.look_upVGS, GM_ID=gm_id, L=length, VDS=vds, VSB=vsb)
+        # a bump in the curve gives pygmid more than one crossing to mix, so the strong-inversion one is taken
+        return self._last_crossing(gm_id, branch, gates, bias)
+
+    def vgs_for_density(self, id_w, length, vds, vsb=0.0):
+        key = ("density", float(id_w), float(length), float(vds), float(vsb))
+        if key not in self.memo:
+            self.memo[key] = self._vgs_for_density(id_w, length, vds, vsb)
+        return self.memo[key]
+
+    def _vgs_for_density(self, id_w, length, vds, vsb=0.0):
+        length = self._bias(length, vds, vsb)
+        curve, bias = self._curve("ID_W", length, vds, vsb)
+        if not (np.diff(curve) > 0).all():
+            raise TableError(f"{self.name}: ID/W does not rise steadily with VGS at {bias}")
+        if not curve[0] <= id_w <= curve[-1]:
+            raise TableError(f"{self.name}: ID/W = {id_w} A/um at {bias} is outside the table's "
+                             f"{curve[0]:.4g} to {curve[-1]:.4g} A/um")
+        # pygmid's look_upVGS fits the same pchip through this curve on every call, so the fit is kept
+        key = ("inverse", length, float(vds), float(vsb))
+        if key not in self.memo:
+            self.memo[key] = PchipInterpolator(curve, self.vgs_axis)
+        vgs = float(self.memo[key](id_w))
+        if not np.isfinite(vgs):
+            raise TableError(f"{self.name}: VGS at ID/W={id_w} A/um, {bias} is not finite")
+        return vgs
+
+    def value(self, name, length, vgs, vds, vsb=0.0):
+        """A stored field, or a ratio of two such as GM_ID, at a bias."""
+        key = ("value", name, float(length), float(vgs), float(vds), float(vsb))
+        if key not in self.memo:
+            self.memo[key] = self._value(name, length, vgs, vds, vsb)
+        return self.memo[key]
+
+    def _value(self, name, length, vgs, vds, vsb=0.0):
+        name = self._name(name)
+        length = self._bias(length, vds, vsb, vgs)
+        bias = f"VGS={vgs} V, L={length} um, VDS={vds} V, VSB={vsb} V"
+        return self._call(name, bias, self.lookup.look_up, name, VGS=vgs, L=length, VDS=vds, VSB=vsb)
+
+    def at_gm_id(self, name, gm_id, length, vds, vsb=0.0):
+        """A ratio by pygmid's ratio lookup, or any field at the VGS of that gm/ID where pygmid cannot serve."""
+        name = self._name(name)
+        length, bias, branch, _ = self._gm_id(gm_id, length, vds, vsb)
+        if "_" not in name or not (np.diff(branch) < 0).all():
+            return self.value(name, length, self.vgs(gm_id, length, vds, vsb), vds, vsb)
+        return self._call(name, bias, self.lookup.look_up, name, GM_ID=gm_id, L=length, VDS=vds, VSB=vsb)
+
+    def ratio(self, num, den, gm_id, length, vds, vsb=0.0):
+        return self.at_gm_id(f"{num}_{den}", gm_id, length, vds, vsb)
+
+    def id_w(self, gm_id, length, vds, vsb=0.0):
+        return self.at_gm_id("ID_W", gm_id, length, vds, vsb)
+
+
+def path(kit, device, corner, folder="build"):
+    name = kit if isinstance(kit, str) else kit.name
+    return Path(folder) / name / "gmid" / f"{device}_{corner}.mat"
+
+
+def load(kit, device, corner, folder="build"):
+    return Table(path(kit, device, corner, folder))
