@@ -3,7 +3,11 @@ KIT ?= sky130
 CONFIGS = cti_converter cti_mux4 cti_converter_sg13g2
 STAMP = build/.installed
 
-.PHONY: all deps views test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
+KITS = sky130 sg13g2
+TABLES = $(foreach kit,$(KITS),build/$(kit)/gmid/index.json)
+RECORDS = $(foreach kit,$(KITS),build/$(kit)/cti_converter.design.json)
+
+.PHONY: all deps tables size views test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
 
 all: views
 
@@ -16,8 +20,23 @@ $(STAMP): pyproject.toml
 
 deps: $(STAMP)
 
+# TABLES AND SIZING
+tables: $(TABLES)
+
+build/%/gmid/index.json: $(STAMP) cti/tables.py cti/kit.py cti/kits/%.toml
+	@start=$$(date +%s); \
+	$(PYTHON) -m cti tables --kit $* && \
+	echo "stage tables $*: $$(( $$(date +%s) - start )) s"
+
+size: $(RECORDS)
+
+build/%/cti_converter.design.json: build/%/gmid/index.json specs/%_converter.toml cti/sizing.py cti/budgets.py cti/spec.py cti/gmid.py
+	@start=$$(date +%s); \
+	$(PYTHON) -m cti size specs/$*_converter.toml && \
+	echo "stage size $*: $$(( $$(date +%s) - start )) s"
+
 # VIEWS
-views: $(STAMP)
+views: $(STAMP) $(RECORDS)
 	@start=$$(date +%s); \
 	$(PYTHON) -m cti build --kit $(KIT) && \
 	echo "stage views: $$(( $$(date +%s) - start )) s"

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, kit
+from . import build, kit, sizing, spec, tables
 
 
 def main(argv=None):
@@ -11,6 +11,17 @@ def main(argv=None):
     build_command = commands.add_parser("build", help="write the cell views into build/<kit>/")
     build_command.add_argument("--kit", default="sky130")
     build_command.add_argument("--out", default="build")
+    tables_command = commands.add_parser("tables", help="sweep the gm/ID tables, mismatch and passives into "
+                                                        "build/<kit>/gmid/")
+    tables_command.add_argument("--kit", required=True)
+    tables_command.add_argument("--out", default="build")
+    tables_command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one per core)")
+    tables_command.add_argument("--corners", nargs="+", metavar="CORNER",
+                                help="only these corners of the limits file, for quick looks and tests")
+    size_command = commands.add_parser("size", help="size the converter of a typed specification into "
+                                                    "build/<kit>/cti_converter.design.json")
+    size_command.add_argument("spec", help="typed specification, e.g. specs/sky130_converter.toml")
+    size_command.add_argument("--out", default="build")
     arguments = parser.parse_args(argv)
 
     try:
@@ -18,7 +29,17 @@ def main(argv=None):
             chosen = kit.load(arguments.kit)
             for path in build.build(chosen, Path(arguments.out) / chosen.name):
                 print(path)
-    except (kit.KitError, ValueError) as error:
+        elif arguments.command == "tables":
+            chosen = kit.load(arguments.kit)
+            tables.build(chosen, arguments.out, arguments.jobs, arguments.corners,
+                         log=lambda line: print(line, flush=True))
+        elif arguments.command == "size":
+            path, record = sizing.write(arguments.spec, arguments.out)
+            print(f"{path}: C = {record['ramp_capacitance_f'] * 1e12:.4g} pF, "
+                  f"R = {record['threshold_resistance_ohm'] * 1e-3:.4g} kOhm, "
+                  f"RT = {record['top_resistance_ohm'] * 1e-3:.4g} kOhm, "
+                  f"G = {record['gain_s_per_a']:.4g} us/uA")
+    except (kit.KitError, tables.TableError, ValueError, OSError) as error:
         print(f"cti: {error}", file=sys.stderr)
         return 1
     return 0
