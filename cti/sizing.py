@@ -29,6 +29,7 @@ LOGIC_GATES = 40                # estimate for the leakage line until the netlis
 MAX_SERIES = 16
 MAX_INPUT_AREA = 2000.0         # um2 per input device
 MAX_SEGMENT = 40.0              # um of resistor body per segment
+MIN_SEGMENT = 10.0              # um, the shortest length that the passive fit has seen
 MAX_MIM_SIDE = 30.0             # um
 MAX_FINGER = 8.0                # um
 
@@ -239,8 +240,8 @@ def resistor_for(tables, name, role, value, grid, width):
     per_um = figures["per_um_ohm"]
     segments = max(1, math.ceil((value - end) / per_um / MAX_SEGMENT))
     length = (value / segments - end) / per_um
-    if length < 1.0:
-        raise SizingError(f"{name}: {value:.0f} ohm is too small for a segment of width {width} um")
+    if length < MIN_SEGMENT:
+        raise SizingError(f"{name}: {value:.0f} ohm needs a segment under {MIN_SEGMENT:g} um at width {width} um")
     resistor = Resistor(name, role, width, round(round(length / grid) * grid, 6), segments)
     resistor.value = tables.resistance(resistor, NOMINAL)
     return resistor
@@ -288,12 +289,19 @@ class Sizing:
         return self.tables.resistor_factor(corner) * self.tables.coefficient_factor(corner)
 
     def resistor(self, name, role, value, relative_sigma=None):
-        """The narrowest of the kit's widths whose resistor meets relative_sigma."""
-        widths = self.tables.resistor_widths()
-        for width in widths:
-            chosen = resistor_for(self.tables, name, role, value, self.grid, width)
+        """The narrowest of the kit's widths that gives segments of a fitted length and meets relative_sigma."""
+        chosen = None
+        for width in self.tables.resistor_widths():
+            try:
+                candidate = resistor_for(self.tables, name, role, value, self.grid, width)
+            except SizingError:
+                continue
+            chosen = candidate
             if relative_sigma is None or self.tables.resistor_mismatch() / math.sqrt(chosen.area) <= relative_sigma:
                 break
+        if chosen is None:
+            raise SizingError(f"{name}: no width of the kit's resistor gives {value:.0f} ohm in segments of "
+                              f"{MIN_SEGMENT:g} um to {MAX_SEGMENT:g} um")
         self.resistors[name] = chosen
         return chosen
 
@@ -371,8 +379,16 @@ class Sizing:
     # TOP RESISTOR
     def size_top_resistor(self):
         spec = self.spec
+        current = spec.reference_current + spec.sense_current_min
         lowest = min(self.silicon_factor(corner) for corner in self.corners())
-        self.resistor("RT", "top", REARM_MARGIN / (spec.reference_current + spec.sense_current_min) / lowest)
+        value = REARM_MARGIN / current / lowest
+        for _ in range(10):
+            self.resistor("RT", "top", value)
+            margin = min(self.resistance("RT", corner, silicon=True) for corner in self.corners()) * current
+            if margin >= REARM_MARGIN:
+                return
+            value *= REARM_MARGIN / margin * (1.0 + 1e-4)
+        raise SizingError("re-arm budget: RT does not reach its margin on the kit's resistor widths")
 
     # INPUT DIODES, COPIES AND CASCODES
     def size_copies(self):
