@@ -21,22 +21,22 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - At FF 85 C the offset budget referred the comparator offsets to nominal R (9.8 mV instead of 7.0 mV at the lowest R) and the mirror and R1/R2 mismatch to Is,max instead of Ir. It also left nothing for the mean (trip delay difference and charge returned to RAMP). Mean plus 3 sigma came to 2.1 % to 3.1 % FS against a 2 % limit.
      - Stops the offset row.
      - The budget is kept in nA at the lowest-R corner with mirror and resistor terms referred to Ir. The mean is held to 15 nA (dtau at most 3 ns) and 3 sigma to 85 % of its share.
-     - Not built yet. The offset row at all nine corners is listed as ``cti_converter:spec:offset``. The unit test of the budget function against a hand calculation waits for the sizing (``release1:tool:sizing``).
+     - Partly in place. The offset line of the design record follows the fix, and ``tests/test_budgets.py`` checks the budget function against a hand-calculated case (5.10 nA of copies and resistors, 12.10 nA of comparators, 10 nA of mean). The offset row at all nine corners is listed as ``cti_converter:spec:offset``.
    * - R3
      - At SS -40 C with high R, the card's tc1 of -1.47e-3/K raises R·Is,max to 0.83 V and puts TH2 at 0.78 V, below the comparator input range. ngspice drops tc1 on the expression-valued res_xhigh_po body and gives 73.89 kOhm at every temperature, so simulation cannot show the case.
      - INL and gain at risk in silicon, only margin lost in simulation.
      - R near 110 kOhm and RT near 12 kOhm. Headroom is checked with the card's coefficient applied.
-     - Not built yet. The sizing test at SS -40 C with the coefficient waits for ``release1:tool:sizing``. The crossing run with R scaled by the coefficient is listed as ``release1:study:crossings``.
+     - Partly in place. The card's coefficient is -2.47e-3/K at the nominal sheet value (-1.47e-3 - 5e-7·rs), not -1.47e-3/K, so silicon is 18.2 % high at ss_cold. The sizing applies the whole expression and ``tests/test_sizing.py`` checks the ss_cold headroom with and without it against a hand calculation. The crossing run with R scaled by the coefficient is listed as ``release1:study:crossings``.
    * - R4
      - Release from power-down at SS with high R and C. Copy gates pulled to ground in power-down need about 2 us to recharge and settle, while a fixed 0.2 us one-shot started the ramp well before that. The bench also looked at mid-range Is only.
      - Stops the release row.
      - Power-down cuts the copies at their cascode gates and leaves the mirror gates on their diodes. The reset is held for a minimum time that the sizing derives. The figure is taken at Is,min and Is,max and the larger value is reported.
-     - Not built yet. The release row at all corners is listed as ``cti_converter:spec:release``. The unit test that the figure script reports the larger value in either order is not written yet.
+     - Partly in place. The sizing derives the hold after power-down from the settling of the bias nodes and writes it into the design record. The release row at all corners is listed as ``cti_converter:spec:release``. The unit test that the figure script reports the larger value in either order is not written yet.
    * - R5
      - A plain XOR pulses for a few ns at every re-arm and reads an input below Ir (an open mux channel) as C·R, which looks like Is = 2·Ir. After power-up with the MiM at 0 V both triggers report tripped, so an edge-fired one-shot never fires. If the upper OTA returned its tail at t1, VT would dip by RT·Ir while the lower comparator is still deciding.
      - Can spoil every row while no row fails.
      - Latched trips, both OTAs returned together at the end of the conversion, OUT = T1 AND NOT T2 AND NOT RESET and a level-sensitive reset. The typed specification must keep Is,min - Ir at twice the offset limit or more. P1 later changes when the reset ends.
-     - Not built yet. The own benches of ``cti check`` (VDD ramp with PD low, no pulse at Is = 0, one OUT pulse per EOC over five conversions at Is,min and Is,max) wait for the converter netlist and ``release1:tool:typical_check``. The typed-spec test of the range rule waits for ``release1:tool:typed_spec``.
+     - Not built yet. The own benches of ``cti check`` (VDD ramp with PD low, no pulse at Is = 0, one OUT pulse per EOC over five conversions at Is,min and Is,max) wait for the converter netlist and ``release1:tool:typical_check``. The range rule is in the typed specification and ``tests/test_spec.py`` checks it at the limit and one step past it.
    * - R6
      - On a 2-core runner, the offset row (nine corners by 40 runs at 3 s) run three times, together with transfer, faults, tables, DRC and LVS, did not fit in 60 minutes, and no stage had been timed.
      - Stops CI from landing.
@@ -46,7 +46,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - Two comparators sized for the offset budget add 2 % to 4 % of C to RAMP as device capacitance, which equation (4) with extracted C leaves out. Pairs enlarged for R2 push this towards 5 %.
      - Uses up most of the gain margin.
      - The sizing computes the load from the tables and chooses C and the input pairs together, keeping the load under 3 % of C. Where it cannot, the pairs go into an isolated p-well tied to their common source.
-     - Not built yet. The load line of the design record waits for ``release1:tool:sizing``, and the gain row at all corners is listed as ``cti_converter:spec:gain``. The ``ramp_slope`` row has no comparator on RAMP and does not show this load.
+     - Partly in place. The sizing computes the load from the tables and writes it into the design record, which showed that one shared ramp cannot meet this and R2 together (case S1). The gain row at all corners is listed as ``cti_converter:spec:gain``. The ``ramp_slope`` row has no comparator on RAMP and does not show this load.
    * - R8
      - A positive human-body-model pulse on a pad reaches VSS only through the pd2nw diode, VDD and a rail clamp that the plan did not contain. A bench that holds VDD with an ideal source hides the missing clamp.
      - Risk to the stretch row.
@@ -106,7 +106,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. During the reset both thresholds sit at VT, so a comparator reports armed only once RAMP is above VT by more than its offset. VDD - VT = RT·(Ir + Is) is 23 mV at Is,min with low RT, but at Is = 0 (an open IS channel) it is only RT·Ir, 12 mV nominal and 10.2 mV with low RT. If the ramp sink stays on during the reset, the PMOS reset switch also drops Ir·Ron, a guess of 5 mV to 10 mV at SS -40 C. A 3-sigma comparator offset of 3.6 mV then leaves a few mV or nothing. With this change a latch that does not clear holds the reset for ever, where the earlier rule gave a false pulse. The own bench "Is = 0 gives no OUT pulse" passes on a hung block.
      - No row would show it.
      - Size the reset switch so that Ir·Ron stays below about 1 mV at SS -40 C (a guess of 10 um by 0.25 um), or turn the ramp sink off while RESET is high. The sizing checks RAMP - VT at Is = 0 against the switch drop and the 3-sigma offset at every corner. The Is = 0 bench also requires EOC at the expected rate, because at Is = 0 a conversion ends at t1 (about 0.44 us at tt).
-     - Not built yet. The Is = 0 bench of ``cti check`` with an EOC count, and the re-arm check of the sizing under ``release1:tool:sizing``.
+     - Partly in place. The re-arm line of the design record gives RAMP - VT at Is = 0 less the reset switch drop and the 3-sigma comparator offset at every corner (5.4 mV at ff_hot on SKY130, from ``cti size`` at commit df4caba). The Is = 0 bench of ``cti check`` with an EOC count is not built yet.
    * - Q6
      - By reasoning. The planted half-width input device gives an offset near 5 % FS, which is 17.5 mV at the thresholds with low R. If its sign works against re-arming, only about 5 mV of the 23 mV margin at Is,min with low RT is left, before the switch drop of Q5. The fault copy can then hang on the transfer bench at the ff corners and deliver no figure at all. Which sign the patch produces is a guess.
      - Minor.
@@ -131,12 +131,12 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. At SS with high R and C (about 126.5 kOhm and 4.1 pF, slope 0.244 V/us) the first conversion at Is,max ends about 2.93 us after the ramp start (83 mV from VDD to VT plus 0.63 V), so the held reset and the comparator wake must fit in about 2.0 us. The window there is 0.5 % of 1.95 us, 9.7 ns, which is 2.4 mV at TH2, or 19 nA (0.38 %) of the 5 uA tail copy at the instant of t2. A ramp-sink error common to t1 and t2 cancels, so the sink needs about 0.5 % on average between t1 (about 0.86 us after the start) and t2, and each comparator delay must be within about 3 ns of its settled value. With the mirror gates kept on their diodes these targets look reachable if the cascode gates and the comparator bias recover within about 1 us, which is a guess. The plan derives the minimum time "from the mirror settling" without a target, so the sizing has nothing to check it against.
      - Risk to the release row.
      - The sizing derives the hold after PD from these targets at every corner, writes the release budget (hold, wake and first conversion at Is,min and Is,max) into the design record and rejects a specification whose budget exceeds 5 us.
-     - Not built yet. A test of the release budget against a hand calculation under ``release1:tool:sizing``, and the release row at ss_cold and ss_hot (``cti_converter:spec:release``).
+     - Partly in place. The release budget is in the design record and ``tests/test_sizing.py`` checks it against a hand calculation. The release row at ss_cold and ss_hot is listed as ``cti_converter:spec:release``.
    * - Q11
      - By reasoning. The same minimum time ends every reset and the hold after PD. If the hold must be 1.5 us to meet Q10, every conversion at Is,max at SS takes about 2.93 us plus 1.5 us, which is 226 kS/s, where the plan's 0.2 us reset gave about 320 kS/s. A 2.0 us hold gives 203 kS/s. In silicon the card's coefficient lengthens t2 to about 3.2 us at SS -40 C, and a 2.0 us hold then gives 193 kS/s, which runs with the flat R of the models do not show.
      - Risk to the stretch rate row.
      - The sizing gives two times, a short reset for every conversion (RAMP recharge and comparator recovery, about 0.2 us) and a longer hold after PD and after the supply detector of Q2. Each is checked against its own row.
-     - Not built yet. The rate row (``transfer.rate_ksps``) at ss_cold, and the crossing run with R scaled by the coefficient (``release1:study:crossings``).
+     - Partly in place. The design record holds both times (0.42 us hold and 0.22 us reset at ss_cold on SKY130, from ``cti size`` at commit df4caba) and a rate line with and without the coefficient. The rate row (``transfer.rate_ksps``) at ss_cold and the crossing run with R scaled by the coefficient (``release1:study:crossings``) are not built yet.
    * - Q12
      - By reasoning. The figure takes the first OUT pulse after release and passes over conversions that end with EOC but no pulse. If the first conversion at Is,min swaps its trip order (the Is tail copy more than 20 % behind the Ir copy at t1, or a stale T2 as in Q1), it reports Is at or below Ir, and the figure moves on to the second conversion. At SS with high R and C a conversion at Is,min takes about 0.8 us plus the reset, so the second pulse ends before 5 us for any hold below about 1.7 us, and the larger time still comes from the first pulse at Is,max. The row passes with the first reading lost.
      - Risk to the release row.

@@ -212,3 +212,10 @@ def test_size_fails_without_tables(root, tmp_path):
                          cwd=root, capture_output=True, text=True, timeout=600)
     assert run.returncode != 0 and "cti tables" in run.stderr
     assert not (tmp_path / "sky130" / "cti_converter.design.json").exists()
+
+
+# LISTED MISSES
+@pytest.mark.xfail(strict=True, reason="listed miss S3: at 1.2 V the SG13G2 first-stage pair is saturated only up "
+                                       "to the highest trip level")
+def test_sg13g2_first_stage_saturated_with_its_inputs_at_vdd(sg13g2_record):
+    assert sg13g2_record["choices"]["first_stage_saturated_to"] == "VDD"

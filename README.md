@@ -1,8 +1,8 @@
 # cti
 
-`cti` turns a typed specification into a differential current-to-time interval converter on SKY130 and SG13G2, and draws the 4:1 analog input mux that sits in front of it. The converter discharges an on-chip MiM capacitor with a cascoded copy of the reference current Ir and compares the falling ramp with two thresholds that an OTA places R·Ir and R·Is below a common top node. The pulse between the two trips is dt = (C·R/Ir)·(Is - Ir), equation (4) of "Differential current-to-time interval converter for current-mode sensors" (section II). Every view (SPICE, GDS and the device record) is written from one device list, and the layout is drawn with klayout.db from our own primitives.
+`cti` turns a typed specification into a differential current-to-time interval converter on SKY130 and SG13G2, and draws the 4:1 analog input mux that sits in front of it. The converter discharges two equal on-chip MiM capacitors with cascoded copies of the reference current Ir and compares each falling ramp with a threshold that an OTA places R·Ir or R·Is below a common top node. The pulse between the two trips is dt = (C·R/Ir)·(Is - Ir), equation (4) of "Differential current-to-time interval converter for current-mode sensors" (section II). Every view (SPICE, GDS and the device record) is written from one device list, and the layout is drawn with klayout.db from our own primitives.
 
-Today the generator builds the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink. The rest of the converter, the mux and the sizing from gm/ID tables are still open and are listed in `signoff/pending`.
+Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), and draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink. The converter netlist and layout, the mux and the benches are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md` and the sizing in `doc/sizing.md`.
 
 ## Prerequisites
 
@@ -10,6 +10,7 @@ Today the generator builds the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit
 |---|---|
 | Python 3.11 with pip | the `cti` package, installed by `make` with its pinned dependencies (`pyproject.toml`) |
 | KLayout 0.30 Python module (`klayout` on PyPI) | drawing the layout |
+| NumPy, SciPy and pygmid 1.2.12 (PyPI) | the gm/ID tables and their lookups |
 | ngspice 45 | benches |
 | Magic 8.3 and Netgen 1.5 | extraction and LVS, run by `signoff` |
 | KLayout | DRC, run by `signoff` |
@@ -23,10 +24,23 @@ Today the generator builds the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit
 
 On a fresh machine two commands do all the set-up:
 
-    make          # installs the package and builds every view of the default specification into build/sky130/
+    make          # installs the dependencies, sweeps the tables of both kits, sizes both default
+                  # specifications and builds every view of the default one (specs/sky130_converter.toml)
     make test     # runs pytest and the three signoff runs
 
 `.ci/run` installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending` and `tests/misses.md`.
+
+## Commands
+
+| Command | Reads | Writes |
+|---|---|---|
+| `cti tables --kit sky130` (or `sg13g2`) | the kit file and the corners of its locked limits file | `build/<kit>/gmid/`: `nmos_<corner>.mat`, `pmos_<corner>.mat`, `mismatch_<corner>.json`, `passives_<corner>.json`, `index.json` |
+| `cti size specs/sky130_converter.toml` | the typed specification and the tables | `build/<kit>/cti_converter.design.json` |
+| `cti build --kit sky130` | the kit file | `build/<kit>/cti_ramp.{spice,gds,json}` |
+
+A specification that is malformed or that no sizing can meet stops `cti size` with a one-line error that names the key or the budget, and nothing is written. The typed specification holds one `[converter]` table of quantities with their units, such as `gain = "0.4 us/uA"`.
+
+The tables are MATLAB structs in the layout of the gm/ID starter kit, because pygmid 1.2.12 reads `.mat` and its own pickles but not the `.npz` files that the architecture names. We read them with pygmid and wrap every call in `cti/gmid.py`, because pygmid never refuses a lookup: a gm/ID above the curve's peak prints a warning and returns an extrapolated number (40 /V on the sky130 nfet at L = 1 um gave 34 uA/um), and lengths, VDS and VSB off the grid are extrapolated without a word. The wrapper checks every bias against the grid and the falling part of the gm/ID curve, and raises an error that names the table, the quantity and the bias. Where the sky130 pfet's gm/ID curve has a small bump in moderate inversion, pygmid's ratio lookup mixes points from both sides of it, so the wrapper finds VGS on the falling stretch itself and reads every quantity with pygmid at that VGS. For VGS at a current density the wrapper fits once per bias the same pchip curve that pygmid's `look_upVGS` fits on every call, because the sizing makes tens of thousands of such lookups.
 
 ## Layout
 

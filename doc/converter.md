@@ -1,8 +1,43 @@
 # CTI converter
 
-The converter turns the difference between a sensor current Is and a reference current Ir into the width of a pulse on OUT, dt = (C·R/Ir)·(Is - Ir). RAMP is precharged to VDD and then discharged at Ir/C. Each of two comparators compares RAMP with a threshold set R·I below the common top node VT, and its trip sets a latch, T1 for the Ir channel and T2 for the Is channel. For Is above Ir, RAMP reaches TH1 first (t1) and TH2 later (t2), and OUT is high between the two trips.
+The converter turns the difference between a sensor current Is and a reference current Ir into the width of a pulse on OUT, dt = (C·R/Ir)·(Is - Ir). Two equal ramps, RAMP and RAMPR, are precharged to VDD and then discharged together, each by its own cascoded copy of Ir into its own MiM array. Comparator 1 compares RAMPR with TH1 = VT - R·Ir and comparator 2 compares RAMP with TH2 = VT - R·Is, where VT is the common top node. Each trip sets a latch, T1 for the Ir channel and T2 for the Is channel. For Is above Ir, comparator 1 trips first (t1) and comparator 2 later (t2), and OUT is high between the two trips.
 
-Only the ramp generator cell `cti_ramp` is built so far. The comparators, latches, reset timer, gates, converter top and every bench below are not built yet, so this note describes the design as it will be built.
+Only the ramp generator cell `cti_ramp` is drawn so far. `cti size` sizes every device below from the gm/ID tables into `build/<kit>/cti_converter.design.json`. The netlist, the latches, the reset timer and every bench below are not built yet, so this note describes the design as it will be built.
+
+## Blocks
+
+The device names are those of the design record. Sizes, levels and the budget lines that set them are in the record and in the sizing note.
+
+| Block | Devices | Function |
+|---|---|---|
+| Input diodes | MIR, MIS | NMOS diodes at IR and IS, each a series stack of long devices; their gates NR and NS stay biased in power-down |
+| Ramps | MSNK, MSNKC, MRST, RAMP array; MSNKR, MSNKRC, MRSTR, RAMPR array | Cascoded copies of NR discharge each MiM array, a PMOS switch holds it at VDD during the reset |
+| OTAs | MO1A/B on MT1 (MT1C), MO2A/B on MT2 (MT2C) | NMOS pairs steer a copy of Ir or Is through R1 or R2 from VT; RT ties VT to VDD |
+| Comparators | MCkIA/B, RLkA/B, MCkT, MCkS; MCkFA/B, MCkTF, MCkPA/B, MCkCA/B, MCkNA/B | A resistor-loaded NMOS pair, then a folded cascode with a single-ended output |
+| Bias | MBN, MBNS, MBP, MBPNC, MBPGH, RBC, MNCD, RNC, MNCPD, MPSW, MGHA/B or RGH | PMOS gate VBP and cascode gate VBPC, the NMOS cascode gate NC, and the high level of the OTA gate drive |
+| Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset timer, OUT and EOC |
+
+The first comparator stage is an NMOS pair whose drains carry res_xhigh_po loads from VDD. Its load drop is set so that the pair stays saturated with both inputs at VDD, which the re-arm during the reset needs, and its gain (about 7.6 on SKY130) divides the offset of the folded-cascode second stage. A PMOS-loaded five-transistor stage cannot take an input near VDD, because the PMOS diode alone needs 1.0 V to 1.15 V. The PMOS sources and cascodes of the second stage and every PMOS bias copy sit on VDDP, a rail that the supply switch MPSW cuts in power-down.
+
+Where the RAMP load needs it, the first-stage pair sits in its own p-well tied to its common source (body CkTAIL in the record), so that its gate capacitance follows the ramp while the comparator is armed. The sizing chooses this on SKY130.
+
+## Two ramps
+
+One ramp shared by both comparators does not meet the RAMP load budget of 3 % of C (review finding R7) together with the offset budget (R2). After comparator 1 trips, its tail is held by the TH1 side, so the gate of its ramp-side device no longer follows the ramp, with or without its own p-well. From the SKY130 tables that gate loads the ramp with about 4 fF/um² near the trip, and the offset budget needs about 60 um² to 80 um² of input device, so the load between t1 and t2 is 7 % to 10 % of C and changes along the ramp. The charge that comparator 2 draws while the ramp closes in on TH2 (about 9 fC) delays t2 but not t1, which is 23 nA of mean offset against an allowance of 15 nA. We give each comparator its own ramp, review case S1 in the design review table.
+
+- Each comparator loads only its own ramp. Up to its trip both comparators see the same load history relative to their thresholds, so the charge drawn near each trip delays t1 and t2 alike and cancels. After t1 the load of comparator 1 sits on RAMPR, which no longer matters.
+- Only the load of the armed comparator 2 between the thresholds adds to C in dt, which the sizing holds under 3 % of C (0.5 % on SKY130 with the p-well).
+- A relative mismatch d of C/I between the two ramps shifts the zero of equation (4) by d·Ir·(1 + 2·RT/R). Both sinks copy the same diode, so d is the square root of 2 times the mismatch of one copy. The sizing budgets this term beside the copies and R1/R2. The MiM mismatch of the two arrays is not in the tables and is not budgeted.
+- G follows the C/I of RAMP, so the gain row takes the designed MiM and the wiring capacitance of RAMP, as the figure definition states. RAMPR is labelled in the top cell beside RAMP, VT, TH1 and TH2.
+- The cost is a second MiM array of the same size and 1 uA more supply current.
+
+## SG13G2
+
+At 1.2 V the SG13G2 converter keeps the same blocks with three changes that the sizing makes on its own and writes into the record under `choices`.
+
+- The OTA tails are plain copies without cascodes, because the PSP model's saturation voltage of a cascoded copy (0.45 V to 0.6 V) leaves no gate level for the steering pairs at 1.2 V. The tail's drain level is set by the gate level and the pair's VGS, so it does not move during a conversion. It moves with Is by the change of VGS over the range, and the copy ratio with it, which the transfer bench will show as gain and INL (review case S2).
+- R is set by the steering pairs, not by the comparator floor. R near 72 kOhm and C near 5.6 pF replace the first-cut 100 kOhm and 4 pF.
+- The first-stage pair is saturated up to the highest trip level plus the 50 mV guard, not up to VDD. At VDD, during the re-arm, it only conducts forward with a gain of about 2.3 at tt (review case S3). Whether it still reports armed at every corner needs the re-arm bench.
 
 ## Reset and latches
 
@@ -13,29 +48,29 @@ Only the ramp generator cell `cti_ramp` is built so far. The comparators, latche
 | RESET | High while PD is high, and starts when T1 and T2 are both set. Ends only when T1 and T2 are both clear and the minimum reset time has passed, counted from the later of the reset start and the fall of PD |
 | OUT | T1 AND NOT T2 AND NOT RESET |
 
-The reset timer runs whenever RESET is high and is cleared whenever RESET is low, so its state follows the level of RESET and nothing waits for an edge (review case Q4). During the reset, RAMP is held at VDD and both thresholds sit at VT, so each comparator reports armed and clears its own latch. The minimum reset time is derived by the sizing from the mirror settling. The reset is set by level, not by an edge, because after power-up with C at 0 V both comparators report tripped and an edge would never come.
+The reset timer runs whenever RESET is high and is cleared whenever RESET is low, so its state follows the level of RESET and nothing waits for an edge (review case Q4). During the reset both ramps are held at VDD and both thresholds sit at VT, so each comparator reports armed and clears its own latch. The reset is set by level, not by an edge, because after power-up with C at 0 V both comparators report tripped and an edge would never come.
+
+The sizing gives two times (review case Q11): the hold after power-down, which is the settling of VBP and then of NC and the OTA gate level, plus one comparator delay (0.40 us at ss_cold on SKY130), and the reset of every conversion, which is the ramp recharge plus two comparator delays. The copy gates stay on their diodes in power-down, so the hold sets no copy ratio and its nodes are settled to 5 %.
 
 EOC starts the reset but does not end it. Ending the reset on the fall of EOC, as first planned, fails on a slow VDD ramp. Both latches set and the minimum time runs out while the comparators are still waking. If comparator 2 reports armed a few ns before comparator 1, T2 clears, EOC falls and the ramp starts with T1 still set. OUT then rises at once and stays high until t2, about 0.59 us at Is,min where 0.1 us is correct. In the reverse order the ramp starts with T2 still set, and that conversion ends at t1 without an OUT pulse. Waiting for both latches to clear removes both cases.
 
 ## OUT and EOC
 
-OUT is high only between the T1 trip and the T2 trip of one conversion. Because both latches are clear when the reset ends, OUT is low when the ramp starts and its rising edge is always the T1 trip. An input below Ir (an open mux channel, for example) trips comparator 2 first, so OUT gives no pulse. Each conversion gives one EOC pulse and at most one OUT pulse. Power-down forces OUT and EOC low.
+OUT is high only between the T1 trip and the T2 trip of one conversion. Because both latches are clear when the reset ends, OUT is low when the ramps start and its rising edge is always the T1 trip. An input below Ir (an open mux channel, for example) trips comparator 2 first, so OUT gives no pulse. Each conversion gives one EOC pulse and at most one OUT pulse. Power-down forces OUT and EOC low.
 
 ## Release from power-down
 
-Power-down cuts the mirror copies at their cascode gates, cuts the comparator bias and holds RAMP at VDD. On the falling edge of PD the reset is held for its minimum time, and it ends only once both latches are clear.
+Power-down cuts the mirror copies at their cascode gates or cut switches, cuts VDDP and the comparator tails and holds both ramps at VDD. On the falling edge of PD the reset is held for its minimum time, and it ends only once both latches are clear.
 
 | Figure | Definition | Limit |
 |---|---|---|
-| startup.release_us | Time from the falling edge of PD to the trailing edge of the first OUT pulse of any width after release. Measured at Is,min and at Is,max, and the larger time is reported | <= 5 us |
-
-The figure fails if that first pulse is not within 0.5 % of full-scale dt of the settled width, which is 7.5 ns at the nominal gain of 0.4 us/uA over 3.75 uA. A pulse of a few ns counts as the first pulse.
+| startup.release_us | Time from the falling edge of PD to the end of the first conversion after release, marked by its EOC. That conversion must carry exactly one OUT pulse within 0.005·(dt(Is,max) - dt(Is,min)) of the settled width, or the figure is infinite. Measured at Is,min and at Is,max, and the larger time is reported | <= 5 us |
 
 The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 at Is,max is about 1.64 us, so two conversions with a 0.2 us reset end by about 3.7 us, and at Is,min a conversion takes about 0.8 us. A rule that waited for the first pulse of the settled width would therefore pass a false first reading.
 
 ## Benches
 
-- VDD ramp: VDD is ramped slowly with PD low and C at 0 V, once with comparator 2 reporting armed a few ns before comparator 1 and once the other way round. Conversions must follow without a PD toggle, and the first OUT pulse must be within the release window of the settled width. It runs at Is,min and Is,max, at tt in `cti check` and at the crossings.
+- VDD ramp: VDD is ramped slowly with PD low and both ramps at 0 V, once with comparator 2 reporting armed a few ns before comparator 1 and once the other way round. Conversions must follow without a PD toggle, and the first OUT pulse must be within the release window of the settled width. It runs at Is,min and Is,max, at tt in `cti check` and at the crossings.
 - Release: startup.release_us as defined above at all nine corners, on the schematic and after extraction.
 - The figure script is tested with a wrong first pulse followed by a right one, which must fail, and with the two currents in either order, where the larger time must be taken.
 

@@ -1,0 +1,74 @@
+# Sizing
+
+`cti size SPEC` reads a typed specification and the kit's tables from `cti tables`, gives every converter device a role with a target gm/ID and length, takes its width from the tables and writes `build/<kit>/cti_converter.design.json`. Nothing in the record is typed in by hand. The design constants that the sizing works to (margins, variance shares, role targets) are at the top of `cti/sizing.py`.
+
+## Tables
+
+`cti tables --kit K` sweeps the kit's NMOS and PMOS at every corner of the kit's locked limits file, with one ngspice process per run in its own folder. The tables hold id, gm, gmb, gds, cgg, cgs, cgd, cgb, vth and vdsat per um of width over VGS and VDS (25 mV and 50 mV steps up to VDD), VSB and six lengths from 0.25 um to 8 um, and are written as MATLAB structs that pygmid reads. The gate capacitances include the overlap terms, which both model cards report apart from the intrinsic ones. The same step runs a Monte Carlo of 100 diode-connected pairs (4/2 um and 2/0.5 um at 1 uA) and 100 resistor pairs with seed 11, and fits the kit's resistor at every drawable width and the MiM capacitor at three sizes.
+
+| Figure at tt, seed 11 | SKY130 | SG13G2 |
+|---|---|---|
+| NMOS pair A_VT, 4/2 um | 5.47 mV·um | 4.73 mV·um |
+| PMOS pair A_VT, 4/2 um | 7.90 mV·um | 3.03 mV·um |
+| Resistor pair A_R | 6.84 %·um (res_xhigh_po, 1.41/20 um) | 2.61 %·um (rppd, 1/20 um) |
+
+## Roles
+
+| Role | Target | Length | Width |
+|---|---|---|---|
+| Input diode, copy, ramp sink | gm/ID 6 (9 or 12 where the supply needs it) | 8 um, stacked in series | to the copy and ramp shares of the offset |
+| Cascode, folded cascode | gm/ID 15 | 1 um | from the table at its current |
+| Comparator input pair | gm/ID 24, lower where the load drop needs it | shortest table length that reaches the offset area | raised to the offset area |
+| OTA steering pair | gm/ID 12 | 1 um | from the table at Ir or Is,max |
+| PMOS bias and second-stage sources | gm/ID 6 | 4 um, stacked in series | to the second-stage share of the offset |
+| Switch | on-resistance | 0.25 um | reset switch: Ir·Ron under 1 mV; cut switches: under 10 mV |
+| Logic | minimum | 0.25 um | kit minimum, PMOS twice |
+
+A series stack of n equal devices is looked up as one device of width W/n at the table length, which keeps its inversion level, and its mismatch area is n·W·L. The transfer and offset benches will show how far that holds.
+
+## Order of the sizing
+
+1. RT is the smallest value that keeps RAMP - VT at 20 mV at Is,min at every corner, with the card's temperature coefficient applied.
+2. The input diodes and all copies of them are sized to their offset shares, the Is side at Is,min where its gm/ID is highest.
+3. The comparators are sized from their offset share at the lowest R, R1 and R2 from the headroom, and the two repeat until R settles. R is the largest value that keeps the lowest threshold 50 mV above the comparator floor and leaves the OTA gate level a 100 mV window at every corner, with the card's coefficient applied.
+4. C = G·Ir/R, drawn as n × n square MiM units on the grid. The gain of equation (4) is recomputed from the drawn C, the drawn R and Ir.
+5. Where the load of the armed comparator on its ramp passes 3 % of C, the input pairs move into their own p-well on the common source. Where that is not enough, the comparators take a larger share of the offset variance.
+6. The OTA gate level, the bias, the logic and every budget line follow. A budget that fails stops the sizing with a one-line error that names it, and nothing is written.
+
+## Budget lines
+
+The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit df4caba, on tables from `cti tables` at the same commit.
+
+| Line | SKY130 | SG13G2 | Limit |
+|---|---|---|---|
+| C per ramp, R, RT | 3.27 pF, 122.4 kOhm, 12.0 kOhm | 5.59 pF, 71.5 kOhm, 9.97 kOhm | |
+| G from equation (4) | 0.400 us/uA | 0.400 us/uA | 0.4 us/uA (specification) |
+| Offset 3 sigma at the lowest R (ff_hot, ff_cold) | 40.4 nA | 39.0 nA | 42.5 nA, 85 % of the 50 nA share |
+| Offset mean, allowance for dtau plus the approach charge difference | 7.5 nA | 7.7 nA | 15 nA |
+| Headroom at ss_cold with the card's coefficient | 1.0 mV above the guard | 120 mV (82 mV at ss_hot) | 0 or more |
+| Armed comparator load on RAMP | 0.51 % of C (ff_cold) | 2.96 % of C (ff_hot) | 3 % |
+| Power-down leakage at 85 C | 0.09 nA | 82 nA | 200 nA |
+| Hold after power-down (minimum reset, R4) | 0.42 us (ss_cold) | 0.36 us (ss_hot) | |
+| First conversion after release, Is,max | 3.94 us with the coefficient, 3.41 us without | 3.25 us | 5 us |
+| Conversion rate at the slowest corner | 268 kS/s | 337 kS/s | 200 kS/s |
+| Active supply current without the inputs and logic | 16 uA | 16 uA | 20 uA |
+| Re-arm margin at Is = 0, after switch drop and 3 sigma offset | 5.4 mV (ff_hot) | 6.5 mV (ff_hot) | more than 0 |
+| OTA gate level inside its window | 12.9 mV (sf_hot) | 22.3 mV (ss_hot) | more than 0 |
+
+The offset line refers the comparator offsets through the lowest R of the nine corners and the copy and R1/R2 mismatch to Ir (review finding R2), and adds the mismatch of the two ramps (review case S1). Half of the 15 nA mean allowance is kept for the trip delay difference of the comparators, 3 ns at G = 0.4 us/uA, which the sizing does not compute. The MiM mismatch of the two ramps is not in the tables and not in the line. The ramp load counts the gate of the armed comparator's ramp-side device. The drain junctions of the reset switch and the sink cascode on each ramp are not counted.
+
+## Against the first-cut values
+
+| Value | First cut | SKY130 | SG13G2 (first cut) | SG13G2 |
+|---|---|---|---|---|
+| R | about 110 kOhm | 122.4 kOhm (+11 %) | about 100 kOhm | 71.5 kOhm (-28 %) |
+| C | about 3.6 pF | 3.27 pF (-9 %) | about 4 pF | 5.59 pF (+40 %) |
+| RT | about 12 kOhm | 12.0 kOhm | | 9.97 kOhm |
+
+On SKY130 every value lies within 20 % of the first cut. On SG13G2, R and C differ by more than 20 %. The headroom line shows 120 mV to spare below the lowest threshold, so the comparator floor does not set R there. R is set by the OTA steering pair at Is,max (`resistance_limit_ohm` in the record, ss_hot). That pair must stay saturated with its drain at the lowest threshold while its plain tail copy keeps 50 mV above the PSP model's saturation voltage, and the OTA gate level needs its 100 mV window. C then follows from G·Ir/R.
+
+## Findings of the sizing
+
+- The res_xhigh_po card gives its body tc1 = -1.47e-3 - 5e-7·rs, which is -2.47e-3/K at the nominal sheet value and -2.62e-3/K at the high one. The architecture and review finding R3 quote -1.47e-3/K, the constant term alone. At ss_cold the resistors are therefore 18.2 % higher in silicon than in simulation, not 10.7 %. The sizing applies the whole expression, which costs 0.14 V of headroom at ss_cold and sets R on SKY130.
+- One ramp shared by both comparators cannot meet the RAMP load and offset budgets together. We give each comparator its own ramp (review case S1, described in the converter note).
+- On SG13G2 at 1.2 V, cascoded OTA tails leave no gate level that keeps them in compliance and the steering pairs saturated, so the tails are plain copies (review case S2). The comparator pair cannot stay saturated with its inputs at VDD, only up to the highest trip level plus the guard (review case S3).
