@@ -39,10 +39,11 @@ def test_kit_without_pdk_root_is_refused(monkeypatch):
         kits.load("sky130")
 
 
-def test_build_with_unknown_kit_fails_cleanly(root, tmp_path):
+@pytest.mark.parametrize("command", ["build", "tables"])
+def test_unknown_kit_fails_cleanly(root, tmp_path, command):
     out = tmp_path / "out"
     out.mkdir()
-    run = subprocess.run([sys.executable, "-m", "cti", "build", "--kit", "nokit", "--out", str(out)],
+    run = subprocess.run([sys.executable, "-m", "cti", command, "--kit", "nokit", "--out", str(out)],
                          cwd=root, capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert len(run.stderr.strip().splitlines()) == 1, run.stderr

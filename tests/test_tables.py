@@ -1,8 +1,6 @@
 import json
 import math
 import re
-import subprocess
-import sys
 from dataclasses import replace
 
 import numpy as np
@@ -343,18 +341,6 @@ def test_card_model_is_read_across_continuation_lines():
 
 
 # COMMAND
-
-def test_tables_with_unknown_kit_fails_cleanly(root, tmp_path):
-    out = tmp_path / "out"
-    out.mkdir()
-    run = subprocess.run([sys.executable, "-m", "cti", "tables", "--kit", "nokit", "--out", str(out)],
-                         cwd=root, capture_output=True, text=True, timeout=60)
-    assert run.returncode != 0
-    assert len(run.stderr.strip().splitlines()) == 1, run.stderr
-    assert "nokit" in run.stderr
-    assert run.stdout == ""
-    assert list(out.iterdir()) == []
-
 
 def test_failed_run_leaves_the_old_tables(tmp_path):
     kit = kits.load("sg13g2")
