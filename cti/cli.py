@@ -15,7 +15,7 @@ def main(argv=None):
                                                         "build/<kit>/gmid/")
     tables_command.add_argument("--kit", required=True)
     tables_command.add_argument("--out", default="build")
-    tables_command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one per core)")
+    tables_command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one per core this process may use)")
     tables_command.add_argument("--corners", nargs="+", metavar="CORNER",
                                 help="only these corners of the limits file, for quick looks and tests")
     size_command = commands.add_parser("size", help="size the converter of a typed specification into "

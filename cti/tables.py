@@ -569,7 +569,7 @@ def build(kit, out="build", jobs=None, corners=None, log=print):
     table_grid = grid(kit)
     runs = plan(kit, chosen)
     if jobs is None:
-        jobs = min(os.cpu_count() or 1, len(runs))
+        jobs = min(len(os.sched_getaffinity(0)), len(runs))
     if jobs < 1:
         raise TableError(f"--jobs must be at least 1, not {jobs}")
     version = ngspice_version()
