@@ -16,6 +16,21 @@ The figures below were measured at commit 70e8425 on the cell `cti_ramp`, with e
 
 The whole `.ci/run` on a clean clone of commit 5ecf7c6 with an empty HOME, pinned to two cores, took 20.2 s of wall time and 28.9 core-seconds. Of that, `make test` took 19 s, pytest 5 s and the `cti_converter` signoff run 13 s, which includes the planted fault and the slope bench at nine corners. The slope row gave -0.098 % to -0.085 % over the nine corners in that run, and the planted fault read +49.0 % to +49.2 %.
 
+## Tables and sizing
+
+The figures below were measured at commit 4a5ee52 with every command pinned to two cores (`taskset -c 0,1`) and timed by `/usr/bin/time`, with the machine otherwise idle. Core-seconds are user plus system time.
+
+| Work | Command | Wall s | Core-s |
+|---|---|---|---|
+| gm/ID tables, mismatch and passives of SKY130, 9 corners, 2 jobs | `cti tables --kit sky130` | 46.0 | 87.1 |
+| The same for SG13G2 | `cti tables --kit sg13g2` | 20.8 | 40.0 |
+| Sizing of the SKY130 default specification | `cti size specs/sky130_converter.toml` | 8.0 | 8.1 |
+| Sizing of the SG13G2 default specification | `cti size specs/sg13g2_converter.toml` | 15.9 | 16.0 |
+
+The tables take 127 core-seconds for both kits against the 450 of the architecture's estimate. On SKY130 most of it is the mismatch run, whose 1,000 device instances each load their own copy of the model (6 s to 10 s per corner). CI prints the wall time of each table run and each stage.
+
+The whole `.ci/run` on a clean clone of commit bfff48f with an empty HOME, pinned to two cores, took 3 min 42 s of wall time while other jobs shared the machine. In that run the SKY130 tables took 81 s, the SG13G2 tables 18 s, the two sizings 6 s and 19 s, pytest 82 s (288 passed, 1 listed miss) and the three signoff runs 12 s side by side. That run still started 8 table jobs on its two cores, which the commit above corrects.
+
 ## Not measured yet
 
-The offset sample (at most 1.5 s as one ngspice run) and the transfer run (20 s per corner in the estimate), which the architecture's review finding R6 asks us to measure first, do not exist yet because the converter netlist and its benches are not built. The time of `cti tables` for each kit belongs to the sizing work and is not measured yet either.
+The offset sample (at most 1.5 s as one ngspice run) and the transfer run (20 s per corner in the estimate), which the architecture's review finding R6 asks us to measure first, do not exist yet because the converter netlist and its benches are not built.
