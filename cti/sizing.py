@@ -341,7 +341,7 @@ class Sizing:
                 self.size_ramp_switch()
                 self.size_front()
                 self.size_steering()
-            except SizingError as error:
+            except (SizingError, BudgetError, gmid.TableError) as error:
                 failures.append(f"{label}: {error}")
                 continue
             load = self.ramp_load()
