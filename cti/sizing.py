@@ -18,6 +18,7 @@ DRIVE_WINDOW = 0.100            # V left for the OTA gate level between its two 
 SWITCH_DROP = 1e-3              # V, Ir through the reset switch (review case Q5)
 SUPPLY_SWITCH_DROP = 0.010      # V across the PMOS supply switch
 RAMP_LOAD_LIMIT = 0.03          # of C (review finding R7)
+TAIL_INL_LIMIT = 0.1            # % FS from the Is tail copy's ratio change over the range (review case T1)
 SETTLE_FRACTION = 0.05          # bias nodes that power-down moves set no copy ratio
 SIZING_SLACK = 0.98             # each share is sized to this part of its target
 SHARE_SETS = (                  # of the offset variance, tried in turn
@@ -54,6 +55,10 @@ SECOND_SOURCE = 0.75
 
 class SizingError(ValueError):
     pass
+
+
+class TailError(SizingError):
+    """A budget that the OTA tail form and the mirror gm/ID decide, whatever the pairs and shares."""
 
 
 @dataclass
@@ -272,6 +277,7 @@ class Sizing:
         self.resistors = {}
         self.levels = {}
         self.lines = {}
+        self.silicon = {}
 
     def add(self, device):
         if device.length < self.kit.min_length - 1e-9:
@@ -286,7 +292,9 @@ class Sizing:
         return self.tables.names()
 
     def silicon_factor(self, corner):
-        return self.tables.resistor_factor(corner) * self.tables.coefficient_factor(corner)
+        if corner not in self.silicon:
+            self.silicon[corner] = self.tables.resistor_factor(corner) * self.tables.coefficient_factor(corner)
+        return self.silicon[corner]
 
     def resistor(self, name, role, value, relative_sigma=None):
         """The narrowest of the kit's widths that gives segments of a fitted length and meets relative_sigma."""
@@ -323,13 +331,17 @@ class Sizing:
         }
 
     # THE FLOW
-    def run(self):
+    def run(self, attempts=None):
         # the input pairs go into their own p-well on the common source only where the load needs it, and
         # the comparators take a larger share of the offset where their load on RAMP needs smaller pairs
         failures = []
-        attempts = [(cascode, gm_id, shares, body) for cascode in (True, False) for gm_id in MIRROR_GM_IDS
-                    for shares in SHARE_SETS for body in ("VSS", "source")]
+        skipped = set()
+        if attempts is None:
+            attempts = [(cascode, gm_id, shares, body) for cascode in (True, False) for gm_id in MIRROR_GM_IDS
+                        for shares in SHARE_SETS for body in ("VSS", "source")]
         for cascode, gm_id, shares, body in attempts:
+            if (cascode, gm_id) in skipped:
+                continue
             self.devices, self.resistors, self.levels, self.lines = {}, {}, {}, {}
             self.tail_cascode, self.mirror_gm_id, self.shares, self.body = cascode, gm_id, shares, body
             label = f"{'cascoded' if cascode else 'plain'} OTA tails, mirrors at gm/ID {gm_id:g}, " \
@@ -341,8 +353,11 @@ class Sizing:
                 self.size_ramp_switch()
                 self.size_front()
                 self.size_steering()
+                self.check_tail_ratio()
             except (SizingError, BudgetError, gmid.TableError) as error:
                 failures.append(f"{label}: {error}")
+                if isinstance(error, TailError):
+                    skipped.add((cascode, gm_id))
                 continue
             load = self.ramp_load()
             if load["worst_fraction"] <= RAMP_LOAD_LIMIT:
@@ -434,20 +449,68 @@ class Sizing:
             self.add(plain(name, "nmos", "cascode", block, nmos, current, CASCODE_GM_ID, CASCODE_LENGTH,
                            self.grid, self.min_width, vds))
 
-        # drain level of the copies that NC must give, and the compliance of the OTA tails
-        self.levels["copy_vds_v"] = {}
+        self.size_cascode_gate()
+
+    def size_cascode_gate(self):
+        """NC from a long diode fed by Ir, whose VGS tops the cascodes' by the copies' drain room.
+
+        A diode instead of a resistor drop keeps NC free of the resistor's corner and temperature swing,
+        which ngspice does not show on res_xhigh_po (review case T2).
+        """
+        ir = self.spec.reference_current
+        vds = self.vdd / 3.0
+        copies = ("MSNK", "MT1", "MT2") if self.tail_cascode else ("MSNK",)
+        cascodes = [(name, self.devices[name].current) for name in ("MSNKC", "MT1C", "MT2C") if name in self.devices]
+        if "MT2C" in self.devices:
+            cascodes.append(("MT2C", self.spec.sense_current_min))
+        needed = {}
+        for corner in self.corners():
+            table = self.table("nmos", corner)
+            needed[corner] = max(at_bias(table, "VDSAT", self.devices[name], self.devices[name].current, vds)
+                                 for name in copies) + SATURATION_MARGIN
+
+        def drains(corner, gate):
+            table = self.table("nmos", corner)
+            top = max(table.vsb_axis)
+            levels = {}
+            for name, current in cascodes:
+                drain = needed[corner]
+                for _ in range(4):
+                    drain = gate - bias_vgs(table, self.devices[name], current, vds, min(max(drain, 0.0), top))
+                levels[name, current] = drain
+            return levels
+
+        best = None
+        for gm_id in [value / 2.0 for value in range(4, 25)]:
+            try:
+                diode = stacked("MNCD", "nmos", "diode", "bias", self.table("nmos"), ir, 0.0, self.min_width,
+                                self.grid, self.longest, vds, gm_id=gm_id)
+                gates = {corner: bias_vgs(self.table("nmos", corner), diode, ir, vds) for corner in self.corners()}
+                levels = {corner: drains(corner, gates[corner]) for corner in self.corners()}
+            except gmid.TableError:
+                continue
+            low = min(min(values.values()) - needed[corner] for corner, values in levels.items())
+            high = max(max(values.values()) - needed[corner] for corner, values in levels.items())
+            if low >= 0 and (best is None or high < best[0]):
+                best = (high, diode, gates, levels)
+        if best is None:
+            raise TailError("cascode gate budget: no diode fed by Ir keeps every copy out of triode at every corner")
+        _, diode, gates, levels = best
+        self.add(diode)
+        self.levels["cascode_gate_v"] = gates
+        self.levels["copy_vds_v"] = {corner: min(values.values()) for corner, values in levels.items()}
         self.levels["tail_compliance_v"] = {}
         for corner in self.corners():
             table = self.table("nmos", corner)
-            copy = max(at_bias(table, "VDSAT", self.devices[name], self.devices[name].current, vds)
-                       for name in ("MSNK", "MT1", "MT2"))
-            self.levels["copy_vds_v"][corner] = copy + SATURATION_MARGIN
             if self.tail_cascode:
-                cascode = max(at_bias(table, "VDSAT", self.devices[name], self.devices[name].current, vds, copy)
-                              for name in ("MT1C", "MT2C"))
-                self.levels["tail_compliance_v"][corner] = copy + 2.0 * SATURATION_MARGIN + cascode
+                compliance = 0.0
+                for (name, current), drain in levels[corner].items():
+                    if name in ("MT1C", "MT2C"):
+                        vdsat = at_bias(table, "VDSAT", self.devices[name], current, vds, min(drain, max(table.vsb_axis)))
+                        compliance = max(compliance, drain + vdsat + SATURATION_MARGIN)
             else:
-                self.levels["tail_compliance_v"][corner] = copy + SATURATION_MARGIN
+                compliance = needed[corner]
+            self.levels["tail_compliance_v"][corner] = compliance
 
     # RESET SWITCH
     def on_conductance(self, kind, length, corner):
@@ -560,6 +623,7 @@ class Sizing:
         parts["cascode"] = replace(plain("MCC", "pmos", "cascode", "comparator", pmos, fold, CASCODE_GM_ID,
                                          CASCODE_LENGTH, self.grid, self.min_width, vds), body="VDDP")
         parts["switch"] = self.switch("MCS", "nmos", "comparator", tail_current + second_tail)
+        parts["pull_down"] = replace(self.switch("MCOPD", "nmos", "comparator", 1e-9), role="pull-down")
         self.comparator_sigma = self.comparator_offset(NOMINAL)
 
     def first_stage_room(self, corner, pair, level, saturated=True):
@@ -595,7 +659,7 @@ class Sizing:
 
     def instantiate_comparators(self):
         names = {"input": "I", "tail": "T", "switch": "S", "fold": "F", "fold_tail": "TF", "source": "P",
-                 "cascode": "C", "mirror": "N"}
+                 "cascode": "C", "mirror": "N", "pull_down": "OPD"}
         paired = ("input", "fold", "source", "cascode", "mirror")
         for k in (1, 2):
             for part, letter in names.items():
@@ -832,7 +896,7 @@ class Sizing:
                 high = min(high, top_source + bias_vgs(table, device, current, vds, min(max(top_source, 0.0), top)))
             windows[corner] = (low, high)
             if high <= low:
-                raise SizingError(f"OTA drive budget at {corner}: no gate level keeps the tails in compliance "
+                raise TailError(f"OTA drive budget at {corner}: no gate level keeps the tails in compliance "
                                   f"and the pairs saturated ({low:.3f} V to {high:.3f} V)")
 
         # the level generator fed by Ir that stays farthest inside every window: two stacked diodes, one
@@ -861,7 +925,7 @@ class Sizing:
             for value in drops:
                 levels = {}
                 for corner, (low, high) in windows.items():
-                    level = base[corner] + value * self.tables.resistor_factor(corner)
+                    level = base[corner] + value * self.silicon_factor(corner)
                     levels[corner] = (level, min(level - low, high - level))
                 margin = min(entry[1] for entry in levels.values())
                 if best is None or margin > best[0]:
@@ -869,7 +933,7 @@ class Sizing:
         margin, form, devices, drop, levels = best
         self.levels["drive_window_v"] = {corner: list(window) for corner, window in windows.items()}
         if margin <= 0:
-            raise SizingError("OTA drive budget: no level generator fed by Ir stays inside the window at every corner")
+            raise TailError("OTA drive budget: no level generator fed by Ir stays inside the window at every corner")
         for device in devices:
             self.add(device)
         if drop > 0:
@@ -878,6 +942,58 @@ class Sizing:
         self.lines["ota_drive"] = {"generator": form, "worst_margin_v": margin,
                                    "worst_corner": budgets.worst({name: value[1] for name, value in levels.items()},
                                                                  min)[0]}
+
+    # TAIL RATIO OVER THE RANGE (review case T1)
+    def tail_drain(self, corner, current):
+        """Drain level of the Is tail copy at current: below its cascode, or below its steering pair."""
+        table = self.table("nmos", corner)
+        top = max(table.vsb_axis)
+        vds = self.vdd / 3.0
+        if self.tail_cascode:
+            gate, device = self.levels["cascode_gate_v"][corner], self.devices["MT2C"]
+        else:
+            gate, device = self.levels["drive_level_v"][corner], self.devices["MO2A"]
+        drain = self.levels["copy_vds_v"].get(corner, 0.3)
+        for _ in range(4):
+            drain = gate - bias_vgs(table, device, current, vds, min(max(drain, 0.0), top))
+        return drain
+
+    def check_tail_ratio(self):
+        """INL that the Is tail copy adds where its drain and its diode's drain move apart with Is.
+
+        The ratio is read from the table of one device at the table length, with the drain difference
+        split over the series stack, which behaves like one device of the stack's whole length.
+        """
+        spec = self.spec
+        copy = self.devices["MT2"]
+        points = [spec.sense_current_min + k * spec.full_scale / 10.0 for k in range(11)]
+        lines = {}
+        for corner in self.corners():
+            table = self.table("nmos", corner)
+            errors = []
+            for current in points:
+                gate = bias_vgs(table, copy, current, self.vdd / 3.0)
+                drain = self.tail_drain(corner, current)
+                if drain <= 0:
+                    raise TailError(f"tail ratio budget at {corner}: the Is tail copy has no drain room")
+                shift = (drain - gate) / copy.series
+                errors.append(table.value("ID", copy.length, gate, gate + shift) / table.value("ID", copy.length, gate, gate) - 1.0)
+            outputs = [(1.0 + error) * current for error, current in zip(errors, points)]
+            count = len(points)
+            mean_x = sum(points) / count
+            mean_y = sum(outputs) / count
+            slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(points, outputs)) / \
+                sum((x - mean_x) ** 2 for x in points)
+            residual = max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in zip(points, outputs))
+            lines[corner] = {"inl_pct_fs": 100.0 * residual / spec.full_scale,
+                             "ratio_change_pct": 100.0 * (max(errors) - min(errors)),
+                             "gain_change_pct": 100.0 * (slope - 1.0)}
+        corner, worst = budgets.worst({name: entry["inl_pct_fs"] for name, entry in lines.items()}, max)
+        self.lines["tail_ratio"] = {"worst_corner": corner, "inl_pct_fs": worst, "limit_pct_fs": TAIL_INL_LIMIT,
+                                    "tails": "cascoded" if self.tail_cascode else "plain", "corners": lines}
+        if worst > TAIL_INL_LIMIT:
+            raise TailError(f"tail ratio budget at {corner}: the Is tail copy adds {worst:.3f} % FS of INL "
+                              f"(at most {TAIL_INL_LIMIT:g} %)")
 
     # BIAS
     def size_bias(self):
@@ -893,13 +1009,7 @@ class Sizing:
         self.add(replace(diode, body="VDDP"))
         for name in ("MBPNC", "MBPGH"):
             self.add(replace(diode, name=name, role="mirror", body="VDDP"))
-        self.add(plain("MNCD", "nmos", "diode", "bias", nmos, ir, CASCODE_GM_ID, CASCODE_LENGTH, self.grid,
-                       self.min_width, vds))
-
-        # RNC lifts NC so that every copy keeps its drain level at the lowest R
-        lowest = min(self.tables.resistor_factor(corner) for corner in self.corners())
-        needed = max(self.levels["copy_vds_v"].values())
-        self.resistor("RNC", "bias", needed / (ir * lowest))
+        lowest = min(self.silicon_factor(corner) for corner in self.corners())
 
         # RBC sets the PMOS cascode gate below VBP by the drain room of the sources
         sources = self.devices["MC1PA"]
@@ -911,12 +1021,11 @@ class Sizing:
         self.add(self.switch("MPSW", "pmos", "bias", pmos_current))
         self.add(self.switch("MBNS", "nmos", "bias", ir))
         self.add(replace(self.switch("MNCPD", "nmos", "bias", ir), role="pull-down"))
-        levels = {}
-        for corner in self.corners():
-            table = self.table("nmos", corner)
-            device = self.devices["MNCD"]
-            levels[corner] = bias_vgs(table, device, ir, vds) + ir * self.resistance("RNC", corner)
-        self.levels["cascode_gate_v"] = levels
+        self.add(replace(self.switch("MVDDPPD", "nmos", "bias", ir), role="pull-down"))
+
+        # during the reset an extra copy of Ir pulls VT down by RT·Ir, which doubles the re-arm margin at Is = 0
+        self.add(replace(self.devices["MIR"], name="MTB", role="mirror", block="reset boost"))
+        self.add(self.switch("MTBS", "nmos", "reset boost", ir))
 
     # LOGIC
     def size_logic(self):
@@ -1008,16 +1117,25 @@ class Sizing:
             switch = self.devices["MRST"]
             drop = ir / (self.on_conductance("pmos", switch.length, corner) * switch.total_width)
             three_sigma = 3.0 * self.comparator_offset(corner)["sigma_v"]
+            pair = self.comparator["input"]
+            table = self.table("nmos", corner)
+            vsb = self.source_bias(corner, self.vdd, pair.current)
+            vds_at_top = bias_vgs(table, pair, pair.current, self.vdd / 2.0, vsb) \
+                - self.tables.resistance(self.load, corner) * self.tables.coefficient_factor(corner) * pair.current
             lines[corner] = {
                 "margin_at_is_min_v": budgets.rearm_margin(top, ir, spec.sense_current_min),
-                "margin_at_zero_v": budgets.rearm_margin(top, ir, 0.0) - drop - three_sigma,
+                "margin_at_zero_v": budgets.rearm_margin(top, 2.0 * ir, 0.0) - drop - three_sigma,
                 "switch_drop_v": drop, "comparator_three_sigma_v": three_sigma,
+                "first_stage_vds_at_vdd_v": vds_at_top,
             }
         corner, worst = budgets.worst({name: entry["margin_at_zero_v"] for name, entry in lines.items()}, min)
         low, at_min = budgets.worst({name: entry["margin_at_is_min_v"] for name, entry in lines.items()}, min)
         self.lines["rearm"] = {"worst_corner_at_zero": corner, "worst_margin_at_zero_v": worst,
                                "worst_corner_at_is_min": low, "worst_margin_at_is_min_v": at_min,
-                               "required_at_is_min_v": REARM_MARGIN, "corners": lines}
+                               "required_at_is_min_v": REARM_MARGIN,
+                               "note": "the margins count the reset boost, which adds RT·Ir while RESET is high "
+                                       "and PD is low; the margin at Is,min is the one without it",
+                               "corners": lines}
         if at_min < REARM_MARGIN * (1 - 1e-6):
             raise SizingError(f"re-arm budget at {low}: {at_min * 1e3:.1f} mV at Is,min")
         if worst <= 0:

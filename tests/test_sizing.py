@@ -135,10 +135,22 @@ def test_release_at_is_max_against_hand_calculation(sky130_record):
     assert sky130_record["budgets"]["release"]["simulated_at_5ua"]["time_us"] == pytest.approx(by_hand * 1e6, rel=1e-9)
 
 
+def pinned(record):
+    """The one attempt that the sizing of record chose, so that a test need not retry the others."""
+    choices = record["choices"]
+    body = "VSS" if choices["input_pair_body"] == "VSS" else "source"
+    return [(choices["ota_tails"] == "cascoded", choices["mirror_gm_id"], choices["offset_shares"], body)]
+
+
+def test_pinned_attempt_gives_the_same_record(sky130_spec, sky130_tables, sky130_record):
+    again = sizing.Sizing(sky130_spec, sky130_tables.kit, sky130_tables).run(pinned(sky130_record))
+    assert again == sky130_record
+
+
 # PICKING ORDER
 def test_corner_order_does_not_change_the_sizing(sky130_spec, sky130_tables, sky130_record):
     reversed_tables = dataclasses.replace(sky130_tables, corners=list(reversed(sky130_tables.corners)))
-    again = sizing.Sizing(sky130_spec, reversed_tables.kit, reversed_tables).run()
+    again = sizing.Sizing(sky130_spec, reversed_tables.kit, reversed_tables).run(pinned(sky130_record))
     assert again["devices"] == sky130_record["devices"]
     assert again["resistors"]["R1"]["value_ohm"] == sky130_record["resistors"]["R1"]["value_ohm"]
     for line in ("offset", "headroom", "ramp_load", "powerdown_leakage", "release", "rate"):
@@ -148,8 +160,8 @@ def test_corner_order_does_not_change_the_sizing(sky130_spec, sky130_tables, sky
 
 
 # LIMITS, JUST PAST EACH ONE
-def sized(spec, tables, **changes):
-    return sizing.Sizing(dataclasses.replace(spec, **changes), tables.kit, tables).run()
+def sized(spec, tables, record, **changes):
+    return sizing.Sizing(dataclasses.replace(spec, **changes), tables.kit, tables).run(pinned(record))
 
 
 @pytest.mark.parametrize("field, line, key, scale", [
@@ -158,23 +170,23 @@ def sized(spec, tables, **changes):
 ])
 def test_upper_limits_just_past_the_figure(sky130_spec, sky130_tables, sky130_record, field, line, key, scale):
     figure = sky130_record["budgets"][line][key] * scale
-    sized(sky130_spec, sky130_tables, **{field: figure * 1.001})
+    sized(sky130_spec, sky130_tables, sky130_record, **{field: figure * 1.001})
     with pytest.raises(sizing.SizingError, match=line.split("_")[0].replace("powerdown", "power-down")):
-        sized(sky130_spec, sky130_tables, **{field: figure * 0.999})
+        sized(sky130_spec, sky130_tables, sky130_record, **{field: figure * 0.999})
 
 
 def test_rate_just_past_the_figure(sky130_spec, sky130_tables, sky130_record):
     rate = sky130_record["budgets"]["rate"]["rate_ksps"] * 1e3
-    sized(sky130_spec, sky130_tables, conversion_rate_min=rate * 0.999)
+    sized(sky130_spec, sky130_tables, sky130_record, conversion_rate_min=rate * 0.999)
     with pytest.raises(sizing.SizingError, match="conversion rate"):
-        sized(sky130_spec, sky130_tables, conversion_rate_min=rate * 1.001)
+        sized(sky130_spec, sky130_tables, sky130_record, conversion_rate_min=rate * 1.001)
 
 
 def test_active_current_just_past_the_figure(sky130_spec, sky130_tables, sky130_record):
     total = sky130_record["budgets"]["active_current"]["total_ua"] * 1e-6
-    sized(sky130_spec, sky130_tables, active_current_max=total * 1.001)
+    sized(sky130_spec, sky130_tables, sky130_record, active_current_max=total * 1.001)
     with pytest.raises(sizing.SizingError, match="active current"):
-        sized(sky130_spec, sky130_tables, active_current_max=total * 0.999)
+        sized(sky130_spec, sky130_tables, sky130_record, active_current_max=total * 0.999)
 
 
 # THE COMMAND
