@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Only the ramp generator cell ``cti_ramp`` is built today, so most of the tests and runs below are not built yet and stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Only the ramp generator cell ``cti_ramp`` is built today, so most of the tests and runs below are not built yet and stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. During the reset both thresholds sit at VT, so a comparator reports armed only once RAMP is above VT by more than its offset. VDD - VT = RT·(Ir + Is) is 23 mV at Is,min with low RT, but at Is = 0 (an open IS channel) it is only RT·Ir, 12 mV nominal and 10.2 mV with low RT. If the ramp sink stays on during the reset, the PMOS reset switch also drops Ir·Ron, a guess of 5 mV to 10 mV at SS -40 C. A 3-sigma comparator offset of 3.6 mV then leaves a few mV or nothing. With this change a latch that does not clear holds the reset for ever, where the earlier rule gave a false pulse. The own bench "Is = 0 gives no OUT pulse" passes on a hung block.
      - No row would show it.
      - Size the reset switch so that Ir·Ron stays below about 1 mV at SS -40 C (a guess of 10 um by 0.25 um), or turn the ramp sink off while RESET is high. The sizing checks RAMP - VT at Is = 0 against the switch drop and the 3-sigma offset at every corner. The Is = 0 bench also requires EOC at the expected rate, because at Is = 0 a conversion ends at t1 (about 0.44 us at tt).
-     - Partly in place. The re-arm line of the design record gives RAMP - VT at Is = 0 less the reset switch drop and the 3-sigma comparator offset at every corner (5.4 mV at ff_hot on SKY130, from ``cti size`` at commit df4caba). The Is = 0 bench of ``cti check`` with an EOC count is not built yet.
+     - Partly in place. The re-arm line of the design record gives RAMP - VT at Is = 0 with the reset boost of case T3, less the reset switch drop and the 3-sigma comparator offset, at every corner (14.3 mV at ff_hot on SKY130, from ``cti size`` at commit 89098fe). The Is = 0 bench of ``cti check`` with an EOC count is not built yet.
    * - Q6
      - By reasoning. The planted half-width input device gives an offset near 5 % FS, which is 17.5 mV at the thresholds with low R. If its sign works against re-arming, only about 5 mV of the 23 mV margin at Is,min with low RT is left, before the switch drop of Q5. The fault copy can then hang on the transfer bench at the ff corners and deliver no figure at all. Which sign the patch produces is a guess.
      - Minor.
@@ -136,7 +136,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The same minimum time ends every reset and the hold after PD. If the hold must be 1.5 us to meet Q10, every conversion at Is,max at SS takes about 2.93 us plus 1.5 us, which is 226 kS/s, where the plan's 0.2 us reset gave about 320 kS/s. A 2.0 us hold gives 203 kS/s. In silicon the card's coefficient lengthens t2 to about 3.2 us at SS -40 C, and a 2.0 us hold then gives 193 kS/s, which runs with the flat R of the models do not show.
      - Risk to the stretch rate row.
      - The sizing gives two times, a short reset for every conversion (RAMP recharge and comparator recovery, about 0.2 us) and a longer hold after PD and after the supply detector of Q2. Each is checked against its own row.
-     - Partly in place. The design record holds both times (0.42 us hold and 0.22 us reset at ss_cold on SKY130, from ``cti size`` at commit df4caba) and a rate line with and without the coefficient. The rate row (``transfer.rate_ksps``) at ss_cold and the crossing run with R scaled by the coefficient (``release1:study:crossings``) are not built yet.
+     - Partly in place. The design record holds both times (0.42 us hold and 0.22 us reset at ss_cold on SKY130, from ``cti size`` at commit 89098fe) and a rate line with and without the coefficient. The rate row (``transfer.rate_ksps``) at ss_cold and the crossing run with R scaled by the coefficient (``release1:study:crossings``) are not built yet.
    * - Q12
      - By reasoning. The figure takes the first OUT pulse after release and passes over conversions that end with EOC but no pulse. If the first conversion at Is,min swaps its trip order (the Is tail copy more than 20 % behind the Ir copy at t1, or a stale T2 as in Q1), it reports Is at or below Ir, and the figure moves on to the second conversion. At SS with high R and C a conversion at Is,min takes about 0.8 us plus the reset, so the second pulse ends before 5 us for any hold below about 1.7 us, and the larger time still comes from the first pulse at Is,max. The row passes with the first reading lost.
      - Risk to the release row.
@@ -172,3 +172,58 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - No row would show it.
      - Each deselected pad is steered into a dummy NMOS diode like the IS and IR input, so it waits near the operating level, which also makes the pad-source rule unnecessary. The cost is the deselected source currents, 18 uA for both muxes. Otherwise the datasheet asks for a select change under PD, or for the first conversion after it to be dropped.
      - Not built yet. A channel-switch bench of the mux and converter with the extracted pad capacitance plus a sensor load, which checks the first and second pulse after a select change.
+   * - S1
+     - Found by the sizing from the SKY130 tables. With one ramp for both comparators, comparator 1's tail is held by its TH1 side after its trip, so the gate of its ramp-side device no longer follows the ramp, with or without its own p-well. About 4 fF/um² over the 60 um² to 80 um² that the offset budget needs loads the ramp with 7 % to 10 % of C between t1 and t2, against the 3 % of R7. The charge that comparator 2 draws as the ramp closes in on TH2 (about 9 fC) delays t2 but not t1, which is 23 nA of mean offset against the 15 nA allowance.
+     - Stops the gain, INL and offset rows.
+     - Each comparator gets its own ramp, RAMP for comparator 2 and RAMPR for comparator 1, each with its own MiM array, cascoded sink and reset switch. The charge near each trip then delays both trips alike, and only the armed comparator 2's far load stays in dt (0.51 % of C on SKY130). The mismatch of the two ramps' C/I adds an offset term d·Ir·(1 + 2·RT/R), which the sizing budgets. The rule is in "CTI converter", section "Two ramps".
+     - The ramp load and offset lines of the design record, and ``tests/test_budgets.py`` for the ramp term against a hand calculation. The gain, INL and offset rows on both ramps are listed as ``cti_converter:spec:gain``, ``inl`` and ``offset``.
+   * - S2
+     - Found by the sizing. On SG13G2 at 1.2 V the PSP saturation voltage of a cascoded tail copy (0.45 V to 0.6 V) leaves no gate level that keeps the tail in compliance and the steering pair saturated with its drain at the lowest threshold. On SKY130 the same happens at the hot corners once NC comes from a diode (case T2).
+     - Stops the sizing.
+     - The OTA tails are plain copies on both kits. Their drain is static within a conversion but moves with Is, so the sizing bounds the INL from the Is tail's ratio change (case T1).
+     - The tail ratio line of the design record (0.007 % FS on SKY130 and 0.043 % FS on SG13G2 against 0.1 %, from ``cti size`` at commit 89098fe). The INL row is listed as ``cti_converter:spec:inl``.
+   * - S3
+     - Found by the sizing. On SG13G2 no input gm/ID leaves the resistor load of the first comparator stage a drop that keeps a gain of 4 with its inputs at VDD by the PSP saturation voltage.
+     - Risk to the re-arm on SG13G2.
+     - The pair is saturated up to the highest trip level plus the guard, and at VDD it only conducts (gain about 2.3 at tt). The reset boost of case T3 doubles the overdrive at the re-arm.
+     - A strict expected failure in ``tests/test_sizing.py``, listed in ``tests/misses.md``. The re-arm bench on SG13G2 is not built yet (``release1:sg13g2:tables_sizing_benches``).
+   * - T1
+     - Reviewer, with own decks at chosen sizes. The Is tail copy's ratio to its diode changes with Is, because its drain falls (gate level less the pair's VGS, or NC less the cascode's VGS) while the diode's rises. In the reviewer's decks this gave 0.16 % to 0.35 % FS of INL on SG13G2 and 0.21 % to 0.63 % FS on SKY130 with a cascoded tail at ff_hot, and moved the zero by 6 nA to 30 nA.
+     - High. The INL row can fail at hot corners.
+     - The sizing reads the ratio change from the tables at the copy's own drain level and the diode's, at 11 points over the range and every corner, and stops above 0.1 % FS of INL. It prefers cascoded tails and takes plain ones where the gate level finds no window.
+     - The tail ratio line of the design record. The transfer bench at ff_hot, sf_hot and ss_hot is listed as ``cti_converter:spec:inl``.
+   * - T2
+     - Reviewer, from the card and own decks. RNC, RBC and the first-stage loads are res_xhigh_po too, and move +17.8 % at -40 C and -13.4 % at 85 C in silicon, which ngspice does not show. A resistor drop of about 0.6 V under NC falls by about 80 mV at 85 C, which raised the INL of case T1 from 0.21 % to 0.63 % FS at ff_hot in the reviewer's deck.
+     - High, in silicon only.
+     - NC comes from a long diode fed by Ir. The sizing applies the card's coefficient to every res_xhigh_po level (VBPC, the first-stage drop, the OTA gate level where a resistor sets it). The crossing study swaps every kit resistor body for a plain resistor with the card's tc1 and tc2.
+     - The cascode gate and headroom lines of the design record. The crossing study is listed as ``release1:study:crossings``.
+   * - T3
+     - Reviewer, with own decks. On SG13G2 the first-stage gain at VDD falls at the hot corners (1.5 at ff_hot for a saturated load, 0.28 for a load in triode), where the re-arm margin at Is = 0 is also smallest (9.1 mV, 6.5 mV after 3 sigma of comparator offset). A comparator that never reports armed leaves its latch set and RESET high, so the block stalls on an open channel and a PD toggle does not clear it.
+     - High with a load in triode, medium otherwise.
+     - During the reset an extra copy of Ir pulls VT down by RT·Ir while PD is low, which doubles the re-arm margin at Is = 0 (14.3 mV on SKY130 and 15.6 mV on SG13G2 after switch drop and 3 sigma). The re-arm line also gives the first-stage VDS at VDD at every corner with the card's coefficient.
+     - The re-arm line of the design record. One Is = 0 conversion in each of the 40 offset samples on both kits, because the Is = 0 and VDD-ramp benches run without mismatch. Not built yet (``cti_converter:spec:offset``).
+   * - T4
+     - Reviewer, by hand. Extracted capacitance that differs between RAMP and RAMPR gives a fixed offset of 0.37 nA per fF on SKY130 and 0.23 nA per fF on SG13G2. A 20 fF difference takes the 7.5 nA kept for the trip delay difference.
+     - Medium.
+     - Both arrays and their routes are drawn as mirror images with VSS on the plate with the larger parasitic, and the extracted difference is recorded with a 5 fF limit.
+     - Not built yet. The extraction line and the offset row on the extracted netlist come with the converter layout (``release1:cell:cti_converter``).
+   * - T5
+     - Reviewer, by hand. G follows RAMP, so a halved RAMPR alone moves the gain row by only +RT/(2R), about 4.9 %, which passes 5 %, while it moves the offset row by 16 % FS.
+     - Low.
+     - The halved-capacitor fault is planted on RAMP (or on the shared ramp cell), and a fault on RAMPR is expected to fail the offset row.
+     - Not built yet (``release1:fault:halved_ramp_capacitor``).
+   * - T6
+     - Reviewer, a guess with an own deck. In power-down the comparator outputs and VDDP float into logic gates. A minimum SKY130 inverter at ff_hot draws 5.5 uA with 0.9 V at its input and over 200 nA for inputs from about 0.5 V to 1.2 V.
+     - Medium, against the power-down row.
+     - VDDP, NC and both comparator outputs are pulled to VSS while PD is high (MVDDPPD, MNCPD, MCkOPD in the design record).
+     - The power-down bench from an operating point at ff_hot with a check that every gate input sits at a rail. Not built yet (``cti_converter:spec:pd_current``).
+   * - T7
+     - Reviewer, by hand. Plain tails have no cascode gate to cut. A source switch at the 10 mV rule would lower the Is copy by 4.6 % at Is,max and 2.2 % at Is,min, about 0.4 % FS of INL, and a drain switch would use up to 10 mV of the gate-level window.
+     - Medium.
+     - Power-down takes the OTA gate level, fed from VDDP, to VSS, with no device in series with the tails. The leakage line counts the steering pairs as the cut devices.
+     - The power-down leakage line of the design record and the INL row (``cti_converter:spec:inl``).
+   * - T8
+     - Reviewer, by hand. A first-stage p-well tied to VSS instead of the common source raises the armed load to 2 % to 4 % of C, which the gain row alone passes. A guard-ring check and fault that name one array leave RAMPR unchecked.
+     - Low.
+     - LVS compares the p-well body terminal, and the own layout check covers the guard ring of every MiM array.
+     - Not built yet (``release1:cell:cti_converter`` and ``release1:check:layout``).

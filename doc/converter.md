@@ -12,14 +12,22 @@ The device names are those of the design record. Sizes, levels and the budget li
 |---|---|---|
 | Input diodes | MIR, MIS | NMOS diodes at IR and IS, each a series stack of long devices; their gates NR and NS stay biased in power-down |
 | Ramps | MSNK, MSNKC, MRST, RAMP array; MSNKR, MSNKRC, MRSTR, RAMPR array | Cascoded copies of NR discharge each MiM array, a PMOS switch holds it at VDD during the reset |
-| OTAs | MO1A/B on MT1 (MT1C), MO2A/B on MT2 (MT2C) | NMOS pairs steer a copy of Ir or Is through R1 or R2 from VT; RT ties VT to VDD |
+| OTAs | MO1A/B on MT1, MO2A/B on MT2 | NMOS pairs steer a copy of Ir or Is through R1 or R2 from VT; RT ties VT to VDD |
 | Comparators | MCkIA/B, RLkA/B, MCkT, MCkS; MCkFA/B, MCkTF, MCkPA/B, MCkCA/B, MCkNA/B | A resistor-loaded NMOS pair, then a folded cascode with a single-ended output |
-| Bias | MBN, MBNS, MBP, MBPNC, MBPGH, RBC, MNCD, RNC, MNCPD, MPSW, MGHA/B or RGH | PMOS gate VBP and cascode gate VBPC, the NMOS cascode gate NC, and the high level of the OTA gate drive |
+| Bias | MBN, MBNS, MBP, MBPNC, MBPGH, RBC, MNCD, MNCPD, MPSW, MVDDPPD, MGHA/B or RGH | PMOS gate VBP and cascode gate VBPC, the NMOS cascode gate NC from the long diode MNCD, and the high level of the OTA gate drive |
+| Reset boost | MTB, MTBS | A copy of Ir that pulls VT down by RT·Ir while RESET is high and PD is low |
+| Power-down pull-downs | MNCPD, MVDDPPD, MCkOPD | NC, VDDP and each comparator output to VSS while PD is high |
 | Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset timer, OUT and EOC |
 
 The first comparator stage is an NMOS pair whose drains carry res_xhigh_po loads from VDD. Its load drop is set so that the pair stays saturated with both inputs at VDD, which the re-arm during the reset needs, and its gain (about 7.6 on SKY130) divides the offset of the folded-cascode second stage. A PMOS-loaded five-transistor stage cannot take an input near VDD, because the PMOS diode alone needs 1.0 V to 1.15 V. The PMOS sources and cascodes of the second stage and every PMOS bias copy sit on VDDP, a rail that the supply switch MPSW cuts in power-down.
 
-Where the RAMP load needs it, the first-stage pair sits in its own p-well tied to its common source (body CkTAIL in the record), so that its gate capacitance follows the ramp while the comparator is armed. The sizing chooses this on SKY130.
+Where the RAMP load needs it, the first-stage pair sits in its own p-well tied to its common source (body CkTAIL in the record), so that its gate capacitance follows the ramp while the comparator is armed. The sizing chooses this on SKY130. LVS must compare that body terminal, because a p-well tied to VSS instead raises the armed load to 2 % to 4 % of C, which the gain row alone would pass (review case T8).
+
+NC comes from a long diode fed by Ir rather than from a diode on a resistor. The sizing applies the card's temperature coefficient to every res_xhigh_po level, and a resistor drop under NC would move by +18 % at -40 C and -13 % at 85 C in silicon, which ngspice does not show (review case T2).
+
+The OTA tails are plain copies on both kits. With NC from a diode, a cascoded tail's compliance rises at the hot corners to where no gate level keeps it and the steering pair saturated, so the sizing takes the plain form. A plain tail's drain sits at the gate level less the pair's VGS and does not move during a conversion. Its ratio to the input diode still changes with Is, because its drain falls and the diode's rises as Is grows. The sizing bounds the INL this adds at 0.1 % FS from the tables (review case T1). Power-down cuts the plain tails by taking the OTA gate level, which VDDP feeds, to VSS, with no device in series (review case T7).
+
+During the reset an extra copy of Ir (MTB through the switch MTBS, on while RESET is high and PD is low) pulls VT down by RT·Ir. This doubles the re-arm margin at Is = 0, where an open channel would otherwise leave only RT·Ir, and costs 1 uA during the reset only (review case T3). In power-down NC, VDDP and both comparator outputs are pulled to VSS, so that no logic gate sees a floating input (review case T6).
 
 ## Two ramps
 
@@ -30,14 +38,15 @@ One ramp shared by both comparators does not meet the RAMP load budget of 3 % of
 - A relative mismatch d of C/I between the two ramps shifts the zero of equation (4) by d·Ir·(1 + 2·RT/R). Both sinks copy the same diode, so d is the square root of 2 times the mismatch of one copy. The sizing budgets this term beside the copies and R1/R2. The MiM mismatch of the two arrays is not in the tables and is not budgeted.
 - G follows the C/I of RAMP, so the gain row takes the designed MiM and the wiring capacitance of RAMP, as the figure definition states. RAMPR is labelled in the top cell beside RAMP, VT, TH1 and TH2.
 - The cost is a second MiM array of the same size and 1 uA more supply current.
+- Wiring capacitance that differs between RAMP and RAMPR is a fixed offset of 0.37 nA per fF on SKY130 (review case T4). Both arrays and their routes are drawn as mirror images, and the extracted difference is to be recorded with a 5 fF limit. The plate with the larger parasitic goes to VSS.
+- A fault on RAMPR alone barely moves the gain row, because G follows RAMP (a halved RAMPR gives +RT/(2R), about 4.9 %). The halved-capacitor fault is therefore planted on RAMP or on both, and a fault on RAMPR is expected to fail the offset row (review case T5). The own layout check covers the guard rings of both arrays (T8).
 
 ## SG13G2
 
-At 1.2 V the SG13G2 converter keeps the same blocks with three changes that the sizing makes on its own and writes into the record under `choices`.
+At 1.2 V the SG13G2 converter keeps the same blocks with two more changes that the sizing makes on its own and writes into the record under `choices`. The plain OTA tails of both kits (review case S2) were first forced by SG13G2, where the PSP model's saturation voltage of a cascoded copy (0.45 V to 0.6 V) leaves no gate level for the steering pairs at 1.2 V.
 
-- The OTA tails are plain copies without cascodes, because the PSP model's saturation voltage of a cascoded copy (0.45 V to 0.6 V) leaves no gate level for the steering pairs at 1.2 V. The tail's drain level is set by the gate level and the pair's VGS, so it does not move during a conversion. It moves with Is by the change of VGS over the range, and the copy ratio with it, which the transfer bench will show as gain and INL (review case S2).
 - R is set by the steering pairs, not by the comparator floor. R near 72 kOhm and C near 5.6 pF replace the first-cut 100 kOhm and 4 pF.
-- The first-stage pair is saturated up to the highest trip level plus the 50 mV guard, not up to VDD. At VDD, during the re-arm, it only conducts forward with a gain of about 2.3 at tt (review case S3). Whether it still reports armed at every corner needs the re-arm bench.
+- The first-stage pair is saturated up to the highest trip level plus the 50 mV guard, not up to VDD. At VDD, during the re-arm, it only conducts forward with a gain of about 2.3 at tt (review case S3). Whether it still reports armed at every corner, under mismatch, needs the re-arm bench and an Is = 0 conversion in each offset sample (review case T3).
 
 ## Reset and latches
 

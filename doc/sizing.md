@@ -17,6 +17,7 @@
 | Role | Target | Length | Width |
 |---|---|---|---|
 | Input diode, copy, ramp sink | gm/ID 6 (9 or 12 where the supply needs it) | 8 um, stacked in series | to the copy and ramp shares of the offset |
+| Cascode gate diode | the gm/ID whose VGS tops the cascodes' by the copies' drain room at every corner | 8 um, stacked | from the table at Ir |
 | Cascode, folded cascode | gm/ID 15 | 1 um | from the table at its current |
 | Comparator input pair | gm/ID 24, lower where the load drop needs it | shortest table length that reaches the offset area | raised to the offset area |
 | OTA steering pair | gm/ID 12 | 1 um | from the table at Ir or Is,max |
@@ -33,27 +34,29 @@ A series stack of n equal devices is looked up as one device of width W/n at the
 3. The comparators are sized from their offset share at the lowest R, R1 and R2 from the headroom, and the two repeat until R settles. R is the largest value that keeps the lowest threshold 50 mV above the comparator floor and leaves the OTA gate level a 100 mV window at every corner, with the card's coefficient applied.
 4. C = G·Ir/R, drawn as n × n square MiM units on the grid. The gain of equation (4) is recomputed from the drawn C, the drawn R and Ir.
 5. Where the load of the armed comparator on its ramp passes 3 % of C, the input pairs move into their own p-well on the common source. Where that is not enough, the comparators take a larger share of the offset variance.
-6. The OTA gate level, the bias, the logic and every budget line follow. A budget that fails stops the sizing with a one-line error that names it, and nothing is written.
+6. The OTA steering pairs and their gate level follow. Cascoded OTA tails are tried first, and plain ones where the gate level finds no window. The Is tail copy's ratio change over the range is read from the tables at its own drain level and its diode's, with the drain difference split over the series stack, and must add no more than 0.1 % FS of INL.
+7. The bias, the logic and every budget line follow. A budget that fails stops the sizing with a one-line error that names it, and nothing is written.
 
 ## Budget lines
 
-The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit df4caba, on tables from `cti tables` at the same commit.
+The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit 89098fe, on tables from `cti tables` at the same commit.
 
 | Line | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
-| C per ramp, R, RT | 3.27 pF, 122.4 kOhm, 12.0 kOhm | 5.59 pF, 71.5 kOhm, 9.97 kOhm | |
+| C per ramp, R, RT | 3.27 pF, 122.4 kOhm, 12.0 kOhm | 5.59 pF, 71.6 kOhm, 9.97 kOhm | |
 | G from equation (4) | 0.400 us/uA | 0.400 us/uA | 0.4 us/uA (specification) |
 | Offset 3 sigma at the lowest R (ff_hot, ff_cold) | 40.4 nA | 39.0 nA | 42.5 nA, 85 % of the 50 nA share |
 | Offset mean, allowance for dtau plus the approach charge difference | 7.5 nA | 7.7 nA | 15 nA |
 | Headroom at ss_cold with the card's coefficient | 1.0 mV above the guard | 120 mV (82 mV at ss_hot) | 0 or more |
 | Armed comparator load on RAMP | 0.51 % of C (ff_cold) | 2.96 % of C (ff_hot) | 3 % |
-| Power-down leakage at 85 C | 0.09 nA | 82 nA | 200 nA |
+| INL from the Is tail copy's ratio change | 0.007 % FS (sf_hot) | 0.043 % FS (ff_hot) | 0.1 % FS |
+| Power-down leakage at 85 C | 0.08 nA | 83 nA | 200 nA |
 | Hold after power-down (minimum reset, R4) | 0.42 us (ss_cold) | 0.36 us (ss_hot) | |
 | First conversion after release, Is,max | 3.94 us with the coefficient, 3.41 us without | 3.25 us | 5 us |
 | Conversion rate at the slowest corner | 268 kS/s | 337 kS/s | 200 kS/s |
 | Active supply current without the inputs and logic | 16 uA | 16 uA | 20 uA |
-| Re-arm margin at Is = 0, after switch drop and 3 sigma offset | 5.4 mV (ff_hot) | 6.5 mV (ff_hot) | more than 0 |
-| OTA gate level inside its window | 12.9 mV (sf_hot) | 22.3 mV (ss_hot) | more than 0 |
+| Re-arm margin at Is = 0 with the reset boost, after switch drop and 3 sigma offset | 14.3 mV (ff_hot) | 15.6 mV (ff_hot) | more than 0 |
+| OTA gate level inside its window | 106 mV (ss_cold) | 22.2 mV (ss_hot) | more than 0 |
 
 The offset line refers the comparator offsets through the lowest R of the nine corners and the copy and R1/R2 mismatch to Ir (review finding R2), and adds the mismatch of the two ramps (review case S1). Half of the 15 nA mean allowance is kept for the trip delay difference of the comparators, 3 ns at G = 0.4 us/uA, which the sizing does not compute. The MiM mismatch of the two ramps is not in the tables and not in the line. The ramp load counts the gate of the armed comparator's ramp-side device. The drain junctions of the reset switch and the sink cascode on each ramp are not counted.
 
@@ -61,7 +64,7 @@ The offset line refers the comparator offsets through the lowest R of the nine c
 
 | Value | First cut | SKY130 | SG13G2 (first cut) | SG13G2 |
 |---|---|---|---|---|
-| R | about 110 kOhm | 122.4 kOhm (+11 %) | about 100 kOhm | 71.5 kOhm (-28 %) |
+| R | about 110 kOhm | 122.4 kOhm (+11 %) | about 100 kOhm | 71.6 kOhm (-28 %) |
 | C | about 3.6 pF | 3.27 pF (-9 %) | about 4 pF | 5.59 pF (+40 %) |
 | RT | about 12 kOhm | 12.0 kOhm | | 9.97 kOhm |
 
@@ -71,4 +74,5 @@ On SKY130 every value lies within 20 % of the first cut. On SG13G2, R and C diff
 
 - The res_xhigh_po card gives its body tc1 = -1.47e-3 - 5e-7·rs, which is -2.47e-3/K at the nominal sheet value and -2.62e-3/K at the high one. The architecture and review finding R3 quote -1.47e-3/K, the constant term alone. At ss_cold the resistors are therefore 18.2 % higher in silicon than in simulation, not 10.7 %. The sizing applies the whole expression, which costs 0.14 V of headroom at ss_cold and sets R on SKY130.
 - One ramp shared by both comparators cannot meet the RAMP load and offset budgets together. We give each comparator its own ramp (review case S1, described in the converter note).
-- On SG13G2 at 1.2 V, cascoded OTA tails leave no gate level that keeps them in compliance and the steering pairs saturated, so the tails are plain copies (review case S2). The comparator pair cannot stay saturated with its inputs at VDD, only up to the highest trip level plus the guard (review case S3).
+- Cascoded OTA tails leave no gate level that keeps them in compliance and the steering pairs saturated on SG13G2 at 1.2 V, and on SKY130 once NC comes from a diode, so the tails are plain copies on both kits (review case S2). On SG13G2 the comparator pair cannot stay saturated with its inputs at VDD, only up to the highest trip level plus the guard (review case S3).
+- The resistor levels (VBPC, the first-stage drop and, on SG13G2, the OTA gate level) are sized with the card's coefficient at every corner, and NC comes from a diode (review case T2). The offset line is a simulation figure with a flat R. In silicon the first-stage gain falls at 85 C and the offset at ff_hot rises by a few nA, which the crossing study will show with the resistors scaled.
