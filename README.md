@@ -2,7 +2,7 @@
 
 `cti` turns a typed specification into a differential current-to-time interval converter on SKY130 and SG13G2, and draws the 4:1 analog input mux that sits in front of it. The converter discharges two equal on-chip MiM capacitors with cascoded copies of the reference current Ir and compares each falling ramp with a threshold that an OTA places R·Ir or R·Is below a common top node. The pulse between the two trips is dt = (C·R/Ir)·(Is - Ir), equation (4) of "Differential current-to-time interval converter for current-mode sensors" (section II). Every view (SPICE, GDS and the device record) is written from one device list, and the layout is drawn with klayout.db from our own primitives.
 
-Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), and draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink. The converter netlist and layout, the mux and the benches are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md` and the sizing in `doc/sizing.md`.
+Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), and draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink. The ramp cell is still drawn from fixed first-cut sizes rather than from the design record, which comes with the converter netlist. The converter netlist and layout, the mux and the benches are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md` and the sizing in `doc/sizing.md`.
 
 ## Prerequisites
 
@@ -46,11 +46,12 @@ The tables are MATLAB structs in the layout of the gm/ID starter kit, because py
 
 | Path | Contents |
 |---|---|
-| `cti/` | the tool: kit files, device lists, SPICE writer, layout primitives and cells |
+| `cti/` | the tool: kit files, typed specification, tables, sizing, device lists, SPICE writer, layout primitives and cells |
+| `specs/` | the default typed specifications of both kits |
 | `benches/` | ngspice benches and their figure scripts |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest suites, `cases/` for inputs we write, `faults/` for planted patches |
-| `doc/` | design review table, converter and mux notes, CI budget |
+| `doc/` | design review table, converter, sizing and mux notes, CI budget |
 
 ## Sign-off rows
 
