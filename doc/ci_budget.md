@@ -29,7 +29,7 @@ The figures below were measured at commit 4a5ee52 with every command pinned to t
 
 The tables take 127 core-seconds for both kits against the 450 of the architecture's estimate. On SKY130 most of it is the mismatch run, whose 1,000 device instances each load their own copy of the model (6 s to 10 s per corner). CI prints the wall time of each table run and each stage.
 
-The whole `.ci/run` on a clean clone of commit bfff48f with an empty HOME, pinned to two cores, took 3 min 42 s of wall time while other jobs shared the machine. In that run the SKY130 tables took 81 s, the SG13G2 tables 18 s, the two sizings 6 s and 19 s, pytest 82 s (288 passed, 1 listed miss) and the three signoff runs 12 s side by side. That run still started 8 table jobs on its two cores, which the commit above corrects.
+The whole `.ci/run` on a clean clone of commit 306d8e5 with an empty HOME, pinned to two cores, took 3 min 45 s of wall time. In that run the SKY130 tables took 48 s, the SG13G2 tables 16 s, the two sizings 17 s and 16 s, pytest 112 s (289 passed, 1 listed miss) and the three signoff runs 13 s side by side. The SKY130 sizing takes 17 s there against 8 s above because from that commit on it tries the cascoded OTA tails first and falls back to plain ones (review case S2), and pytest repeats the sizing a dozen times.
 
 ## Not measured yet
 
