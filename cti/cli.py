@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, kit, sizing, spec, tables
+from . import build, kit, sizing, tables
 
 
 def main(argv=None):

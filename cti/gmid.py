@@ -83,11 +83,14 @@ class Table:
             raise TableError(f"{self.name}: {what} at {bias} gives {result!r}, not one finite number")
         return float(value[0])
 
-    def _curve(self, name, length, vds, vsb):
-        key = ("curve", name, float(length), float(vds), float(vsb))
+    def _remembered(self, key, compute, *args):
         if key not in self.memo:
-            self.memo[key] = self._sweep(name, length, vds, vsb)
+            self.memo[key] = compute(*args)
         return self.memo[key]
+
+    def _curve(self, name, length, vds, vsb):
+        return self._remembered(("curve", name, float(length), float(vds), float(vsb)), self._sweep,
+                                name, length, vds, vsb)
 
     def _sweep(self, name, length, vds, vsb):
         bias = f"L={length} um, VDS={vds} V, VSB={vsb} V"
@@ -141,34 +144,31 @@ class Table:
         return self._last_crossing(gm_id, branch, gates, bias)
 
     def vgs_for_density(self, id_w, length, vds, vsb=0.0):
-        key = ("density", float(id_w), float(length), float(vds), float(vsb))
-        if key not in self.memo:
-            self.memo[key] = self._vgs_for_density(id_w, length, vds, vsb)
-        return self.memo[key]
+        return self._remembered(("density", float(id_w), float(length), float(vds), float(vsb)),
+                                self._vgs_for_density, id_w, length, vds, vsb)
+
+    def _inverse(self, curve, bias):
+        """pchip of VGS over ID/W, the fit that pygmid's look_upVGS makes anew on every call."""
+        if not (np.diff(curve) > 0).all():
+            raise TableError(f"{self.name}: ID/W does not rise steadily with VGS at {bias}")
+        return PchipInterpolator(curve, self.vgs_axis)
 
     def _vgs_for_density(self, id_w, length, vds, vsb=0.0):
         length = self._bias(length, vds, vsb)
         curve, bias = self._curve("ID_W", length, vds, vsb)
-        if not (np.diff(curve) > 0).all():
-            raise TableError(f"{self.name}: ID/W does not rise steadily with VGS at {bias}")
+        inverse = self._remembered(("inverse", length, float(vds), float(vsb)), self._inverse, curve, bias)
         if not curve[0] <= id_w <= curve[-1]:
             raise TableError(f"{self.name}: ID/W = {id_w} A/um at {bias} is outside the table's "
                              f"{curve[0]:.4g} to {curve[-1]:.4g} A/um")
-        # pygmid's look_upVGS fits the same pchip through this curve on every call, so the fit is kept
-        key = ("inverse", length, float(vds), float(vsb))
-        if key not in self.memo:
-            self.memo[key] = PchipInterpolator(curve, self.vgs_axis)
-        vgs = float(self.memo[key](id_w))
+        vgs = float(inverse(id_w))
         if not np.isfinite(vgs):
             raise TableError(f"{self.name}: VGS at ID/W={id_w} A/um, {bias} is not finite")
         return vgs
 
     def value(self, name, length, vgs, vds, vsb=0.0):
         """A stored field, or a ratio of two such as GM_ID, at a bias."""
-        key = ("value", name, float(length), float(vgs), float(vds), float(vsb))
-        if key not in self.memo:
-            self.memo[key] = self._value(name, length, vgs, vds, vsb)
-        return self.memo[key]
+        return self._remembered(("value", name, float(length), float(vgs), float(vds), float(vsb)), self._value,
+                                name, length, vgs, vds, vsb)
 
     def _value(self, name, length, vgs, vds, vsb=0.0):
         name = self._name(name)

@@ -146,8 +146,10 @@ class Tables:
 
     # PASSIVES
     def resistor_entries(self, corner):
-        figures = self.passives[corner]["resistor"]
-        return figures.get("widths") or [figures]
+        try:
+            return self.passives[corner]["resistor"]["widths"]
+        except KeyError:
+            raise SizingError(f"passives of {corner} hold no resistor widths; run cti tables again") from None
 
     def resistor_widths(self):
         return sorted(entry["w_um"] for entry in self.resistor_entries(NOMINAL))
@@ -266,7 +268,7 @@ class Sizing:
         self.kit = kit
         self.tables = tables
         self.grid = kit.grid
-        self.min_width = float(kit.tables.get("min_width", 0.42))
+        self.min_width = float(kit.tables["min_width"])
         self.lengths = sorted(float(value) for value in kit.tables["lengths"])
         self.longest = self.lengths[-1]
         # the PMOS bias family sets only comparator currents, so it is kept short to keep VBP quick
@@ -624,7 +626,6 @@ class Sizing:
                                          CASCODE_LENGTH, self.grid, self.min_width, vds), body="VDDP")
         parts["switch"] = self.switch("MCS", "nmos", "comparator", tail_current + second_tail)
         parts["pull_down"] = replace(self.switch("MCOPD", "nmos", "comparator", 1e-9), role="pull-down")
-        self.comparator_sigma = self.comparator_offset(NOMINAL)
 
     def first_stage_room(self, corner, pair, level, saturated=True):
         """Load drop, at nominal R, that keeps the pair saturated (or only conducting forward) at level."""
@@ -718,7 +719,7 @@ class Sizing:
 
     # THRESHOLD RESISTORS
     def first_resistance(self):
-        """R before the comparators are sized, from a floor at the input gm/ID and the shortest length."""
+        """R before the comparators are sized, from a floor at the input gm/ID and the middle table length."""
         spec = self.spec
         values = []
         for corner in self.corners():
@@ -1246,10 +1247,8 @@ class Sizing:
                         self.capacitance_at(corner), self.resistance("R1", corner, silicon), ir, current, self.vdd,
                         self.resistance("RT", corner, silicon), delay)
                     releases[corner, label, current] = holds[corner] + conversion
-                longest = budgets.first_conversion(
-                    self.capacitance_at(corner), self.resistance("R1", corner, silicon), ir,
-                    spec.sense_current_max, self.vdd, self.resistance("RT", corner, silicon), delay)
-                rates[corner, label] = budgets.rate(longest, resets[corner])
+                # the conversion at Is,max, last of the loop, is the longest
+                rates[corner, label] = budgets.rate(conversion, resets[corner])
         hold_corner, hold = budgets.worst(holds, max)
         reset_corner, reset = budgets.worst(resets, max)
         self.lines["reset"] = {
