@@ -7,9 +7,9 @@ KITS = sky130 sg13g2
 TABLES = $(foreach kit,$(KITS),build/$(kit)/gmid/index.json)
 RECORDS = $(foreach kit,$(KITS),build/$(kit)/cti_converter.design.json)
 
-.PHONY: all deps tables size views test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all deps tables size views check test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
 
-all: views
+all: check
 
 # the package runs from the checkout, so only its pinned dependencies are installed
 $(STAMP): pyproject.toml
@@ -41,8 +41,14 @@ views: $(STAMP) $(RECORDS)
 	$(PYTHON) -m cti build --kit $(KIT) && \
 	echo "stage views: $$(( $$(date +%s) - start )) s"
 
+# CHECK AT TT, A STAGE OF ITS OWN SO THAT A FAULT'S BUILD RUNS cti build ALONE
+check: views
+	@start=$$(date +%s); \
+	$(PYTHON) -m cti check specs/$(KIT)_converter.toml && \
+	echo "stage check: $$(( $$(date +%s) - start )) s"
+
 # TESTS
-test: views
+test: check
 	@$(MAKE) --no-print-directory pytest
 	@$(MAKE) --no-print-directory -j3 signoff
 

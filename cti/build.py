@@ -7,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 from . import spice
-from .cells import ramp
+from .cells import converter, ramp
 
 
 def device_record(devices):
@@ -24,12 +24,15 @@ def build(kit, folder):
     folder.mkdir(parents=True, exist_ok=True)
     devices = ramp.devices(kit)
     drawing, _ = ramp.layout(kit, devices)
+    whole = converter.devices(converter.load_record(folder / f"{converter.CELL}.design.json"))
     written = []
     with tempfile.TemporaryDirectory(dir=folder) as scratch:
         scratch = Path(scratch)
         spice.write(kit, devices, scratch / f"{devices.cell}.spice")
         drawing.write(scratch / f"{devices.cell}.gds")
         (scratch / f"{devices.cell}.json").write_text(json.dumps(device_record(devices), indent=2) + "\n")
+        spice.write(kit, whole, scratch / f"{whole.cell}.spice")
+        (scratch / f"{whole.cell}.json").write_text(json.dumps(device_record(whole), indent=2) + "\n")
         for path in sorted(scratch.iterdir()):
             target = folder / path.name
             shutil.move(str(path), str(target))

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, kit, sizing, tables
+from . import build, check, kit, sizing, tables
 
 
 def main(argv=None):
@@ -22,6 +22,12 @@ def main(argv=None):
                                                     "build/<kit>/cti_converter.design.json")
     size_command.add_argument("spec", help="typed specification, e.g. specs/sky130_converter.toml")
     size_command.add_argument("--out", default="build")
+    check_command = commands.add_parser("check", help="simulate the built netlist at tt against the gain and INL "
+                                                      "rows and the own benches")
+    check_command.add_argument("spec", help="typed specification, e.g. specs/sky130_converter.toml")
+    check_command.add_argument("--out", default="build")
+    check_command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one per core this "
+                                                        "process may use)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -39,7 +45,10 @@ def main(argv=None):
                   f"R = {record['threshold_resistance_ohm'] * 1e-3:.4g} kOhm, "
                   f"RT = {record['top_resistance_ohm'] * 1e-3:.4g} kOhm, "
                   f"G = {record['gain_s_per_a']:.4g} us/uA")
-    except (kit.KitError, tables.TableError, ValueError, OSError) as error:
+        elif arguments.command == "check":
+            check.run_check(arguments.spec, arguments.out, arguments.jobs)
+            print("cti check: pass")
+    except (kit.KitError, tables.TableError, check.CheckError, ValueError, OSError) as error:
         print(f"cti: {error}", file=sys.stderr)
         return 1
     return 0

@@ -15,10 +15,15 @@ class Mos:
     length: float          # um
     fingers: int = 1
     role: str = ""
+    series: int = 1        # devices of length in series, each with every finger
 
     @property
     def total_width(self):
         return self.width * self.fingers
+
+    def series_nets(self):
+        """Drain, the nets between the series devices, then source."""
+        return [self.drain] + [f"{self.name}_{k}" for k in range(1, self.series)] + [self.source]
 
 
 @dataclass(frozen=True)

@@ -51,6 +51,13 @@ STEERING_LENGTH = 1.0
 FIRST_TAIL = 1.0
 SECOND_TAIL = 0.5
 SECOND_SOURCE = 0.75
+TIMER_CURRENT = 0.25
+FLOOR_CURRENT = 0.25
+
+# RESET TIMER AND FLOOR DETECTOR
+TIMER_MARGIN = 1.25             # shortest timer time over the longest hold or reset
+FLOOR_GM_ID = 20.0
+FLOOR_GUARD = 0.15              # V from the floor up to the lowest threshold in silicon
 
 
 class SizingError(ValueError):
@@ -373,11 +380,14 @@ class Sizing:
         self.instantiate_comparators()
         self.size_bias()
         self.size_logic()
+        self.size_floor()
         self.check_headroom()
         self.check_offset()
         self.check_rearm()
         self.check_leakage()
         self.check_times()
+        self.size_timer()
+        self.check_release_and_rate()
         self.check_active_current()
         return self.record()
 
@@ -1004,7 +1014,10 @@ class Sizing:
         pmos = self.table("pmos")
         vds = self.vdd / 2.0
 
-        self.add(replace(self.devices["MIR"], name="MBN", role="mirror", block="bias"))
+        # bias copies of Ir need no matching, and small gates keep the Ir gate line quick
+        bias_copy = stacked("MBN", "nmos", "mirror", "bias", nmos, ir, 0.0, self.min_width, self.grid, self.longest,
+                            vds, gm_id=self.mirror_gm_id)
+        self.add(bias_copy)
         diode = stacked("MBP", "pmos", "diode", "bias", pmos, ir, 0.0, self.min_width, self.grid, self.pmos_length,
                         vds, gm_id=self.mirror_gm_id)
         self.add(replace(diode, body="VDDP"))
@@ -1024,9 +1037,12 @@ class Sizing:
         self.add(replace(self.switch("MNCPD", "nmos", "bias", ir), role="pull-down"))
         self.add(replace(self.switch("MVDDPPD", "nmos", "bias", ir), role="pull-down"))
 
-        # during the reset an extra copy of Ir pulls VT down by RT·Ir, which doubles the re-arm margin at Is = 0
-        self.add(replace(self.devices["MIR"], name="MTB", role="mirror", block="reset boost"))
+        # during the reset an extra copy of Ir pulls VT down by RT·Ir, which doubles the re-arm margin at Is = 0.
+        # The copy runs all the time and is steered to VDD outside the reset, because a copy that is cut and
+        # restarted every conversion moves the shared Ir gate line by its channel charge
+        self.add(replace(bias_copy, name="MTB", block="reset boost"))
         self.add(self.switch("MTBS", "nmos", "reset boost", ir))
+        self.add(self.switch("MTBD", "nmos", "reset boost", ir))
 
     # LOGIC
     def size_logic(self):
@@ -1224,7 +1240,7 @@ class Sizing:
         spec = self.spec
         ir = spec.reference_current
         devices = self.devices
-        holds, resets, releases, rates, delays = {}, {}, {}, {}, {}
+        holds, resets, conversions, delays = {}, {}, {}, {}
         pmos_gates = [device for device in devices.values() if device.kind == "pmos" and device.role in ("mirror", "diode")]
         cascode_gates = [devices[name] for name in ("MSNKC", "MSNKRC", "MT1C", "MT2C", "MNCD") if name in devices]
         drive_gates = [devices[name] for name in ("MO1A", "MO1B", "MO2A", "MO2B", "MGHA", "MGHB") if name in devices]
@@ -1243,14 +1259,12 @@ class Sizing:
             resets[corner] = recharge + 2.0 * delay
             for label, silicon in (("simulated", False), ("silicon", True)):
                 for current in (spec.sense_current_min, spec.sense_current_max):
-                    conversion = budgets.first_conversion(
+                    conversions[corner, label, current] = budgets.first_conversion(
                         self.capacitance_at(corner), self.resistance("R1", corner, silicon), ir, current, self.vdd,
                         self.resistance("RT", corner, silicon), delay)
-                    releases[corner, label, current] = holds[corner] + conversion
-                # the conversion at Is,max, last of the loop, is the longest
-                rates[corner, label] = budgets.rate(conversion, resets[corner])
         hold_corner, hold = budgets.worst(holds, max)
         reset_corner, reset = budgets.worst(resets, max)
+        self.conversions, self.resets = conversions, resets
         self.lines["reset"] = {
             "minimum_hold_s": hold, "hold_corner": hold_corner, "reset_s": reset, "reset_corner": reset_corner,
             "settle_fraction": SETTLE_FRACTION,
@@ -1259,6 +1273,114 @@ class Sizing:
             "note": "the hold after power-down is the bias settling (VBP, then NC and the OTA drive) plus one "
                     "comparator delay; the reset of every conversion is the RAMP recharge plus two delays",
         }
+
+    # RESET TIMER (review cases Q4 and Q11)
+    def switching_level(self, corner):
+        """Input level at which a logic inverter's NMOS and PMOS carry the same current."""
+        nmos, pmos = self.devices["LOGIC_NMOS"], self.devices["LOGIC_PMOS"]
+        table_n, table_p = self.table("nmos", corner), self.table("pmos", corner)
+        vds = self.vdd / 2.0
+
+        def excess(level):
+            return (nmos.total_width * table_n.value("ID", nmos.length, level, vds)
+                    - pmos.total_width * table_p.value("ID", pmos.length, self.vdd - level, vds))
+
+        low, high = 0.1 * self.vdd, 0.9 * self.vdd
+        if excess(low) >= 0 or excess(high) <= 0:
+            raise SizingError(f"timer: the logic inverter has no switching level at {corner}")
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if excess(middle) > 0:
+                high = middle
+            else:
+                low = middle
+        return 0.5 * (low + high)
+
+    def size_timer(self):
+        """A copy of Ir charges a MiM unit while RESET is high and PD low, so the timer follows RESET's level.
+
+        The time is C times the inverter's switching level over the current, at least TIMER_MARGIN times
+        the longest hold after power-down and the longest reset at every corner.
+        """
+        ir = self.spec.reference_current
+        current = TIMER_CURRENT * ir
+        source = stacked("MTMP", "pmos", "mirror", "timer", self.table("pmos"), current, 0.0, self.min_width,
+                         self.grid, self.pmos_length, self.vdd / 2.0, gm_id=self.mirror_gm_id)
+        self.add(replace(source, body="VDDP"))
+        self.add(self.switch("MTMS", "pmos", "timer", current))
+        self.add(self.switch("MTMR", "nmos", "timer", current))
+        line = self.lines["reset"]
+        needed = TIMER_MARGIN * max(line["minimum_hold_s"], line["reset_s"])
+        levels = {corner: self.switching_level(corner) for corner in self.corners()}
+        trial = unit_side(self.tables, needed * current / min(levels.values()))
+        factors = {corner: self.tables.unit_capacitance(trial, corner) / self.tables.unit_capacitance(trial, NOMINAL)
+                   for corner in self.corners()}
+        capacitance = needed * current / min(levels[corner] * factors[corner] for corner in self.corners())
+        side = unit_side(self.tables, capacitance)
+        side = round(math.ceil(side / (2 * self.grid) - 1e-9) * 2 * self.grid, 6)
+        times = {corner: self.tables.unit_capacitance(side, corner) * levels[corner] / current
+                 for corner in self.corners()}
+        shortest_corner, shortest = budgets.worst(times, min)
+        longest_corner, longest = budgets.worst(times, max)
+        self.timer = {"units": 1, "unit_side_um": side}
+        self.lines["timer"] = {
+            "current_a": current, "unit_side_um": side, "needed_s": needed,
+            "shortest_s": shortest, "shortest_corner": shortest_corner,
+            "longest_s": longest, "longest_corner": longest_corner,
+            "corners_us": {name: value * 1e6 for name, value in times.items()},
+            "switching_level_v": levels,
+            "note": "MiM unit charged by a copy of Ir to the switching level of a logic inverter",
+        }
+        self.timer_times = times
+
+    # FLOOR DETECTOR (review case Q7)
+    def size_floor(self):
+        """A copy of Ir against an NMOS on RAMP: its drain rises once RAMP falls below the device's VGS.
+
+        The floor ends a conversion that comparator 2 cannot, at an input above the range, and must stay
+        FLOOR_GUARD below the lowest threshold in silicon at every corner.
+        """
+        ir = self.spec.reference_current
+        current = FLOOR_CURRENT * ir
+        nmos = self.table("nmos")
+        vds = self.vdd / 2.0
+        source = stacked("MFDP", "pmos", "mirror", "floor detector", self.table("pmos"), current, 0.0,
+                         self.min_width, self.grid, self.pmos_length, vds, gm_id=self.mirror_gm_id)
+        self.add(replace(source, body="VDDP"))
+        sense = self.add(plain("MFDN", "nmos", "floor sense", "floor detector", nmos, current, FLOOR_GM_ID,
+                               CASCODE_LENGTH, self.grid, self.min_width, vds))
+        floors, margins, loads = {}, {}, {}
+        for corner in self.corners():
+            table = self.table("nmos", corner)
+            floors[corner] = bias_vgs(table, sense, current, vds)
+            lowest = min(self.thresholds(corner, silicon)[1] for silicon in (False, True))
+            margins[corner] = lowest - floors[corner]
+            # below its threshold level RAMP holds the device in triode, where its gate sees all of Cox
+            gate = sense.total_width * table.value("CGG", sense.length, lowest, table.vds_axis[0])
+            loads[corner] = gate / self.capacitance_at(corner)
+        corner, margin = budgets.worst(margins, min)
+        load_corner, load = budgets.worst(loads, max)
+        self.lines["floor"] = {
+            "floor_v": floors, "worst_corner": corner, "worst_margin_v": margin, "guard_v": FLOOR_GUARD,
+            "ramp_load_percent": 100.0 * load, "ramp_load_corner": load_corner,
+            "note": "RAMP level below which the floor detector sets T2; the margin is to the lowest threshold, "
+                    "simulated or in silicon",
+        }
+        if margin < FLOOR_GUARD:
+            raise SizingError(f"floor budget at {corner}: the floor detector trips {margin * 1e3:.0f} mV below "
+                              f"the lowest threshold (at least {FLOOR_GUARD * 1e3:.0f} mV)")
+
+    # RELEASE AND RATE
+    def check_release_and_rate(self):
+        """Each reset lasts the longer of the timer and the latches' clearing, after power-down too."""
+        spec = self.spec
+        releases, rates = {}, {}
+        for (corner, label, current), conversion in self.conversions.items():
+            hold = max(self.timer_times[corner], self.lines["reset"]["hold_corners_us"][corner] * 1e-6)
+            releases[corner, label, current] = hold + conversion
+            if current == spec.sense_current_max:
+                reset = max(self.timer_times[corner], self.resets[corner])
+                rates[corner, label] = budgets.rate(conversion, reset)
         release = {}
         for label in ("simulated", "silicon"):
             for current in (spec.sense_current_min, spec.sense_current_max):
@@ -1288,6 +1410,8 @@ class Sizing:
             "ota tails": ir + spec.sense_current_max,
             "bias": 3.0 * ir,
             "comparators": 2.0 * (FIRST_TAIL * ir + 2.0 * SECOND_SOURCE * ir),
+            "floor detector": FLOOR_CURRENT * ir,
+            "reset boost": ir,
         }
         total = sum(branches.values())
         self.lines["active_current"] = {"total_ua": total * 1e6, "limit_ua": spec.active_current_max * 1e6,
@@ -1339,6 +1463,7 @@ class Sizing:
                 "first_stage_load_drop_v": self.load.value * self.comparator["input"].current,
                 "drive_generator": self.lines["ota_drive"]["generator"],
             },
+            "timer_capacitor": self.timer,
             "capacitor": {**self.capacitor, "ramps": ["RAMP", "RAMPR"],
                           "corners_f": {corner: self.capacitance_at(corner) for corner in self.corners()}},
             "resistors": resistors,

@@ -11,9 +11,13 @@ def instances(kit, device):
     """Yield one kit-device line per finger, unit or segment, never with m=."""
     if isinstance(device, Mos):
         model = kit.devices[device.kind]
-        for finger in range(device.fingers):
-            yield (f"X{device.name}_{finger} {device.drain} {device.gate} {device.source} {device.body} "
-                   f"{model} w={_number(device.width)} l={_number(device.length)}")
+        nets = device.series_nets()
+        sizes = f"w={_number(device.width)} l={_number(device.length)}"
+        for step in range(device.series):
+            suffix = f"_{step}" if device.series > 1 else ""
+            for finger in range(device.fingers):
+                yield (f"X{device.name}{suffix}_{finger} {nets[step]} {device.gate} {nets[step + 1]} "
+                       f"{device.body} {model} {sizes}")
     elif isinstance(device, MimArray):
         model = kit.devices["mim"]
         for unit in range(device.units):

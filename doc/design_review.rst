@@ -227,3 +227,23 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Low.
      - LVS compares the p-well body terminal, and the own layout check covers the guard ring of every MiM array.
      - Not built yet (``release1:cell:cti_converter`` and ``release1:check:layout``).
+   * - N1
+     - Found by the first transient runs of the netlist at tt. The reset boost copy MTB was cut by its switch at every conversion end and restarted at every reset. Its channel charge moved the shared Ir gate line by about ±10 mV each time, which settles with the 0.8 us time constant of that line, so the ramp slope and the Ir tail changed within every conversion.
+     - Spoils gain and INL.
+     - MTB runs all the time and MTBD steers it to VDD outside the reset, at 1 uA more supply current. MTB and MBN became small bias copies, which takes two of the six large gates off the Ir line.
+     - The transfer bench at all nine corners (``gain/schematic`` and ``inl/schematic``); at tt the second and third conversion after release agree within 0.02 ns.
+   * - N2
+     - Found by the same runs, at ngspice's default truncation limit, which may have helped it along. The timer was cleared from RESETB, so CLR fell while the reset latch was still flipping. About once in twenty resets the latch fell back, the timer lost its charge, and the next conversion started one timer period late.
+     - Costs rate; with other timing it could give a runt on RESET.
+     - The timer is run and cleared from RD3, the inverted RESET three gate delays later, so CLR outlasts the flip of the latch.
+     - ``cti check``: five conversions at Is,min and Is,max with one OUT pulse per EOC and the EOC period within 1.3 times the predicted one; 30 us runs at tt with 20 conversions showed no late reset after the change.
+   * - N3
+     - Found by the same runs. On release from power-down the copies go from VDS = 0 to saturation and give part of their channel charge back to the gate lines. IR rises by about 30 mV at once and 55 mV at its peak, IS by 30 mV, and both settle with the time constant of the diode and its gate load (about 0.8 us on IR). The first conversion after release is off by several percent.
+     - Blocks the release row as built.
+     - Open. The transfer bench holds IR and IS at their operating point for the first microsecond from bench-side switches and measures the second conversion, so that it shows the settled transfer.
+     - The release bench (``cti_converter:spec:release``), not built yet.
+   * - N4
+     - Found by the same runs. After release VBP and NC take about 1 us to settle at tt, against a hold of 0.40 us that the sizing estimated from its settling model, and the timer ends the first reset after 0.65 us.
+     - Risk to the release row.
+     - Open, with N3.
+     - The release bench (``cti_converter:spec:release``), not built yet.

@@ -1,3 +1,4 @@
+import shutil
 import json
 import re
 
@@ -79,19 +80,21 @@ def test_mos_lengths(kit, subcircuit):
 # BUILT VIEWS
 
 @pytest.fixture(scope="module")
-def built(kit, tmp_path_factory):
+def built(kit, root, tmp_path_factory):
     folder = tmp_path_factory.mktemp("views")
+    shutil.copy(root / "build" / "sky130" / "cti_converter.design.json", folder)
     written = build.build(kit, folder)
-    return {path.suffix: path for path in written}
+    return {path.name: path for path in written}
 
 
 def test_views_are_written(built):
-    assert sorted(built) == [".gds", ".json", ".spice"]
+    assert sorted(built) == ["cti_converter.json", "cti_converter.spice", "cti_ramp.gds", "cti_ramp.json",
+                             "cti_ramp.spice"]
 
 
 def test_port_labels(kit, built):
     layout = db.Layout()
-    layout.read(str(built[".gds"]))
+    layout.read(str(built["cti_ramp.gds"]))
     assert [cell.name for cell in layout.top_cells()] == ["cti_ramp"]
     top = layout.top_cell()
     labels = []
@@ -110,7 +113,7 @@ def test_port_labels(kit, built):
 
 
 def test_device_record(built, ramp_devices):
-    record = json.loads(built[".json"].read_text())
+    record = json.loads(built["cti_ramp.json"].read_text())
     assert record["cell"] == ramp_devices.cell
     assert record["ports"] == ramp_devices.ports
     kinds = {kind.__name__: kind for kind in (Mos, MimArray, ResistorChain)}
@@ -122,4 +125,4 @@ def test_device_record(built, ramp_devices):
 
 
 def test_spice_view_matches_writer(built, subcircuit):
-    assert subcircuit in built[".spice"].read_text()
+    assert subcircuit in built["cti_ramp.spice"].read_text()

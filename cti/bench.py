@@ -1,0 +1,290 @@
+"""Transient benches of cti_converter: decks, ngspice runs and the pulses read back from them."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+LEVEL_FRACTION = 0.5            # logic crossings at half the supply
+PD_FALL = 5e-9                  # s, after the input clamps have closed
+CLAMP_OPEN = 1.0e-6             # s, the input gate lines are held at their operating point until here
+TRAN_STEP = 1e-9
+TRAN_MAX_STEP = 4e-9
+# Gear with tight limits: with the trapezoidal rule the currents through the large gate capacitances ring
+# from point to point, at a looser truncation limit a latch can flip within one time step, and at the
+# default reltol the end of a reset after a long conversion stalls on a time step too small.
+OPTIONS = "method=gear trtol=1 reltol=1e-4"
+WAVES = ["v(out)", "v(eoc)", "i(vdd)", "v(xdut.ramp)", "v(xdut.rampr)", "v(xdut.th1)", "v(xdut.th2)",
+         "v(xdut.vt)", "v(pd)"]
+COLUMNS = ["out", "eoc", "idd", "ramp", "rampr", "th1", "th2", "vt", "pd"]
+
+
+class BenchError(Exception):
+    pass
+
+
+# WAVEFORMS
+@dataclass
+class Wave:
+    time: list
+    columns: dict
+
+    def __getitem__(self, name):
+        return self.columns[name]
+
+
+def read_wave(path, names=COLUMNS):
+    """A wrdata file written with wr_singlescale and wr_vecnames: one header, then one time column."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"ngspice wrote no {path.name}") from None
+    if not lines:
+        raise BenchError(f"{path.name} is empty")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise BenchError(f"{path.name} has no vector-name header")
+    if len(header) != len(names) + 1:
+        raise BenchError(f"{path.name} has {len(header) - 1} vectors, expected {len(names)}")
+    time, values = [], [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise BenchError(f"{path.name} line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path.name} line {number} is not numeric: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise BenchError(f"{path.name} line {number} holds a value that is not finite")
+        if time and numbers[0] < time[-1]:
+            raise BenchError(f"{path.name} line {number}: time runs backwards")
+        time.append(numbers[0])
+        for column, value in zip(values, numbers[1:]):
+            column.append(value)
+    if len(time) < 2:
+        raise BenchError(f"{path.name} holds fewer than two time points")
+    return Wave(time, dict(zip(names, values)))
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, by linear interpolation."""
+    found = []
+    for k in range(len(time) - 1):
+        a, b = values[k], values[k + 1]
+        if (rising and a < level <= b) or (not rising and a >= level > b):
+            found.append(time[k] + (level - a) * (time[k + 1] - time[k]) / (b - a))
+    return found
+
+
+@dataclass(frozen=True)
+class Pulse:
+    start: float
+    end: float
+
+    @property
+    def width(self):
+        return self.end - self.start
+
+
+def pulses(time, values, level):
+    """High pulses of a logic signal; one still high at the end of the run is left out."""
+    rises = crossings(time, values, level, True)
+    falls = crossings(time, values, level, False)
+    found = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            found.append(Pulse(rise, later[0]))
+    return found
+
+
+def conversions(wave, vdd, after=0.0):
+    """Each conversion after a time: the OUT pulses between one EOC rise and the next, and that EOC rise.
+
+    The first conversion runs from after to the first EOC rise.
+    """
+    level = LEVEL_FRACTION * vdd
+    ends = [edge for edge in crossings(wave.time, wave["eoc"], level, True) if edge > after]
+    outs = [pulse for pulse in pulses(wave.time, wave["out"], level) if pulse.start > after]
+    result = []
+    start = after
+    for end in ends:
+        result.append({"start": start, "eoc": end, "pulses": [p for p in outs if start < p.start <= end]})
+        start = end
+    return result
+
+
+def mean_current(time, current, start, end):
+    """Mean of a current between two times, by the trapezoidal rule on the simulator's points."""
+    if end <= start:
+        raise BenchError("the averaging window is empty")
+    total = 0.0
+    for k in range(len(time) - 1):
+        t0, t1 = max(time[k], start), min(time[k + 1], end)
+        if t1 <= t0:
+            continue
+        slope = (current[k + 1] - current[k]) / (time[k + 1] - time[k])
+        c0 = current[k] + slope * (t0 - time[k])
+        c1 = current[k] + slope * (t1 - time[k])
+        total += 0.5 * (c0 + c1) * (t1 - t0)
+    return total / (end - start)
+
+
+# FIGURES
+def least_squares(xs, ys):
+    """Slope and intercept of the least-squares line."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise BenchError("a line needs two points or more")
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if max(xs) == min(xs) or spread == 0:
+        raise BenchError("the points share one input value")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def transfer_figures(currents, widths, reference):
+    """Gain error against G4 and INL over the range, from dt at each Is.
+
+    G is the least-squares slope of dt against Is. The INL is the largest deviation from that line in
+    percent of dt(Is,max) - dt(Is,min).
+    """
+    if not reference > 0 or not math.isfinite(reference):
+        raise BenchError(f"G4 = {reference} is not a positive number")
+    for current, width in zip(currents, widths):
+        if not math.isfinite(width) or width <= 0:
+            raise BenchError(f"dt = {width} at Is = {current} is not a positive number")
+    slope, intercept = least_squares(currents, widths)
+    if slope <= 0:
+        raise BenchError(f"G = {slope} is not positive")
+    low = currents.index(min(currents))
+    high = currents.index(max(currents))
+    span = widths[high] - widths[low]
+    if span <= 0:
+        raise BenchError("dt does not grow over the range")
+    worst = max(abs(width - (intercept + slope * current)) for current, width in zip(currents, widths))
+    return {"gain_s_per_a": slope, "gain_error_pct": 100.0 * (slope / reference - 1.0),
+            "inl_pct_fs": 100.0 * worst / span, "zero_a": -intercept / slope}
+
+
+def equation4(capacitance, resistance, reference_current):
+    """G4 = Cx·Rx/Ir."""
+    for name, value in (("capacitance", capacitance), ("resistance", resistance),
+                        ("reference current", reference_current)):
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{name} {value} is not a positive number")
+    return capacitance * resistance / reference_current
+
+
+# EXTRACTED WIRING
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip())
+    if not match:
+        raise BenchError(f"unreadable number '{text}'")
+    try:
+        number = float(match.group(1))
+    except ValueError:
+        raise BenchError(f"unreadable number '{text}'") from None
+    return number * _SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def wiring_capacitance(netlist, cell, net):
+    """Sum of the plain capacitors in cell with one end on net, in F: the extracted wiring, none on a schematic."""
+    inside = found = False
+    total = 0.0
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            fields = line.split()
+            inside = len(fields) > 1 and fields[1] == cell
+            found = found or inside
+            continue
+        if lowered.startswith(".ends"):
+            inside = False
+            continue
+        if not inside or not line or line[0] not in "cC":
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise BenchError(f"unreadable capacitor line: {line}")
+        if net.lower() not in (fields[1].lower(), fields[2].lower()):
+            continue
+        value = fields[3].split("=", 1)[-1]
+        total += spice_number(value)
+    if not found:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    return total
+
+
+# DECKS
+def source_lines(vdd, reference_current, sense_current, pd_level):
+    """Supplies, the two input currents from a supply of their own and the input clamps."""
+    return [
+        f"vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        f"vsrc src 0 {vdd}",
+        f"iir src ir dc {reference_current:.6g}",
+        f"iis src is dc {sense_current:.6g}",
+        f"vpd pd 0 {pd_level}",
+        "xdut is ir pd out eoc vdd vss cti_converter",
+        "cout out 0 20f",
+        "ceoc eoc 0 20f",
+        "* input clamps, closed from 1 ns to CLAMP_OPEN at the operating point of an op with them open",
+        f"vclamp clamp 0 pwl(0 0 1n {vdd} {CLAMP_OPEN:.6g} {vdd} {CLAMP_OPEN + 1e-9:.6g} 0)",
+        ".model clampswitch sw(vt={:.3g} vh=0.1 ron=100 roff=1e15)".format(vdd / 2),
+        "vhr hr 0 dc 0",
+        "vhs hs 0 dc 0",
+        "shr ir hr clamp 0 clampswitch",
+        "shs is hs clamp 0 clampswitch",
+    ]
+
+
+def release_pulse(vdd, fall=PD_FALL):
+    return f"pwl(0 {vdd} {fall:.6g} {vdd} {fall + 1e-9:.6g} 0)"
+
+
+def point_lines(label, sense_current, stop, wave_path):
+    """One point of a control script: op with the clamps open, clamps set to it, then the transient."""
+    return [
+        f"alter iis dc = {sense_current:.6g}",
+        "op",
+        "let hold_r = v(ir)",
+        "let hold_s = v(is)",
+        "alter vhr dc = $&hold_r",
+        "alter vhs dc = $&hold_s",
+        f"tran {TRAN_STEP:.3g} {stop:.6g} 0 {TRAN_MAX_STEP:.3g}",
+        f"wrdata {wave_path} {' '.join(WAVES)}",
+        f"echo \"point {label} done\"",
+    ]
+
+
+def run(deck_path, timeout):
+    """ngspice on one deck in its own folder, one thread; any error line fails the run."""
+    deck_path = Path(deck_path)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True,
+                                text=True, timeout=timeout, env=environment)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not finish {deck_path.name} in {timeout} s") from None
+    output = result.stdout + result.stderr
+    (deck_path.parent / (deck_path.stem + ".out")).write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck_path.name}")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            raise BenchError(f"ngspice: {line.strip()}")
+    return output

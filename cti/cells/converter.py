@@ -1,0 +1,201 @@
+"""The whole converter as one flat device list, sized from the design record of cti size."""
+
+import json
+from pathlib import Path
+
+from ..devices import DeviceList, MimArray, Mos, ResistorChain
+
+CELL = "cti_converter"
+PORTS = ["IS", "IR", "PD", "OUT", "EOC", "VDD", "VSS"]
+PROBES = ["RAMP", "RAMPR", "VT", "TH1", "TH2", "T1", "T2", "RESET"]
+OUTPUT_FINGERS = 2              # the OUT and EOC inverters drive the pins
+
+
+class RecordError(ValueError):
+    pass
+
+
+def load_record(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise RecordError(f"design record {path} is missing; run cti size first") from None
+    except json.JSONDecodeError as error:
+        raise RecordError(f"design record {path} is not JSON: {error}") from None
+    if record.get("cell") != CELL:
+        raise RecordError(f"{path} is not a design record of {CELL}")
+    return record
+
+
+class Builder:
+    def __init__(self, record):
+        self.record = record
+        self.sized = record["devices"]
+        self.list = DeviceList(CELL, list(PORTS))
+
+    def mos(self, name, drain, gate, source, body=None, size=None, fingers=None):
+        """One device at the size of its record entry (or of the entry named by size)."""
+        try:
+            entry = self.sized[size or name]
+        except KeyError:
+            raise RecordError(f"the design record has no device {size or name}") from None
+        device = Mos(name, entry["kind"], drain=drain, gate=gate, source=source,
+                     body=body or entry["body"], width=entry["w_um"], length=entry["l_um"],
+                     fingers=fingers or entry["fingers"], series=entry["series"], role=entry["role"])
+        self.list.devices.append(device)
+        return device
+
+    def resistor(self, name, plus, minus, size=None):
+        try:
+            entry = self.record["resistors"][size or name]
+        except KeyError:
+            raise RecordError(f"the design record has no resistor {size or name}") from None
+        self.list.devices.append(ResistorChain(name, plus, minus, "VSS", entry["width"], entry["segment_length"],
+                                               entry["segments"], role=entry["role"]))
+
+    def mim(self, name, top, entry, role):
+        side = entry["unit_side_um"]
+        rows = entry.get("rows", 1)
+        columns = entry.get("columns", entry["units"] // rows)
+        self.list.devices.append(MimArray(name, top, "VSS", side, side, rows, columns, role=role))
+
+    # LOGIC GATES FROM THE UNIT SIZES
+    def inverter(self, name, a, y, high="VDD", fingers=None):
+        self.mos(f"{name}N", y, a, "VSS", size="LOGIC_NMOS", fingers=fingers)
+        self.mos(f"{name}P", y, a, high, body="VDD", size="LOGIC_PMOS", fingers=fingers)
+
+    def nor(self, name, inputs, y, high="VDD"):
+        """Parallel NMOS, series PMOS from high down to y."""
+        for k, a in enumerate(inputs):
+            self.mos(f"{name}N{k}", y, a, "VSS", size="LOGIC_NMOS")
+        nodes = [high] + [f"{name}_P{k}" for k in range(1, len(inputs))] + [y]
+        for k, a in enumerate(inputs):
+            self.mos(f"{name}P{k}", nodes[k + 1], a, nodes[k], body="VDD", size="LOGIC_PMOS")
+
+    def nand(self, name, inputs, y):
+        """Parallel PMOS, series NMOS from y down to VSS."""
+        for k, a in enumerate(inputs):
+            self.mos(f"{name}P{k}", y, a, "VDD", size="LOGIC_PMOS")
+        nodes = [y] + [f"{name}_N{k}" for k in range(1, len(inputs))] + ["VSS"]
+        for k, a in enumerate(inputs):
+            self.mos(f"{name}N{k}", nodes[k], a, nodes[k + 1], size="LOGIC_NMOS")
+
+
+def devices(record):
+    b = Builder(record)
+    capacitor = record["capacitor"]
+
+    # INPUT DIODES
+    b.mos("MIR", "IR", "IR", "VSS")
+    b.mos("MIS", "IS", "IS", "VSS")
+
+    # RAMPS, EACH WITH ITS OWN ARRAY, CASCODED SINK AND RESET SWITCH
+    for ramp, suffix in (("RAMP", ""), ("RAMPR", "R")):
+        b.mim(f"C{ramp}", ramp, capacitor, "ramp capacitor")
+        b.mos(f"MRST{suffix}", ramp, "RSTB", "VDD")
+        b.mos(f"MSNK{suffix}C", ramp, "NC", f"SNK{suffix}")
+        b.mos(f"MSNK{suffix}", f"SNK{suffix}", "IR", "VSS")
+
+    # TOP NODE AND STEERING OTAS
+    b.resistor("RT", "VDD", "VT")
+    for k, mirror in ((1, "IR"), (2, "IS")):
+        b.resistor(f"R{k}", "VT", f"TH{k}")
+        b.mos(f"MO{k}A", f"TH{k}", "GA", f"TL{k}")
+        b.mos(f"MO{k}B", "VT", "GB", f"TL{k}")
+        b.mos(f"MT{k}", f"TL{k}", mirror, "VSS")
+
+    # RESET BOOST, STEERED TO VDD OUTSIDE THE RESET SO THE COPY NEVER STOPS
+    b.mos("MTBS", "VT", "BOOST", "TB")
+    b.mos("MTBD", "VDD", "BOOSTD", "TB")
+    b.mos("MTB", "TB", "IR", "VSS")
+
+    # BIAS: VDDP, VBP AND VBPC, NC, THE OTA GATE LEVEL VGH
+    b.mos("MPSW", "VDDP", "PD", "VDD")
+    b.mos("MVDDPPD", "VDDP", "PD", "VSS")
+    b.mos("MBP", "VBP", "VBP", "VDDP")
+    b.resistor("RBC", "VBP", "VBPC")
+    b.mos("MBNS", "VBPC", "PDB", "BN")
+    b.mos("MBN", "BN", "IR", "VSS")
+    b.mos("MBPNC", "NC", "VBP", "VDDP")
+    b.mos("MNCD", "NC", "NC", "VSS")
+    b.mos("MNCPD", "NC", "PD", "VSS")
+    b.mos("MBPGH", "VGH", "VBP", "VDDP")
+    if "MGHA" in record["devices"]:
+        b.mos("MGHA", "VGH", "VGH", "VGHM")
+        b.mos("MGHB", "VGHM", "VGHM", "VSS")
+    elif "RGH" in record["resistors"]:
+        b.resistor("RGH", "VGH", "VSS")
+    else:
+        raise RecordError("the design record has no generator for the OTA gate level")
+
+    # COMPARATORS: RESISTOR-LOADED PAIR, THEN A FOLDED CASCODE; OUTPUT HIGH WHEN TRIPPED
+    for k, ramp in ((1, "RAMPR"), (2, "RAMP")):
+        c = f"MC{k}"
+        tail, source = f"C{k}TAIL", f"C{k}S"
+        b.mos(f"{c}IA", f"D{k}A", ramp, tail)
+        b.mos(f"{c}IB", f"D{k}B", f"TH{k}", tail)
+        b.resistor(f"RL{k}A", "VDD", f"D{k}A")
+        b.resistor(f"RL{k}B", "VDD", f"D{k}B")
+        b.mos(f"{c}T", tail, "IR", source)
+        b.mos(f"{c}TF", f"C{k}FT", "IR", source)
+        b.mos(f"{c}S", source, "PDB", "VSS")
+        b.mos(f"{c}FA", f"X{k}A", f"D{k}A", f"C{k}FT")
+        b.mos(f"{c}FB", f"X{k}B", f"D{k}B", f"C{k}FT")
+        b.mos(f"{c}PA", f"X{k}A", "VBP", "VDDP")
+        b.mos(f"{c}PB", f"X{k}B", "VBP", "VDDP")
+        b.mos(f"{c}CA", f"Y{k}A", "VBPC", f"X{k}A")
+        b.mos(f"{c}CB", f"C{k}O", "VBPC", f"X{k}B")
+        b.mos(f"{c}NA", f"Y{k}A", f"Y{k}A", "VSS")
+        b.mos(f"{c}NB", f"C{k}O", f"Y{k}A", "VSS")
+        b.mos(f"{c}OPD", f"C{k}O", "PD", "VSS")
+
+    # FLOOR DETECTOR: FLB RISES ONCE RAMP FALLS BELOW THE RANGE
+    b.mos("MFDP", "FLB", "VBP", "VDDP")
+    b.mos("MFDN", "FLB", "RAMP", "VSS")
+
+    # RESET TIMER, CHARGED ONLY WHILE RESET IS HIGH AND PD LOW
+    b.mos("MTMP", "TMS", "VBP", "VDDP")
+    b.mos("MTMS", "TM", "TONB", "TMS")
+    b.mos("MTMR", "TM", "TONB", "VSS")
+    b.mim("CTM", "TM", record["timer_capacitor"], "timer capacitor")
+
+    # TRIP SIGNALS
+    b.inverter("XPD", "PD", "PDB")
+    b.inverter("XK1A", "C1O", "A1")
+    b.inverter("XK1", "A1", "K1")
+    b.nor("XK2A", ["C2O", "FLB"], "A2")
+    b.inverter("XK2", "A2", "K2")
+
+    # TRIP LATCHES: SET BY THE TRIP, CLEARED DURING THE RESET ONCE ARMED
+    for k in (1, 2):
+        b.nor(f"XR{k}", ["RESETB", f"K{k}"], f"CL{k}")
+        b.nor(f"XT{k}B", [f"K{k}", f"T{k}"], f"T{k}B")
+        b.nor(f"XT{k}", [f"CL{k}", f"T{k}B"], f"T{k}")
+
+    # RESET LATCH: SET BY PD OR BOTH TRIPS, CLEARED WITH BOTH LATCHES CLEAR AND THE TIMER RUN OUT
+    b.nor("XBOTH", ["T1B", "T2B"], "BOTH")
+    b.inverter("XTM", "TM", "TMB")
+    b.nor("XCLR", ["T1", "T2", "TMB", "PD"], "CLR")
+    b.nor("XRSB", ["PD", "BOTH", "RESET"], "RESETB")
+    b.nor("XRS", ["CLR", "RESETB"], "RESET")
+    # the timer is cleared from the delayed RESET, so CLR outlasts the flip of the reset latch
+    b.nor("XTON", ["RD3", "PD"], "BOOST")
+    b.nor("XTBD", ["BOOST", "PD"], "BOOSTD")
+    b.inverter("XTONB", "BOOST", "TONB")
+    b.inverter("XRSTB", "RESET", "RSTB")
+
+    # OTA GATE DRIVE ON VGH: A STEERS THROUGH R DURING A CONVERSION, B TO VT DURING THE RESET
+    b.inverter("XGA", "RESET", "GA", high="VGH")
+    b.nor("XGB", ["RESETB", "PD"], "GB", high="VGH")
+
+    # OUT SEES THE FALL OF RESET LATE, SO A LATCH CLEARING LAST GIVES NO RUNT (REVIEW CASE Q9)
+    b.inverter("XRD1", "RESET", "RD1")
+    b.inverter("XRD2", "RD1", "RD2")
+    b.inverter("XRD3", "RD2", "RD3")
+    b.inverter("XRD4", "RD3", "RD4")
+    b.nor("XRDB", ["RESET", "RD4"], "RESDB")
+    b.nand("XOUTB", ["T1", "T2B", "RESDB"], "OUTB")
+    b.inverter("XOUT", "OUTB", "OUT", fingers=OUTPUT_FINGERS)
+    b.nand("XEOCB", ["T1", "T2", "PDB"], "EOCB")
+    b.inverter("XEOC", "EOCB", "EOC", fingers=OUTPUT_FINGERS)
+    return b.list

@@ -1,0 +1,174 @@
+"""cti check: the sized netlist at the typical corner, against the gain and INL rows and the own benches."""
+
+import os
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import bench, transfer
+from .bench import BenchError
+
+CORNER = "tt"
+CONVERSIONS = 5                 # at Is,min and at Is,max, one OUT pulse for each EOC
+OPEN_CONVERSIONS = 4            # at Is = 0
+OVER_RANGE = 10e-6              # A, twice Is,max (review case Q7)
+OVER_RANGE_CONVERSIONS = 3
+PERIOD_TOLERANCE = 1.3          # on the period the design record predicts
+TIMEOUT = 1800
+
+
+class CheckError(Exception):
+    pass
+
+
+def limits(kit):
+    """The gain and INL rows of the kit's locked limits file."""
+    try:
+        data = tomllib.loads(kit.limits_path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"limits file {kit.limits}: {error}") from None
+    rows = {row.get("name"): row for row in data.get("spec", [])}
+    try:
+        return {"gain": (rows["gain"]["min"], rows["gain"]["max"]), "inl": rows["inl"]["max"]}
+    except KeyError as missing:
+        raise CheckError(f"limits file {kit.limits} has no gain or inl row with its bound ({missing})") from None
+
+
+def header(kit, folder):
+    corner = kit.corner(CORNER)
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(kit.model_lines(corner) + [f".temp {corner.temp:g}", ""]))
+    return path, corner
+
+
+def period(record, current):
+    """Longest conversion plus the reset that the design record predicts, at the typical corner."""
+    return transfer.conversion_time(record, CORNER, current) + transfer.reset_time(record)
+
+
+def conversion_deck(record, vdd, head, netlist, folder, name, current, count):
+    """count conversions at one input current, from an operating point in power-down."""
+    ir = record["spec"]["reference_current_a"]
+    stop = transfer.HOLD_ALLOWANCE + count * period(record, current)
+    lines = [f"* cti_converter {name}", f".include {head}", f".include {netlist}"]
+    lines += bench.source_lines(vdd, ir, current, bench.release_pulse(vdd))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {bench.OPTIONS}"]
+    lines += bench.point_lines(name, current, stop, f"{name}.dat")
+    lines += ["quit", ".endc", ".end", ""]
+    path = Path(folder) / name / f"{name}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+# OWN BENCHES
+def one_pulse_each(found, count, label):
+    """count conversions, each with exactly one OUT pulse (review case R5)."""
+    if len(found) < count:
+        raise CheckError(f"{label}: {len(found)} EOC, expected {count}")
+    for number, conversion in enumerate(found[:count], start=1):
+        if len(conversion["pulses"]) != 1:
+            raise CheckError(f"{label}: conversion {number} has {len(conversion['pulses'])} OUT pulses")
+    return [conversion["pulses"][0].width for conversion in found[:count]]
+
+
+def regular(found, count, longest, label):
+    """At least count EOC, none later than longest after the one before."""
+    if len(found) < count:
+        raise CheckError(f"{label}: {len(found)} EOC, expected {count}")
+    ends = [conversion["eoc"] for conversion in found[:count]]
+    gaps = [later - earlier for earlier, later in zip(ends, ends[1:])]
+    if gaps and max(gaps) > longest:
+        raise CheckError(f"{label}: {max(gaps) * 1e6:.3f} us between two EOC, at most {longest * 1e6:.3f} us")
+    return gaps
+
+
+def judge_open(found, record):
+    """Is = 0 (an open channel): no OUT pulse, and EOC still comes at the expected rate (R5, Q5)."""
+    pulses = sum(len(conversion["pulses"]) for conversion in found)
+    if pulses:
+        raise CheckError(f"Is = 0: {pulses} OUT pulses, expected none")
+    gaps = regular(found, OPEN_CONVERSIONS, PERIOD_TOLERANCE * period(record, 0.0), "Is = 0")
+    return f"Is = 0: no OUT pulse, {len(found)} EOC, longest period {max(gaps) * 1e6:.3f} us"
+
+
+def judge_range(found, current, record):
+    widths = one_pulse_each(found, CONVERSIONS, f"Is = {current * 1e6:.4g} uA")
+    regular(found, CONVERSIONS, PERIOD_TOLERANCE * period(record, current), f"Is = {current * 1e6:.4g} uA")
+    return f"Is = {current * 1e6:.4g} uA: one OUT pulse in each of {CONVERSIONS} conversions, " \
+           f"dt {min(widths) * 1e9:.2f} ns to {max(widths) * 1e9:.2f} ns"
+
+
+def judge_over_range(found, record, full_scale_width):
+    """Above the range the floor detector ends the conversion: a pulse longer than at Is,max, then a reset (Q7)."""
+    label = f"Is = {OVER_RANGE * 1e6:g} uA"
+    widths = one_pulse_each(found, OVER_RANGE_CONVERSIONS, label)
+    if min(widths) <= full_scale_width:
+        raise CheckError(f"{label}: OUT pulse of {min(widths) * 1e9:.1f} ns, not longer than "
+                         f"{full_scale_width * 1e9:.1f} ns at Is,max")
+    regular(found, OVER_RANGE_CONVERSIONS, PERIOD_TOLERANCE * period(record, OVER_RANGE), label)
+    return f"{label}: {OVER_RANGE_CONVERSIONS} conversions, OUT pulses of {min(widths) * 1e9:.1f} ns " \
+           f"to {max(widths) * 1e9:.1f} ns"
+
+
+def judge_transfer(figures, bounds):
+    low, high = bounds["gain"]
+    if not low <= figures["gain_error_pct"] <= high:
+        raise CheckError(f"gain: {figures['gain_error_pct']:.3f} % is outside {low:g} % to {high:g} %")
+    if not figures["inl_pct_fs"] <= bounds["inl"]:
+        raise CheckError(f"inl: {figures['inl_pct_fs']:.3f} % FS is above {bounds['inl']:g} % FS")
+    return f"gain error {figures['gain_error_pct']:.3f} %, INL {figures['inl_pct_fs']:.3f} % FS"
+
+
+# RUN
+def check(kit, record, netlist, folder, jobs=None, log=print):
+    """Every run of the check side by side, each in its own folder; returns the report lines or raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bounds = limits(kit)
+    head, corner = header(kit, folder)
+    vdd = corner.vdd
+    spec = record["spec"]
+    netlist = Path(netlist).resolve()
+    runs = {}
+    transfer_folder = folder / "transfer"
+    transfer_folder.mkdir(exist_ok=True)
+    runs["transfer"] = transfer.deck(kit, record, CORNER, vdd, head.resolve(), netlist, transfer_folder)
+    cases = {"open": (0.0, OPEN_CONVERSIONS), "low": (spec["sense_current_min_a"], CONVERSIONS),
+             "high": (spec["sense_current_max_a"], CONVERSIONS), "over": (OVER_RANGE, OVER_RANGE_CONVERSIONS)}
+    for name, (current, count) in cases.items():
+        runs[name] = conversion_deck(record, vdd, head.resolve(), netlist, folder, name, current, count)
+    workers = jobs or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(runs)))) as pool:
+        outputs = dict(zip(runs, pool.map(lambda path: bench.run(path, TIMEOUT), runs.values())))
+
+    report = []
+    figures = transfer.analyse(record, CORNER, vdd, transfer_folder, outputs["transfer"], 0.0)
+    report.append(judge_transfer(figures, bounds))
+    found = {name: bench.conversions(bench.read_wave(runs[name].parent / f"{name}.dat"), vdd, after=bench.PD_FALL)
+             for name in cases}
+    report.append(judge_open(found["open"], record))
+    report.append(judge_range(found["low"], spec["sense_current_min_a"], record))
+    report.append(judge_range(found["high"], spec["sense_current_max_a"], record))
+    full_scale = figures["dt_max_ns"] * 1e-9
+    report.append(judge_over_range(found["over"], record, full_scale))
+    for line in report:
+        log(line)
+    return report
+
+
+def run_check(spec_path, out="build", jobs=None, log=print):
+    from . import kit as kits
+    from . import spec as specs
+
+    spec = specs.load(spec_path)
+    chosen = kits.load(spec.kit)
+    folder = Path(out) / chosen.name
+    record = transfer.load_record(folder / "cti_converter.design.json")
+    netlist = folder / "cti_converter.spice"
+    if not netlist.is_file():
+        raise CheckError(f"{netlist} is missing; run cti build first")
+    try:
+        return check(chosen, record, netlist, folder / "check", jobs, log)
+    except BenchError as error:
+        raise CheckError(str(error)) from None

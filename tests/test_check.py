@@ -1,0 +1,119 @@
+import dataclasses
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from cti import check
+from cti.bench import Pulse
+
+RECORD = {"spec": {"reference_current_a": 1e-6, "supply_v": 1.8},
+          "capacitor": {"corners_f": {"tt": 3e-12}}, "ramp_capacitance_f": 3e-12,
+          "resistors": {"R2": {"corners_ohm": {"tt": 1.2e5}}}, "threshold_resistance_ohm": 1.2e5,
+          "top_resistance_ohm": 1.2e4, "budgets": {"timer": {"longest_s": 0.7e-6}}}
+BOUNDS = {"gain": (-5.0, 5.0), "inl": 0.5}
+
+
+def conversion(start, end, *pulses):
+    return {"start": start, "eoc": end, "pulses": [Pulse(a, b) for a, b in pulses]}
+
+
+def series(count, step, width):
+    return [conversion(k * step, (k + 1) * step, (k * step + 0.2e-6, k * step + 0.2e-6 + width))
+            for k in range(count)]
+
+
+# TRANSFER ROWS, JUST INSIDE AND JUST PAST EACH BOUND
+@pytest.mark.parametrize("gain, inl", [(4.99, 0.1), (-4.99, 0.1), (0.0, 0.499)])
+def test_transfer_inside(gain, inl):
+    check.judge_transfer({"gain_error_pct": gain, "inl_pct_fs": inl}, BOUNDS)
+
+
+@pytest.mark.parametrize("gain, inl", [(5.01, 0.1), (-5.01, 0.1), (0.0, 0.501)])
+def test_transfer_past(gain, inl):
+    with pytest.raises(check.CheckError):
+        check.judge_transfer({"gain_error_pct": gain, "inl_pct_fs": inl}, BOUNDS)
+
+
+# ONE PULSE PER EOC
+def test_one_pulse_each_passes_and_gives_widths():
+    widths = check.one_pulse_each(series(5, 1.5e-6, 0.1e-6), 5, "case")
+    assert widths == pytest.approx([0.1e-6] * 5)
+
+
+@pytest.mark.parametrize("bad", ["missing", "double", "runt", "few"])
+def test_one_pulse_each_refuses(bad):
+    found = series(5, 1.5e-6, 0.1e-6)
+    if bad == "missing":
+        found[2]["pulses"] = []
+    elif bad == "double":
+        found[3]["pulses"].append(Pulse(found[3]["eoc"] - 0.2e-6, found[3]["eoc"] - 0.1e-6))
+    elif bad == "runt":
+        found[0]["pulses"].insert(0, Pulse(0.05e-6, 0.05e-6 + 0.3e-9))
+    else:
+        found = found[:4]
+    with pytest.raises(check.CheckError):
+        check.one_pulse_each(found, 5, "case")
+
+
+# PERIOD BETWEEN EOC, THE LONGER GAP PICKED IN BOTH ORDERS
+@pytest.mark.parametrize("order", [(1.0e-6, 1.3e-6), (1.3e-6, 1.0e-6)])
+def test_regular_takes_the_longest_gap(order):
+    ends = [0.0, order[0], order[0] + order[1]]
+    found = [conversion(0.0, end) for end in ends]
+    assert max(check.regular(found, 3, 1.31e-6, "case")) == pytest.approx(1.3e-6)
+    with pytest.raises(check.CheckError):
+        check.regular(found, 3, 1.29e-6, "case")
+
+
+def test_open_channel_refuses_a_pulse():
+    period = check.period(RECORD, 0.0)
+    quiet = [conversion(k * period, (k + 1) * period) for k in range(check.OPEN_CONVERSIONS)]
+    assert "no OUT pulse" in check.judge_open(quiet, RECORD)
+    quiet[1]["pulses"] = [Pulse(quiet[1]["start"] + 1e-8, quiet[1]["start"] + 2e-8)]
+    with pytest.raises(check.CheckError):
+        check.judge_open(quiet, RECORD)
+
+
+def test_over_range_needs_a_longer_pulse_than_full_scale():
+    found = series(check.OVER_RANGE_CONVERSIONS, 4e-6, 3.0e-6)
+    check.judge_over_range(found, RECORD, 2.99e-6)
+    with pytest.raises(check.CheckError):
+        check.judge_over_range(found, RECORD, 3.01e-6)
+
+
+# LIMITS FILE
+def test_limits_read_from_the_locked_file(kit):
+    bounds = check.limits(kit)
+    assert bounds["gain"] == (-5.0, 5.0)
+    assert bounds["inl"] == 0.5
+
+
+@pytest.mark.parametrize("case", ["limits_garbled.toml", "limits_without_inl.toml", "missing.toml"])
+def test_limits_refuse_a_bad_file(kit, cases, case):
+    with pytest.raises(check.CheckError):
+        check.limits(dataclasses.replace(kit, limits=str(cases / case)))
+
+
+# REVIEW CASE R1: THE HALVED RAMP CAPACITOR BUILDS, AND cti check FAILS ON IT
+def test_check_fails_on_halved_ramp_capacitor_while_build_passes(root, tmp_path):
+    copy = tmp_path / "project"
+    for name in ("cti", "specs", "signoff", "benches"):
+        shutil.copytree(root / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "build" / "sky130").mkdir(parents=True)
+    shutil.copy(root / "build" / "sky130" / "cti_converter.design.json", copy / "build" / "sky130")
+    patch = subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "faults" / "halved_ramp_capacitor.patch")],
+                           cwd=copy, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+
+    built = subprocess.run([sys.executable, "-m", "cti", "build", "--kit", "sky130"], cwd=copy,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    netlist = (copy / "build" / "sky130" / "cti_converter.spice").read_text()
+    assert netlist.count("XCRAMP_") * 2 == netlist.count("XCRAMPR_")
+
+    checked = subprocess.run([sys.executable, "-m", "cti", "check", "specs/sky130_converter.toml", "--jobs", "2"],
+                             cwd=copy, capture_output=True, text=True, timeout=1800)
+    assert checked.returncode != 0
+    assert "cti:" in checked.stderr

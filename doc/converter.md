@@ -2,7 +2,7 @@
 
 The converter turns the difference between a sensor current Is and a reference current Ir into the width of a pulse on OUT, dt = (C·R/Ir)·(Is - Ir). Two equal ramps, RAMP and RAMPR, are precharged to VDD and then discharged together, each by its own cascoded copy of Ir into its own MiM array. Comparator 1 compares RAMPR with TH1 = VT - R·Ir and comparator 2 compares RAMP with TH2 = VT - R·Is, where VT is the common top node. Each trip sets a latch, T1 for the Ir channel and T2 for the Is channel. For Is above Ir, comparator 1 trips first (t1) and comparator 2 later (t2), and OUT is high between the two trips.
 
-Only the ramp generator cell `cti_ramp` is drawn so far. `cti size` sizes every device below from the gm/ID tables into `build/<kit>/cti_converter.design.json`. The netlist, the latches, the reset timer and every bench below are not built yet, so this note describes the design as it will be built.
+`cti size` sizes every device below from the gm/ID tables into `build/<kit>/cti_converter.design.json`, and `cti build` writes the whole netlist `build/sky130/cti_converter.spice` from that record, one flat subcircuit of own transistors, res_xhigh_po segments and MiM units with no ideal element. The layout of the whole converter is not drawn yet (only the ramp generator cell `cti_ramp`), and the offset, release, power-down and VDD-ramp benches are not built yet.
 
 ## Blocks
 
@@ -15,9 +15,11 @@ The device names are those of the design record. Sizes, levels and the budget li
 | OTAs | MO1A/B on MT1, MO2A/B on MT2 | NMOS pairs steer a copy of Ir or Is through R1 or R2 from VT; RT ties VT to VDD |
 | Comparators | MCkIA/B, RLkA/B, MCkT, MCkS; MCkFA/B, MCkTF, MCkPA/B, MCkCA/B, MCkNA/B | A resistor-loaded NMOS pair, then a folded cascode with a single-ended output |
 | Bias | MBN, MBNS, MBP, MBPNC, MBPGH, RBC, MNCD, MNCPD, MPSW, MVDDPPD, MGHA/B or RGH | PMOS gate VBP and cascode gate VBPC, the NMOS cascode gate NC from the long diode MNCD, and the high level of the OTA gate drive |
-| Reset boost | MTB, MTBS | A copy of Ir that pulls VT down by RT·Ir while RESET is high and PD is low |
+| Reset boost | MTB, MTBS, MTBD | A copy of Ir that pulls VT down by RT·Ir while RESET is high and PD is low, and is steered to VDD otherwise |
+| Floor detector | MFDP, MFDN | A quarter of Ir against an NMOS on RAMP; its drain FLB rises once RAMP falls below the range, which sets T2 (review case Q7) |
+| Reset timer | MTMP, MTMS, MTMR, CTM | A quarter of Ir charges one MiM unit while RESET is high and PD is low; the unit is discharged otherwise |
 | Power-down pull-downs | MNCPD, MVDDPPD, MCkOPD | NC, VDDP and each comparator output to VSS while PD is high |
-| Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset timer, OUT and EOC |
+| Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset latch, OTA gate drive, OUT and EOC |
 
 The first comparator stage is an NMOS pair whose drains carry res_xhigh_po loads from VDD. Its load drop is set so that the pair stays saturated with both inputs at VDD, which the re-arm during the reset needs, and its gain (about 7.6 on SKY130) divides the offset of the folded-cascode second stage. A PMOS-loaded five-transistor stage cannot take an input near VDD, because the PMOS diode alone needs 1.0 V to 1.15 V. The PMOS sources and cascodes of the second stage and every PMOS bias copy sit on VDDP, a rail that the supply switch MPSW cuts in power-down.
 
@@ -27,7 +29,7 @@ NC comes from a long diode fed by Ir rather than from a diode on a resistor. The
 
 The OTA tails are plain copies on both kits. With NC from a diode, a cascoded tail's compliance rises at the hot corners to where no gate level keeps it and the steering pair saturated, so the sizing takes the plain form. A plain tail's drain sits at the gate level less the pair's VGS and does not move during a conversion. Its ratio to the input diode still changes with Is, because its drain falls and the diode's rises as Is grows. The sizing bounds the INL this adds at 0.1 % FS from the tables (review case T1). Power-down cuts the plain tails by taking the OTA gate level, which VDDP feeds, to VSS, with no device in series (review case T7).
 
-During the reset an extra copy of Ir (MTB through the switch MTBS, on while RESET is high and PD is low) pulls VT down by RT·Ir. This doubles the re-arm margin at Is = 0, where an open channel would otherwise leave only RT·Ir, and costs 1 uA during the reset only (review case T3). In power-down NC, VDDP and both comparator outputs are pulled to VSS, so that no logic gate sees a floating input (review case T6).
+During the reset an extra copy of Ir (MTB through the switch MTBS, on while RESET is high and PD is low) pulls VT down by RT·Ir. This doubles the re-arm margin at Is = 0, where an open channel would otherwise leave only RT·Ir (review case T3). Outside the reset MTBD steers the same copy to VDD, so MTB never stops and costs 1 uA all the time. A copy that was cut at every conversion end moved the shared Ir gate line by ±10 mV through its channel charge in the first netlist, which settles with the 0.8 us time constant of that line and changed the ramp slope within each conversion (review case N1). MTB and MBN are small bias copies, because neither needs matching and every gate on the Ir line slows it. In power-down NC, VDDP and both comparator outputs are pulled to VSS, so that no logic gate sees a floating input (review case T6).
 
 ## Two ramps
 
@@ -59,9 +61,34 @@ At 1.2 V the SG13G2 converter keeps the same blocks with two more changes that t
 
 The reset timer runs whenever RESET is high and is cleared whenever RESET is low, so its state follows the level of RESET and nothing waits for an edge (review case Q4). During the reset both ramps are held at VDD and both thresholds sit at VT, so each comparator reports armed and clears its own latch. The reset is set by level, not by an edge, because after power-up with C at 0 V both comparators report tripped and an edge would never come.
 
-The sizing gives two times (review case Q11): the hold after power-down, which is the settling of VBP and then of NC and the OTA gate level, plus one comparator delay (0.40 us at ss_cold on SKY130), and the reset of every conversion, which is the ramp recharge plus two comparator delays. The copy gates stay on their diodes in power-down, so the hold sets no copy ratio and its nodes are settled to 5 %.
+The sizing derives two times (review case Q11): the hold after power-down, which is the settling of VBP and then of NC and the OTA gate level, plus one comparator delay (0.42 us at ss_cold on SKY130), and the reset of every conversion, which is the ramp recharge plus two comparator delays (0.22 us). One timer serves both. It is sized so that its shortest time over the corners is 1.25 times the longer of the two (0.54 us at ff_cold, 0.77 us at ss_hot on SKY130), from the MiM unit, the copy current and the switching level of the logic inverter that reads it, all from the tables. The reset of every conversion therefore lasts about as long as the hold, which costs rate but leaves 248 kS/s at the slowest corner in simulation. The simulated settling of VBP and NC after power-down takes about 1 us at tt, longer than the hold estimate (review case N4), which matters for the release row and not for the transfer.
 
 EOC starts the reset but does not end it. Ending the reset on the fall of EOC, as first planned, fails on a slow VDD ramp. Both latches set and the minimum time runs out while the comparators are still waking. If comparator 2 reports armed a few ns before comparator 1, T2 clears, EOC falls and the ramp starts with T1 still set. OUT then rises at once and stays high until t2, about 0.59 us at Is,min where 0.1 us is correct. In the reverse order the ramp starts with T2 still set, and that conversion ends at t1 without an OUT pulse. Waiting for both latches to clear removes both cases.
+
+## Gates
+
+Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, with L = 0.25 um. The OUT and EOC drivers have two fingers each.
+
+| Net | Gate | Function |
+|---|---|---|
+| A1, K1 | two inverters after C1O | Comparator 1 armed and tripped |
+| A2, K2 | NOR of C2O and FLB, then an inverter | Comparator 2 armed and tripped, where the floor detector counts as a trip |
+| CLk | NOR(RESETB, Kk) | Clears Tk during the reset once comparator k reports armed |
+| Tk, TkB | NOR latch set by Kk, cleared by CLk | Trip latches |
+| BOTH | NOR(T1B, T2B) | Both latches set |
+| TMB | inverter after the timer node TM | Low once the timer has run out |
+| CLR | NOR(T1, T2, TMB, PD) | Ends the reset |
+| RESET, RESETB | NOR latch set by PD or BOTH, cleared by CLR | Reset |
+| RD1 to RD4 | four inverters after RESET | RESET delayed by four gate delays |
+| BOOST, TONB | NOR(RD3, PD), then an inverter | Runs the timer and the reset boost while RESET is high and PD low |
+| BOOSTD | NOR(BOOST, PD) | Steers the boost copy to VDD outside the reset |
+| RSTB | inverter after RESET | Gates of both reset switches |
+| GA, GB | inverter after RESET and NOR(RESETB, PD), both supplied from VGH | OTA gates: A steers through R during a conversion, B to VT during the reset; both low in power-down |
+| RESDB | NOR(RESET, RD4) | RESET with its falling edge delayed, for the OUT gate only (review case Q9) |
+| OUT | NAND(T1, T2B, RESDB), then an inverter | T1 AND NOT T2 AND NOT RESET |
+| EOC | NAND(T1, T2, PDB), then an inverter | Both latches set, low in power-down |
+
+The timer is run and cleared from RD3, the inverted RESET delayed by three gates, and not from RESETB. In the first netlist it was cleared from RESETB, so CLR fell as soon as the reset latch started to flip, and at one reset end in twenty the latch fell back and the next conversion started late (review case N2).
 
 ## OUT and EOC
 
@@ -71,6 +98,8 @@ OUT is high only between the T1 trip and the T2 trip of one conversion. Because 
 
 Power-down cuts the mirror copies at their cascode gates or cut switches, cuts VDDP and the comparator tails and holds both ramps at VDD. On the falling edge of PD the reset is held for its minimum time, and it ends only once both latches are clear.
 
+The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line. In the netlist this lifts IR by about 30 mV at once and by 55 mV at its peak, and IS by 30 mV, after which both settle with the time constant of their diode and gate load (about 0.8 us on IR), so the first conversion after release is off by several percent (review case N3). The release bench of the next issue will show by how much, and the circuit will need a fix there.
+
 | Figure | Definition | Limit |
 |---|---|---|
 | startup.release_us | Time from the falling edge of PD to the end of the first conversion after release, marked by its EOC. That conversion must carry exactly one OUT pulse within 0.005·(dt(Is,max) - dt(Is,min)) of the settled width, or the figure is infinite. Measured at Is,min and at Is,max, and the larger time is reported | <= 5 us |
@@ -78,6 +107,20 @@ Power-down cuts the mirror copies at their cascode gates or cut switches, cuts V
 The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 at Is,max is about 1.64 us, so two conversions with a 0.2 us reset end by about 3.7 us, and at Is,min a conversion takes about 0.8 us. A rule that waited for the first pulse of the settled width would therefore pass a false first reading.
 
 ## Benches
+
+The transfer bench (`benches/transfer.py`, run by signoff at every corner) and `cti check` are built. Every transient bench runs ngspice with the Gear method, `trtol=1` and `reltol=1e-4`. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, and at the default reltol the end of a reset after a long conversion stalled on a time step too small.
+
+Each transfer point starts from an operating point in power-down. Bench-side switches hold IR and IS at the voltages of that operating point from 1 ns to 1 us, PD falls at 5 ns, and the second conversion after release is measured, after the first has been checked for one OUT pulse. The hold keeps the charge of case N3 off the gate lines, so that a point does not wait several microseconds for them to settle. The second conversion agrees with the third within 0.02 ns at tt. Each Is point is one op and one transient in one ngspice run per corner.
+
+| Bench | Where | Pass condition |
+|---|---|---|
+| Transfer, 11 points over the Is range | signoff, every corner; `cti check` at tt | gain and INL rows; rate and active current printed |
+| Is = 0 | `cti check` | no OUT pulse, 4 EOC at most 1.3 times the predicted period apart (review cases R5, Q5) |
+| Five conversions at Is,min and at Is,max | `cti check` | exactly one OUT pulse for each EOC (R5) |
+| Over range, Is = 10 uA | `cti check` | one OUT pulse per conversion, longer than at Is,max, and conversions go on (Q7) |
+| Input range at the lowest threshold | `tests/test_common_mode.py`, ss_cold and ff_hot | the dt slope changes by at most 1 % from the last step of the range to a step that takes TH2 50 mV below its lowest level |
+
+Benches not built yet:
 
 - VDD ramp: VDD is ramped slowly with PD low and both ramps at 0 V, once with comparator 2 reporting armed a few ns before comparator 1 and once the other way round. Conversions must follow without a PD toggle, and the first OUT pulse must be within the release window of the settled width. It runs at Is,min and Is,max, at tt in `cti check` and at the crossings.
 - Release: startup.release_us as defined above at all nine corners, on the schematic and after extraction.
