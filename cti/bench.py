@@ -103,17 +103,21 @@ def pulses(time, values, level):
 
 
 def conversions(wave, vdd, after=0.0):
-    """Each conversion after a time: the OUT pulses between one EOC rise and the next, and that EOC rise.
+    """Each conversion after a time: the OUT pulses between one EOC rise and the next, that EOC rise and the
+    width of its EOC pulse (None while EOC is still high at the end of the run).
 
     The first conversion runs from after to the first EOC rise.
     """
     level = LEVEL_FRACTION * vdd
     ends = [edge for edge in crossings(wave.time, wave["eoc"], level, True) if edge > after]
+    falls = crossings(wave.time, wave["eoc"], level, False)
     outs = [pulse for pulse in pulses(wave.time, wave["out"], level) if pulse.start > after]
     result = []
     start = after
     for end in ends:
-        result.append({"start": start, "eoc": end, "pulses": [p for p in outs if start < p.start <= end]})
+        later = [fall for fall in falls if fall > end]
+        result.append({"start": start, "eoc": end, "pulses": [p for p in outs if start < p.start <= end],
+                       "eoc_width": later[0] - end if later else None})
         start = end
     return result
 
@@ -273,13 +277,13 @@ def run(deck_path, timeout):
     deck_path = Path(deck_path)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True,
-                                text=True, timeout=timeout, env=environment)
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, timeout=timeout, env=environment)
     except FileNotFoundError:
         raise BenchError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice did not finish {deck_path.name} in {timeout} s") from None
-    output = result.stdout + result.stderr
+    output = result.stdout
     (deck_path.parent / (deck_path.stem + ".out")).write_text(output)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {deck_path.name}")

@@ -14,6 +14,7 @@ OPEN_CONVERSIONS = 4            # at Is = 0
 OVER_RANGE = 10e-6              # A, twice Is,max (review case Q7)
 OVER_RANGE_CONVERSIONS = 3
 PERIOD_TOLERANCE = 1.3          # on the period the design record predicts
+MIN_EOC = 50e-9                 # s, shortest EOC pulse that a reader of the pin can be asked to catch
 TIMEOUT = 1800
 
 
@@ -73,13 +74,17 @@ def one_pulse_each(found, count, label):
 
 
 def regular(found, count, longest, label):
-    """At least count EOC, none later than longest after the one before."""
+    """At least count EOC, none later than longest after the one before, each but the last at least MIN_EOC long."""
     if len(found) < count:
         raise CheckError(f"{label}: {len(found)} EOC, expected {count}")
     ends = [conversion["eoc"] for conversion in found[:count]]
     gaps = [later - earlier for earlier, later in zip(ends, ends[1:])]
     if gaps and max(gaps) > longest:
         raise CheckError(f"{label}: {max(gaps) * 1e6:.3f} us between two EOC, at most {longest * 1e6:.3f} us")
+    widths = [conversion["eoc_width"] for conversion in found[:count - 1]]
+    if None in widths or min(widths) < MIN_EOC:
+        shortest = "no end" if None in widths else f"{min(widths) * 1e9:.1f} ns"
+        raise CheckError(f"{label}: EOC pulse of {shortest}, at least {MIN_EOC * 1e9:.0f} ns")
     return gaps
 
 

@@ -1349,6 +1349,8 @@ class Sizing:
         self.add(replace(source, body="VDDP"))
         sense = self.add(plain("MFDN", "nmos", "floor sense", "floor detector", nmos, current, FLOOR_GM_ID,
                                CASCODE_LENGTH, self.grid, self.min_width, vds))
+        # the same gate on RAMPR, so that the two ramps carry the same load
+        self.add(replace(sense, name="MFDD", role="dummy", current=0.0, target_gm_id=None))
         floors, margins, loads = {}, {}, {}
         for corner in self.corners():
             table = self.table("nmos", corner)

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Only the ramp generator cell ``cti_ramp`` is built today, so most of the tests and runs below are not built yet and stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. The netlist, its transfer bench and ``cti check`` are built today, while the converter layout and the offset, release, power-down and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - The tt check used to run inside ``cti build``. A planted halved ramp capacitor (gain -50 %) or a half-width input device (offset near 5 % FS) therefore made the fault's build fail, and signoff recorded a failed build instead of a caught fault.
      - Stops the faults check.
      - ``cti check`` is a stage of its own, run by ``make`` after ``cti build``. Fault builds run ``cti build`` alone.
-     - Not built yet. The halved-capacitor fault of the converter is listed as ``release1:fault:halved_ramp_capacitor``, the half-width fault as ``release1:fault:half_width_input_device`` and ``cti check`` as ``release1:tool:typical_check``. The pytest case in which ``cti check`` fails on the halved-capacitor netlist is not written yet.
+     - Partly in place. ``cti check`` is a make stage of its own after ``cti build``. ``tests/test_check.py::test_check_fails_on_halved_ramp_capacitor_while_build_passes`` applies ``tests/faults/halved_ramp_capacitor.patch`` to a copy, where ``cti build`` succeeds and ``cti check`` exits non-zero. The signoff fault entries wait for the layout (``release1:fault:halved_ramp_capacitor`` and ``release1:fault:half_width_input_device``).
    * - R2
      - At FF 85 C the offset budget referred the comparator offsets to nominal R (9.8 mV instead of 7.0 mV at the lowest R) and the mirror and R1/R2 mismatch to Is,max instead of Ir. It also left nothing for the mean (trip delay difference and charge returned to RAMP). Mean plus 3 sigma came to 2.1 % to 3.1 % FS against a 2 % limit.
      - Stops the offset row.
@@ -36,7 +36,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - A plain XOR pulses for a few ns at every re-arm and reads an input below Ir (an open mux channel) as C·R, which looks like Is = 2·Ir. After power-up with the MiM at 0 V both triggers report tripped, so an edge-fired one-shot never fires. If the upper OTA returned its tail at t1, VT would dip by RT·Ir while the lower comparator is still deciding.
      - Can spoil every row while no row fails.
      - Latched trips, both OTAs returned together at the end of the conversion, OUT = T1 AND NOT T2 AND NOT RESET and a level-sensitive reset. The typed specification must keep Is,min - Ir at twice the offset limit or more. P1 later changes when the reset ends.
-     - Not built yet. The own benches of ``cti check`` (VDD ramp with PD low, no pulse at Is = 0, one OUT pulse per EOC over five conversions at Is,min and Is,max) wait for the converter netlist and ``release1:tool:typical_check``. The range rule is in the typed specification and ``tests/test_spec.py`` checks it at the limit and one step past it.
+     - Partly in place. ``cti check`` runs Is = 0 (no OUT pulse), five conversions at Is,min and at Is,max (exactly one OUT pulse for each EOC), and the latched trips, the gated OUT and the level-sensitive reset are in the netlist. The VDD ramp with PD low waits for the next issue (``release1:tool:typical_check``). The range rule is in the typed specification and ``tests/test_spec.py`` checks it at the limit and one step past it.
    * - R6
      - On a 2-core runner, the offset row (nine corners by 40 runs at 3 s) run three times, together with transfer, faults, tables, DRC and LVS, did not fit in 60 minutes, and no stage had been timed.
      - Stops CI from landing.
@@ -106,7 +106,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. During the reset both thresholds sit at VT, so a comparator reports armed only once RAMP is above VT by more than its offset. VDD - VT = RT·(Ir + Is) is 23 mV at Is,min with low RT, but at Is = 0 (an open IS channel) it is only RT·Ir, 12 mV nominal and 10.2 mV with low RT. If the ramp sink stays on during the reset, the PMOS reset switch also drops Ir·Ron, a guess of 5 mV to 10 mV at SS -40 C. A 3-sigma comparator offset of 3.6 mV then leaves a few mV or nothing. With this change a latch that does not clear holds the reset for ever, where the earlier rule gave a false pulse. The own bench "Is = 0 gives no OUT pulse" passes on a hung block.
      - No row would show it.
      - Size the reset switch so that Ir·Ron stays below about 1 mV at SS -40 C (a guess of 10 um by 0.25 um), or turn the ramp sink off while RESET is high. The sizing checks RAMP - VT at Is = 0 against the switch drop and the 3-sigma offset at every corner. The Is = 0 bench also requires EOC at the expected rate, because at Is = 0 a conversion ends at t1 (about 0.44 us at tt).
-     - Partly in place. The re-arm line of the design record gives RAMP - VT at Is = 0 with the reset boost of case T3, less the reset switch drop and the 3-sigma comparator offset, at every corner (14.3 mV at ff_hot on SKY130, from ``cti size`` at commit 89098fe). The Is = 0 bench of ``cti check`` with an EOC count is not built yet.
+     - Partly in place. The re-arm line of the design record gives RAMP - VT at Is = 0 with the reset boost of case T3, less the reset switch drop and the 3-sigma comparator offset, at every corner (14.3 mV at ff_hot on SKY130, from ``cti size`` at commit f77db5a). The Is = 0 bench of ``cti check`` requires no OUT pulse and four EOC at most 1.3 times the predicted period apart, at tt without mismatch. The Is = 0 conversion in each offset sample (case T3) waits for the offset bench.
    * - Q6
      - By reasoning. The planted half-width input device gives an offset near 5 % FS, which is 17.5 mV at the thresholds with low R. If its sign works against re-arming, only about 5 mV of the 23 mV margin at Is,min with low RT is left, before the switch drop of Q5. The fault copy can then hang on the transfer bench at the ff corners and deliver no figure at all. Which sign the patch produces is a guess.
      - Minor.
@@ -116,7 +116,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The reset starts only when both latches are set, and no timeout ends a conversion. Above the range, TH2 = VT - R·Is leaves the comparator input range, whose bottom the plan puts near 0.85 V. This happens once R·Is passes about 0.88 V, at about 8 uA nominal, 7 uA with high R and 6.3 uA at SS -40 C with the card's coefficient, only about 25 % above Is,max. A sensor at the end of its compliance or a short at the pad gives such a current. If comparator 2 does not trip before RAMP reaches the compliance of the sink, T2 never sets, OUT stays high and no EOC comes until PD is toggled. Whether the starved comparator still trips at 6 uA to 8 uA is a guess, and at a few times Is,max it cannot.
      - No row would show it.
      - A floor detector on RAMP, or a conversion timeout from the reset timer, sets T2 when RAMP falls below the lowest valid threshold with margin, or when a conversion lasts about 1.5 times the longest valid one. An over-range input then gives a full-length pulse and a normal reset, which the datasheet states.
-     - Not built yet. An own over-range bench at Is = 10 uA (twice Is,max) that requires EOC to continue, at tt and at the crossings (``release1:study:crossings``).
+     - A floor detector on RAMP (MFDP, MFDN) sets T2 once RAMP falls below the range, 206 mV below the lowest threshold in silicon at ss_cold (floor line of the design record). The over-range bench of ``cti check`` at Is = 10 uA requires one OUT pulse per conversion, longer than at Is,max, and three conversions at the predicted period (2.98 us pulses at tt from ``cti check`` at commit f77db5a). The crossings run is listed as ``release1:study:crossings``.
    * - Q8
      - By reasoning. Ir feeds the ramp sink and the comparator bias, and the IR mux opens IR when EN is low and during a select change. With Ir at 0 the ramp stops and the comparators lose their bias. If IR opens between t1 and t2, OUT stays high through the outage, so 1 us of outage at Is,min turns a 0.1 us pulse into 1.1 us, which reads Is - Ir = 2.75 uA. If IR opens during the reset, the latches cannot clear until Ir returns, and by then the minimum time has run out, so the ramp starts with unsettled copies as in Q1. Every bench keeps IR connected.
      - No row would show it.
@@ -126,7 +126,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. When the minimum time has already passed (after power-up, or after PD with the timing of Q1), the reset ends on the clearing of the last latch. If that latch is T1 and the reset logic sees T1 fall before the OUT gate does, OUT = T1 AND NOT T2 AND NOT RESET is high for the skew between the two paths, a guess of 0.1 ns to 1 ns. The release figure counts a pulse of a few ns as the first pulse, and the one-pulse-per-EOC bench would count one pulse too many. Charge from the opening reset switch lifts RAMP away from both thresholds, so no comparator trips at this point.
      - Minor. Risk to the release row if the runt reaches the threshold of the figure script.
      - Only the falling edge of RESET is delayed at the OUT gate, by a few gate delays (about 1 ns), so the gate sees RESET fall after both latch outputs are low.
-     - Not built yet. The release bench and the VDD-ramp bench with comparator 1 waking last, and a unit test of the figure script with a 0.3 ns runt before the right pulse.
+     - Partly in place. The OUT gate sees RESET through RESDB = NOR(RESET, RD4), whose falling edge comes four gate delays late. ``tests/test_bench.py`` and ``tests/test_transfer.py`` refuse a 0.3 ns runt before the right pulse in a conversion, and ``cti check`` requires one OUT pulse per EOC. The case itself (the last latch clearing after the timer has run out) comes only after power-up or power-down, so the release and VDD-ramp benches of the next issue must show it.
    * - Q10
      - By reasoning. At SS with high R and C (about 126.5 kOhm and 4.1 pF, slope 0.244 V/us) the first conversion at Is,max ends about 2.93 us after the ramp start (83 mV from VDD to VT plus 0.63 V), so the held reset and the comparator wake must fit in about 2.0 us. The window there is 0.5 % of 1.95 us, 9.7 ns, which is 2.4 mV at TH2, or 19 nA (0.38 %) of the 5 uA tail copy at the instant of t2. A ramp-sink error common to t1 and t2 cancels, so the sink needs about 0.5 % on average between t1 (about 0.86 us after the start) and t2, and each comparator delay must be within about 3 ns of its settled value. With the mirror gates kept on their diodes these targets look reachable if the cascode gates and the comparator bias recover within about 1 us, which is a guess. The plan derives the minimum time "from the mirror settling" without a target, so the sizing has nothing to check it against.
      - Risk to the release row.
@@ -247,3 +247,48 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Risk to the release row.
      - Open, with N3.
      - The release bench (``cti_converter:spec:release``), not built yet.
+   * - V1
+     - Fresh reviewer of the netlist as built, simulated. Released from power-down without the bench-side hold, the first conversion is short at every corner tried: by 35 ns at tt, 13 ns at ss_cold and 70 ns at ff_hot at Is,max, against windows of 7.5 ns, 9.8 ns and 5.6 ns, because IR is still 14 mV to 40 mV high when the first ramp starts (case N3). Two timer units still fail at tt; four pass at tt but end the first conversion after 5.6 us and give 199 kS/s.
+     - Blocks the release row.
+     - Open. The charge must be kept off the gate lines (a gate-line buffer during the hold, or cut copies whose drains stay near their active level), and the timer split into a hold after power-down and a short reset as case Q11 asked.
+     - The release bench (``cti_converter:spec:release``), not built yet.
+   * - V2
+     - Fresh reviewer, simulated. On release VBP first follows VDDP up to 1.70 V and then falls back on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. Until about 1.0 us to 1.2 us at tt the second-stage mirrors are off and C1O and C2O float, then rise to 0.60 V to 0.66 V when the mirrors wake. At sf_cold this happens during the first ramp, 10 mV to 50 mV below the 0.66 V inverter threshold over four mismatch seeds, so a latch can set before its trip.
+     - Risk to the release row.
+     - Open. Start the hold from a bias-ready signal, bring VBP to its level quickly on release, or keep the comparator outputs pulled down until the bias is up.
+     - The release bench at sf_cold and ff_cold with mismatch, with a check that C1O and C2O stay well below the inverter threshold until t1.
+   * - V3
+     - Fresh reviewer, simulated with flat R. The first EOC at Is,max comes at 4.57 us at ss_cold and 4.58 us at ss_hot, where the release line of the sizing gives 3.76 us. With the card's coefficient on R·Is (by reasoning) it comes near 4.95 us.
+     - Risk to the release row.
+     - Open, with V1 and V2. The release line must take the hold from simulation.
+     - The release bench at ss_cold and the crossing run with R scaled by the coefficient.
+   * - V4
+     - Fresh reviewer, measured. A transient of the netlist costs about 1.8 s of CPU per simulated microsecond. The transfer run is 160 core-seconds per corner against 20 in the architecture's estimate, and an offset sample of two conversions after the hold takes 7 s to 8 s against 1.5 s, which puts 40 samples at nine corners above the whole CI budget.
+     - Blocks landing of the offset row as planned.
+     - The measured figures are in the CI budget note. The offset bench must start from a state closer to the settled one and simulate less than two full conversions per sample.
+     - ``doc/ci_budget.md`` and the CI run of the next issue.
+   * - V5
+     - Fresh reviewer, simulated. Above the range the floor detector ends the conversion, the reset lifts RAMP, FLB falls within 2 ns and comparator 2 reports armed at once, so T2 cleared and EOC lasted 1.7 ns to 2.5 ns (normal EOC pulses last 117 ns to 169 ns). The over-range bench of ``cti check`` passed it.
+     - Medium. A reader of EOC can miss a conversion.
+     - A latch is cleared only once the timer has run out, so EOC lasts the minimum reset time.
+     - ``cti check`` requires every EOC pulse to last 50 ns or more in all its own benches; ``tests/test_check.py`` checks that rule at 49 ns and 51 ns.
+   * - V6
+     - Fresh reviewer, simulated. At each reset edge VGH drops by about 0.3 V for 10 ns while GA or GB charges, both plain tails go into triode, IR dips by 3 mV and IS by up to 10 mV at Is,max, and at the reset start TH1 rises to 1.99 V at Is,max for about 50 ns.
+     - Low now, because the disturbance repeats at every conversion and the transfer includes it. It would matter with a 0.22 us reset.
+     - Open. Decouple VGH or drive it from a follower, with its start-up time counted in the hold.
+     - The transfer bench shows its effect on gain and INL; no bench checks TL1 and TL2 at the reset edges.
+   * - V7
+     - Fresh reviewer, simulated. The bench-side hold of the transfer bench works (second and third conversion within 0.01 ns at ff_hot and ss_cold) but hides case V1 from every signed row, and its fixed release at 1 us leaves 0.15 us of margin at ss_cold, where IR still rises until 0.85 us without it.
+     - Low for the transfer, as long as the release bench exists.
+     - Open. End the hold on the first fall of RESET and check IR against its held value when the hold ends.
+     - The release bench (``cti_converter:spec:release``).
+   * - V8
+     - Fresh reviewer, by reasoning. The floor detector's gate (about 5.7 fF, 0.18 % of C) loads RAMP only, which shifts the zero by about 2 nA.
+     - Low.
+     - A dummy of the same gate (MFDD) loads RAMPR.
+     - The offset row, not built yet.
+   * - V9
+     - Fresh reviewer, simulated. The reset of every conversion is 0.44 us at ff_cold and 0.50 us at ff_hot, where the sizing computes a shortest timer of 0.54 us, and the power-down current is 2.0 nA to 2.9 nA at the hot corners against 0.09 nA in the leakage line.
+     - Low. The rows keep their margin.
+     - Listed in ``tests/misses.md``.
+     - The power-down bench (``cti_converter:spec:pd_current``) and the release bench.

@@ -15,8 +15,8 @@ RECORD = {"spec": {"reference_current_a": 1e-6, "supply_v": 1.8},
 BOUNDS = {"gain": (-5.0, 5.0), "inl": 0.5}
 
 
-def conversion(start, end, *pulses):
-    return {"start": start, "eoc": end, "pulses": [Pulse(a, b) for a, b in pulses]}
+def conversion(start, end, *pulses, eoc_width=0.6e-6):
+    return {"start": start, "eoc": end, "pulses": [Pulse(a, b) for a, b in pulses], "eoc_width": eoc_width}
 
 
 def series(count, step, width):
@@ -65,6 +65,16 @@ def test_regular_takes_the_longest_gap(order):
     assert max(check.regular(found, 3, 1.31e-6, "case")) == pytest.approx(1.3e-6)
     with pytest.raises(check.CheckError):
         check.regular(found, 3, 1.29e-6, "case")
+
+
+@pytest.mark.parametrize("width, passes", [(51e-9, True), (49e-9, False), (None, False)])
+def test_regular_needs_eoc_pulses_of_50_ns(width, passes):
+    found = [conversion(0.0, 1e-6), conversion(1e-6, 2e-6, eoc_width=width), conversion(2e-6, 3e-6)]
+    if passes:
+        check.regular(found, 3, 1.1e-6, "case")
+    else:
+        with pytest.raises(check.CheckError):
+            check.regular(found, 3, 1.1e-6, "case")
 
 
 def test_open_channel_refuses_a_pulse():

@@ -149,9 +149,10 @@ def devices(record):
         b.mos(f"{c}NB", f"C{k}O", f"Y{k}A", "VSS")
         b.mos(f"{c}OPD", f"C{k}O", "PD", "VSS")
 
-    # FLOOR DETECTOR: FLB RISES ONCE RAMP FALLS BELOW THE RANGE
+    # FLOOR DETECTOR: FLB RISES ONCE RAMP FALLS BELOW THE RANGE; A DUMMY GATE LOADS RAMPR ALIKE
     b.mos("MFDP", "FLB", "VBP", "VDDP")
     b.mos("MFDN", "FLB", "RAMP", "VSS")
+    b.mos("MFDD", "VSS", "RAMPR", "VSS")
 
     # RESET TIMER, CHARGED ONLY WHILE RESET IS HIGH AND PD LOW
     b.mos("MTMP", "TMS", "VBP", "VDDP")
@@ -167,8 +168,10 @@ def devices(record):
     b.inverter("XK2", "A2", "K2")
 
     # TRIP LATCHES: SET BY THE TRIP, CLEARED DURING THE RESET ONCE ARMED
+    # a latch is cleared only once the timer has run out, so EOC lasts the minimum reset time even where the
+    # floor detector, not a comparator, ended the conversion
     for k in (1, 2):
-        b.nor(f"XR{k}", ["RESETB", f"K{k}"], f"CL{k}")
+        b.nor(f"XR{k}", ["RESETB", f"K{k}", "TMB"], f"CL{k}")
         b.nor(f"XT{k}B", [f"K{k}", f"T{k}"], f"T{k}B")
         b.nor(f"XT{k}", [f"CL{k}", f"T{k}B"], f"T{k}")
 

@@ -2,7 +2,7 @@
 
 `cti` turns a typed specification into a differential current-to-time interval converter on SKY130 and SG13G2, and draws the 4:1 analog input mux that sits in front of it. The converter discharges two equal on-chip MiM capacitors with cascoded copies of the reference current Ir and compares each falling ramp with a threshold that an OTA places R·Ir or R·Is below a common top node. The pulse between the two trips is dt = (C·R/Ir)·(Is - Ir), equation (4) of "Differential current-to-time interval converter for current-mode sensors" (section II). Every view (SPICE, GDS and the device record) is written from one device list, and the layout is drawn with klayout.db from our own primitives.
 
-Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), and draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink. The ramp cell is still drawn from fixed first-cut sizes rather than from the design record, which comes with the converter netlist. The converter netlist and layout, the mux and the benches are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md` and the sizing in `doc/sizing.md`.
+Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), writes the whole SKY130 converter netlist from that record (`cti build`) and simulates it at tt against the gain and INL rows and its own benches (`cti check`). signoff runs the transfer bench on that netlist at all nine corners. `cti build` also draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink, still from fixed first-cut sizes. The converter layout, the offset, release and power-down benches, the mux and the SG13G2 benches are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md` and the sizing in `doc/sizing.md`.
 
 ## Prerequisites
 
@@ -25,8 +25,9 @@ Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every con
 On a fresh machine two commands do all the set-up:
 
     make          # installs the dependencies, sweeps the tables of both kits, sizes both default
-                  # specifications and builds every view of the default one (specs/sky130_converter.toml)
-    make test     # runs pytest and the three signoff runs
+                  # specifications, builds every view of the default one (specs/sky130_converter.toml)
+                  # and runs cti check on it
+    make test     # the same, then pytest and the three signoff runs
 
 `.ci/run` installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending` and `tests/misses.md`.
 
@@ -36,7 +37,8 @@ On a fresh machine two commands do all the set-up:
 |---|---|---|
 | `cti tables --kit sky130` (or `sg13g2`) | the kit file and the corners of its locked limits file | `build/<kit>/gmid/`: `nmos_<corner>.mat`, `pmos_<corner>.mat`, `mismatch_<corner>.json`, `passives_<corner>.json`, `index.json` |
 | `cti size specs/sky130_converter.toml` | the typed specification and the tables | `build/<kit>/cti_converter.design.json` |
-| `cti build --kit sky130` | the kit file | `build/<kit>/cti_ramp.{spice,gds,json}` |
+| `cti build --kit sky130` | the kit file and the design record | `build/<kit>/cti_converter.{spice,json}` (netlist and device list) and `build/<kit>/cti_ramp.{spice,gds,json}` |
+| `cti check specs/sky130_converter.toml` | the netlist, the design record and the locked gain and INL rows | `build/<kit>/check/`, one folder per ngspice run; exits non-zero when a row or an own bench fails |
 
 A specification that is malformed or that no sizing can meet stops `cti size` with a one-line error that names the key or the budget, and nothing is written. The typed specification holds one `[converter]` table of quantities with their units, such as `gain = "0.4 us/uA"`.
 
@@ -54,6 +56,8 @@ The tables are MATLAB structs in the layout of the gm/ID starter kit, because py
 | `doc/` | design review table, converter, sizing and mux notes, CI budget |
 
 ## Sign-off rows
+
+`signoff/cti_converter.toml` lists `cti_converter` with its schematic only, because its layout is not drawn yet, and the bench `transfer` (`benches/transfer.py`). At each corner the bench runs one ngspice deck with 11 Is points from 1.25 uA to 5 uA, each from its own operating point in power-down, and measures dt on the second conversion after PD falls. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The locked rows gain and inl stay in `signoff/pending` until the layout exists, while their schematic items must pass.
 
 `signoff/cti_converter.toml` lists `cti_ramp` with its layout and schematic and adds the project row `ramp_slope`. The bench (`benches/ramp_slope.py`) simulates the extracted cell at every corner, biases the sink from ideal sources and measures the fall rate of RAMP between VDD - 0.1 V and VDD - 0.8 V. It compares that rate with I/Cx, where I is the sink current of a second copy of the cell in the same run with RAMP held across the same range, and Cx is the designed MiM capacitance evaluated with the corner's model card plus the extracted wiring capacitance on RAMP. The row holds -2 % to +2 % at all nine corners.
 

@@ -54,7 +54,7 @@ At 1.2 V the SG13G2 converter keeps the same blocks with two more changes that t
 
 | Signal | Rule |
 |---|---|
-| Tk | Set when comparator k reports tripped. Cleared only during the reset, once comparator k reports armed |
+| Tk | Set when comparator k reports tripped. Cleared only during the reset, once the minimum reset time has passed and comparator k reports armed |
 | EOC | High while T1 and T2 are both set |
 | RESET | High while PD is high, and starts when T1 and T2 are both set. Ends only when T1 and T2 are both clear and the minimum reset time has passed, counted from the later of the reset start and the fall of PD |
 | OUT | T1 AND NOT T2 AND NOT RESET |
@@ -73,7 +73,7 @@ Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, wi
 |---|---|---|
 | A1, K1 | two inverters after C1O | Comparator 1 armed and tripped |
 | A2, K2 | NOR of C2O and FLB, then an inverter | Comparator 2 armed and tripped, where the floor detector counts as a trip |
-| CLk | NOR(RESETB, Kk) | Clears Tk during the reset once comparator k reports armed |
+| CLk | NOR(RESETB, Kk, TMB) | Clears Tk during the reset, once the timer has run out and comparator k reports armed |
 | Tk, TkB | NOR latch set by Kk, cleared by CLk | Trip latches |
 | BOTH | NOR(T1B, T2B) | Both latches set |
 | TMB | inverter after the timer node TM | Low once the timer has run out |
@@ -88,7 +88,7 @@ Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, wi
 | OUT | NAND(T1, T2B, RESDB), then an inverter | T1 AND NOT T2 AND NOT RESET |
 | EOC | NAND(T1, T2, PDB), then an inverter | Both latches set, low in power-down |
 
-The timer is run and cleared from RD3, the inverted RESET delayed by three gates, and not from RESETB. In the first netlist it was cleared from RESETB, so CLR fell as soon as the reset latch started to flip, and at one reset end in twenty the latch fell back and the next conversion started late (review case N2).
+The latches are cleared only after the timer has run out, so that EOC lasts at least the minimum reset time. When the floor detector ends a conversion above the range, comparator 2 reports armed as soon as the reset lifts RAMP, and with a clear on the comparator alone EOC lasted 2 ns (review case V5). The timer is run and cleared from RD3, the inverted RESET delayed by three gates, and not from RESETB. In the first netlist it was cleared from RESETB, so CLR fell as soon as the reset latch started to flip, and at one reset end in twenty the latch fell back and the next conversion started late (review case N2).
 
 ## OUT and EOC
 

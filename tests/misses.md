@@ -11,8 +11,17 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 ## Weaknesses found by reasoning
 
 - The OTA gate level on SG13G2 lies only 22.2 mV inside its window at ss_hot, from `cti size` at commit 89098fe.
-- The sizing allocates half the mean offset allowance (3 ns at 0.4 us/uA) to the trip delay difference of the two comparators without computing it, and its comparator delay (88 ns at tt on SKY130) is an estimate from the first-stage time constant and the slewing of the folded output, not a simulation.
+- The sizing allocates half the mean offset allowance (3 ns at 0.4 us/uA) to the trip delay difference of the two comparators without computing it. Its comparator delay (88 ns at tt on SKY130) is an estimate from the first-stage time constant and the slewing of the folded output. In the netlist at tt the delay from the ramp crossing its threshold to the comparator output at half the supply is 143 ns for comparator 1 and 147 ns for comparator 2 (a first look with `wrdata` at Is = 1.25 uA, not a bench), so the estimate is 40 % short and the hold and reset times built on it are short too.
 - The ramp load line leaves out the drain junctions of the reset switch and the sink cascode on each ramp, and the offset line leaves out the MiM mismatch of the two ramps, because the tables hold neither.
 - A series stack of n devices is looked up as one device of width W/n at the table length. No bench has checked that yet.
-- The tail ratio line (review case T1) reads one table device at 8 um and splits the drain difference over the series stack. Review case T1 simulated 0.16 % to 0.35 % FS on SG13G2 with its own shorter tail devices, where the line gives 0.043 % FS for the sized stacks. The transfer bench will tell.
+- The tail ratio line (review case T1) reads one table device at 8 um and splits the drain difference over the series stack. Review case T1 simulated 0.16 % to 0.35 % FS on SG13G2 with its own shorter tail devices, where the line gives 0.043 % FS for the sized stacks. On SKY130 the transfer bench gives the whole INL of the schematic, with no split by cause, and SG13G2 has no transfer bench yet.
 - The first-stage VDS at VDD in silicon (with the card's coefficient on the load) comes down to 0.10 V at sf_hot on SKY130, which the re-arm bench will have to show is enough.
+- After release from power-down the copies' channel charge lifts IR by up to 55 mV and IS by 30 mV, which settle with about 0.8 us, and VBP and NC settle in about 1 us against a timer of 0.65 us at tt (review cases N3 and N4). No bench fails on it yet, because the release bench is not built; the transfer bench holds IR and IS at their operating point for the first microsecond and measures the second conversion.
+- The INL of the schematic at tt bends at Is,min: dt there lies 3.0 ns above the least-squares line while the other ten points lie within 1.8 ns. The cause (comparator 1 switching 106 ns before comparator 2 trips) is a guess that no run has isolated.
+- In one signoff run at ff_cold the transfer deck printed `Error: -2.63499e+157, 2 out of range for ^` once, and the bench voided the run as it must. Two reruns of the same deck, one with `OMP_NUM_THREADS=1` as the bench sets it, printed no error and gave the same widths. The cause is not known; if it comes back in CI the row shows an error, not a pass.
+- `bench.mean_current` counts the part of a window that lies outside the waveform as zero current; the transfer bench only averages between two EOC edges inside it.
+- `bench.spice_number` reads `1mil` as 1e-3, where SPICE means 25.4 um. No netlist the benches read uses `mil`.
+- `bench.wiring_capacitance` counts only capacitors written directly in `cti_converter`. An extraction that keeps subcells would be under-counted; signoff's extracted netlist is flat today.
+- `tests/test_transfer.py::test_ngspice_dt_against_thresholds_over_slope` gives its ngspice run a 60 s limit, about three times what it takes on an idle core here.
+- The reset of every conversion lasts 0.44 us at ff_cold and 0.50 us at ff_hot in simulation, where the timer line of the sizing gives 0.54 us at its shortest, and the power-down current is 2.0 nA to 2.9 nA at the hot corners, where the leakage line gives 0.09 nA (review case V9, from the fresh reviewer's runs).
+- At every reset edge VGH drops by about 0.3 V for 10 ns and both plain OTA tails go into triode for that time (review case V6). No bench checks it; the transfer bench includes its effect.
