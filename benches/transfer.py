@@ -31,8 +31,8 @@ def main():
         chosen = kit.load("sky130")
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         wiring = bench.wiring_capacitance(netlist.read_text(), "cti_converter", "RAMP")
-        path = transfer.deck(chosen, record, corner, vdd, header, netlist, folder)
-        output = bench.run(path, TIMEOUT)
+        paths = transfer.decks(chosen, record, corner, vdd, header, netlist, folder)
+        output = transfer.run(paths, TIMEOUT, bench.spice_init(chosen))
         figures = transfer.analyse(record, corner, vdd, folder, output, wiring)
     except (BenchError, kit.KitError, OSError, ValueError) as problem:
         print(f"transfer: {problem}", file=sys.stderr)

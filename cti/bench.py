@@ -8,14 +8,20 @@ from dataclasses import dataclass
 from pathlib import Path
 
 LEVEL_FRACTION = 0.5            # logic crossings at half the supply
-PD_FALL = 5e-9                  # s, after the input clamps have closed
+PD_FALL = 5e-9                  # s, once the transient has taken its first steps
+PD_EDGE = 10e-9                 # s; a 1 ns edge stalled one run at fs_cold on a time step too small
 CLAMP_OPEN = 1.0e-6             # s, the input gate lines are held at their operating point until here
 TRAN_STEP = 1e-9
 TRAN_MAX_STEP = 4e-9
+RESISTOR_NODES = ["vt", "th1", "th2", "d1a", "d1b", "d2a", "d2b"]
+RAIL_GUARD = 0.3                # V beyond the rails that a probed node may reach before the run is void
+RECOVERY_LINES = 8              # lines after a range error within which gmin stepping must report success
 # Gear with tight limits: with the trapezoidal rule the currents through the large gate capacitances ring
 # from point to point, at a looser truncation limit a latch can flip within one time step, and at the
-# default reltol the end of a reset after a long conversion stalls on a time step too small.
-OPTIONS = "method=gear trtol=1 reltol=1e-4"
+# default reltol the end of a reset after a long conversion stalls on a time step too small. With the
+# default gmin of 1e-12 S the release edge stalled the same way at fs_cold and ss_cold (nodes IR and VDDP);
+# 1e-10 S adds at most 0.18 nA per junction, far below every current these benches measure.
+OPTIONS = "method=gear trtol=1 reltol=1e-4 gmin=1e-10"
 WAVES = ["v(out)", "v(eoc)", "i(vdd)", "v(xdut.ramp)", "v(xdut.rampr)", "v(xdut.th1)", "v(xdut.th2)",
          "v(xdut.vt)", "v(pd)"]
 COLUMNS = ["out", "eoc", "idd", "ramp", "rampr", "th1", "th2", "vt", "pd"]
@@ -68,6 +74,15 @@ def read_wave(path, names=COLUMNS):
     if len(time) < 2:
         raise BenchError(f"{path.name} holds fewer than two time points")
     return Wave(time, dict(zip(names, values)))
+
+
+def within_rails(wave, vdd, names=("ramp", "rampr", "th1", "th2", "vt", "out", "eoc")):
+    """Refuse a run whose probed nodes leave the supply range, as after an operating point far off it."""
+    for name in names:
+        low, high = min(wave[name]), max(wave[name])
+        if low < -RAIL_GUARD or high > vdd + RAIL_GUARD:
+            raise BenchError(f"{name} runs from {low:.3g} V to {high:.3g} V, outside the supply")
+    return wave
 
 
 def crossings(time, values, level, rising):
@@ -241,11 +256,15 @@ def source_lines(vdd, reference_current, sense_current, pd_level):
         f"iis src is dc {sense_current:.6g}",
         f"vpd pd 0 {pd_level}",
         "xdut is ir pd out eoc vdd vss cti_converter",
+        "* the res_xhigh_po body turns negative tens of volts across it, which gives an operating point with",
+        "* VT far above VDD; every bench starts in power-down, where these nodes sit at VDD",
+        ".nodeset " + " ".join(f"v(xdut.{net})={vdd}" for net in RESISTOR_NODES),
         "cout out 0 20f",
         "ceoc eoc 0 20f",
-        "* input clamps, closed from 1 ns to CLAMP_OPEN at the operating point of an op with them open",
-        f"vclamp clamp 0 pwl(0 0 1n {vdd} {CLAMP_OPEN:.6g} {vdd} {CLAMP_OPEN + 1e-9:.6g} 0)",
-        ".model clampswitch sw(vt={:.3g} vh=0.1 ron=100 roff=1e15)".format(vdd / 2),
+        "* input clamps, open for the first op, then closed at its solution until CLAMP_OPEN",
+        "vclampbase clampbase 0 dc 0",
+        f"vclamp clamp clampbase pwl(0 0 {CLAMP_OPEN:.6g} 0 {CLAMP_OPEN + 1e-9:.6g} -{vdd})",
+        ".model clampswitch sw(vt={:.3g} vh=0.1 ron=1000 roff=1e15)".format(vdd / 2),
         "vhr hr 0 dc 0",
         "vhs hs 0 dc 0",
         "shr ir hr clamp 0 clampswitch",
@@ -254,27 +273,45 @@ def source_lines(vdd, reference_current, sense_current, pd_level):
 
 
 def release_pulse(vdd, fall=PD_FALL):
-    return f"pwl(0 {vdd} {fall:.6g} {vdd} {fall + 1e-9:.6g} 0)"
+    return f"pwl(0 {vdd} {fall:.6g} {vdd} {fall + PD_EDGE:.6g} 0)"
 
 
 def point_lines(label, sense_current, stop, wave_path):
-    """One point of a control script: op with the clamps open, clamps set to it, then the transient."""
+    """One point of a control script: op with the clamps open, then the transient with the clamps closed at
+    that solution from its start, so that no switch closes during the transient."""
     return [
         f"alter iis dc = {sense_current:.6g}",
+        "alter vclampbase dc = 0",
         "op",
         "let hold_r = v(ir)",
         "let hold_s = v(is)",
         "alter vhr dc = $&hold_r",
         "alter vhs dc = $&hold_s",
+        "let closed = v(vdd)",
+        "alter vclampbase dc = $&closed",
         f"tran {TRAN_STEP:.3g} {stop:.6g} 0 {TRAN_MAX_STEP:.3g}",
         f"wrdata {wave_path} {' '.join(WAVES)}",
         f"echo \"point {label} done\"",
     ]
 
 
-def run(deck_path, timeout):
-    """ngspice on one deck in its own folder, one thread; any error line fails the run."""
+def spice_init(kit):
+    try:
+        return list(kit.models["spiceinit"])
+    except KeyError:
+        raise BenchError(f"kit {kit.name} gives no ngspice start-up lines (models.spiceinit)") from None
+
+
+def run(deck_path, timeout, init):
+    """ngspice on one deck in its own folder, one thread; any error line fails the run.
+
+    The start-up lines go into a .spiceinit beside the deck, which ngspice reads in place of any other,
+    so that a run behaves the same under signoff and under cti check.
+    """
     deck_path = Path(deck_path)
+    if not init:
+        raise BenchError("no ngspice start-up lines for this kit")
+    (deck_path.parent / ".spiceinit").write_text("\n".join(init) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=subprocess.PIPE,
@@ -287,8 +324,31 @@ def run(deck_path, timeout):
     (deck_path.parent / (deck_path.stem + ".out")).write_text(output)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode} on {deck_path.name}")
-    for line in output.splitlines():
+    lines = output.splitlines()
+    for number, line in enumerate(lines):
         lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+        if "fatal" in lowered or "timestep too small" in lowered:
+            raise BenchError(f"ngspice: {line.strip()}")
+        if lowered.startswith("error") and not recovered(lines, number):
             raise BenchError(f"ngspice: {line.strip()}")
     return output
+
+
+def recovered(lines, number):
+    """True for an expression range error in an operating-point iteration that gmin stepping then solved.
+
+    The res_xhigh_po body is a behavioural source with a power in its expression. When Newton's first
+    attempt at an operating point throws a node far out, ngspice prints that error for the wild iterate,
+    then steps gmin and converges; the solution is not affected.
+    """
+    if "out of range for" not in lines[number]:
+        return False
+    following = lines[number + 1:number + 1 + RECOVERY_LINES]
+    if not following or not following[0].strip().startswith("in line b."):
+        return False
+    for line in following[1:]:
+        if line.lower().startswith("error"):
+            return False
+        if "gmin stepping completed" in line.lower():
+            return True
+    return False

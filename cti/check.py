@@ -138,20 +138,22 @@ def check(kit, record, netlist, folder, jobs=None, log=print):
     runs = {}
     transfer_folder = folder / "transfer"
     transfer_folder.mkdir(exist_ok=True)
-    runs["transfer"] = transfer.deck(kit, record, CORNER, vdd, head.resolve(), netlist, transfer_folder)
+    for path in transfer.decks(kit, record, CORNER, vdd, head.resolve(), netlist, transfer_folder):
+        runs[f"transfer/{path.stem}"] = path
     cases = {"open": (0.0, OPEN_CONVERSIONS), "low": (spec["sense_current_min_a"], CONVERSIONS),
              "high": (spec["sense_current_max_a"], CONVERSIONS), "over": (OVER_RANGE, OVER_RANGE_CONVERSIONS)}
     for name, (current, count) in cases.items():
         runs[name] = conversion_deck(record, vdd, head.resolve(), netlist, folder, name, current, count)
     workers = jobs or len(os.sched_getaffinity(0))
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(runs)))) as pool:
-        outputs = dict(zip(runs, pool.map(lambda path: bench.run(path, TIMEOUT), runs.values())))
+        init = bench.spice_init(kit)
+        outputs = dict(zip(runs, pool.map(lambda path: bench.run(path, TIMEOUT, init), runs.values())))
 
     report = []
-    figures = transfer.analyse(record, CORNER, vdd, transfer_folder, outputs["transfer"], 0.0)
+    figures = transfer.analyse(record, CORNER, vdd, transfer_folder, outputs["transfer/reference"], 0.0)
     report.append(judge_transfer(figures, bounds))
-    found = {name: bench.conversions(bench.read_wave(runs[name].parent / f"{name}.dat"), vdd, after=bench.PD_FALL)
-             for name in cases}
+    found = {name: bench.conversions(bench.within_rails(bench.read_wave(runs[name].parent / f"{name}.dat"), vdd), vdd,
+                                     after=bench.PD_FALL) for name in cases}
     report.append(judge_open(found["open"], record))
     report.append(judge_range(found["low"], spec["sense_current_min_a"], record))
     report.append(judge_range(found["high"], spec["sense_current_max_a"], record))

@@ -60,27 +60,39 @@ def reference_lines(kit, record):
     return lines
 
 
-def deck(kit, record, corner, vdd, header, netlist, folder, points=None):
-    """The transfer deck: references, then each Is point from its own operating point."""
+def decks(kit, record, corner, vdd, header, netlist, folder, points=None):
+    """The reference deck (MiM unit and R2 chain for G4), then one deck for each Is point.
+
+    Each point runs in an ngspice process of its own, so that no point starts from the numerical state
+    that an earlier one left behind.
+    """
     values = points if points is not None else currents(record)
-    highest = max(values)
     ir = record["spec"]["reference_current_a"]
-    lines = [f"* cti_converter transfer at {corner}", f".include {header}", f".include {netlist}"]
-    lines += bench.source_lines(vdd, ir, values[0], bench.release_pulse(vdd))
-    lines += reference_lines(kit, record)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"option {bench.OPTIONS}", "op",
-              f"let cunit = {kit.tables['capacitance'].format(instance='xcref')}",
-              f"let rref = {REFERENCE_DROP} / i(vrp)",
-              "echo \"measured unit_capacitance_f $&cunit\"",
-              "echo \"measured r2_ohm $&rref\""]
+    folder = Path(folder)
+    head = [f".include {header}", f".include {netlist}"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {bench.OPTIONS}"]
+    reference = [f"* cti_converter transfer references at {corner}"] + head + reference_lines(kit, record)
+    reference += control + ["op", f"let cunit = {kit.tables['capacitance'].format(instance='xcref')}",
+                            f"let rref = {REFERENCE_DROP} / i(vrp)",
+                            "echo \"measured unit_capacitance_f $&cunit\"", "echo \"measured r2_ohm $&rref\"",
+                            "quit", ".endc", ".end", ""]
+    paths = [folder / "reference.sp"]
+    paths[0].write_text("\n".join(reference))
     for k, current in enumerate(values):
         stop = HOLD_ALLOWANCE + MEASURED * conversion_time(record, corner, current) + reset_time(record)
-        lines += bench.point_lines(k, current, stop, f"point{k}.dat")
-    lines += ["quit", ".endc", ".end", ""]
-    path = Path(folder) / "transfer.sp"
-    path.write_text("\n".join(lines))
-    return path
+        lines = [f"* cti_converter transfer point {k} at {corner}"] + head
+        lines += bench.source_lines(vdd, ir, current, bench.release_pulse(vdd))
+        lines += control + bench.point_lines(k, current, stop, f"point{k}.dat") + ["quit", ".endc", ".end", ""]
+        path = folder / f"point{k}.sp"
+        path.write_text("\n".join(lines))
+        paths.append(path)
+    return paths
+
+
+def run(paths, timeout, init):
+    """Every deck in turn; the output of the reference deck, which analyse reads."""
+    outputs = [bench.run(path, timeout, init) for path in paths]
+    return outputs[0]
 
 
 def measured(output, name):
@@ -98,6 +110,7 @@ def point_width(wave, vdd, current):
 
     The bias of the copies settles over the first conversion, so that one is only checked.
     """
+    bench.within_rails(wave, vdd)
     found = bench.conversions(wave, vdd, after=bench.PD_FALL)
     if len(found) < MEASURED:
         raise BenchError(f"{len(found)} EOC at Is = {current * 1e6:.4g} uA, expected {MEASURED}")

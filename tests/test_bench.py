@@ -267,3 +267,37 @@ def test_wiring_capacitance_refuses_garbled_netlist(extracted, old, new):
     assert old in extracted
     with pytest.raises(BenchError):
         bench.wiring_capacitance(extracted.replace(old, new), "cti_converter", "RAMP")
+
+
+# NGSPICE MESSAGES
+RECOVERED = ["vdd#branch -2.0e-09", "", "Error: -6.83297e+154, 2 out of range for ^",
+             "    in line b.xdut.xrl2a_5.brbody", "", "Note: Starting dynamic gmin stepping",
+             "Note: Dynamic gmin stepping completed", "", "No. of Data Rows : 4403"]
+
+
+def test_range_error_solved_by_gmin_stepping_is_tolerated():
+    assert bench.recovered(RECOVERED, 2)
+
+
+@pytest.mark.parametrize("lines", [
+    RECOVERED[:6],                                                         # gmin stepping never completes
+    RECOVERED[:4] + ["Error: singular matrix"] + RECOVERED[5:],             # a second error first
+    RECOVERED[:3] + RECOVERED[4:],                                         # no behavioural source named
+    [RECOVERED[0], "", "Error: unknown parameter foo"] + RECOVERED[3:],    # another error
+    RECOVERED[:4] + [""] * bench.RECOVERY_LINES + RECOVERED[5:],           # completion too late
+])
+def test_other_errors_are_not_tolerated(lines):
+    assert not bench.recovered(lines, 2)
+
+
+# PROBED NODES WITHIN THE SUPPLY
+@pytest.mark.parametrize("peak, passes", [(2.09, True), (2.11, False), (-0.29, True), (-0.31, False)])
+def test_within_rails_just_inside_and_past(peak, passes):
+    columns = {name: [0.0, 1.0] for name in ("ramp", "rampr", "th1", "th2", "vt", "out", "eoc")}
+    columns["vt"] = [1.7, peak]
+    wave = bench.Wave([0.0, 1e-9], columns)
+    if passes:
+        assert bench.within_rails(wave, 1.8) is wave
+    else:
+        with pytest.raises(BenchError, match="vt"):
+            bench.within_rails(wave, 1.8)

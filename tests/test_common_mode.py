@@ -31,8 +31,8 @@ def run_corner(kit, record, netlist, folder, corner):
     header = folder / "header.spice"
     header.write_text("\n".join(kit.model_lines(kit.corner(corner)) + [f".temp {kit.corner(corner).temp:g}", ""]))
     points = transfer.common_mode_points(record, corner)
-    deck = transfer.deck(kit, record, corner, kit.corner(corner).vdd, header, netlist, folder, points=points)
-    bench.run(deck, 900)
+    transfer.run(transfer.decks(kit, record, corner, kit.corner(corner).vdd, header, netlist, folder, points=points),
+                 900, bench.spice_init(kit))
     widths = []
     for k, current in enumerate(points):
         wave = bench.read_wave(folder / f"point{k}.dat")

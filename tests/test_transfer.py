@@ -144,8 +144,7 @@ def test_ngspice_dt_against_thresholds_over_slope(kit, root, record, tmp_path):
     assert netlist.is_file(), f"{netlist} is missing; run make first"
     header = tmp_path / "corner.spice"
     header.write_text("\n".join(kit.model_lines(kit.corner("tt")) + [".temp 27", ""]))
-    deck = transfer.deck(kit, record, "tt", VDD, header, netlist, tmp_path, points=[SENSE])
-    bench.run(deck, 60)
+    transfer.run(transfer.decks(kit, record, "tt", VDD, header, netlist, tmp_path, points=[SENSE]), 60, bench.spice_init(kit))
     wave = bench.read_wave(tmp_path / "point0.dat")
     width, found = transfer.point_width(wave, VDD, SENSE)
     pulse = found[1]["pulses"][0]

@@ -168,10 +168,11 @@ def devices(record):
     b.inverter("XK2", "A2", "K2")
 
     # TRIP LATCHES: SET BY THE TRIP, CLEARED DURING THE RESET ONCE ARMED
-    # a latch is cleared only once the timer has run out, so EOC lasts the minimum reset time even where the
-    # floor detector, not a comparator, ended the conversion
+    # a latch is cleared only once the timer has run out, or in power-down, so EOC lasts the minimum reset
+    # time even where the floor detector, not a comparator, ended the conversion
+    b.nor("XTMQ", ["TM", "PD"], "TMQ")
     for k in (1, 2):
-        b.nor(f"XR{k}", ["RESETB", f"K{k}", "TMB"], f"CL{k}")
+        b.nor(f"XR{k}", ["RESETB", f"K{k}", "TMQ"], f"CL{k}")
         b.nor(f"XT{k}B", [f"K{k}", f"T{k}"], f"T{k}B")
         b.nor(f"XT{k}", [f"CL{k}", f"T{k}B"], f"T{k}")
 

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Power-down supply current of cti_converter at one signoff corner."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cti import bench, kit, powerdown, transfer  # noqa: E402
+from cti.bench import BenchError  # noqa: E402
+
+TIMEOUT = 600
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
+def main():
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist = Path(environment("SIGNOFF_NETLIST"))
+        folder = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
+        path = powerdown.deck(record, vdd, header, netlist, folder)
+        init = bench.spice_init(kit.load("sky130"))
+        figures = powerdown.analyse(record, vdd, bench.run(path, TIMEOUT, init))
+    except (BenchError, kit.KitError, OSError, ValueError) as problem:
+        print(f"powerdown: {problem}", file=sys.stderr)
+        return 1
+    print(f"inputs_ua = {figures['inputs_ua']:.6g}")
+    print(f"idd_pd_na = {figures['idd_pd_na']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -31,6 +31,19 @@ The tables take 127 core-seconds for both kits against the 450 of the architectu
 
 The whole `.ci/run` on a clean clone of commit 306d8e5 with an empty HOME, pinned to two cores, took 3 min 45 s of wall time. In that run the SKY130 tables took 48 s, the SG13G2 tables 16 s, the two sizings 17 s and 16 s, pytest 112 s (289 passed, 1 listed miss) and the three signoff runs 13 s side by side. The SKY130 sizing takes 17 s there against 8 s above because from that commit on it tries the cascoded OTA tails first and falls back to plain ones (review case S2), and pytest repeats the sizing a dozen times.
 
+## Converter netlist
+
+The figures below were measured at commit f77db5a on the converter netlist at tt, pinned to two cores (`taskset -c 2,3`) and timed by `/usr/bin/time`, while other work ran on the other cores of the machine. Core-seconds are user plus system time.
+
+| Work | Command | Wall s | Core-s |
+|---|---|---|---|
+| One transfer run, 11 points, one ngspice process | `benches/transfer.py` with the `SIGNOFF_*` variables of tt | 160 | 160 |
+| `cti check`, transfer and four own benches, two at a time | `cti check specs/sky130_converter.toml --jobs 2` | 170 | 313 |
+
+One transfer run simulates about 79 us in all, because each point starts from the power-down operating point, with IR and IS held for the first microsecond, and runs past the second conversion after release. That is about 2 core-seconds per simulated microsecond, with 239 MOS devices and the time step held to 4 ns or less. The architecture's estimate of 20 s per corner was eight times too low, and its offset sample of 1.5 s cannot hold two conversions (review case V4).
+
+The whole `.ci/run` on a clean clone of commit f77db5a with an empty HOME, pinned to two cores, took 29 min 2 s of wall time and 3,170 core-seconds. In that run `cti check` took 156 s, pytest 400 s (401 passed, 1 listed miss) and the `cti_converter` signoff run 1,091 s, almost all of it the nine transfer runs two at a time. That run failed on an ngspice error at ff_cold, which is listed in the test misses.
+
 ## Not measured yet
 
-The offset sample (at most 1.5 s as one ngspice run) and the transfer run (20 s per corner in the estimate), which the architecture's review finding R6 asks us to measure first, do not exist yet because the converter netlist and its benches are not built.
+The offset sample, the release run and the power-down run do not exist yet.

@@ -54,7 +54,7 @@ At 1.2 V the SG13G2 converter keeps the same blocks with two more changes that t
 
 | Signal | Rule |
 |---|---|
-| Tk | Set when comparator k reports tripped. Cleared only during the reset, once the minimum reset time has passed and comparator k reports armed |
+| Tk | Set when comparator k reports tripped. Cleared only during the reset, once the minimum reset time has passed (or while PD is high) and comparator k reports armed |
 | EOC | High while T1 and T2 are both set |
 | RESET | High while PD is high, and starts when T1 and T2 are both set. Ends only when T1 and T2 are both clear and the minimum reset time has passed, counted from the later of the reset start and the fall of PD |
 | OUT | T1 AND NOT T2 AND NOT RESET |
@@ -73,7 +73,8 @@ Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, wi
 |---|---|---|
 | A1, K1 | two inverters after C1O | Comparator 1 armed and tripped |
 | A2, K2 | NOR of C2O and FLB, then an inverter | Comparator 2 armed and tripped, where the floor detector counts as a trip |
-| CLk | NOR(RESETB, Kk, TMB) | Clears Tk during the reset, once the timer has run out and comparator k reports armed |
+| TMQ | NOR(TM, PD) | Low once the timer has run out, and in power-down |
+| CLk | NOR(RESETB, Kk, TMQ) | Clears Tk during the reset, once the timer has run out (or in power-down) and comparator k reports armed |
 | Tk, TkB | NOR latch set by Kk, cleared by CLk | Trip latches |
 | BOTH | NOR(T1B, T2B) | Both latches set |
 | TMB | inverter after the timer node TM | Low once the timer has run out |
@@ -88,7 +89,7 @@ Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, wi
 | OUT | NAND(T1, T2B, RESDB), then an inverter | T1 AND NOT T2 AND NOT RESET |
 | EOC | NAND(T1, T2, PDB), then an inverter | Both latches set, low in power-down |
 
-The latches are cleared only after the timer has run out, so that EOC lasts at least the minimum reset time. When the floor detector ends a conversion above the range, comparator 2 reports armed as soon as the reset lifts RAMP, and with a clear on the comparator alone EOC lasted 2 ns (review case V5). The timer is run and cleared from RD3, the inverted RESET delayed by three gates, and not from RESETB. In the first netlist it was cleared from RESETB, so CLR fell as soon as the reset latch started to flip, and at one reset end in twenty the latch fell back and the next conversion started late (review case N2).
+The latches are cleared only after the timer has run out, so that EOC lasts at least the minimum reset time. When the floor detector ends a conversion above the range, comparator 2 reports armed as soon as the reset lifts RAMP, and with a clear on the comparator alone EOC lasted 2 ns (review case V5). In power-down the latches are cleared as before, because a latch left set through power-down raised EOC as soon as PD fell, with no conversion behind it. The timer is run and cleared from RD3, the inverted RESET delayed by three gates, and not from RESETB. In the first netlist it was cleared from RESETB, so CLR fell as soon as the reset latch started to flip, and at one reset end in twenty the latch fell back and the next conversion started late (review case N2).
 
 ## OUT and EOC
 
@@ -108,9 +109,9 @@ The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 a
 
 ## Benches
 
-The transfer bench (`benches/transfer.py`, run by signoff at every corner) and `cti check` are built. Every transient bench runs ngspice with the Gear method, `trtol=1` and `reltol=1e-4`. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, and at the default reltol the end of a reset after a long conversion stalled on a time step too small.
+The transfer bench (`benches/transfer.py`, run by signoff at every corner) and `cti check` are built. Every bench run writes its own `.spiceinit` beside its deck from the kit file (`ngbehavior=hsa`, as signoff sets it and the kit's models expect, one thread), so that a run behaves the same under signoff and under `cti check`; ngspice reads that file in place of any other. Every transient runs with the Gear method, `trtol=1`, `reltol=1e-4` and `gmin=1e-10`. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, at the default reltol the end of a reset after a long conversion stalled on a time step too small, and at the default gmin so did the fall of PD at fs_cold and ss_cold. The res_xhigh_po body is a behavioural source with a power in its expression. When the first Newton attempt at an operating point throws a node far out, ngspice prints a range error for it and then solves the point by gmin stepping; the benches accept exactly that sequence and fail on every other error. The same body turns negative some tens of volts across a segment, so an operating point can converge far outside the supply (review case N5). Each bench therefore gives the resistor nodes VDD as a nodeset for its operating point in power-down and refuses a run whose probed nodes leave the supply.
 
-Each transfer point starts from an operating point in power-down. Bench-side switches hold IR and IS at the voltages of that operating point from 1 ns to 1 us, PD falls at 5 ns, and the second conversion after release is measured, after the first has been checked for one OUT pulse. The hold keeps the charge of case N3 off the gate lines, so that a point does not wait several microseconds for them to settle. The second conversion agrees with the third within 0.02 ns at tt. Each Is point is one op and one transient in one ngspice run per corner.
+Each transfer point runs in an ngspice process of its own and starts from an operating point in power-down. Run one after another in one process, a point could stall on a time step that the same point alone passes. Bench-side switches hold IR and IS at the voltages of that operating point from the start of the transient to 1 us, PD falls at 5 ns with a 10 ns edge, and the second conversion after release is measured, after the first has been checked for one OUT pulse. The hold keeps the charge of case N3 off the gate lines, so that a point does not wait several microseconds for them to settle. The second conversion agrees with the third within 0.02 ns at tt. G4 is read from one MiM unit and one copy of R2 in an operating point of their own, with the corner's models.
 
 | Bench | Where | Pass condition |
 |---|---|---|

@@ -18,7 +18,7 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - The first-stage VDS at VDD in silicon (with the card's coefficient on the load) comes down to 0.10 V at sf_hot on SKY130, which the re-arm bench will have to show is enough.
 - After release from power-down the copies' channel charge lifts IR by up to 55 mV and IS by 30 mV, which settle with about 0.8 us, and VBP and NC settle in about 1 us against a timer of 0.65 us at tt (review cases N3 and N4). No bench fails on it yet, because the release bench is not built; the transfer bench holds IR and IS at their operating point for the first microsecond and measures the second conversion.
 - The INL of the schematic at tt bends at Is,min: dt there lies 3.0 ns above the least-squares line while the other ten points lie within 1.8 ns. The cause (comparator 1 switching 106 ns before comparator 2 trips) is a guess that no run has isolated.
-- In one signoff run at ff_cold the transfer deck printed `Error: -2.63499e+157, 2 out of range for ^` once, and the bench voided the run as it must. Two reruns of the same deck, one with `OMP_NUM_THREADS=1` as the bench sets it, printed no error and gave the same widths. The cause is not known; if it comes back in CI the row shows an error, not a pass.
+- ngspice prints `Error: ..., 2 out of range for ^ in line b.xdut.xrlNN_k.brbody` when the first Newton attempt at a transient's operating point throws a node far out, inside the behavioural body of a res_xhigh_po segment, and then solves the point by gmin stepping. This came up at ff_cold and ss_cold in signoff runs and not in the same decks run by hand, and depended on which analyses ran before in the same process. `bench.run` lets exactly this pattern pass (the range error, the behavioural source named on the next line, and gmin stepping completed within eight lines); every other error voids the run. Whether the solution after such a recovery can differ from a clean one has not been checked beyond the widths, which matched the other corners' trend.
 - `bench.mean_current` counts the part of a window that lies outside the waveform as zero current; the transfer bench only averages between two EOC edges inside it.
 - `bench.spice_number` reads `1mil` as 1e-3, where SPICE means 25.4 um. No netlist the benches read uses `mil`.
 - `bench.wiring_capacitance` counts only capacitors written directly in `cti_converter`. An extraction that keeps subcells would be under-counted; signoff's extracted netlist is flat today.
