@@ -46,7 +46,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - Two comparators sized for the offset budget add 2 % to 4 % of C to RAMP as device capacitance, which equation (4) with extracted C leaves out. Pairs enlarged for R2 push this towards 5 %.
      - Uses up most of the gain margin.
      - The sizing computes the load from the tables and chooses C and the input pairs together, keeping the load under 3 % of C. Where it cannot, the pairs go into an isolated p-well tied to their common source.
-     - Partly in place. The sizing computes the load from the tables and writes it into the design record, which showed that one shared ramp cannot meet this and R2 together (case S1). The gain row at all corners is listed as ``cti_converter:spec:gain``. The ``ramp_slope`` row has no comparator on RAMP and does not show this load.
+     - Partly in place. The sizing computes the load from the tables and writes it into the design record, which showed that one shared ramp cannot meet this and R2 together (case S1). On the schematic the device load stays in the gain error, which ``gain/schematic`` of the transfer bench gives as +0.26 % to +1.34 % over the nine corners (``signoff run signoff/cti_converter.toml --only spec`` on commit a3cb16f). The extracted row waits for the layout (``cti_converter:spec:gain``).
    * - R8
      - A positive human-body-model pulse on a pad reaches VSS only through the pd2nw diode, VDD and a rail clamp that the plan did not contain. A bench that holds VDD with an ideal source hides the missing clamp.
      - Risk to the stretch row.
@@ -156,7 +156,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The power-down current row measures the VDD current with PD high and both input currents applied. If its bench follows the new rule of "CTI input mux", section "Ports", and feeds IS and IR from the same 1.8 V supply, Ir plus Is,max (6 uA) appears in ``powerdown.idd_pd_na`` against 200 nA, thirty times the limit. In the application the supply also carries these currents in power-down.
      - Risk to the power-down current row through the bench wiring. Minor otherwise.
      - The figure definition states that the input sources sit on a separate supply and are not counted, and the datasheet states that power-down does not stop the pad sources.
-     - Not built yet. The power-down bench, with a check that no source current flows in the measured VDD branch.
+     - Partly in place. The power-down bench feeds IS and IR from a supply of their own, measures only the VDD branch and refuses a run in which that supply does not deliver Ir + Is,max (``tests/test_powerdown.py``). The extracted row waits for the layout.
    * - Q16
      - By reasoning. A source whose compliance ends at VDD cannot lift a pad above VDD, so the supply bench of "CTI input mux", section "Supply bench", passes for any mux, including one with a leaky pd2nw clamp or switch. The rule binds the user's circuit, and no bench of the block can show that it is kept.
      - No row would show it.
@@ -191,7 +191,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Reviewer, with own decks at chosen sizes. The Is tail copy's ratio to its diode changes with Is, because its drain falls (gate level less the pair's VGS, or NC less the cascode's VGS) while the diode's rises. In the reviewer's decks this gave 0.16 % to 0.35 % FS of INL on SG13G2 and 0.21 % to 0.63 % FS on SKY130 with a cascoded tail at ff_hot, and moved the zero by 6 nA to 30 nA.
      - High. The INL row can fail at hot corners.
      - The sizing reads the ratio change from the tables at the copy's own drain level and the diode's, at 11 points over the range and every corner, and stops above 0.1 % FS of INL. It prefers cascoded tails and takes plain ones where the gate level finds no window.
-     - The tail ratio line of the design record. The transfer bench at ff_hot, sf_hot and ss_hot is listed as ``cti_converter:spec:inl``.
+     - The tail ratio line of the design record. On the schematic ``inl/schematic`` reads 0.092 % FS at ff_hot, 0.045 % FS at sf_hot and 0.085 % FS at ss_hot, and at most 0.295 % FS (fs_cold) over the nine corners (commit a3cb16f). The extracted row waits for the layout (``cti_converter:spec:inl``).
    * - T2
      - Reviewer, from the card and own decks. RNC, RBC and the first-stage loads are res_xhigh_po too, and move +17.8 % at -40 C and -13.4 % at 85 C in silicon, which ngspice does not show. A resistor drop of about 0.6 V under NC falls by about 80 mV at 85 C, which raised the INL of case T1 from 0.21 % to 0.63 % FS at ff_hot in the reviewer's deck.
      - High, in silicon only.
@@ -216,7 +216,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Reviewer, a guess with an own deck. In power-down the comparator outputs and VDDP float into logic gates. A minimum SKY130 inverter at ff_hot draws 5.5 uA with 0.9 V at its input and over 200 nA for inputs from about 0.5 V to 1.2 V.
      - Medium, against the power-down row.
      - VDDP, NC and both comparator outputs are pulled to VSS while PD is high (MVDDPPD, MNCPD, MCkOPD in the design record).
-     - The power-down bench from an operating point at ff_hot with a check that every gate input sits at a rail. Not built yet (``cti_converter:spec:pd_current``).
+     - Partly in place. The power-down bench (``pd_current/schematic``) refuses a run in which any gate input lies more than 50 mV from a rail, at ss_hot, ff_hot, sf_hot and fs_hot, and read 2.0 nA to 3.0 nA on commit a3cb16f. The extracted row waits for the layout (``cti_converter:spec:pd_current``).
    * - T7
      - Reviewer, by hand. Plain tails have no cascode gate to cut. A source switch at the 10 mV rule would lower the Is copy by 4.6 % at Is,max and 2.2 % at Is,min, about 0.4 % FS of INL, and a drain switch would use up to 10 mV of the gate-level window.
      - Medium.

@@ -120,6 +120,23 @@ Each transfer point runs in an ngspice process of its own and starts from an ope
 | Five conversions at Is,min and at Is,max | `cti check` | exactly one OUT pulse for each EOC (R5) |
 | Over range, Is = 10 uA | `cti check` | one OUT pulse per conversion, longer than at Is,max, and conversions go on (Q7) |
 | Input range at the lowest threshold | `tests/test_common_mode.py`, ss_cold and ff_hot | the dt slope changes by at most 1 % from the last step of the range to a step that takes TH2 50 mV below its lowest level |
+| Power-down current | signoff, the four hot corners | pd_current row, with every gate input within 50 mV of a rail and the inputs fed from a supply of their own |
+
+The schematic gave these figures in `signoff run signoff/cti_converter.toml --only spec` on commit a3cb16f. The gain error is against G4 with the designed MiM and R2 at the corner, so the device load on RAMP (0.5 % of C in the sizing, plus the floor detector's gate) stays in it.
+
+| Corner | Gain error % | INL % FS | Zero uA | dt at Is,min ns | dt at Is,max ns | Rate kS/s | Active current uA |
+|---|---|---|---|---|---|---|---|
+| tt | 0.69 | 0.200 | 0.9961 | 105.2 | 1612 | 324 | 15.0 |
+| ss_cold | 1.34 | 0.281 | 1.0007 | 136.2 | 2097 | 257 | 13.6 |
+| ss_hot | 0.54 | 0.085 | 0.9871 | 137.3 | 2086 | 247 | 14.7 |
+| ff_cold | 1.07 | 0.245 | 1.0017 | 77.9 | 1211 | 434 | 15.2 |
+| ff_hot | 0.39 | 0.092 | 0.9910 | 77.8 | 1205 | 421 | 16.8 |
+| sf_cold | 1.32 | 0.267 | 1.0019 | 104.5 | 1619 | 333 | 14.4 |
+| sf_hot | 0.26 | 0.045 | 0.9835 | 106.9 | 1609 | 322 | 15.7 |
+| fs_cold | 1.12 | 0.295 | 0.9993 | 105.8 | 1617 | 327 | 14.3 |
+| fs_hot | 0.39 | 0.159 | 0.9935 | 105.3 | 1608 | 316 | 15.6 |
+
+The same run gave a power-down current of 2.0 nA (ss_hot) to 3.0 nA (ff_hot) at the four hot corners, with every gate input within 50 mV of a rail and Ir + Is,max drawn from the inputs' own supply (review cases T6 and Q15). Simulation holds R flat over temperature; the card's coefficient is applied only in the sizing's headroom and rate lines.
 
 Benches not built yet:
 
