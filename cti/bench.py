@@ -14,7 +14,9 @@ CLAMP_OPEN = 1.0e-6             # s, the input gate lines are held at their oper
 TRAN_STEP = 1e-9
 TRAN_MAX_STEP = 4e-9
 RESISTOR_NODES = ["vt", "th1", "th2", "d1a", "d1b", "d2a", "d2b"]
-RAIL_GUARD = 0.3                # V beyond the rails that a probed node may reach before the run is void
+# V beyond the rails that a probed node may reach before the run is void. The reset kicks TH1 up to 2.15 V
+# through the gate of its comparator's input device when it recharges RAMPR from the floor at Is = 10 uA.
+RAIL_GUARD = 1.0
 RECOVERY_LINES = 8              # lines after a range error within which gmin stepping must report success
 # Gear with tight limits: with the trapezoidal rule the currents through the large gate capacitances ring
 # from point to point, at a looser truncation limit a latch can flip within one time step, and at the

@@ -250,7 +250,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - N5
      - Found by the transfer bench at fs_cold. The res_xhigh_po body in the kit's model is rbody·(1.1228 - 0.1228·sqrt(1 + (1.304·|V|·Efac)²)), which turns negative some tens of volts across a segment. One operating point in power-down converged, without an error, to VT = 64.9 V and TH1 = -3.7 V, and the transient then showed no conversion at all.
      - Voids a bench run; with a looser figure script it could have passed a wrong number.
-     - Every bench sets the resistor nodes (VT, TH1, TH2 and the first-stage drains) to VDD as a nodeset for its operating point in power-down, and refuses a run whose probed nodes leave the supply by more than 0.3 V.
+     - Every bench sets the resistor nodes (VT, TH1, TH2 and the first-stage drains) to VDD as a nodeset for its operating point in power-down, and refuses a run whose probed nodes leave the supply by more than 1 V. The margin is wide because the reset kicks TH1 up to 2.15 V through the gate of comparator 1's input device when it recharges RAMPR from the floor at Is = 10 uA (case V6).
      - ``tests/test_bench.py::test_within_rails_just_inside_and_past``; the transfer bench at fs_cold.
    * - V1
      - Fresh reviewer of the netlist as built, simulated. Released from power-down without the bench-side hold, the first conversion is short at every corner tried: by 35 ns at tt, 13 ns at ss_cold and 70 ns at ff_hot at Is,max, against windows of 7.5 ns, 9.8 ns and 5.6 ns, because IR is still 14 mV to 40 mV high when the first ramp starts (case N3). Two timer units still fail at tt; four pass at tt but end the first conversion after 5.6 us and give 199 kS/s.

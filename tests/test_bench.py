@@ -291,7 +291,7 @@ def test_other_errors_are_not_tolerated(lines):
 
 
 # PROBED NODES WITHIN THE SUPPLY
-@pytest.mark.parametrize("peak, passes", [(2.09, True), (2.11, False), (-0.29, True), (-0.31, False)])
+@pytest.mark.parametrize("peak, passes", [(2.79, True), (2.81, False), (-0.99, True), (-1.01, False)])
 def test_within_rails_just_inside_and_past(peak, passes):
     columns = {name: [0.0, 1.0] for name in ("ramp", "rampr", "th1", "th2", "vt", "out", "eoc")}
     columns["vt"] = [1.7, peak]
