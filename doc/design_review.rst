@@ -255,12 +255,12 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - V1
      - Fresh reviewer of the netlist as built, simulated. Released from power-down without the bench-side hold, the first conversion is short at every corner tried: by 35 ns at tt, 13 ns at ss_cold and 70 ns at ff_hot at Is,max, against windows of 7.5 ns, 9.8 ns and 5.6 ns, because IR is still 14 mV to 40 mV high when the first ramp starts (case N3). Two timer units still fail at tt; four pass at tt but end the first conversion after 5.6 us and give 199 kS/s.
      - Blocks the release row.
-     - Open. The charge must be kept off the gate lines (a gate-line buffer during the hold, or cut copies whose drains stay near their active level), and the timer split into a hold after power-down and a short reset as case Q11 asked.
+     - Open in the netlist. A study on copies of the netlist at commit a3cb16f (nine attempts, runs at all nine corners, not in CI) found that the charge has two causes that must both go: VBP first follows VDDP up on release, so the copies start 0.4 us to 0.6 us late, and their charge then has nowhere to go. A VBP pull-down gated by a bias-ready detector alone left -34 ns at tt, compensating MOS capacitors on IR and IS alone left -17 ns to -42 ns, and both together passed at six corners (-6.3 ns to +2.1 ns). Compensators 25 % larger failed (+17 ns at ff_hot) and 10 % smaller failed (-7.1 ns at ff_hot), so their size is tight. Adding a longer hold after power-down only, and holding the comparator outputs low through it, gave one valid first conversion at all nine corners at both currents (errors within 1.9 ns of the settled width), release_us at most 4.68 us (ss_hot) and an unchanged rate. The change is to be sized from the tables and built with the release bench.
      - The release bench (``cti_converter:spec:release``), not built yet.
    * - V2
      - Fresh reviewer, simulated. On release VBP first follows VDDP up to 1.70 V and then falls back on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. Until about 1.0 us to 1.2 us at tt the second-stage mirrors are off and C1O and C2O float, then rise to 0.60 V to 0.66 V when the mirrors wake. At sf_cold this happens during the first ramp, 10 mV to 50 mV below the 0.66 V inverter threshold over four mismatch seeds, so a latch can set before its trip.
      - Risk to the release row.
-     - Open. Start the hold from a bias-ready signal, bring VBP to its level quickly on release, or keep the comparator outputs pulled down until the bias is up.
+     - Open in the netlist. In the same study the comparator outputs held low by their pull-downs until the end of the first reset after power-down stayed at 0 V through the hold and below 0.03 V in the first 0.3 us of the ramp at sf_cold, also in two mismatch samples.
      - The release bench at sf_cold and ff_cold with mismatch, with a check that C1O and C2O stay well below the inverter threshold until t1.
    * - V3
      - Fresh reviewer, simulated with flat R. The first EOC at Is,max comes at 4.57 us at ss_cold and 4.58 us at ss_hot, where the release line of the sizing gives 3.76 us. With the card's coefficient on R·Is (by reasoning) it comes near 4.95 us.

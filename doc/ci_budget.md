@@ -42,7 +42,18 @@ The figures below were measured at commit f77db5a on the converter netlist at tt
 
 One transfer run simulates about 79 us in all, because each point starts from the power-down operating point, with IR and IS held for the first microsecond, and runs past the second conversion after release. That is about 2 core-seconds per simulated microsecond, with 239 MOS devices and the time step held to 4 ns or less. The architecture's estimate of 20 s per corner was eight times too low, and its offset sample of 1.5 s cannot hold two conversions (review case V4).
 
-The whole `.ci/run` on a clean clone of commit f77db5a with an empty HOME, pinned to two cores, took 29 min 2 s of wall time and 3,170 core-seconds. In that run `cti check` took 156 s, pytest 400 s (401 passed, 1 listed miss) and the `cti_converter` signoff run 1,091 s, almost all of it the nine transfer runs two at a time. That run failed on an ngspice error at ff_cold, which is listed in the test misses.
+The whole `.ci/run` on a clean clone of commit 85dc30e with an empty HOME, pinned to two cores, passed in 29 min 34 s of wall time and 3,218 core-seconds.
+
+| Stage | Wall s |
+|---|---|
+| Tables, SKY130 and SG13G2 | 47 and 17 |
+| Sizing, SKY130 and SG13G2 | 22 and 24 |
+| `cti check` at tt | 198 |
+| pytest (428 passed, 1 listed miss) | 443 |
+| signoff `cti_converter`: nine transfer runs and four power-down runs two at a time, with DRC, LVS and extraction of `cti_ramp` beside them | 1,020 |
+| signoff `cti_mux4` and `cti_converter_sg13g2` | 1 each |
+
+Of the 60 minutes, about 30 are left for the offset, release and VDD-ramp benches and the converter layout. At today's cost an offset sample of two conversions takes 7 s to 8 s, so 40 samples at nine corners would take about 2,700 core-seconds on their own (review case V4).
 
 ## Not measured yet
 
