@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Power-down supply current of cti_converter at one signoff corner."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,19 +13,12 @@ from cti.bench import BenchError  # noqa: E402
 TIMEOUT = 600
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; this bench runs under signoff")
-    return value
-
-
 def main():
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        folder = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
+        header = bench.signoff_variable("SIGNOFF_HEADER")
+        netlist = Path(bench.signoff_variable("SIGNOFF_NETLIST"))
+        folder = Path(bench.signoff_variable("SIGNOFF_DIR"))
+        vdd = float(bench.signoff_variable("SIGNOFF_VDD"))
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         path = powerdown.deck(record, vdd, header, netlist, folder)
         init = bench.spice_init(kit.load("sky130"))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Transfer bench of cti_converter at one signoff corner: gain error, INL, rate and active current."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,20 +13,13 @@ from cti.bench import BenchError  # noqa: E402
 TIMEOUT = 1800
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; this bench runs under signoff")
-    return value
-
-
 def main():
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        folder = Path(environment("SIGNOFF_DIR"))
-        corner = environment("SIGNOFF_CORNER")
-        vdd = float(environment("SIGNOFF_VDD"))
+        header = bench.signoff_variable("SIGNOFF_HEADER")
+        netlist = Path(bench.signoff_variable("SIGNOFF_NETLIST"))
+        folder = Path(bench.signoff_variable("SIGNOFF_DIR"))
+        corner = bench.signoff_variable("SIGNOFF_CORNER")
+        vdd = float(bench.signoff_variable("SIGNOFF_VDD"))
         chosen = kit.load("sky130")
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         wiring = bench.wiring_capacitance(netlist.read_text(), "cti_converter", "RAMP")

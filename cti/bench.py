@@ -218,6 +218,25 @@ def spice_number(text):
     return number * _SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
+def measured(output, name):
+    """The one value that a deck echoed as 'measured NAME VALUE', finite, with its sign."""
+    found = [line.split()[2:] for line in output.splitlines() if line.startswith(f"measured {name} ")]
+    if len(found) != 1 or len(found[0]) != 1:
+        raise BenchError(f"ngspice printed {len(found)} values of {name}, expected one")
+    value = spice_number(found[0][0])
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {found[0][0]} is not a number")
+    return value
+
+
+def signoff_variable(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
 def wiring_capacitance(netlist, cell, net):
     """Sum of the plain capacitors in cell with one end on net, in F: the extracted wiring, none on a schematic."""
     inside = found = False

@@ -1,6 +1,5 @@
 """Power-down bench of cti_converter: VDD current with PD high and both inputs still applied."""
 
-import math
 from pathlib import Path
 
 from . import bench
@@ -28,16 +27,6 @@ def deck(record, vdd, header, netlist, folder):
     return path
 
 
-def measured(output, name):
-    found = [line.split()[2:] for line in output.splitlines() if line.startswith(f"measured {name} ")]
-    if len(found) != 1 or len(found[0]) != 1:
-        raise BenchError(f"ngspice printed {len(found)} values of {name}, expected one")
-    value = bench.spice_number(found[0][0])
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {found[0][0]} is not a number")
-    return value
-
-
 def levels(output):
     values = {}
     for line in output.splitlines():
@@ -55,8 +44,8 @@ def levels(output):
 def analyse(record, vdd, output):
     """idd_pd_na, after checking that the inputs flow from their own supply and every gate input sits at a rail."""
     spec = record["spec"]
-    supply = measured(output, "supply_a")
-    inputs = measured(output, "inputs_a")
+    supply = bench.measured(output, "supply_a")
+    inputs = bench.measured(output, "inputs_a")
     expected = spec["reference_current_a"] + spec["sense_current_max_a"]
     if abs(inputs - expected) > 1e-3 * expected:
         raise BenchError(f"the input supply delivers {inputs * 1e6:.4g} uA, not Ir + Is,max = {expected * 1e6:.4g} uA")

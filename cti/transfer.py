@@ -1,7 +1,6 @@
 """Transfer bench of cti_converter: dt at equally spaced Is, gain against equation (4), INL, rate and current."""
 
 import json
-import math
 from pathlib import Path
 
 from . import bench
@@ -95,16 +94,6 @@ def run(paths, timeout, init):
     return outputs[0]
 
 
-def measured(output, name):
-    found = [line.split()[2:] for line in output.splitlines() if line.startswith(f"measured {name} ")]
-    if len(found) != 1 or len(found[0]) != 1:
-        raise BenchError(f"ngspice printed {len(found)} values of {name}, expected one")
-    value = bench.spice_number(found[0][0])
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {found[0][0]} is not a number")
-    return abs(value)
-
-
 def point_width(wave, vdd, current):
     """dt of the second conversion after release, which must carry exactly one OUT pulse, as the first must.
 
@@ -126,8 +115,9 @@ def analyse(record, corner, vdd, folder, output, wiring, points=None):
     spec = record["spec"]
     ir = spec["reference_current_a"]
     units = record["capacitor"]["units"]
-    capacitance = units * measured(output, "unit_capacitance_f") + wiring
-    resistance = measured(output, "r2_ohm")
+    capacitance = units * abs(bench.measured(output, "unit_capacitance_f")) + wiring
+    # i(vrp) is negative, so the reference resistance is printed with its sign
+    resistance = abs(bench.measured(output, "r2_ohm"))
     reference = bench.equation4(capacitance, resistance, ir)
     widths = []
     rate = current_draw = None
