@@ -267,9 +267,9 @@ def wiring_capacitance(netlist, cell, net):
 
 
 # DECKS
-def source_lines(vdd, reference_current, sense_current, pd_level):
-    """Supplies, the two input currents from a supply of their own and the input clamps."""
-    return [
+def source_lines(vdd, reference_current, sense_current, pd_level, clamps=True):
+    """Supplies, the two input currents from a supply of their own and, unless left out, the input clamps."""
+    lines = [
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"vsrc src 0 {vdd}",
@@ -282,6 +282,10 @@ def source_lines(vdd, reference_current, sense_current, pd_level):
         ".nodeset " + " ".join(f"v(xdut.{net})={vdd}" for net in RESISTOR_NODES),
         "cout out 0 20f",
         "ceoc eoc 0 20f",
+    ]
+    if not clamps:
+        return lines
+    return lines + [
         "* input clamps, open for the first op, then closed at its solution until CLAMP_OPEN",
         "vclampbase clampbase 0 dc 0",
         f"vclamp clamp clampbase pwl(0 0 {CLAMP_OPEN:.6g} 0 {CLAMP_OPEN + 1e-9:.6g} -{vdd})",

@@ -58,6 +58,16 @@ FLOOR_CURRENT = 0.25
 TIMER_MARGIN = 1.25             # shortest timer time over the longest hold or reset
 FLOOR_GM_ID = 20.0
 FLOOR_GUARD = 0.15              # V from the floor up to the lowest threshold in silicon
+READY_FRACTION = 0.5            # of Ir, the NMOS side of the bias-ready detector against a full PMOS copy
+FIRST_HOLD = 1.5                # timer capacitance of the first reset after power-down, over every other one
+COMPENSATOR_LENGTH = 5.0        # um
+# Gate area of the compensating capacitor on a gate line over the gate area of the copies that power-down
+# cuts on it. Both were set by release runs at all nine corners; 10 % either way fails at ff_hot (case V1).
+COMPENSATION = {"IR": 0.225, "IS": 0.29}
+GATE_LINES = {
+    "IR": ("MSNK", "MSNKR", "MT1", "MTB", "MBN", "MC1T", "MC1TF", "MC2T", "MC2TF", "MRDYN"),
+    "IS": ("MT2",),
+}
 
 
 class SizingError(ValueError):
@@ -387,6 +397,7 @@ class Sizing:
         self.check_leakage()
         self.check_times()
         self.size_timer()
+        self.size_release()
         self.check_release_and_rate()
         self.check_active_current()
         return self.record()
@@ -1240,7 +1251,7 @@ class Sizing:
         spec = self.spec
         ir = spec.reference_current
         devices = self.devices
-        holds, resets, conversions, delays = {}, {}, {}, {}
+        holds, resets, conversions, delays, wakes = {}, {}, {}, {}, {}
         pmos_gates = [device for device in devices.values() if device.kind == "pmos" and device.role in ("mirror", "diode")]
         cascode_gates = [devices[name] for name in ("MSNKC", "MSNKRC", "MT1C", "MT2C", "MNCD") if name in devices]
         drive_gates = [devices[name] for name in ("MO1A", "MO1B", "MO2A", "MO2B", "MGHA", "MGHB") if name in devices]
@@ -1250,6 +1261,7 @@ class Sizing:
             drive = self.drive_settling(corner, drive_gates)
             delay = self.comparator_delay(corner)
             delays[corner] = delay
+            wakes[corner] = bias
             holds[corner] = bias + max(cascode, drive) + delay
             switch = devices["MRST"]
             on = 1.0 / (self.on_conductance("pmos", switch.length, corner) * switch.total_width)
@@ -1264,12 +1276,13 @@ class Sizing:
                         self.resistance("RT", corner, silicon), delay)
         hold_corner, hold = budgets.worst(holds, max)
         reset_corner, reset = budgets.worst(resets, max)
-        self.conversions, self.resets = conversions, resets
+        self.conversions, self.resets, self.wakes = conversions, resets, wakes
         self.lines["reset"] = {
             "minimum_hold_s": hold, "hold_corner": hold_corner, "reset_s": reset, "reset_corner": reset_corner,
             "settle_fraction": SETTLE_FRACTION,
             "hold_corners_us": {name: value * 1e6 for name, value in holds.items()},
             "comparator_delay_ns": {name: value * 1e9 for name, value in delays.items()},
+            "bias_wake_us": {name: value * 1e6 for name, value in wakes.items()},
             "note": "the hold after power-down is the bias settling (VBP, then NC and the OTA drive) plus one "
                     "comparator delay; the reset of every conversion is the RAMP recharge plus two delays",
         }
@@ -1372,14 +1385,60 @@ class Sizing:
             raise SizingError(f"floor budget at {corner}: the floor detector trips {margin * 1e3:.0f} mV below "
                               f"the lowest threshold (at least {FLOOR_GUARD * 1e3:.0f} mV)")
 
+    # RELEASE FROM POWER-DOWN (review cases V1, V2 and N3)
+    def size_release(self):
+        """Bias-ready kick of VBP, gate-line compensators and the longer first hold.
+
+        On release VBP follows VDDP up, so no PMOS copy conducts until it falls back. A full PMOS copy
+        against a copy of READY_FRACTION·Ir tells when it does, and until then VBP is pulled down. The cut
+        copies give part of their channel charge back to IR and IS as they saturate, and a MOS capacitor
+        whose channel forms when PD falls takes it up again. The first reset after power-down also charges
+        a second timer capacitor, so the hold lasts FIRST_HOLD timer periods.
+        """
+        ir = self.spec.reference_current
+        diode = self.devices["MIR"]
+        self.add(replace(self.devices["MBP"], name="MRDYP", role="mirror", block="bias ready"))
+        ratio = READY_FRACTION * diode.effective_width / diode.length
+        series = math.ceil(self.min_width / (ratio * self.longest) - 1e-9)
+        self.add(Device("MRDYN", "nmos", "mirror", "bias ready", snap(ratio * self.longest * series, self.grid),
+                        self.longest, series=series, current=READY_FRACTION * ir))
+        self.add(Device("MVBK", "nmos", "kick", "bias ready", self.min_width, self.pmos_length))
+
+        areas = {}
+        for line, names in GATE_LINES.items():
+            copies = sum(self.devices[name].area for name in names)
+            area = COMPENSATION[line] * copies
+            count = math.ceil(area / COMPENSATOR_LENGTH ** 2 - 1e-9)
+            width = snap(area / (count * COMPENSATOR_LENGTH), self.grid)
+            self.add(Device(f"MC{line}", "nmos", "compensator", "release", width, COMPENSATOR_LENGTH, fingers=count))
+            areas[line] = {"copies_um2": copies, "compensator_um2": width * count * COMPENSATOR_LENGTH}
+
+        side = self.timer["unit_side_um"]
+        extra = unit_side(self.tables, (FIRST_HOLD - 1.0) * self.tables.unit_capacitance(side, NOMINAL))
+        extra = round(math.ceil(extra / (2 * self.grid) - 1e-9) * 2 * self.grid, 6)
+        self.timer_first = {"units": 1, "unit_side_um": extra}
+        self.add(replace(self.devices["MTMR"], name="MTMX"))
+        holds = {corner: self.timer_times[corner] * (1.0 + self.tables.unit_capacitance(extra, corner)
+                                                     / self.tables.unit_capacitance(side, corner))
+                 for corner in self.corners()}
+        self.first_holds = holds
+        corner, longest = budgets.worst(holds, max)
+        self.lines["first_hold"] = {
+            "unit_side_um": extra, "corners_us": {name: value * 1e6 for name, value in holds.items()},
+            "longest_s": longest, "longest_corner": corner, "gate_lines": areas,
+            "note": "timer of the first reset after power-down, with the second capacitor; the compensator areas "
+                    "are fixed fractions of the copies' gate area on each line",
+        }
+
     # RELEASE AND RATE
     def check_release_and_rate(self):
-        """Each reset lasts the longer of the timer and the latches' clearing, after power-down too."""
+        """The first conversion after power-down waits for the bias and the first hold; every later reset lasts
+        the longer of the timer and the latches' clearing."""
         spec = self.spec
         releases, rates = {}, {}
         for (corner, label, current), conversion in self.conversions.items():
-            hold = max(self.timer_times[corner], self.lines["reset"]["hold_corners_us"][corner] * 1e-6)
-            releases[corner, label, current] = hold + conversion
+            # the timer starts only once VBP is up
+            releases[corner, label, current] = self.wakes[corner] + self.first_holds[corner] + conversion
             if current == spec.sense_current_max:
                 reset = max(self.timer_times[corner], self.resets[corner])
                 rates[corner, label] = budgets.rate(conversion, reset)
@@ -1466,6 +1525,7 @@ class Sizing:
                 "drive_generator": self.lines["ota_drive"]["generator"],
             },
             "timer_capacitor": self.timer,
+            "first_timer_capacitor": self.timer_first,
             "capacitor": {**self.capacitor, "ramps": ["RAMP", "RAMPR"],
                           "corners_f": {corner: self.capacitance_at(corner) for corner in self.corners()}},
             "resistors": resistors,

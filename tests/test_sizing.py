@@ -129,11 +129,14 @@ def test_release_at_is_max_against_hand_calculation(sky130_record):
     r = sky130_record["resistors"]["R1"]["corners_ohm"][corner]
     rt = sky130_record["resistors"]["RT"]["corners_ohm"][corner]
     timer = sky130_record["budgets"]["timer"]["corners_us"][corner] * 1e-6
-    hold = max(reset["hold_corners_us"][corner] * 1e-6, timer)
+    first = sky130_record["budgets"]["first_hold"]["corners_us"][corner] * 1e-6
+    wake = reset["bias_wake_us"][corner] * 1e-6
     delay = reset["comparator_delay_ns"][corner] * 1e-9
-    # the reset after PD lasts the longer of the timer and the bias settling; then the ramp falls from
-    # VDD past VT (RT x 6 uA) to TH2 (R x 5 uA more) at 1 uA into C
-    by_hand = hold + c * (rt * 6e-6 + r * 5e-6) / 1e-6 + delay
+    # the second timer capacitor adds half a unit, less a little for its shorter perimeter
+    assert first / timer == pytest.approx(1.5, rel=0.03)
+    # VBP wakes, the first reset runs on both timer capacitors, then the ramp falls from VDD past VT
+    # (RT x 6 uA) to TH2 (R x 5 uA more) at 1 uA into C
+    by_hand = wake + first + c * (rt * 6e-6 + r * 5e-6) / 1e-6 + delay
     assert sky130_record["budgets"]["release"]["simulated_at_5ua"]["time_us"] == pytest.approx(by_hand * 1e6, rel=1e-9)
 
 

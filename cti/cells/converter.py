@@ -128,6 +128,16 @@ def devices(record):
     else:
         raise RecordError("the design record has no generator for the OTA gate level")
 
+    # BIAS READY: VBP IS PULLED DOWN AFTER RELEASE UNTIL A PMOS COPY CONDUCTS
+    b.mos("MRDYP", "RDY", "VBP", "VDDP")
+    b.mos("MRDYN", "RDY", "IR", "VSS")
+    b.inverter("XKICK", "RDY", "KICK")
+    b.mos("MVBK", "VBP", "KICK", "VSS")
+
+    # GATE-LINE COMPENSATORS: THEIR CHANNEL FORMS WHEN PD FALLS AND TAKES UP THE CHARGE THE COPIES RETURN
+    b.mos("MCIR", "PD", "IR", "PD")
+    b.mos("MCIS", "PD", "IS", "PD")
+
     # COMPARATORS: RESISTOR-LOADED PAIR, THEN A FOLDED CASCODE; OUTPUT HIGH WHEN TRIPPED
     for k, ramp in ((1, "RAMPR"), (2, "RAMP")):
         c = f"MC{k}"
@@ -147,7 +157,7 @@ def devices(record):
         b.mos(f"{c}CB", f"C{k}O", "VBPC", f"X{k}B")
         b.mos(f"{c}NA", f"Y{k}A", f"Y{k}A", "VSS")
         b.mos(f"{c}NB", f"C{k}O", f"Y{k}A", "VSS")
-        b.mos(f"{c}OPD", f"C{k}O", "PD", "VSS")
+        b.mos(f"{c}OPD", f"C{k}O", "PDH", "VSS")
 
     # FLOOR DETECTOR: FLB RISES ONCE RAMP FALLS BELOW THE RANGE; A DUMMY GATE LOADS RAMPR ALIKE
     b.mos("MFDP", "FLB", "VBP", "VDDP")
@@ -159,6 +169,8 @@ def devices(record):
     b.mos("MTMS", "TM", "TONB", "TMS")
     b.mos("MTMR", "TM", "TONB", "VSS")
     b.mim("CTM", "TM", record["timer_capacitor"], "timer capacitor")
+    b.mos("MTMX", "TM", "FIRST", "TMX")
+    b.mim("CTMX", "TMX", record["first_timer_capacitor"], "timer capacitor")
 
     # TRIP SIGNALS
     b.inverter("XPD", "PD", "PDB")
@@ -187,6 +199,12 @@ def devices(record):
     b.nor("XTBD", ["BOOST", "PD"], "BOOSTD")
     b.inverter("XTONB", "BOOST", "TONB")
     b.inverter("XRSTB", "RESET", "RSTB")
+
+    # FIRST RESET AFTER POWER-DOWN: SET BY PD, CLEARED WHEN THAT RESET ENDS
+    # it doubles as the hold of the comparator outputs, which float until the folded stages wake
+    b.nor("XFSTB", ["PD", "FIRST"], "FIRSTB")
+    b.nor("XFST", ["FIRSTB", "RESETB"], "FIRST")
+    b.inverter("XPDH", "FIRSTB", "PDH")
 
     # OTA GATE DRIVE ON VGH: A STEERS THROUGH R DURING A CONVERSION, B TO VT DURING THE RESET
     b.inverter("XGA", "RESET", "GA", high="VGH")

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Release bench of cti_converter at one signoff corner: the first conversion after each fall of PD."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cti import bench, kit, startup, transfer  # noqa: E402
+from cti.bench import BenchError  # noqa: E402
+
+TIMEOUT = 1800
+
+
+def main():
+    try:
+        header = bench.signoff_variable("SIGNOFF_HEADER")
+        netlist = Path(bench.signoff_variable("SIGNOFF_NETLIST"))
+        folder = Path(bench.signoff_variable("SIGNOFF_DIR"))
+        corner = bench.signoff_variable("SIGNOFF_CORNER")
+        vdd = float(bench.signoff_variable("SIGNOFF_VDD"))
+        chosen = kit.load("sky130")
+        record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
+        paths = startup.decks(record, corner, vdd, header, netlist, folder)
+        init = bench.spice_init(chosen)
+        waves = {}
+        for name, path in paths.items():
+            bench.run(path, TIMEOUT, init)
+            waves[name] = bench.within_rails(bench.read_wave(folder / f"{name}.dat"), vdd)
+        result = startup.figures(waves, vdd)
+    except (BenchError, kit.KitError, OSError, ValueError) as problem:
+        print(f"startup: {problem}", file=sys.stderr)
+        return 1
+    for (name, label), value in result["times"].items():
+        print(f"* {name} current, {label}: {value * 1e6:.4f} us")
+    for name, width in result["settled"].items():
+        print(f"* settled width at {name} current: " + ("none" if width is None else f"{width * 1e9:.3f} ns"))
+    print(f"release_us = {result['release_us']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

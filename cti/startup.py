@@ -1,0 +1,151 @@
+"""Release bench of cti_converter: the first conversion after each fall of PD, at Is,min and Is,max."""
+
+import math
+from pathlib import Path
+
+from . import bench, transfer
+from .bench import BenchError
+
+WINDOW = 0.005                  # of dt(Is,max) - dt(Is,min), around the settled width
+SETTLED = 2                     # conversion after the first release that gives the settled width
+PD_HOLD = 1.0e-6                # s of power-down before the second and third release
+PD_RESISTANCE = 10e3            # ohm, with PD_CAPACITANCE a 10 ns edge on the bench's PD drive
+PD_CAPACITANCE = 1e-12
+RELEASES = ("from power-down", "after PD between t1 and t2", "after PD during the reset")
+CONVERSIONS = 6                 # that the run may take at most, for its length
+INFINITE = math.inf
+
+
+def pd_lines(vdd):
+    """PD from a release edge plus a level that the control script sets, through an RC edge."""
+    return [
+        f"vpd pdset pdx {bench.release_pulse(vdd)}",
+        "vpdx pdx 0 dc 0",
+        f"rpd pdset pdf {PD_RESISTANCE:g}",
+        f"cpd pdf 0 {PD_CAPACITANCE:g}",
+        "epd pd 0 pdf 0 1",
+    ]
+
+
+def stop_time(record, corner, current):
+    """An upper bound on the run, reached only where a conversion never ends."""
+    hold = record["budgets"]["first_hold"]["longest_s"] + transfer.HOLD_ALLOWANCE
+    period = transfer.conversion_time(record, corner, current) + transfer.reset_time(record)
+    return len(RELEASES) * (hold + PD_HOLD) + CONVERSIONS * period
+
+
+def control_lines(vdd, stop, wave_path):
+    """Stops on the run's own events: PD is asserted right after t1 of the third conversion, released after
+    PD_HOLD, asserted again at the EOC of the first conversion after that, and released once more."""
+    half = bench.LEVEL_FRACTION * vdd
+
+    def wait(condition):
+        return ["delete all", f"stop when {condition}", "resume"]
+
+    def hold():
+        return ["let next = time[length(time) - 1] + " + f"{PD_HOLD:g}"] + wait("time > $&next")
+
+    lines = [f"stop when v(eoc) > {half:g}", f"tran {bench.TRAN_STEP:.3g} {stop:.6g} 0 {bench.TRAN_MAX_STEP:.3g}"]
+    lines += wait(f"v(eoc) < {half:g}") + wait(f"v(eoc) > {half:g}") + wait(f"v(out) > {half:g}")
+    lines += [f"alter vpdx dc = {vdd:g}"] + hold() + ["alter vpdx dc = 0"]
+    lines += wait(f"v(eoc) > {half:g}")
+    lines += [f"alter vpdx dc = {vdd:g}"] + hold() + ["alter vpdx dc = 0"]
+    lines += wait(f"v(eoc) > {half:g}")
+    lines += ["let next = time[length(time) - 1] + 50n"] + wait("time > $&next")
+    lines += [f"wrdata {wave_path} {' '.join(bench.WAVES)}"]
+    return lines
+
+
+def deck(record, corner, vdd, header, netlist, folder, name, current):
+    ir = record["spec"]["reference_current_a"]
+    lines = [f"* cti_converter release at Is = {current * 1e6:.4g} uA, {corner}",
+             f".include {header}", f".include {netlist}"]
+    lines += [line for line in bench.source_lines(vdd, ir, current, 0.0, clamps=False)
+              if not line.startswith("vpd ")]
+    lines += pd_lines(vdd)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {bench.OPTIONS}",
+              "op"]
+    lines += control_lines(vdd, stop_time(record, corner, current), f"{name}.dat")
+    lines += [f"echo \"release {name} done\"", "quit", ".endc", ".end", ""]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def decks(record, corner, vdd, header, netlist, folder):
+    spec = record["spec"]
+    return {name: deck(record, corner, vdd, header, netlist, folder, name, current)
+            for name, current in (("low", spec["sense_current_min_a"]), ("high", spec["sense_current_max_a"]))}
+
+
+# FIGURES
+def releases(wave, vdd):
+    """The times at which PD falls, and those at which it rises."""
+    level = bench.LEVEL_FRACTION * vdd
+    return (bench.crossings(wave.time, wave["pd"], level, False),
+            bench.crossings(wave.time, wave["pd"], level, True))
+
+
+def first_conversions(wave, vdd):
+    """For each fall of PD, the first conversion after it: its EOC (None if PD rose or the run ended first)
+    and the OUT pulses before that EOC."""
+    level = bench.LEVEL_FRACTION * vdd
+    falls, rises = releases(wave, vdd)
+    ends = bench.crossings(wave.time, wave["eoc"], level, True)
+    outs = bench.pulses(wave.time, wave["out"], level)
+    found = []
+    for fall in falls:
+        later_rises = [rise for rise in rises if rise > fall]
+        limit = later_rises[0] if later_rises else wave.time[-1]
+        eoc = next((end for end in ends if fall < end <= limit), None)
+        last = eoc if eoc is not None else limit
+        found.append({"release": fall, "eoc": eoc, "pulses": [p for p in outs if fall < p.start <= last]})
+    return found
+
+
+def settled_width(wave, vdd):
+    """Width of the SETTLED-th conversion after the first release, or None where it carries no single pulse."""
+    falls, _ = releases(wave, vdd)
+    if not falls:
+        return None
+    found = bench.conversions(wave, vdd, after=falls[0])
+    if len(found) < SETTLED or len(found[SETTLED - 1]["pulses"]) != 1:
+        return None
+    return found[SETTLED - 1]["pulses"][0].width
+
+
+def release_time(conversion, settled, window):
+    """Time from the fall of PD to the EOC of the first conversion, or INFINITE where that conversion does not
+    carry exactly one OUT pulse within window of the settled width."""
+    if conversion["eoc"] is None or settled is None or len(conversion["pulses"]) != 1:
+        return INFINITE
+    if abs(conversion["pulses"][0].width - settled) > window:
+        return INFINITE
+    return conversion["eoc"] - conversion["release"]
+
+
+def figures(waves, vdd):
+    """release_us, the largest over both currents and every release, and the parts it came from.
+
+    waves maps "low" and "high" to the runs at Is,min and Is,max.
+    """
+    if set(waves) != {"low", "high"}:
+        raise BenchError("the release figure needs the runs at Is,min and Is,max")
+    settled = {name: settled_width(wave, vdd) for name, wave in waves.items()}
+    window = None
+    if None not in settled.values():
+        window = WINDOW * (settled["high"] - settled["low"])
+        if window <= 0:
+            raise BenchError("the settled width at Is,max is not above that at Is,min")
+    times = {}
+    for name, wave in waves.items():
+        found = first_conversions(wave, vdd)
+        if len(found) > len(RELEASES):
+            raise BenchError(f"{len(found)} releases in the run at {name} current, expected {len(RELEASES)}")
+        for number, label in enumerate(RELEASES):
+            if number < len(found) and window is not None:
+                times[name, label] = release_time(found[number], settled[name], window)
+            else:
+                times[name, label] = INFINITE
+    worst = max(times.values())
+    return {"release_us": worst * 1e6, "times": times, "settled": settled, "window": window}
