@@ -48,9 +48,9 @@ check: views
 	echo "stage check: $$(( $$(date +%s) - start )) s"
 
 # TESTS
+# pytest runs beside the signoff runs, because most of it keeps one core busy at most
 test: check
-	@$(MAKE) --no-print-directory pytest
-	@$(MAKE) --no-print-directory -j3 signoff
+	@$(MAKE) --no-print-directory -j4 pytest signoff
 
 pytest: $(STAMP)
 	@start=$$(date +%s); \

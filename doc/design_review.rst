@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. The netlist, its transfer bench and ``cti check`` are built today, while the converter layout and the offset, release, power-down and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - Release from power-down at SS with high R and C. Copy gates pulled to ground in power-down need about 2 us to recharge and settle, while a fixed 0.2 us one-shot started the ramp well before that. The bench also looked at mid-range Is only.
      - Stops the release row.
      - Power-down cuts the copies at their cascode gates and leaves the mirror gates on their diodes. The reset is held for a minimum time that the sizing derives. The figure is taken at Is,min and Is,max and the larger value is reported.
-     - Partly in place. The sizing derives the hold after power-down from the settling of the bias nodes and writes it into the design record. The release row at all corners is listed as ``cti_converter:spec:release``. The unit test that the figure script reports the larger value in either order is not written yet.
+     - The release bench (``benches/startup.py``) on the schematic at all nine corners at Is,min and Is,max, largest time 4.63 us at ss_hot (run on commit 55680c4, see "CTI converter", section "Release from power-down"); the extracted row waits for the layout (``cti_converter:spec:release``). ``tests/test_startup.py::test_larger_release_time_wins_in_both_orders`` takes the larger time with either current slower.
    * - R5
      - A plain XOR pulses for a few ns at every re-arm and reads an input below Ir (an open mux channel) as C·R, which looks like Is = 2·Ir. After power-up with the MiM at 0 V both triggers report tripped, so an edge-fired one-shot never fires. If the upper OTA returned its tail at t1, VT would dip by RT·Ir while the lower comparator is still deciding.
      - Can spoil every row while no row fails.
@@ -66,7 +66,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - release_us stopped at the first OUT pulse with the settled width, so wrong pulses before it were skipped, and a user cannot tell them from valid ones. The start-up budget assumed that a second conversion cannot end inside 5 us at Is,max. With low R and C, t2 is about 1.64 us (528 mV at 0.323 V/us), so with a 0.2 us reset two conversions end by about 3.7 us, and at Is,min one conversion takes about 0.8 us. A first pulse that is 20 % wrong because a copy or comparator has not settled, followed by a right one, gives a figure under 5 us.
      - The release row can pass although the first reading delivered is false.
      - release_us runs to the trailing edge of the first OUT pulse of any width after release, and the figure fails if that pulse is not within 0.5 % of full-scale dt of the settled width. The definition is stated in "CTI converter", section "Release from power-down".
-     - Not built yet. The release row with the changed figure at Is,min and Is,max, listed as ``cti_converter:spec:release``. The unit test of the figure script with a wrong first pulse followed by a right one is not written yet.
+     - The release bench reports the first conversion after each release, with ``tests/test_startup.py::test_wrong_first_pulse_then_right_one_is_infinite`` and ``test_first_width_just_inside_and_past_the_window``. Schematic runs at all nine corners on commit 55680c4; the extracted row waits for the layout.
 
 Review of the reset, pad-source and release rules
 -------------------------------------------------
@@ -86,7 +86,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The rule table in "CTI converter", section "Reset and latches", starts the reset only when T1 and T2 are both set and counts the minimum time from that start, while the section "Release from power-down" holds the reset after the fall of PD. Take PD asserted between t1 and t2 at Is,min. If the reset follows the table, release finds T1 set, T2 clear and no reset, and OUT is high from the ramp start to t2, about 0.59 us where 0.1 us is correct. If the reset is held through PD but timed from a start before PD, its minimum time has run out at release. The ramp then starts as soon as the comparators wake, while the cascode gates are still recovering, and the first pulse misses the window by far more than 7.5 ns.
      - Blocks the release row if built from the table.
      - RESET is high while PD is high, and its minimum time is counted from the later of the reset start and the fall of PD, with the timer held cleared during PD. The RESET row of the table names PD as a second start. We adopted this fix in "CTI converter", section "Reset and latches".
-     - Not built yet. The release bench of ``cti_converter:spec:release`` with PD asserted between t1 and t2 and again during the reset, besides the release from an idle state.
+     - The release bench asserts PD just after t1 of the third conversion and again at the EOC of the first conversion after that, and judges the first conversion after each release. All six first conversions at each of the nine corners came within 3.5 ns of the settled width (commit 55680c4).
    * - Q2
      - By reasoning. On a slow VDD ramp with PD low, the reset starts as soon as the latches and comparators work, and its minimum time runs out long before VDD settles. Nothing holds the reset until VDD is final, so the first conversions run on a rising supply. VT and both thresholds follow VDD while RAMP falls at Ir/C, so dt is short by s/(Ir/C + s) for a VDD slew s. A 100 us ramp to 1.8 V (18 mV/us against 0.278 V/us) makes dt at Is,max about 6 % short (about 90 ns), and a 1 ms ramp still gives 0.64 % (9.6 ns) against the 7.5 ns window. The VDD-ramp bench of "CTI converter", section "Benches", then fails its first-pulse check unless the ramp is slower than about 1.3 ms, and the bench does not state the ramp time.
      - Risk to the own VDD-ramp bench. No row would show it.
@@ -131,7 +131,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. At SS with high R and C (about 126.5 kOhm and 4.1 pF, slope 0.244 V/us) the first conversion at Is,max ends about 2.93 us after the ramp start (83 mV from VDD to VT plus 0.63 V), so the held reset and the comparator wake must fit in about 2.0 us. The window there is 0.5 % of 1.95 us, 9.7 ns, which is 2.4 mV at TH2, or 19 nA (0.38 %) of the 5 uA tail copy at the instant of t2. A ramp-sink error common to t1 and t2 cancels, so the sink needs about 0.5 % on average between t1 (about 0.86 us after the start) and t2, and each comparator delay must be within about 3 ns of its settled value. With the mirror gates kept on their diodes these targets look reachable if the cascode gates and the comparator bias recover within about 1 us, which is a guess. The plan derives the minimum time "from the mirror settling" without a target, so the sizing has nothing to check it against.
      - Risk to the release row.
      - The sizing derives the hold after PD from these targets at every corner, writes the release budget (hold, wake and first conversion at Is,min and Is,max) into the design record and rejects a specification whose budget exceeds 5 us.
-     - Partly in place. The release budget is in the design record and ``tests/test_sizing.py`` checks it against a hand calculation. The release row at ss_cold and ss_hot is listed as ``cti_converter:spec:release``.
+     - The release line of the design record (wake of VBP, first hold, first conversion) gives 4.43 us at ss_hot and 4.88 us at ss_cold with the card's coefficient on R; the release bench gave 4.63 us at ss_hot and 4.36 us at ss_cold on the schematic (commit 55680c4), so the line is 0.2 us short at ss_hot. ``tests/test_sizing.py::test_release_at_is_max_against_hand_calculation`` checks the line by hand.
    * - Q11
      - By reasoning. The same minimum time ends every reset and the hold after PD. If the hold must be 1.5 us to meet Q10, every conversion at Is,max at SS takes about 2.93 us plus 1.5 us, which is 226 kS/s, where the plan's 0.2 us reset gave about 320 kS/s. A 2.0 us hold gives 203 kS/s. In silicon the card's coefficient lengthens t2 to about 3.2 us at SS -40 C, and a 2.0 us hold then gives 193 kS/s, which runs with the flat R of the models do not show.
      - Risk to the stretch rate row.
@@ -141,17 +141,17 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The figure takes the first OUT pulse after release and passes over conversions that end with EOC but no pulse. If the first conversion at Is,min swaps its trip order (the Is tail copy more than 20 % behind the Ir copy at t1, or a stale T2 as in Q1), it reports Is at or below Ir, and the figure moves on to the second conversion. At SS with high R and C a conversion at Is,min takes about 0.8 us plus the reset, so the second pulse ends before 5 us for any hold below about 1.7 us, and the larger time still comes from the first pulse at Is,max. The row passes with the first reading lost.
      - Risk to the release row.
      - The figure runs to the end of the first conversion after release, marked by its EOC, and fails if that conversion carries no OUT pulse, more than one, or a width outside the window.
-     - Not built yet. A unit test of the figure script with an EOC-only first conversion followed by a right pulse, which must fail, beside ``cti_converter:spec:release``.
+     - ``tests/test_startup.py::test_eoc_only_first_conversion_is_infinite``; the release row on the schematic at all nine corners.
    * - Q13
      - By reasoning. The row holds only a maximum of 5 us. The definition makes the figure fail on a first pulse outside the window, but a time is still measured. If the script reports that time (3.2 us, for example) and flags the window elsewhere, signoff passes the row. The same applies when no pulse comes at all (a hung block as in Q4), where a missing figure could be skipped.
      - Risk to the release row.
      - A first pulse outside the window, a missing pulse or a missing EOC is reported as a release time above the limit (infinity), and the definition says so.
-     - Not built yet. The unit tests of the figure script check the row result in signoff, not only the script output, and include a run with no pulse.
+     - The script prints ``release_us = inf``, which signoff reads as no value and fails (seen in a probe run of a scratch configuration). ``tests/test_startup.py`` covers a run with no pulse or EOC, a missing later release and a 0.3 ns runt, each giving an infinite figure.
    * - Q14
      - By reasoning. The 7.5 ns window is quoted at the nominal gain. Full-scale dt is about 1.95 us at SS with high R and C (9.7 ns) and about 1.09 us at FF with low R and C (5.4 ns). A fixed 7.5 ns is therefore 38 % looser than 0.5 % at FF and 23 % tighter at SS. The settled width is not defined, and full-scale dt needs the settled widths of both runs, which are taken separately. A settled width from the fifth conversion at SS makes the Is,max run about 20 us long, which the start-up line of the CI budget (400 core-seconds for both kits) has to carry. That run time is a guess.
      - Minor.
      - The window is 0.005·(dt(Is,max) - dt(Is,min)) from the settled widths at the same corner, combined after both runs, and the settled width is the width of a stated later conversion.
-     - Not built yet. Unit tests of the figure script with corner-dependent widths, and one timed release run at ss_cold before the CI budget is fixed.
+     - The window comes from the settled widths of the second conversion after the first release in both runs; ``tests/test_startup.py::test_settled_widths_in_the_wrong_order_fail``. A release run pair costs about 80 s of CPU at tt and up to about 110 s at ss_hot (runs on commit 55680c4).
    * - Q15
      - By reasoning. The power-down current row measures the VDD current with PD high and both input currents applied. If its bench follows the new rule of "CTI input mux", section "Ports", and feeds IS and IR from the same 1.8 V supply, Ir plus Is,max (6 uA) appears in ``powerdown.idd_pd_na`` against 200 nA, thirty times the limit. In the application the supply also carries these currents in power-down.
      - Risk to the power-down current row through the bench wiring. Minor otherwise.
@@ -240,13 +240,13 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - N3
      - Found by the same runs. On release from power-down the copies go from VDS = 0 to saturation and give part of their channel charge back to the gate lines. IR rises by about 30 mV at once and 55 mV at its peak, IS by 30 mV, and both settle with the time constant of the diode and its gate load (about 0.8 us on IR). The first conversion after release is off by several percent.
      - Blocks the release row as built.
-     - Open. The transfer bench holds IR and IS at their operating point for the first microsecond from bench-side switches and measures the second conversion, so that it shows the settled transfer.
-     - The release bench (``cti_converter:spec:release``), not built yet.
+     - MOS capacitors MCIR and MCIS with the gate on IR or IS and source and drain on PD take the charge up when PD falls, sized as fixed fractions of the cut copies' gate area. The transfer bench keeps its bench-side hold.
+     - The release bench on the schematic at all nine corners (commit 55680c4).
    * - N4
      - Found by the same runs. After release VBP and NC take about 1 us to settle at tt, against a hold of 0.40 us that the sizing estimated from its settling model, and the timer ends the first reset after 0.65 us.
      - Risk to the release row.
-     - Open, with N3.
-     - The release bench (``cti_converter:spec:release``), not built yet.
+     - The bias-ready detector (MRDYP against MRDYN) pulls VBP down through MVBK until a PMOS copy conducts, and the first reset after power-down runs 1.5 timer periods (CTMX through MTMX while FIRST is set).
+     - The release bench on the schematic at all nine corners (commit 55680c4).
    * - N5
      - Found by the transfer bench at fs_cold. The res_xhigh_po body in the kit's model is rbody·(1.1228 - 0.1228·sqrt(1 + (1.304·|V|·Efac)²)), which turns negative some tens of volts across a segment. One operating point in power-down converged, without an error, to VT = 64.9 V and TH1 = -3.7 V, and the transient then showed no conversion at all.
      - Voids a bench run; with a looser figure script it could have passed a wrong number.
@@ -255,18 +255,18 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - V1
      - Fresh reviewer of the netlist as built, simulated. Released from power-down without the bench-side hold, the first conversion is short at every corner tried: by 35 ns at tt, 13 ns at ss_cold and 70 ns at ff_hot at Is,max, against windows of 7.5 ns, 9.8 ns and 5.6 ns, because IR is still 14 mV to 40 mV high when the first ramp starts (case N3). Two timer units still fail at tt; four pass at tt but end the first conversion after 5.6 us and give 199 kS/s.
      - Blocks the release row.
-     - Open in the netlist. A study on copies of the netlist at commit a3cb16f (nine attempts, runs at all nine corners, not in CI) found that the charge has two causes that must both go: VBP first follows VDDP up on release, so the copies start 0.4 us to 0.6 us late, and their charge then has nowhere to go. A VBP pull-down gated by a bias-ready detector alone left -34 ns at tt, compensating MOS capacitors on IR and IS alone left -17 ns to -42 ns, and both together passed at six corners (-6.3 ns to +2.1 ns). Compensators 25 % larger failed (+17 ns at ff_hot) and 10 % smaller failed (-7.1 ns at ff_hot), so their size is tight. Adding a longer hold after power-down only, and holding the comparator outputs low through it, gave one valid first conversion at all nine corners at both currents (errors within 1.9 ns of the settled width), release_us at most 4.68 us (ss_hot) and an unchanged rate. The change is to be sized from the tables and built with the release bench.
-     - The release bench (``cti_converter:spec:release``), not built yet.
+     - Built as the study found it, sized in ``cti size``: the bias-ready kick of VBP, compensators of 0.225 and 0.29 of the cut copies' gate area on IR and IS, and the FIRST latch with its second timer capacitor and the hold of the comparator outputs. The compensator fraction stays tight (a study run with 10 % less failed at ff_hot), which ``tests/misses.md`` lists.
+     - The release bench on the schematic at all nine corners: largest time 4.63 us (ss_hot), first conversions within 3.5 ns of the settled width against windows of 5.6 ns to 9.8 ns (commit 55680c4).
    * - V2
      - Fresh reviewer, simulated. On release VBP first follows VDDP up to 1.70 V and then falls back on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. Until about 1.0 us to 1.2 us at tt the second-stage mirrors are off and C1O and C2O float, then rise to 0.60 V to 0.66 V when the mirrors wake. At sf_cold this happens during the first ramp, 10 mV to 50 mV below the 0.66 V inverter threshold over four mismatch seeds, so a latch can set before its trip.
      - Risk to the release row.
-     - Open in the netlist. In the same study the comparator outputs held low by their pull-downs until the end of the first reset after power-down stayed at 0 V through the hold and below 0.03 V in the first 0.3 us of the ramp at sf_cold, also in two mismatch samples.
-     - The release bench at sf_cold and ff_cold with mismatch, with a check that C1O and C2O stay well below the inverter threshold until t1.
+     - The comparator outputs are held at VSS through PD and the first reset after it (PDH = PD OR FIRST).
+     - The release bench at all nine corners without mismatch. The mismatch runs at sf_cold and ff_cold and a check of C1O and C2O against the inverter threshold are not built; ``tests/misses.md`` lists them.
    * - V3
      - Fresh reviewer, simulated with flat R. The first EOC at Is,max comes at 4.57 us at ss_cold and 4.58 us at ss_hot, where the release line of the sizing gives 3.76 us. With the card's coefficient on R·Is (by reasoning) it comes near 4.95 us.
      - Risk to the release row.
-     - Open, with V1 and V2. The release line must take the hold from simulation.
-     - The release bench at ss_cold and the crossing run with R scaled by the coefficient.
+     - The release line now adds the VBP wake, the first hold and the first conversion; with the coefficient it gives 4.88 us at ss_cold.
+     - The release bench at ss_cold (4.36 us in simulation, commit 55680c4). The crossing run with R scaled by the coefficient waits for ``release1:study:crossings``.
    * - V4
      - Fresh reviewer, measured. A transient of the netlist costs about 1.8 s of CPU per simulated microsecond. The transfer run is 160 core-seconds per corner against 20 in the architecture's estimate, and an offset sample of two conversions after the hold takes 7 s to 8 s against 1.5 s, which puts 40 samples at nine corners above the whole CI budget.
      - Blocks landing of the offset row as planned.
@@ -286,7 +286,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Fresh reviewer, simulated. The bench-side hold of the transfer bench works (second and third conversion within 0.01 ns at ff_hot and ss_cold) but hides case V1 from every signed row, and its fixed release at 1 us leaves 0.15 us of margin at ss_cold, where IR still rises until 0.85 us without it.
      - Low for the transfer, as long as the release bench exists.
      - Open. End the hold on the first fall of RESET and check IR against its held value when the hold ends.
-     - The release bench (``cti_converter:spec:release``).
+     - The release bench, which has no bench-side hold, judges the first conversion after each release (commit 55680c4). The transfer bench keeps its fixed hold.
    * - V8
      - Fresh reviewer, by reasoning. The floor detector's gate (about 5.7 fF, 0.18 % of C) loads RAMP only, which shifts the zero by about 2 nA.
      - Low.

@@ -55,6 +55,12 @@ The whole `.ci/run` on a clean clone of commit 85dc30e with an empty HOME, pinne
 
 Of the 60 minutes, about 30 are left for the offset, release and VDD-ramp benches and the converter layout. At today's cost an offset sample of two conversions takes 7 s to 8 s, so 40 samples at nine corners would take about 2,700 core-seconds on their own (review case V4).
 
+## Release and power-down benches
+
+The release bench ran at commit 55680c4 at all nine corners, four corners at a time, each pinned to one core, while helpers used the other cores of the machine. Its two ngspice runs (Is,min and Is,max, three releases each) took 81 core-seconds at tt, and the eight other corners took 688 core-seconds together, 86 on average. That adds about 780 core-seconds to the `cti_converter` signoff run, or about 6.5 minutes of wall time on two cores. A power-down run is one operating point of a few seconds.
+
+We tried `trtol=7` in place of `trtol=1` on the transfer bench at tt, ss_cold, ff_hot and fs_cold. It halved the time of a single point and agreed within 0.001 % of gain and INL at three corners, but at ff_hot it gave a gain error of 0.65 % and an INL of 0.236 % FS where `trtol=1` gives 0.40 % and 0.093 % FS, so the benches keep `trtol=1`.
+
 ## Not measured yet
 
-The offset sample, the release run and the power-down run do not exist yet.
+The offset sample and the VDD-ramp runs do not exist yet.

@@ -2,7 +2,7 @@
 
 The converter turns the difference between a sensor current Is and a reference current Ir into the width of a pulse on OUT, dt = (C·R/Ir)·(Is - Ir). Two equal ramps, RAMP and RAMPR, are precharged to VDD and then discharged together, each by its own cascoded copy of Ir into its own MiM array. Comparator 1 compares RAMPR with TH1 = VT - R·Ir and comparator 2 compares RAMP with TH2 = VT - R·Is, where VT is the common top node. Each trip sets a latch, T1 for the Ir channel and T2 for the Is channel. For Is above Ir, comparator 1 trips first (t1) and comparator 2 later (t2), and OUT is high between the two trips.
 
-`cti size` sizes every device below from the gm/ID tables into `build/<kit>/cti_converter.design.json`, and `cti build` writes the whole netlist `build/sky130/cti_converter.spice` from that record, one flat subcircuit of own transistors, res_xhigh_po segments and MiM units with no ideal element. The layout of the whole converter is not drawn yet (only the ramp generator cell `cti_ramp`), and the offset, release, power-down and VDD-ramp benches are not built yet.
+`cti size` sizes every device below from the gm/ID tables into `build/<kit>/cti_converter.design.json`, and `cti build` writes the whole netlist `build/sky130/cti_converter.spice` from that record, one flat subcircuit of own transistors, res_xhigh_po segments and MiM units with no ideal element. The layout of the whole converter is not drawn yet (only the ramp generator cell `cti_ramp`).
 
 ## Blocks
 
@@ -18,7 +18,10 @@ The device names are those of the design record. Sizes, levels and the budget li
 | Reset boost | MTB, MTBS, MTBD | A copy of Ir that pulls VT down by RT·Ir while RESET is high and PD is low, and is steered to VDD otherwise |
 | Floor detector | MFDP, MFDN | A quarter of Ir against an NMOS on RAMP; its drain FLB rises once RAMP falls below the range, which sets T2 (review case Q7) |
 | Reset timer | MTMP, MTMS, MTMR, CTM | A quarter of Ir charges one MiM unit while RESET is high and PD is low; the unit is discharged otherwise |
-| Power-down pull-downs | MNCPD, MVDDPPD, MCkOPD | NC, VDDP and each comparator output to VSS while PD is high |
+| Power-down pull-downs | MNCPD, MVDDPPD, MCkOPD | NC and VDDP to VSS while PD is high, each comparator output while PD is high and through the first reset after it |
+| Bias ready | MRDYP, MRDYN, MVBK | A PMOS copy from VBP against half of Ir from IR; until the PMOS side wins, KICK pulls VBP to VSS |
+| Gate-line compensators | MCIR, MCIS | MOS capacitors with the gate on IR or IS and source and drain on PD |
+| First hold | MTMX, CTMX | Half a timer unit more on TM during the first reset after power-down |
 | Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset latch, OTA gate drive, OUT and EOC |
 
 The first comparator stage is an NMOS pair whose drains carry res_xhigh_po loads from VDD. Its load drop is set so that the pair stays saturated with both inputs at VDD, which the re-arm during the reset needs, and its gain (about 7.6 on SKY130) divides the offset of the folded-cascode second stage. A PMOS-loaded five-transistor stage cannot take an input near VDD, because the PMOS diode alone needs 1.0 V to 1.15 V. The PMOS sources and cascodes of the second stage and every PMOS bias copy sit on VDDP, a rail that the supply switch MPSW cuts in power-down.
@@ -88,6 +91,9 @@ Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, wi
 | RESDB | NOR(RESET, RD4) | RESET with its falling edge delayed, for the OUT gate only (review case Q9) |
 | OUT | NAND(T1, T2B, RESDB), then an inverter | T1 AND NOT T2 AND NOT RESET |
 | EOC | NAND(T1, T2, PDB), then an inverter | Both latches set, low in power-down |
+| KICK | inverter after RDY | High after release until the PMOS bias copy conducts |
+| FIRST, FIRSTB | NOR latch set by PD, cleared by RESETB | High from PD until the end of the first reset after it |
+| PDH | inverter after FIRSTB | PD OR FIRST, gate of the comparator output pull-downs |
 
 The latches are cleared only after the timer has run out, so that EOC lasts at least the minimum reset time. When the floor detector ends a conversion above the range, comparator 2 reports armed as soon as the reset lifts RAMP, and with a clear on the comparator alone EOC lasted 2 ns (review case V5). In power-down the latches are cleared as before, because a latch left set through power-down raised EOC as soon as PD fell, with no conversion behind it. The timer is run and cleared from RD3, the inverted RESET delayed by three gates, and not from RESETB. In the first netlist it was cleared from RESETB, so CLR fell as soon as the reset latch started to flip, and at one reset end in twenty the latch fell back and the next conversion started late (review case N2).
 
@@ -99,13 +105,37 @@ OUT is high only between the T1 trip and the T2 trip of one conversion. Because 
 
 Power-down cuts the mirror copies at their cascode gates or cut switches, cuts VDDP and the comparator tails and holds both ramps at VDD. On the falling edge of PD the reset is held for its minimum time, and it ends only once both latches are clear.
 
-The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line. In the netlist this lifts IR by about 30 mV at once and by 55 mV at its peak, and IS by 30 mV, after which both settle with the time constant of their diode and gate load (about 0.8 us on IR), so the first conversion after release is off by several percent (review case N3). The release bench of the next issue will show by how much, and the circuit will need a fix there.
+Three effects spoiled the first conversion after release in the first netlist, by 13 ns to 70 ns at Is,max against windows of 5.6 ns to 9.8 ns (review cases N3, N4, V1 and V2). Each now has its own part in the circuit.
+
+- VBP follows VDDP up when MPSW closes and falls back only on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. A PMOS copy from VBP (MRDYP) works against a copy of half of Ir (MRDYN). Until the PMOS side wins, RDY stays low and KICK pulls VBP to VSS through MVBK, a long and narrow NMOS.
+- The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line, which lifted IR by 30 mV at once and 55 mV at its peak and settled with the 0.8 us time constant of the line. MCIR and MCIS are MOS capacitors with the gate on IR or IS and source and drain on PD. Their channel forms when PD falls and takes up about that charge. Their gate area is a fixed fraction of the cut copies' gate area on the line (0.225 on IR and 0.29 on IS), set by release runs at all nine corners. A release study found that both lines fail at ff_hot with 10 % less or 25 % more area, so the fraction is tight, although compensator and copies are gates of the same kind and track over process. Each compensator adds about 1 pF to the load of the PD pin.
+- The comparator outputs float until the folded stages wake, up to 1.2 us after release at tt, and at sf_cold they came within 10 mV to 50 mV of the inverter threshold during the first ramp. The latch FIRST is set by PD and cleared when the first reset after it ends. Through that reset it holds both comparator outputs at VSS (PDH) and adds half a timer unit (CTMX through MTMX) to the timer node, so the first hold lasts 1.5 timer periods (0.81 us at ff_cold to 1.16 us at ss_hot in the sizing). Every later reset keeps the single unit and the rate.
+
+The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.43 us at ss_hot in simulation and 4.88 us at ss_cold with the card's coefficient on R, against 4.63 us and 4.36 us from the release bench below (review case Q10). The line is about 0.2 us short at ss_hot, because the VBP wake in it is the settling of the gate line alone.
 
 | Figure | Definition | Limit |
 |---|---|---|
 | startup.release_us | Time from the falling edge of PD to the end of the first conversion after release, marked by its EOC. That conversion must carry exactly one OUT pulse within 0.005·(dt(Is,max) - dt(Is,min)) of the settled width, or the figure is infinite. Measured at Is,min and at Is,max, and the larger time is reported | <= 5 us |
 
 The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 at Is,max is about 1.64 us, so two conversions with a 0.2 us reset end by about 3.7 us, and at Is,min a conversion takes about 0.8 us. A rule that waited for the first pulse of the settled width would therefore pass a false first reading.
+
+The release bench (`benches/startup.py`) runs once at Is,min and once at Is,max at each corner, with no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time, and the figure is the largest of the six. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
+
+These are the figures of the release bench run at each corner with the corner's model lines, on the netlist of commit 55680c4 (the largest time and the largest error of the six first conversions against the settled width).
+
+| Corner | release_us | Worst first-width error ns | Window ns |
+|---|---|---|---|
+| tt | 3.52 | +0.29 | 7.53 |
+| ss_cold | 4.36 | +0.51 | 9.80 |
+| ss_hot | 4.63 | -3.19 | 9.74 |
+| ff_cold | 2.62 | +3.50 | 5.66 |
+| ff_hot | 2.75 | +1.31 | 5.64 |
+| sf_cold | 3.37 | +1.56 | 7.57 |
+| sf_hot | 3.55 | -0.46 | 7.51 |
+| fs_cold | 3.47 | +1.36 | 7.56 |
+| fs_hot | 3.65 | -0.70 | 7.51 |
+
+Every first conversion of the six at every corner came within 62 % of its window, and the three releases at one current agree within 0.8 ns. The row keeps 7 % of margin at ss_hot, where the first conversion at Is,max ends 4.63 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
 
 ## Benches
 
@@ -120,6 +150,7 @@ Each transfer point runs in an ngspice process of its own and starts from an ope
 | Five conversions at Is,min and at Is,max | `cti check` | exactly one OUT pulse for each EOC (R5) |
 | Over range, Is = 10 uA | `cti check` | one OUT pulse per conversion, longer than at Is,max, and conversions go on (Q7) |
 | Input range at the lowest threshold | `tests/test_common_mode.py`, ss_cold and ff_hot | the dt slope changes by at most 1 % from the last step of the range to a step that takes TH2 50 mV below its lowest level |
+| Release, three releases at Is,min and at Is,max | signoff, every corner | release row |
 | Power-down current | signoff, the four hot corners | pd_current row, with every gate input within 50 mV of a rail and the inputs fed from a supply of their own |
 
 The schematic gave these figures in `signoff run signoff/cti_converter.toml --only spec` on commit a3cb16f. The gain error is against G4 with the designed MiM and R2 at the corner, so the device load on RAMP (0.5 % of C in the sizing, plus the floor detector's gate) stays in it.
@@ -141,7 +172,5 @@ The same run gave a power-down current of 2.0 nA (ss_hot) to 3.0 nA (ff_hot) at 
 Benches not built yet:
 
 - VDD ramp: VDD is ramped slowly with PD low and both ramps at 0 V, once with comparator 2 reporting armed a few ns before comparator 1 and once the other way round. Conversions must follow without a PD toggle, and the first OUT pulse must be within the release window of the settled width. It runs at Is,min and Is,max, at tt in `cti check` and at the crossings.
-- Release: startup.release_us as defined above at all nine corners, on the schematic and after extraction.
-- The figure script is tested with a wrong first pulse followed by a right one, which must fail, and with the two currents in either order, where the larger time must be taken.
 
 The one-pulse-per-EOC bench does not show the stale latch, because the false pulse is followed by exactly one EOC.

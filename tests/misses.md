@@ -16,7 +16,9 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - A series stack of n devices is looked up as one device of width W/n at the table length. No bench has checked that yet.
 - The tail ratio line (review case T1) reads one table device at 8 um and splits the drain difference over the series stack. Review case T1 simulated 0.16 % to 0.35 % FS on SG13G2 with its own shorter tail devices, where the line gives 0.043 % FS for the sized stacks. On SKY130 the transfer bench gives the whole INL of the schematic, with no split by cause, and SG13G2 has no transfer bench yet.
 - The first-stage VDS at VDD in silicon (with the card's coefficient on the load) comes down to 0.10 V at sf_hot on SKY130, which the re-arm bench will have to show is enough.
-- After release from power-down the copies' channel charge lifts IR by up to 55 mV and IS by 30 mV, which settle with about 0.8 us, and VBP and NC settle in about 1 us against a timer of 0.65 us at tt (review cases N3 and N4). No bench fails on it yet, because the release bench is not built; the transfer bench holds IR and IS at their operating point for the first microsecond and measures the second conversion.
+- The gate-line compensators MCIR and MCIS are a fixed fraction of the cut copies' gate area (0.225 on IR, 0.29 on IS), taken from a release study on copies of the netlist, not computed from the tables. In that study 10 % less area failed at ff_hot at Is,max (-7.1 ns against a 5.6 ns window) and 25 % more failed by +17 ns, so a change of the copies' geometry or a spec with other currents can break the release row without a sizing error. The release bench shows it.
+- The release line of the sizing gives 4.43 us at ss_hot, where the release bench gave 4.63 us on commit 55680c4: the VBP wake in the line is the settling of the gate line alone, and the line is 0.2 us short. At ss_cold it gives 4.88 us with the card's coefficient against 4.36 us simulated with flat R.
+- The release bench runs without mismatch, and no bench checks C1O and C2O against the inverter threshold during the first ramp after release with mismatch at sf_cold and ff_cold (review case V2).
 - The INL of the schematic at tt bends at Is,min: dt there lies 3.0 ns above the least-squares line while the other ten points lie within 1.8 ns. The cause (comparator 1 switching 106 ns before comparator 2 trips) is a guess that no run has isolated.
 - ngspice prints `Error: ..., 2 out of range for ^ in line b.xdut.xrlNN_k.brbody` when the first Newton attempt at a transient's operating point throws a node far out, inside the behavioural body of a res_xhigh_po segment, and then solves the point by gmin stepping. This came up at ff_cold and ss_cold in signoff runs and not in the same decks run by hand, and depended on which analyses ran before in the same process. `bench.run` lets exactly this pattern pass (the range error, the behavioural source named on the next line, and gmin stepping completed within eight lines); every other error voids the run. Whether the solution after such a recovery can differ from a clean one has not been checked beyond the widths, which matched the other corners' trend.
 - `bench.mean_current` counts the part of a window that lies outside the waveform as zero current; the transfer bench only averages between two EOC edges inside it.
