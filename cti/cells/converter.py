@@ -9,6 +9,7 @@ CELL = "cti_converter"
 PORTS = ["IS", "IR", "PD", "OUT", "EOC", "VDD", "VSS"]
 PROBES = ["RAMP", "RAMPR", "VT", "TH1", "TH2", "T1", "T2", "RESET"]
 OUTPUT_FINGERS = 2              # the OUT and EOC inverters drive the pins
+PDC_FINGERS = 4                 # the buffered PD drives the compensators, about 2 pF
 
 
 class RecordError(ValueError):
@@ -110,15 +111,15 @@ def devices(record):
     b.mos("MTB", "TB", "IR", "VSS")
 
     # BIAS: VDDP, VBP AND VBPC, NC, THE OTA GATE LEVEL VGH
-    b.mos("MPSW", "VDDP", "PD", "VDD")
-    b.mos("MVDDPPD", "VDDP", "PD", "VSS")
+    b.mos("MPSW", "VDDP", "PDC", "VDD")
+    b.mos("MVDDPPD", "VDDP", "PDC", "VSS")
     b.mos("MBP", "VBP", "VBP", "VDDP")
     b.resistor("RBC", "VBP", "VBPC")
     b.mos("MBNS", "VBPC", "PDB", "BN")
     b.mos("MBN", "BN", "IR", "VSS")
     b.mos("MBPNC", "NC", "VBP", "VDDP")
     b.mos("MNCD", "NC", "NC", "VSS")
-    b.mos("MNCPD", "NC", "PD", "VSS")
+    b.mos("MNCPD", "NC", "PDC", "VSS")
     b.mos("MBPGH", "VGH", "VBP", "VDDP")
     if "MGHA" in record["devices"]:
         b.mos("MGHA", "VGH", "VGH", "VGHM")
@@ -134,9 +135,9 @@ def devices(record):
     b.inverter("XKICK", "RDY", "KICK")
     b.mos("MVBK", "VBP", "KICK", "VSS")
 
-    # GATE-LINE COMPENSATORS: THEIR CHANNEL FORMS WHEN PD FALLS AND TAKES UP THE CHARGE THE COPIES RETURN
-    b.mos("MCIR", "PD", "IR", "PD")
-    b.mos("MCIS", "PD", "IS", "PD")
+    # GATE-LINE COMPENSATORS: THEIR CHANNEL FORMS WHEN PDC FALLS AND TAKES UP THE CHARGE THE COPIES RETURN
+    b.mos("MCIR", "PDC", "IR", "PDC")
+    b.mos("MCIS", "PDC", "IS", "PDC")
 
     # COMPARATORS: RESISTOR-LOADED PAIR, THEN A FOLDED CASCODE; OUTPUT HIGH WHEN TRIPPED
     for k, ramp in ((1, "RAMPR"), (2, "RAMP")):
@@ -174,6 +175,9 @@ def devices(record):
 
     # TRIP SIGNALS
     b.inverter("XPD", "PD", "PDB")
+    # the supply switches and the compensators see PD only through this buffer, so that the edge, level and
+    # noise of the pin's driver do not reach the gate lines
+    b.inverter("XPDC", "PDB", "PDC", fingers=PDC_FINGERS)
     b.inverter("XK1A", "C1O", "A1")
     b.inverter("XK1", "A1", "K1")
     b.nor("XK2A", ["C2O", "FLB"], "A2")
