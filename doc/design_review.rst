@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - Release from power-down at SS with high R and C. Copy gates pulled to ground in power-down need about 2 us to recharge and settle, while a fixed 0.2 us one-shot started the ramp well before that. The bench also looked at mid-range Is only.
      - Stops the release row.
      - Power-down cuts the copies at their cascode gates and leaves the mirror gates on their diodes. The reset is held for a minimum time that the sizing derives. The figure is taken at Is,min and Is,max and the larger value is reported.
-     - The release bench (``benches/startup.py``) on the schematic at all nine corners at Is,min and Is,max, largest time 4.63 us at ss_hot (run on commit 55680c4, see "CTI converter", section "Release from power-down"); the extracted row waits for the layout (``cti_converter:spec:release``). ``tests/test_startup.py::test_larger_release_time_wins_in_both_orders`` takes the larger time with either current slower.
+     - The release bench (``benches/startup.py``) on the schematic at all nine corners at Is,min and Is,max, largest time 4.63 us at ss_hot (run on commit 513f16c, see "CTI converter", section "Release from power-down"); the extracted row waits for the layout (``cti_converter:spec:release``). ``tests/test_startup.py::test_larger_release_time_wins_in_both_orders`` takes the larger time with either current slower.
    * - R5
      - A plain XOR pulses for a few ns at every re-arm and reads an input below Ir (an open mux channel) as C·R, which looks like Is = 2·Ir. After power-up with the MiM at 0 V both triggers report tripped, so an edge-fired one-shot never fires. If the upper OTA returned its tail at t1, VT would dip by RT·Ir while the lower comparator is still deciding.
      - Can spoil every row while no row fails.
@@ -86,7 +86,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The rule table in "CTI converter", section "Reset and latches", starts the reset only when T1 and T2 are both set and counts the minimum time from that start, while the section "Release from power-down" holds the reset after the fall of PD. Take PD asserted between t1 and t2 at Is,min. If the reset follows the table, release finds T1 set, T2 clear and no reset, and OUT is high from the ramp start to t2, about 0.59 us where 0.1 us is correct. If the reset is held through PD but timed from a start before PD, its minimum time has run out at release. The ramp then starts as soon as the comparators wake, while the cascode gates are still recovering, and the first pulse misses the window by far more than 7.5 ns.
      - Blocks the release row if built from the table.
      - RESET is high while PD is high, and its minimum time is counted from the later of the reset start and the fall of PD, with the timer held cleared during PD. The RESET row of the table names PD as a second start. We adopted this fix in "CTI converter", section "Reset and latches".
-     - The release bench asserts PD just after t1 of the third conversion and again at the EOC of the first conversion after that, and judges the first conversion after each release. All six first conversions at each of the nine corners came within 3.5 ns of the settled width (commit 55680c4).
+     - The release bench asserts PD just after t1 of the third conversion and again at the EOC of the first conversion after that, and judges the first conversion after each release. All six first conversions at each of the nine corners came within 3.6 ns of the settled width (commit 513f16c).
    * - Q2
      - By reasoning. On a slow VDD ramp with PD low, the reset starts as soon as the latches and comparators work, and its minimum time runs out long before VDD settles. Nothing holds the reset until VDD is final, so the first conversions run on a rising supply. VT and both thresholds follow VDD while RAMP falls at Ir/C, so dt is short by s/(Ir/C + s) for a VDD slew s. A 100 us ramp to 1.8 V (18 mV/us against 0.278 V/us) makes dt at Is,max about 6 % short (about 90 ns), and a 1 ms ramp still gives 0.64 % (9.6 ns) against the 7.5 ns window. The VDD-ramp bench of "CTI converter", section "Benches", then fails its first-pulse check unless the ramp is slower than about 1.3 ms, and the bench does not state the ramp time.
      - Risk to the own VDD-ramp bench. No row would show it.
@@ -136,7 +136,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The same minimum time ends every reset and the hold after PD. If the hold must be 1.5 us to meet Q10, every conversion at Is,max at SS takes about 2.93 us plus 1.5 us, which is 226 kS/s, where the plan's 0.2 us reset gave about 320 kS/s. A 2.0 us hold gives 203 kS/s. In silicon the card's coefficient lengthens t2 to about 3.2 us at SS -40 C, and a 2.0 us hold then gives 193 kS/s, which runs with the flat R of the models do not show.
      - Risk to the stretch rate row.
      - The sizing gives two times, a short reset for every conversion (RAMP recharge and comparator recovery, about 0.2 us) and a longer hold after PD and after the supply detector of Q2. Each is checked against its own row.
-     - Partly in place. The design record holds both times (0.42 us hold and 0.22 us reset at ss_cold on SKY130, from ``cti size`` at commit 89098fe) and a rate line with and without the coefficient. The rate row (``transfer.rate_ksps``) at ss_cold and the crossing run with R scaled by the coefficient (``release1:study:crossings``) are not built yet.
+     - The design record holds the reset of every conversion (the timer line, 0.54 us at ff_cold to 0.77 us at ss_hot on SKY130) and the first hold after power-down (first_hold line, 1.5 timer periods, 0.81 us to 1.16 us), from ``cti size`` at commit 55680c4. The rate row is printed by the transfer bench at every corner (257 kS/s at ss_cold on the schematic). The crossing run with R scaled by the coefficient waits for ``release1:study:crossings``.
    * - Q12
      - By reasoning. The figure takes the first OUT pulse after release and passes over conversions that end with EOC but no pulse. If the first conversion at Is,min swaps its trip order (the Is tail copy more than 20 % behind the Ir copy at t1, or a stale T2 as in Q1), it reports Is at or below Ir, and the figure moves on to the second conversion. At SS with high R and C a conversion at Is,min takes about 0.8 us plus the reset, so the second pulse ends before 5 us for any hold below about 1.7 us, and the larger time still comes from the first pulse at Is,max. The row passes with the first reading lost.
      - Risk to the release row.
@@ -156,7 +156,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The power-down current row measures the VDD current with PD high and both input currents applied. If its bench follows the new rule of "CTI input mux", section "Ports", and feeds IS and IR from the same 1.8 V supply, Ir plus Is,max (6 uA) appears in ``powerdown.idd_pd_na`` against 200 nA, thirty times the limit. In the application the supply also carries these currents in power-down.
      - Risk to the power-down current row through the bench wiring. Minor otherwise.
      - The figure definition states that the input sources sit on a separate supply and are not counted, and the datasheet states that power-down does not stop the pad sources.
-     - Partly in place. The power-down bench feeds IS and IR from a supply of their own, measures only the VDD branch and refuses a run in which that supply does not deliver Ir + Is,max (``tests/test_powerdown.py``). The extracted row waits for the layout.
+     - The power-down bench feeds IS and IR from a supply of their own, measures only the VDD branch and refuses a run in which that supply does not deliver Ir + Is,max (``tests/test_powerdown.py``). On the schematic it gave 2.05 nA at ss_hot on commit 55680c4. The extracted row waits for the layout (``cti_converter:spec:pd_current``).
    * - Q16
      - By reasoning. A source whose compliance ends at VDD cannot lift a pad above VDD, so the supply bench of "CTI input mux", section "Supply bench", passes for any mux, including one with a leaky pd2nw clamp or switch. The rule binds the user's circuit, and no bench of the block can show that it is kept.
      - No row would show it.
@@ -256,7 +256,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Fresh reviewer of the netlist as built, simulated. Released from power-down without the bench-side hold, the first conversion is short at every corner tried: by 35 ns at tt, 13 ns at ss_cold and 70 ns at ff_hot at Is,max, against windows of 7.5 ns, 9.8 ns and 5.6 ns, because IR is still 14 mV to 40 mV high when the first ramp starts (case N3). Two timer units still fail at tt; four pass at tt but end the first conversion after 5.6 us and give 199 kS/s.
      - Blocks the release row.
      - Built as the study found it, sized in ``cti size``: the bias-ready kick of VBP, compensators of 0.225 and 0.29 of the cut copies' gate area on IR and IS, and the FIRST latch with its second timer capacitor and the hold of the comparator outputs. The compensator fraction stays tight (a study run with 10 % less failed at ff_hot), which ``tests/misses.md`` lists.
-     - The release bench on the schematic at all nine corners: largest time 4.63 us (ss_hot), first conversions within 3.5 ns of the settled width against windows of 5.6 ns to 9.8 ns (commit 55680c4).
+     - The release bench on the schematic at all nine corners: largest time 4.63 us (ss_hot), first conversions within 3.6 ns of the settled width against windows of 5.6 ns to 9.8 ns (commit 513f16c).
    * - V2
      - Fresh reviewer, simulated. On release VBP first follows VDDP up to 1.70 V and then falls back on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. Until about 1.0 us to 1.2 us at tt the second-stage mirrors are off and C1O and C2O float, then rise to 0.60 V to 0.66 V when the mirrors wake. At sf_cold this happens during the first ramp, 10 mV to 50 mV below the 0.66 V inverter threshold over four mismatch seeds, so a latch can set before its trip.
      - Risk to the release row.
@@ -297,3 +297,48 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Low. The rows keep their margin.
      - Listed in ``tests/misses.md``.
      - The power-down bench (``cti_converter:spec:pd_current``) and the release bench.
+   * - W1
+     - Fresh reviewer of the release change, simulated. The compensators and the supply switches took PD from the pin. A PD edge of 200 ns at ff_cold gave +6.0 ns against a 5.66 ns window, an edge of 1 us gave +22.7 ns, and 2 us at ss_hot gave +23.3 ns.
+     - Fails the release row with any slow PD driver.
+     - An inverter after PDB (XPDC, four fingers) drives PDC, which feeds MPSW, MVDDPPD, MNCPD and the sources and drains of MCIR and MCIS (commit 513f16c).
+     - Runs on the netlist of commit 513f16c at Is,max, not in CI: a 1 us edge gave -0.24 ns at ff_cold, -5.21 ns at ss_hot and -0.72 ns at ss_cold, and a 2 us edge -7.57 ns at ss_hot against 9.74 ns. The release bench drives PD with a 10 ns edge only.
+   * - W2
+     - Same reviewer, simulated. A 50 kOhm PD driver with a 10 ns edge left a tail of 0.39 V at 20 ns and 0.05 V at 200 ns on the pin, because the compensators load it, and gave +10.4 ns at ff_cold.
+     - Risk to the release row.
+     - As W1; the pin now loads only the XPD inverter and the logic gates.
+     - A run with the 50 kOhm driver at ff_cold on commit 513f16c gave +2.60 ns against 5.66 ns, as with the ideal driver.
+   * - W3
+     - Same reviewer, simulated. The compensator charge follows the PD low level at about 0.1 ns per mV: -50 mV at ff_cold gave +7.78 ns against 5.66 ns.
+     - Risk to the release row.
+     - As W1.
+     - Runs at +50 mV and -50 mV at ff_cold on commit 513f16c both gave +2.59 ns.
+   * - W4
+     - Same reviewer, simulated. A 20 mV step on the PD pin between t1 and t2 moved IR by 4.7 mV and IS by 3.75 mV and dt by -11.4 ns (0.76 % FS) at tt.
+     - Risk to the gain, INL and offset rows in a system; no bench sees it.
+     - As W1.
+     - A run with the same step at tt on commit 513f16c moved dt by +0.003 ns.
+   * - W5
+     - Same reviewer, by reasoning. The release line with the card's coefficient is 4.88 us at ss_cold, 0.12 us from the limit, and a slow PD edge adds to it.
+     - Risk to the release row in silicon.
+     - Open. The datasheet gives the release from the PD crossing at half the supply; counted from the start of a 1 us edge the release at ss_hot is 5.19 us.
+     - The release bench at ss_cold and ss_hot; the crossing study (``release1:study:crossings``).
+   * - W6
+     - Same reviewer, by reasoning. Through the first reset after power-down PDH holds both comparator outputs low, so that reset ends on the timer alone and not on the comparators reporting armed. FIRST fell at 1.08 us at tt, earlier than the 1.2 us wake of the folded stages seen in the first netlist.
+     - Risk; no run failed at any corner.
+     - Open. Release PDH at the end of the single timer unit, so the last half unit runs with the real comparator outputs.
+     - The release bench at all nine corners without mismatch; listed in ``tests/misses.md``.
+   * - W7
+     - Same reviewer, by reasoning. FIRST is set only by PD, so at power-up with PD low it can come up clear, and then neither the longer first hold nor the hold of the comparator outputs applies to the first conversion.
+     - Risk to the VDD-ramp bench.
+     - Open, with the supply detector of Q2 and Q3.
+     - The VDD-ramp bench with FIRST in both states (``release1:tool:typical_check``).
+   * - W8
+     - Same reviewer, simulated. When PD is asserted the VBP node swings to -0.72 V, which forward-biases the n+ drain of MVBK into the substrate.
+     - Minor.
+     - Open. A PMOS or a gated switch in place of the n+ junction on VBP.
+     - None; listed in ``tests/misses.md``.
+   * - W9
+     - Same reviewer, by reasoning. The release bench drives PD from an ideal source, holds PD for 1 us each time, never asserts it during the first hold, and compares the first conversion with the second of the same run, so a fault that spoils every conversion alike passes the release row.
+     - Minor; the transfer bench catches a fault that spoils every conversion.
+     - Open for the PD cases of W1 to W3, which ran outside the bench.
+     - Listed in ``tests/misses.md``.

@@ -19,8 +19,8 @@ The device names are those of the design record. Sizes, levels and the budget li
 | Floor detector | MFDP, MFDN | A quarter of Ir against an NMOS on RAMP; its drain FLB rises once RAMP falls below the range, which sets T2 (review case Q7) |
 | Reset timer | MTMP, MTMS, MTMR, CTM | A quarter of Ir charges one MiM unit while RESET is high and PD is low; the unit is discharged otherwise |
 | Power-down pull-downs | MNCPD, MVDDPPD, MCkOPD | NC and VDDP to VSS while PD is high, each comparator output while PD is high and through the first reset after it |
-| Bias ready | MRDYP, MRDYN, MVBK | A PMOS copy from VBP against half of Ir from IR; until the PMOS side wins, KICK pulls VBP to VSS |
-| Gate-line compensators | MCIR, MCIS | MOS capacitors with the gate on IR or IS and source and drain on PD |
+| Bias ready | MRDYP, MRDYN, MVBK | A PMOS copy from VBP against half of Ir from IR; until the PMOS side wins, KICK pulls VBP down |
+| Gate-line compensators | MCIR, MCIS | MOS capacitors with the gate on IR or IS and source and drain on PDC, the buffered PD |
 | First hold | MTMX, CTMX | Half a timer unit more on TM during the first reset after power-down |
 | Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset latch, OTA gate drive, OUT and EOC |
 
@@ -91,6 +91,7 @@ Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, wi
 | RESDB | NOR(RESET, RD4) | RESET with its falling edge delayed, for the OUT gate only (review case Q9) |
 | OUT | NAND(T1, T2B, RESDB), then an inverter | T1 AND NOT T2 AND NOT RESET |
 | EOC | NAND(T1, T2, PDB), then an inverter | Both latches set, low in power-down |
+| PDC | inverter after PDB, four fingers | Buffered PD for MPSW, MVDDPPD, MNCPD and the compensators |
 | KICK | inverter after RDY | High after release until the PMOS bias copy conducts |
 | FIRST, FIRSTB | NOR latch set by PD, cleared by RESETB | High from PD until the end of the first reset after it |
 | PDH | inverter after FIRSTB | PD OR FIRST, gate of the comparator output pull-downs |
@@ -107,8 +108,8 @@ Power-down cuts the mirror copies at their cascode gates or cut switches, cuts V
 
 Three effects spoiled the first conversion after release in the first netlist, by 13 ns to 70 ns at Is,max against windows of 5.6 ns to 9.8 ns (review cases N3, N4, V1 and V2). Each now has its own part in the circuit.
 
-- VBP follows VDDP up when MPSW closes and falls back only on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. A PMOS copy from VBP (MRDYP) works against a copy of half of Ir (MRDYN). Until the PMOS side wins, RDY stays low and KICK pulls VBP to VSS through MVBK, a long and narrow NMOS.
-- The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line, which lifted IR by 30 mV at once and 55 mV at its peak and settled with the 0.8 us time constant of the line. MCIR and MCIS are MOS capacitors with the gate on IR or IS and source and drain on PD. Their channel forms when PD falls and takes up about that charge. Their gate area is a fixed fraction of the cut copies' gate area on the line (0.225 on IR and 0.29 on IS), set by release runs at all nine corners. A release study found that both lines fail at ff_hot with 10 % less or 25 % more area, so the fraction is tight, although compensator and copies are gates of the same kind and track over process. Each compensator adds about 1 pF to the load of the PD pin.
+- VBP follows VDDP up when MPSW closes and falls back only on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. A PMOS copy from VBP (MRDYP) works against a copy of half of Ir (MRDYN). Until the PMOS side wins, RDY stays low and KICK pulls VBP down through MVBK, a long and narrow NMOS. At tt KICK is high for about 54 ns after release.
+- The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line, which lifted IR by 30 mV at once and 55 mV at its peak and settled with the 0.8 us time constant of the line. MCIR and MCIS are MOS capacitors with the gate on IR or IS and source and drain on PD. Their channel forms when PD falls and takes up about that charge. Their gate area is a fixed fraction of the cut copies' gate area on the line (0.225 on IR and 0.29 on IS), set by release runs at all nine corners. Their source and drain, like the supply switches, take PD through the buffer PDC and not from the pin, because a fresh review found that the charge they return depends on the edge and the low level of PD: a 1 us edge at ff_cold gave +22.7 ns, a 50 kOhm driver +10.4 ns, a low level of -50 mV +7.8 ns, and a 20 mV step on the pin during a conversion moved dt by 11.4 ns (review cases W1 to W4). A release study found that both lines fail at ff_hot with 10 % less or 25 % more area, so the fraction is tight, although compensator and copies are gates of the same kind and track over process.
 - The comparator outputs float until the folded stages wake, up to 1.2 us after release at tt, and at sf_cold they came within 10 mV to 50 mV of the inverter threshold during the first ramp. The latch FIRST is set by PD and cleared when the first reset after it ends. Through that reset it holds both comparator outputs at VSS (PDH) and adds half a timer unit (CTMX through MTMX) to the timer node, so the first hold lasts 1.5 timer periods (0.81 us at ff_cold to 1.16 us at ss_hot in the sizing). Every later reset keeps the single unit and the rate.
 
 The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.43 us at ss_hot in simulation and 4.88 us at ss_cold with the card's coefficient on R, against 4.63 us and 4.36 us from the release bench below (review case Q10). The line is about 0.2 us short at ss_hot, because the VBP wake in it is the settling of the gate line alone.
@@ -121,21 +122,21 @@ The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 a
 
 The release bench (`benches/startup.py`) runs once at Is,min and once at Is,max at each corner, with no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time, and the figure is the largest of the six. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
 
-These are the figures of the release bench run at each corner with the corner's model lines, on the netlist of commit 55680c4 (the largest time and the largest error of the six first conversions against the settled width).
+These are the figures of the release bench run at each corner with the corner's model lines, on the netlist of commit 513f16c (the largest time and the largest error of the six first conversions against the settled width).
 
 | Corner | release_us | Worst first-width error ns | Window ns |
 |---|---|---|---|
-| tt | 3.52 | +0.29 | 7.53 |
-| ss_cold | 4.36 | +0.51 | 9.80 |
-| ss_hot | 4.63 | -3.19 | 9.74 |
-| ff_cold | 2.62 | +3.50 | 5.66 |
-| ff_hot | 2.75 | +1.31 | 5.64 |
-| sf_cold | 3.37 | +1.56 | 7.57 |
-| sf_hot | 3.55 | -0.46 | 7.51 |
-| fs_cold | 3.47 | +1.36 | 7.56 |
-| fs_hot | 3.65 | -0.70 | 7.51 |
+| tt | 3.53 | -0.29 | 7.53 |
+| ss_cold | 4.36 | +0.30 | 9.80 |
+| ss_hot | 4.63 | -3.55 | 9.74 |
+| ff_cold | 2.62 | +2.59 | 5.67 |
+| ff_hot | 2.75 | -1.02 | 5.64 |
+| sf_cold | 3.38 | +1.06 | 7.57 |
+| sf_hot | 3.56 | -0.73 | 7.51 |
+| fs_cold | 3.47 | +0.74 | 7.56 |
+| fs_hot | 3.66 | -1.23 | 7.51 |
 
-Every first conversion of the six at every corner came within 62 % of its window, and the three releases at one current agree within 0.8 ns. The row keeps 7 % of margin at ss_hot, where the first conversion at Is,max ends 4.63 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
+Every first conversion of the six at every corner came within 46 % of its window, and the three releases at one current agree within 0.9 ns. Runs outside the bench on the same netlist at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot takes 5.19 us, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 7 % of margin at ss_hot, where the first conversion at Is,max ends 4.63 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
 
 ## Benches
 

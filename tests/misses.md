@@ -19,6 +19,9 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - The gate-line compensators MCIR and MCIS are a fixed fraction of the cut copies' gate area (0.225 on IR, 0.29 on IS), taken from a release study on copies of the netlist, not computed from the tables. In that study 10 % less area failed at ff_hot at Is,max (-7.1 ns against a 5.6 ns window) and 25 % more failed by +17 ns, so a change of the copies' geometry or a spec with other currents can break the release row without a sizing error. The release bench shows it.
 - The release line of the sizing gives 4.43 us at ss_hot, where the release bench gave 4.63 us on commit 55680c4: the VBP wake in the line is the settling of the gate line alone, and the line is 0.2 us short. At ss_cold it gives 4.88 us with the card's coefficient against 4.36 us simulated with flat R.
 - The release bench runs without mismatch, and no bench checks C1O and C2O against the inverter threshold during the first ramp after release with mismatch at sf_cold and ff_cold (review case V2).
+- Through the first reset after power-down PDH holds both comparator outputs low, so that reset ends on the timer alone, not on the comparators reporting armed (review case W6). No run has failed on it; none had mismatch.
+- When PD is asserted VBP swings to about -0.72 V, which forward-biases the n+ drain of MVBK into the substrate (review case W8).
+- The release bench drives PD from an ideal source with a 10 ns edge and a 1 us hold, never asserts PD during the first hold, and takes the settled width from the same run, so a fault that spoils every conversion alike passes its row (review case W9). The slow-edge, weak-driver and low-level cases of W1 to W3 ran once outside CI on commit 513f16c.
 - The INL of the schematic at tt bends at Is,min: dt there lies 3.0 ns above the least-squares line while the other ten points lie within 1.8 ns. The cause (comparator 1 switching 106 ns before comparator 2 trips) is a guess that no run has isolated.
 - ngspice prints `Error: ..., 2 out of range for ^ in line b.xdut.xrlNN_k.brbody` when the first Newton attempt at a transient's operating point throws a node far out, inside the behavioural body of a res_xhigh_po segment, and then solves the point by gmin stepping. This came up at ff_cold and ss_cold in signoff runs and not in the same decks run by hand, and depended on which analyses ran before in the same process. `bench.run` lets exactly this pattern pass (the range error, the behavioural source named on the next line, and gmin stepping completed within eight lines); every other error voids the run. Whether the solution after such a recovery can differ from a clean one has not been checked beyond the widths, which matched the other corners' trend.
 - `bench.mean_current` counts the part of a window that lies outside the waveform as zero current; the transfer bench only averages between two EOC edges inside it.
