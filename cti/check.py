@@ -5,7 +5,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, transfer
+from . import bench, powerup, transfer
 from .bench import BenchError
 
 CORNER = "tt"
@@ -135,23 +135,34 @@ def check(kit, record, netlist, folder, jobs=None, log=print):
     vdd = corner.vdd
     spec = record["spec"]
     netlist = Path(netlist).resolve()
-    runs = {}
     transfer_folder = folder / "transfer"
     transfer_folder.mkdir(exist_ok=True)
-    for path in transfer.decks(kit, record, CORNER, vdd, head.resolve(), netlist, transfer_folder):
-        runs[f"transfer/{path.stem}"] = path
+    transfer_runs = {f"transfer/{path.stem}": path
+                     for path in transfer.decks(kit, record, CORNER, vdd, head.resolve(), netlist, transfer_folder)}
     cases = {"open": (0.0, OPEN_CONVERSIONS), "low": (spec["sense_current_min_a"], CONVERSIONS),
              "high": (spec["sense_current_max_a"], CONVERSIONS), "over": (OVER_RANGE, OVER_RANGE_CONVERSIONS)}
+    # the VDD-ramp and outage runs are the longest, so they start first
+    ramps = powerup.check_set(record)
+    runs = {f"powerup/{case.name}": powerup.ramp_deck(record, CORNER, vdd, head.resolve(), netlist,
+                                                       folder / "powerup", case) for case in ramps}
+    runs["powerup/outage"], outage_times = powerup.outage_deck(record, CORNER, vdd, head.resolve(), netlist,
+                                                               folder / "powerup", spec["sense_current_min_a"])
     for name, (current, count) in cases.items():
         runs[name] = conversion_deck(record, vdd, head.resolve(), netlist, folder, name, current, count)
     workers = jobs or len(os.sched_getaffinity(0))
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(runs)))) as pool:
-        init = bench.spice_init(kit)
-        outputs = dict(zip(runs, pool.map(lambda path: bench.run(path, TIMEOUT, init), runs.values())))
+    init = bench.spice_init(kit)
 
-    report = []
+    def simulate(batch):
+        with ThreadPoolExecutor(max_workers=max(1, min(workers, len(batch)))) as pool:
+            return dict(zip(batch, pool.map(lambda path: bench.run(path, TIMEOUT, init), batch.values())))
+
+    # the transfer runs go first and alone, so that a failing gain or INL row ends the check early
+    outputs = simulate(transfer_runs)
     figures = transfer.analyse(record, CORNER, vdd, transfer_folder, outputs["transfer/reference"], 0.0)
-    report.append(judge_transfer(figures, bounds))
+    report = [judge_transfer(figures, bounds)]
+    log(report[0])
+    outputs.update(simulate(runs))
+
     found = {name: bench.conversions(bench.within_rails(bench.read_wave(runs[name].parent / f"{name}.dat"), vdd), vdd,
                                      after=bench.PD_FALL) for name in cases}
     report.append(judge_open(found["open"], record))
@@ -159,7 +170,12 @@ def check(kit, record, netlist, folder, jobs=None, log=print):
     report.append(judge_range(found["high"], spec["sense_current_max_a"], record))
     full_scale = figures["dt_max_ns"] * 1e-9
     report.append(judge_over_range(found["over"], record, full_scale))
-    for line in report:
+    window = powerup.WINDOW * (figures["dt_max_ns"] - figures["dt_min_ns"]) * 1e-9
+    for case in ramps:
+        report.append(powerup.analyse_ramp(record, CORNER, vdd, folder / "powerup", case, window))
+    report += powerup.analyse_outage(outputs["powerup/outage"], folder / "powerup", vdd, outage_times, window,
+                                     spec["sense_current_min_a"])
+    for line in report[1:]:
         log(line)
     return report
 

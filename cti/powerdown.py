@@ -8,7 +8,8 @@ from .bench import BenchError
 RAIL_MARGIN = 0.05              # V from a rail that a gate input in power-down may sit (review case T6)
 GATE_INPUTS = ["pd", "xdut.pdb", "xdut.c1o", "xdut.c2o", "xdut.flb", "xdut.a1", "xdut.a2", "xdut.k1", "xdut.k2",
                "xdut.t1", "xdut.t1b", "xdut.t2", "xdut.t2b", "xdut.reset", "xdut.resetb", "xdut.tmb",
-               "xdut.boost", "xdut.rd3", "xdut.resdb", "out", "eoc"]
+               "xdut.boost", "xdut.rd3", "xdut.resdb", "xdut.pdc", "xdut.rdy", "xdut.kick", "xdut.first",
+               "xdut.firstb", "xdut.pdh", "xdut.sa", "xdut.nrdy", "xdut.pdl", "xdut.pdlb", "out", "eoc"]
 
 
 def deck(record, vdd, header, netlist, folder):

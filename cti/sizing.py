@@ -61,11 +61,14 @@ FLOOR_GUARD = 0.15              # V from the floor up to the lowest threshold in
 READY_FRACTION = 0.5            # of Ir, the NMOS side of the bias-ready detector against a full PMOS copy
 FIRST_HOLD = 1.5                # timer capacitance of the first reset after power-down, over every other one
 COMPENSATOR_LENGTH = 5.0        # um
+DETECTOR_CURRENT = 0.25         # of Ir, in the supply detector's diode and in its sense branch
+DETECTOR_GM_ID = {"pmos": 17.3, "nmos": 20.5}
+DETECTOR_HEADROOM = 0.03        # V from the detector's release level up to the supply
 # Gate area of the compensating capacitor on a gate line over the gate area of the copies that power-down
 # cuts on it. Both were set by release runs at all nine corners; 10 % either way fails at ff_hot (case V1).
 COMPENSATION = {"IR": 0.225, "IS": 0.29}
 GATE_LINES = {
-    "IR": ("MSNK", "MSNKR", "MT1", "MTB", "MBN", "MC1T", "MC1TF", "MC2T", "MC2TF", "MRDYN"),
+    "IR": ("MSNK", "MSNKR", "MT1", "MTB", "MBN", "MC1T", "MC1TF", "MC2T", "MC2TF", "MRDYN", "MSDN"),
     "IS": ("MT2",),
 }
 
@@ -394,10 +397,11 @@ class Sizing:
         self.check_headroom()
         self.check_offset()
         self.check_rearm()
-        self.check_leakage()
         self.check_times()
         self.size_timer()
+        self.size_supply_detector()
         self.size_release()
+        self.check_leakage()
         self.check_release_and_rate()
         self.check_active_current()
         return self.record()
@@ -1204,6 +1208,8 @@ class Sizing:
         cuts = [device for device in self.devices.values()
                 if device.kind == "nmos" and device.role in ("switch", "cascode")]
         cuts += [self.devices["MPSW"], self.devices["LOGIC_NMOS"], self.devices["LOGIC_PMOS"]]
+        # the detector's mirror has its gate at VDD in power-down and VDD across it
+        cuts += [self.devices[name] for name in ("MSRP",) if name in self.devices]
         if not self.tail_cascode:
             cuts += [self.devices["MO1A"], self.devices["MO2A"]]
         return cuts
@@ -1430,6 +1436,44 @@ class Sizing:
                     "are fixed fractions of the copies' gate area on each line",
         }
 
+    # SUPPLY DETECTOR (review cases Q2, Q3 and W7)
+    def size_supply_detector(self):
+        """A PMOS diode fed by a copy of Ir, whose level an NMOS reads against a PMOS mirror of the same current.
+
+        The sense branch wins only once VDD exceeds the diode's VSG plus the sense device's VGS, and until then
+        the logic sees power-down. A second sense device, switched in once the logic runs, gives hysteresis.
+        """
+        ir = self.spec.reference_current
+        current = DETECTOR_CURRENT * ir
+        vds = self.vdd / 2.0
+        diode = self.add(replace(plain("MSDP", "pmos", "diode", "supply detector", self.table("pmos"), current,
+                                       DETECTOR_GM_ID["pmos"], CASCODE_LENGTH, self.grid, self.min_width, vds),
+                                 body="VDD"))
+        self.add(replace(diode, name="MSRP", role="mirror"))
+        sense = self.add(plain("MSRN", "nmos", "supply sense", "supply detector", self.table("nmos"), current,
+                               DETECTOR_GM_ID["nmos"], CASCODE_LENGTH, self.grid, self.min_width, vds))
+        self.add(replace(sense, name="MSRH", role="hysteresis", current=0.0, target_gm_id=None))
+        mirror = self.devices["MIR"]
+        ratio = DETECTOR_CURRENT * mirror.effective_width / mirror.length
+        series = math.ceil(self.min_width / (ratio * self.longest) - 1e-9)
+        self.add(Device("MSDN", "nmos", "mirror", "supply detector", snap(ratio * self.longest * series, self.grid),
+                        self.longest, series=series, current=current))
+        self.add(self.switch("MSDS", "nmos", "supply detector", current))
+        self.add(self.switch("MSRHS", "nmos", "supply detector", current))
+        self.add(replace(self.switch("MSDPU", "pmos", "supply detector", current), role="pull-up"))
+        levels = {corner: bias_vgs(self.table("pmos", corner), diode, current, vds)
+                  + bias_vgs(self.table("nmos", corner), sense, current, vds) for corner in self.corners()}
+        corner, highest = budgets.worst(levels, max)
+        self.lines["supply_detector"] = {
+            "release_v": levels, "highest_corner": corner, "highest_v": highest, "headroom_v": self.vdd - highest,
+            "limit_v": DETECTOR_HEADROOM, "current_a": current,
+            "note": "supply at which the detector lets the logic out of power-down, VSG of MSDP plus VGS of MSRN at "
+                    "the detector current; the hysteresis device is left out",
+        }
+        if self.vdd - highest < DETECTOR_HEADROOM:
+            raise SizingError(f"supply detector at {corner}: releases at {highest:.3f} V, less than "
+                              f"{DETECTOR_HEADROOM * 1e3:.0f} mV below the supply")
+
     # RELEASE AND RATE
     def check_release_and_rate(self):
         """The first conversion after power-down waits for the bias and the first hold; every later reset lasts
@@ -1473,6 +1517,7 @@ class Sizing:
             "comparators": 2.0 * (FIRST_TAIL * ir + 2.0 * SECOND_SOURCE * ir),
             "floor detector": FLOOR_CURRENT * ir,
             "reset boost": ir,
+            "supply detector": 2.0 * DETECTOR_CURRENT * ir,
         }
         total = sum(branches.values())
         self.lines["active_current"] = {"total_ua": total * 1e6, "limit_ua": spec.active_current_max * 1e6,

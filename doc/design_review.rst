@@ -21,7 +21,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - At FF 85 C the offset budget referred the comparator offsets to nominal R (9.8 mV instead of 7.0 mV at the lowest R) and the mirror and R1/R2 mismatch to Is,max instead of Ir. It also left nothing for the mean (trip delay difference and charge returned to RAMP). Mean plus 3 sigma came to 2.1 % to 3.1 % FS against a 2 % limit.
      - Stops the offset row.
      - The budget is kept in nA at the lowest-R corner with mirror and resistor terms referred to Ir. The mean is held to 15 nA (dtau at most 3 ns) and 3 sigma to 85 % of its share.
-     - Partly in place. The offset line of the design record follows the fix, and ``tests/test_budgets.py`` checks the budget function against a hand-calculated case (5.10 nA of copies and resistors, 12.10 nA of comparators, 10 nA of mean). The offset row at all nine corners is listed as ``cti_converter:spec:offset``.
+     - The offset line of the design record follows the fix, and ``tests/test_budgets.py`` checks the budget function against a hand-calculated case. The offset bench (``benches/offset.py``) on the schematic gave mean ± 3 sigma within -1.28 % to +1.39 % FS over nine corners with 40 samples each, before the supply detector went in (see "CTI converter", section "Offset bench"); the extracted row waits for the layout (``cti_converter:spec:offset``).
    * - R3
      - At SS -40 C with high R, the card's tc1 of -1.47e-3/K raises R·Is,max to 0.83 V and puts TH2 at 0.78 V, below the comparator input range. ngspice drops tc1 on the expression-valued res_xhigh_po body and gives 73.89 kOhm at every temperature, so simulation cannot show the case.
      - INL and gain at risk in silicon, only margin lost in simulation.
@@ -56,7 +56,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - EOC is high only while both latches are tripped, and the reset ended when EOC fell once its minimum time had passed. On a slow VDD ramp with PD low and C at 0 V, both latches set and the minimum time runs out while the comparators are still waking. If comparator 2 reports armed a few ns before comparator 1, T2 clears, EOC falls and the reset ends with T1 still set. OUT rises at once and stays high until t2, about 0.59 us at Is,min (164 mV at 0.278 V/us) instead of 0.1 us, which reads 1.5 uA in place of 0.25 uA. The VDD-ramp bench and the one-pulse-per-EOC bench would both pass.
      - False first reading after power-up that no row or own bench shows.
      - The reset starts when both latches are tripped and ends only when both latches are clear and the minimum time from its start has passed. The rule is stated in "CTI converter", section "Reset and latches".
-     - Not built yet. The VDD-ramp bench with comparator skew in both directions and a check of the first pulse width, listed with ``cti check`` as ``release1:tool:typical_check``. Its run at the crossings waits for ``release1:study:crossings``.
+     - The VDD-ramp bench of ``cti check`` (``cti/powerup.py``): two 100 us ramps in CI, Is,min with comparator 1 armed first and Is,max with comparator 2 first, each with a first conversion on the settled supply within the release window and every earlier conversion within the slew band; twelve power-up states with comparator 1 first and three with comparator 2 first ran once outside CI on a netlist with the supply detector and passed. ``tests/test_powerup.py`` covers the judges. The run at the crossings waits for ``release1:study:crossings``.
    * - P2
      - Sensors source current into the pads and a deselected pad is open. Nothing limits the source's compliance, so a sensor on a higher supply lifts its pad until the pd2nw clamp conducts into VDD, and the pad-side junction of the deselected PMOS is forward biased and can inject current into OUT. With two muxes, three deselected sensors at 5 uA and three references at 1 uA put 18 uA into VDD while the converter draws under 0.2 uA in power-down. A regulator that cannot sink current then lets VDD climb above 1.8 V. The leakage row sweeps the pad only up to VDD and the other benches hold VDD with an ideal source, so every row would pass.
      - Can lift VDD and disturb the selected channel in the application, and no row shows it.
@@ -90,18 +90,18 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - Q2
      - By reasoning. On a slow VDD ramp with PD low, the reset starts as soon as the latches and comparators work, and its minimum time runs out long before VDD settles. Nothing holds the reset until VDD is final, so the first conversions run on a rising supply. VT and both thresholds follow VDD while RAMP falls at Ir/C, so dt is short by s/(Ir/C + s) for a VDD slew s. A 100 us ramp to 1.8 V (18 mV/us against 0.278 V/us) makes dt at Is,max about 6 % short (about 90 ns), and a 1 ms ramp still gives 0.64 % (9.6 ns) against the 7.5 ns window. The VDD-ramp bench of "CTI converter", section "Benches", then fails its first-pulse check unless the ramp is slower than about 1.3 ms, and the bench does not state the ramp time.
      - Risk to the own VDD-ramp bench. No row would show it.
-     - A supply detector holds the reset until VDD is within a few percent of its final value, and the minimum time is counted from its release. Without a detector, the bench states its ramp time and checks the first conversion that starts after VDD has settled, and the datasheet asks the user to hold PD during the supply ramp.
-     - Not built yet. The VDD-ramp bench of ``cti check`` (``release1:tool:typical_check``) with a 100 us and a 1 ms ramp, at Is,min and Is,max.
+     - A supply detector (MSDP, MSDN, MSRP, MSRN, MSRH) holds the logic in power-down (PDL) until VDD carries a PMOS VSG and an NMOS VGS at a quarter of Ir, 1.37 V to 1.75 V over the corners in the sizing's line, so the reset and the longer first hold are counted from its release. Readings between that release and the final supply are short by up to 6 % on a 100 us ramp, and the first valid reading is the first conversion after VDD has settled.
+     - The VDD-ramp bench of ``cti check`` with 100 us ramps at Is,min and Is,max; the 1 ms ramp (about 1,240 s of CPU per run) ran once outside CI on a netlist with a detector of about the same size and passed with the first reading at 1.54 V.
    * - Q3
      - By reasoning. At power-up the latches and RESET take whatever state the supply ramp leaves, and the gates and latches work at a lower VDD than the folded-cascode comparators. A guess is logic from about 1.0 V to 1.2 V at SS -40 C, where the pfet needs 1.0 V to 1.15 V at 1 uA, and comparators from somewhat higher. If T1 comes up set with T2 and RESET clear, OUT is high from the moment the logic works until comparator 2 wakes and sets T2. On a 1 ms ramp this pulse can last tens to hundreds of us, and EOC follows it as it would a valid reading.
      - Risk to the own VDD-ramp bench. No row would show it.
-     - While the supply detector of Q2 reports low VDD, both latches are forced set and RESET high, which also holds OUT low. A latch skewed to power up set is not enough on a slow ramp.
-     - Not built yet. The VDD-ramp bench with initial conditions on T1, T2 and RESET in each of their states, because one run of ngspice resolves the power-up state only one way.
+     - While the supply detector reports low VDD, PDL holds RESET high and clears both latches, which holds OUT and EOC low. Without it OUT was high for 13.5 us from about 0.5 V with T1 set at power-up.
+     - The VDD-ramp run of ``cti check`` at Is,min with T1 held set until 0.3·VDD; the other power-up states outside CI, as in P1.
    * - Q4
      - By reasoning. A minimum time "counted from the start of the reset" invites a timer fired by the start event. If VDD comes up with RESET high and the timer idle, the held reset keeps RAMP at VDD, both comparators report armed and both latches clear. The start condition (both latches set) then never occurs, the timer never runs and RESET never ends. The block stays dead until PD is toggled, which is the failure the level-sensitive reset was meant to remove.
      - No row would show it.
      - The timer runs whenever RESET is high and is cleared whenever RESET is low (for example a current charging a capacitor that RESET discharges), so its state follows the level of RESET and nothing waits for an edge. We adopted this fix in the same section.
-     - Not built yet. The VDD-ramp bench with initial conditions on the RESET latch and the timer node.
+     - The VDD-ramp run of ``cti check`` at Is,max with RESET held set and the timer idle until 0.3·VDD. Without the detector this run failed with an EOC that carried no OUT pulse on the rising supply; no state hung.
    * - Q5
      - By reasoning. During the reset both thresholds sit at VT, so a comparator reports armed only once RAMP is above VT by more than its offset. VDD - VT = RT·(Ir + Is) is 23 mV at Is,min with low RT, but at Is = 0 (an open IS channel) it is only RT·Ir, 12 mV nominal and 10.2 mV with low RT. If the ramp sink stays on during the reset, the PMOS reset switch also drops Ir·Ron, a guess of 5 mV to 10 mV at SS -40 C. A 3-sigma comparator offset of 3.6 mV then leaves a few mV or nothing. With this change a latch that does not clear holds the reset for ever, where the earlier rule gave a false pulse. The own bench "Is = 0 gives no OUT pulse" passes on a hung block.
      - No row would show it.
@@ -111,7 +111,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The planted half-width input device gives an offset near 5 % FS, which is 17.5 mV at the thresholds with low R. If its sign works against re-arming, only about 5 mV of the 23 mV margin at Is,min with low RT is left, before the switch drop of Q5. The fault copy can then hang on the transfer bench at the ff corners and deliver no figure at all. Which sign the patch produces is a guess.
      - Minor.
      - A missing figure in a fault run counts as an error of the run, never as a catch. The fault is planted on the input device whose offset helps re-arming, so the offset row catches it by value.
-     - Not built yet. The half-width fault run (``release1:fault:half_width_input_device``) with a check that the offset figure is present.
+     - The offset bench exits non-zero when a sample gives no figure, and ``tests/test_offset.py`` checks that for a missing or garbled output, a conversion without or with two OUT pulses and a missing EOC. The half-width fault waits for the layout (``release1:fault:half_width_input_device``).
    * - Q7
      - By reasoning. The reset starts only when both latches are set, and no timeout ends a conversion. Above the range, TH2 = VT - R·Is leaves the comparator input range, whose bottom the plan puts near 0.85 V. This happens once R·Is passes about 0.88 V, at about 8 uA nominal, 7 uA with high R and 6.3 uA at SS -40 C with the card's coefficient, only about 25 % above Is,max. A sensor at the end of its compliance or a short at the pad gives such a current. If comparator 2 does not trip before RAMP reaches the compliance of the sink, T2 never sets, OUT stays high and no EOC comes until PD is toggled. Whether the starved comparator still trips at 6 uA to 8 uA is a guess, and at a few times Is,max it cannot.
      - No row would show it.
@@ -121,12 +121,12 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. Ir feeds the ramp sink and the comparator bias, and the IR mux opens IR when EN is low and during a select change. With Ir at 0 the ramp stops and the comparators lose their bias. If IR opens between t1 and t2, OUT stays high through the outage, so 1 us of outage at Is,min turns a 0.1 us pulse into 1.1 us, which reads Is - Ir = 2.75 uA. If IR opens during the reset, the latches cannot clear until Ir returns, and by then the minimum time has run out, so the ramp starts with unsettled copies as in Q1. Every bench keeps IR connected.
      - No row would show it.
      - The IR mux is enabled and switched only while PD is high, which the converter and mux notes state, so the held reset after PD covers the restart. A detector that holds RESET while the Ir mirror gate is low would also cover a reference that opens by itself.
-     - Not built yet. An own bench that opens IR for 1 us between t1 and t2 and again during the reset, and one that switches the IR mux under PD and checks the first pulse after release.
+     - The IR-outage run of ``cti check`` at Is,min: an outage under PD gave no wrong reading with IR back 3.5 us before PD falls, while an outage between t1 and t2 or during the reset gave two wrong readings after IR returned (+223 ns and +15 ns, +285 ns and +17 ns against 105 ns at tt, on a netlist with the supply detector). The rule stands in "CTI converter", section "VDD-ramp and IR-outage benches", and in ``tests/misses.md``; a channel switch of the mux is not simulated yet.
    * - Q9
      - By reasoning. When the minimum time has already passed (after power-up, or after PD with the timing of Q1), the reset ends on the clearing of the last latch. If that latch is T1 and the reset logic sees T1 fall before the OUT gate does, OUT = T1 AND NOT T2 AND NOT RESET is high for the skew between the two paths, a guess of 0.1 ns to 1 ns. The release figure counts a pulse of a few ns as the first pulse, and the one-pulse-per-EOC bench would count one pulse too many. Charge from the opening reset switch lifts RAMP away from both thresholds, so no comparator trips at this point.
      - Minor. Risk to the release row if the runt reaches the threshold of the figure script.
      - Only the falling edge of RESET is delayed at the OUT gate, by a few gate delays (about 1 ns), so the gate sees RESET fall after both latch outputs are low.
-     - Partly in place. The OUT gate sees RESET through RESDB = NOR(RESET, RD4), whose falling edge comes four gate delays late. ``tests/test_bench.py`` and ``tests/test_transfer.py`` refuse a 0.3 ns runt before the right pulse in a conversion, and ``cti check`` requires one OUT pulse per EOC. The case itself (the last latch clearing after the timer has run out) comes only after power-up or power-down, so the release and VDD-ramp benches of the next issue must show it.
+     - The OUT gate sees RESET through RESDB = NOR(RESET, RD4), whose falling edge comes four gate delays late. ``tests/test_bench.py``, ``tests/test_transfer.py``, ``tests/test_startup.py`` and ``tests/test_powerup.py`` refuse a 0.3 ns runt before the right pulse, ``cti check`` requires one OUT pulse per EOC, and no runt came in the release runs at nine corners or the VDD-ramp runs.
    * - Q10
      - By reasoning. At SS with high R and C (about 126.5 kOhm and 4.1 pF, slope 0.244 V/us) the first conversion at Is,max ends about 2.93 us after the ramp start (83 mV from VDD to VT plus 0.63 V), so the held reset and the comparator wake must fit in about 2.0 us. The window there is 0.5 % of 1.95 us, 9.7 ns, which is 2.4 mV at TH2, or 19 nA (0.38 %) of the 5 uA tail copy at the instant of t2. A ramp-sink error common to t1 and t2 cancels, so the sink needs about 0.5 % on average between t1 (about 0.86 us after the start) and t2, and each comparator delay must be within about 3 ns of its settled value. With the mirror gates kept on their diodes these targets look reachable if the cascode gates and the comparator bias recover within about 1 us, which is a guess. The plan derives the minimum time "from the mirror settling" without a target, so the sizing has nothing to check it against.
      - Risk to the release row.
@@ -201,7 +201,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Reviewer, with own decks. On SG13G2 the first-stage gain at VDD falls at the hot corners (1.5 at ff_hot for a saturated load, 0.28 for a load in triode), where the re-arm margin at Is = 0 is also smallest (9.1 mV, 6.5 mV after 3 sigma of comparator offset). A comparator that never reports armed leaves its latch set and RESET high, so the block stalls on an open channel and a PD toggle does not clear it.
      - High with a load in triode, medium otherwise.
      - During the reset an extra copy of Ir pulls VT down by RT·Ir while PD is low, which doubles the re-arm margin at Is = 0 (14.3 mV on SKY130 and 15.6 mV on SG13G2 after switch drop and 3 sigma). The re-arm line also gives the first-stage VDS at VDD at every corner with the card's coefficient.
-     - The re-arm line of the design record. One Is = 0 conversion in each of the 40 offset samples on both kits, because the Is = 0 and VDD-ramp benches run without mismatch. Not built yet (``cti_converter:spec:offset``).
+     - The re-arm line of the design record. Open: the offset bench starts each conversion from the settled reset state, so an Is = 0 conversion there would show the comparators armed after a long reset, not the re-arm within the 0.54 us timer; the bench's ``--zero`` option runs it, at 37 % more CPU, and signoff does not use it. Listed in ``tests/misses.md``.
    * - T4
      - Reviewer, by hand. Extracted capacitance that differs between RAMP and RAMPR gives a fixed offset of 0.37 nA per fF on SKY130 and 0.23 nA per fF on SG13G2. A 20 fF difference takes the 7.5 nA kept for the trip delay difference.
      - Medium.
@@ -270,8 +270,8 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - V4
      - Fresh reviewer, measured. A transient of the netlist costs about 1.8 s of CPU per simulated microsecond. The transfer run is 160 core-seconds per corner against 20 in the architecture's estimate, and an offset sample of two conversions after the hold takes 7 s to 8 s against 1.5 s, which puts 40 samples at nine corners above the whole CI budget.
      - Blocks landing of the offset row as planned.
-     - The measured figures are in the CI budget note. The offset bench must start from a state closer to the settled one and simulate less than two full conversions per sample.
-     - ``doc/ci_budget.md`` and the CI run of the next issue.
+     - The offset bench starts both conversions from an operating point in the reset state and stops each on its EOC, at about 6 s to 10 s of CPU per sample, which still misses 1.5 s; the transfer bench keeps its own start.
+     - ``doc/ci_budget.md`` with the offset sample and the whole CI run; the attempts that did not reach 1.5 s are listed in ``tests/misses.md``.
    * - V5
      - Fresh reviewer, simulated. Above the range the floor detector ends the conversion, the reset lifts RAMP, FLB falls within 2 ns and comparator 2 reports armed at once, so T2 cleared and EOC lasted 1.7 ns to 2.5 ns (normal EOC pulses last 117 ns to 169 ns). The over-range bench of ``cti check`` passed it.
      - Medium. A reader of EOC can miss a conversion.
@@ -330,8 +330,8 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - W7
      - Same reviewer, by reasoning. FIRST is set only by PD, so at power-up with PD low it can come up clear, and then neither the longer first hold nor the hold of the comparator outputs applies to the first conversion.
      - Risk to the VDD-ramp bench.
-     - Open, with the supply detector of Q2 and Q3.
-     - The VDD-ramp bench with FIRST in both states (``release1:tool:typical_check``).
+     - FIRST is set by PDL, which the supply detector holds high at power-up, so the first conversion after power-up takes the longer first hold as after PD.
+     - The VDD-ramp runs of ``cti check``.
    * - W8
      - Same reviewer, simulated. When PD is asserted the VBP node swings to -0.72 V, which forward-biases the n+ drain of MVBK into the substrate.
      - Minor.

@@ -135,6 +135,17 @@ def devices(record):
     b.inverter("XKICK", "RDY", "KICK")
     b.mos("MVBK", "VBP", "KICK", "VSS")
 
+    # SUPPLY DETECTOR: THE LOGIC SEES POWER-DOWN (PDL) UNTIL VDD CAN CARRY A PMOS AND AN NMOS VGS
+    b.mos("MSDP", "SA", "SA", "VDD")
+    # the switch sits above the copy, so that the copy is cut at VDS = 0 like every other copy on IR
+    b.mos("MSDS", "SA", "PDB", "SDN")
+    b.mos("MSDN", "SDN", "IR", "VSS")
+    b.mos("MSDPU", "SA", "PDB", "VDD")
+    b.mos("MSRP", "NRDY", "SA", "VDD")
+    b.mos("MSRN", "NRDY", "SA", "VSS")
+    b.mos("MSRH", "NRDY", "SA", "SRH")
+    b.mos("MSRHS", "SRH", "PDLB", "VSS")
+
     # GATE-LINE COMPENSATORS: THEIR CHANNEL FORMS WHEN PDC FALLS AND TAKES UP THE CHARGE THE COPIES RETURN
     b.mos("MCIR", "PDC", "IR", "PDC")
     b.mos("MCIS", "PDC", "IS", "PDC")
@@ -175,6 +186,9 @@ def devices(record):
 
     # TRIP SIGNALS
     b.inverter("XPD", "PD", "PDB")
+    # the bias takes PD from the pin, the logic PDL, so that the detector cannot hold off its own bias
+    b.nor("XPDLB", ["PD", "NRDY"], "PDLB")
+    b.inverter("XPDL", "PDLB", "PDL")
     # the supply switches and the compensators see PD only through this buffer, so that the edge, level and
     # noise of the pin's driver do not reach the gate lines
     b.inverter("XPDC", "PDB", "PDC", fingers=PDC_FINGERS)
@@ -186,7 +200,7 @@ def devices(record):
     # TRIP LATCHES: SET BY THE TRIP, CLEARED DURING THE RESET ONCE ARMED
     # a latch is cleared only once the timer has run out, or in power-down, so EOC lasts the minimum reset
     # time even where the floor detector, not a comparator, ended the conversion
-    b.nor("XTMQ", ["TM", "PD"], "TMQ")
+    b.nor("XTMQ", ["TM", "PDL"], "TMQ")
     for k in (1, 2):
         b.nor(f"XR{k}", ["RESETB", f"K{k}", "TMQ"], f"CL{k}")
         b.nor(f"XT{k}B", [f"K{k}", f"T{k}"], f"T{k}B")
@@ -195,24 +209,24 @@ def devices(record):
     # RESET LATCH: SET BY PD OR BOTH TRIPS, CLEARED WITH BOTH LATCHES CLEAR AND THE TIMER RUN OUT
     b.nor("XBOTH", ["T1B", "T2B"], "BOTH")
     b.inverter("XTM", "TM", "TMB")
-    b.nor("XCLR", ["T1", "T2", "TMB", "PD"], "CLR")
-    b.nor("XRSB", ["PD", "BOTH", "RESET"], "RESETB")
+    b.nor("XCLR", ["T1", "T2", "TMB", "PDL"], "CLR")
+    b.nor("XRSB", ["PDL", "BOTH", "RESET"], "RESETB")
     b.nor("XRS", ["CLR", "RESETB"], "RESET")
     # the timer is cleared from the delayed RESET, so CLR outlasts the flip of the reset latch
-    b.nor("XTON", ["RD3", "PD"], "BOOST")
-    b.nor("XTBD", ["BOOST", "PD"], "BOOSTD")
+    b.nor("XTON", ["RD3", "PDL"], "BOOST")
+    b.nor("XTBD", ["BOOST", "PDL"], "BOOSTD")
     b.inverter("XTONB", "BOOST", "TONB")
     b.inverter("XRSTB", "RESET", "RSTB")
 
     # FIRST RESET AFTER POWER-DOWN: SET BY PD, CLEARED WHEN THAT RESET ENDS
     # it doubles as the hold of the comparator outputs, which float until the folded stages wake
-    b.nor("XFSTB", ["PD", "FIRST"], "FIRSTB")
+    b.nor("XFSTB", ["PDL", "FIRST"], "FIRSTB")
     b.nor("XFST", ["FIRSTB", "RESETB"], "FIRST")
     b.inverter("XPDH", "FIRSTB", "PDH")
 
     # OTA GATE DRIVE ON VGH: A STEERS THROUGH R DURING A CONVERSION, B TO VT DURING THE RESET
     b.inverter("XGA", "RESET", "GA", high="VGH")
-    b.nor("XGB", ["RESETB", "PD"], "GB", high="VGH")
+    b.nor("XGB", ["RESETB", "PDL"], "GB", high="VGH")
 
     # OUT SEES THE FALL OF RESET LATE, SO A LATCH CLEARING LAST GIVES NO RUNT (REVIEW CASE Q9)
     b.inverter("XRD1", "RESET", "RD1")
@@ -222,6 +236,6 @@ def devices(record):
     b.nor("XRDB", ["RESET", "RD4"], "RESDB")
     b.nand("XOUTB", ["T1", "T2B", "RESDB"], "OUTB")
     b.inverter("XOUT", "OUTB", "OUT", fingers=OUTPUT_FINGERS)
-    b.nand("XEOCB", ["T1", "T2", "PDB"], "EOCB")
+    b.nand("XEOCB", ["T1", "T2", "PDLB"], "EOCB")
     b.inverter("XEOC", "EOCB", "EOC", fingers=OUTPUT_FINGERS)
     return b.list

@@ -2,7 +2,7 @@
 
 `cti` turns a typed specification into a differential current-to-time interval converter on SKY130 and SG13G2, and draws the 4:1 analog input mux that sits in front of it. The converter discharges two equal on-chip MiM capacitors with cascoded copies of the reference current Ir and compares each falling ramp with a threshold that an OTA places R·Ir or R·Is below a common top node. The pulse between the two trips is dt = (C·R/Ir)·(Is - Ir), equation (4) of "Differential current-to-time interval converter for current-mode sensors" (section II). Every view (SPICE, GDS and the device record) is written from one device list, and the layout is drawn with klayout.db from our own primitives.
 
-Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), writes the whole SKY130 converter netlist from that record (`cti build`) and simulates it at tt against the gain and INL rows and its own benches (`cti check`). signoff runs the transfer and release benches on that netlist at all nine corners and the power-down bench at the four hot corners. `cti build` also draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink, still from fixed first-cut sizes. The converter layout, the offset and VDD-ramp benches, the mux and the SG13G2 benches are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md` and the sizing in `doc/sizing.md`.
+Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), writes the whole SKY130 converter netlist from that record (`cti build`) and simulates it at tt against the gain and INL rows and its own benches, among them two VDD ramps and an IR outage (`cti check`). signoff runs the transfer, release and offset benches on that netlist at all nine corners, the offset bench with 40 mismatch samples at each, and the power-down bench at the four hot corners. `cti build` also draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink, still from fixed first-cut sizes. The converter layout, the mux and the SG13G2 benches are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md` and the sizing in `doc/sizing.md`.
 
 ## Prerequisites
 
@@ -57,7 +57,7 @@ The tables are MATLAB structs in the layout of the gm/ID starter kit, because py
 
 ## Sign-off rows
 
-`signoff/cti_converter.toml` lists `cti_converter` with its schematic only, because its layout is not drawn yet, and the bench `transfer` (`benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in power-down, one process at a time, and measures dt on the second conversion after PD falls. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`benches/startup.py`) runs once at Is,min and once at Is,max at each corner, each from an operating point in power-down with three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `powerdown` prints idd_pd_na at the four hot corners. The locked rows gain, inl, release and pd_current stay in `signoff/pending` until the layout exists, while their schematic items must pass.
+`signoff/cti_converter.toml` lists `cti_converter` with its schematic only, because its layout is not drawn yet, and the bench `transfer` (`benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in power-down, one process at a time, and measures dt on the second conversion after PD falls. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`benches/startup.py`) runs once at Is,min and once at Is,max at each corner, each from an operating point in power-down with three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The locked rows gain, inl, offset, release and pd_current stay in `signoff/pending` until the layout exists, while their schematic items must pass.
 
 `signoff/cti_converter.toml` lists `cti_ramp` with its layout and schematic and adds the project row `ramp_slope`. The bench (`benches/ramp_slope.py`) simulates the extracted cell at every corner, biases the sink from ideal sources and measures the fall rate of RAMP between VDD - 0.1 V and VDD - 0.8 V. It compares that rate with I/Cx, where I is the sink current of a second copy of the cell in the same run with RAMP held across the same range, and Cx is the designed MiM capacitance evaluated with the corner's model card plus the extracted wiring capacitance on RAMP. The row holds -2 % to +2 % at all nine corners.
 

@@ -22,6 +22,7 @@ The device names are those of the design record. Sizes, levels and the budget li
 | Bias ready | MRDYP, MRDYN, MVBK | A PMOS copy from VBP against half of Ir from IR; until the PMOS side wins, KICK pulls VBP down |
 | Gate-line compensators | MCIR, MCIS | MOS capacitors with the gate on IR or IS and source and drain on PDC, the buffered PD |
 | First hold | MTMX, CTMX | Half a timer unit more on TM during the first reset after power-down |
+| Supply detector | MSDP, MSDN, MSDS, MSDPU, MSRP, MSRN, MSRH, MSRHS | A PMOS diode fed by a quarter of Ir, read by an NMOS against a PMOS mirror; NRDY stays high until VDD carries both VGS, and MSRH adds hysteresis once the logic runs |
 | Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset latch, OTA gate drive, OUT and EOC |
 
 The first comparator stage is an NMOS pair whose drains carry res_xhigh_po loads from VDD. Its load drop is set so that the pair stays saturated with both inputs at VDD, which the re-arm during the reset needs, and its gain (about 7.6 on SKY130) divides the offset of the folded-cascode second stage. A PMOS-loaded five-transistor stage cannot take an input near VDD, because the PMOS diode alone needs 1.0 V to 1.15 V. The PMOS sources and cascodes of the second stage and every PMOS bias copy sit on VDDP, a rail that the supply switch MPSW cuts in power-down.
@@ -62,6 +63,8 @@ At 1.2 V the SG13G2 converter keeps the same blocks with two more changes that t
 | RESET | High while PD is high, and starts when T1 and T2 are both set. Ends only when T1 and T2 are both clear and the minimum reset time has passed, counted from the later of the reset start and the fall of PD |
 | OUT | T1 AND NOT T2 AND NOT RESET |
 
+In the rules PD stands for PDL, the power-down that the logic sees: PD from the pin, or a supply that the detector finds too low (review cases Q2 and Q3). The detector releases once VDD carries the VSG of its PMOS diode plus the VGS of its NMOS sense device at a quarter of Ir, at 1.37 V (ff_hot) to 1.75 V (ss_cold) in the sizing's supply detector line, so on a supply ramp the block comes up as it does from power-down, with RESET held, both latches clear, FIRST set and the longer first hold. The bias keeps PD from the pin, because the detector reads a copy of Ir and must not switch off its own bias.
+
 The reset timer runs whenever RESET is high and is cleared whenever RESET is low, so its state follows the level of RESET and nothing waits for an edge (review case Q4). During the reset both ramps are held at VDD and both thresholds sit at VT, so each comparator reports armed and clears its own latch. The reset is set by level, not by an edge, because after power-up with C at 0 V both comparators report tripped and an edge would never come.
 
 The sizing derives two times (review case Q11): the hold after power-down, which is the settling of VBP and then of NC and the OTA gate level, plus one comparator delay (0.42 us at ss_cold on SKY130), and the reset of every conversion, which is the ramp recharge plus two comparator delays (0.22 us). One timer serves both. It is sized so that its shortest time over the corners is 1.25 times the longer of the two (0.54 us at ff_cold, 0.77 us at ss_hot on SKY130), from the MiM unit, the copy current and the switching level of the logic inverter that reads it, all from the tables. The reset of every conversion therefore lasts about as long as the hold, which costs rate but leaves 248 kS/s at the slowest corner in simulation. The simulated settling of VBP and NC after power-down takes about 1 us at tt, longer than the hold estimate (review case N4), which matters for the release row and not for the transfer.
@@ -76,25 +79,26 @@ Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, wi
 |---|---|---|
 | A1, K1 | two inverters after C1O | Comparator 1 armed and tripped |
 | A2, K2 | NOR of C2O and FLB, then an inverter | Comparator 2 armed and tripped, where the floor detector counts as a trip |
-| TMQ | NOR(TM, PD) | Low once the timer has run out, and in power-down |
+| TMQ | NOR(TM, PDL) | Low once the timer has run out, and in power-down |
 | CLk | NOR(RESETB, Kk, TMQ) | Clears Tk during the reset, once the timer has run out (or in power-down) and comparator k reports armed |
 | Tk, TkB | NOR latch set by Kk, cleared by CLk | Trip latches |
 | BOTH | NOR(T1B, T2B) | Both latches set |
 | TMB | inverter after the timer node TM | Low once the timer has run out |
-| CLR | NOR(T1, T2, TMB, PD) | Ends the reset |
-| RESET, RESETB | NOR latch set by PD or BOTH, cleared by CLR | Reset |
+| CLR | NOR(T1, T2, TMB, PDL) | Ends the reset |
+| RESET, RESETB | NOR latch set by PDL or BOTH, cleared by CLR | Reset |
 | RD1 to RD4 | four inverters after RESET | RESET delayed by four gate delays |
-| BOOST, TONB | NOR(RD3, PD), then an inverter | Runs the timer and the reset boost while RESET is high and PD low |
-| BOOSTD | NOR(BOOST, PD) | Steers the boost copy to VDD outside the reset |
+| BOOST, TONB | NOR(RD3, PDL), then an inverter | Runs the timer and the reset boost while RESET is high and PD low |
+| BOOSTD | NOR(BOOST, PDL) | Steers the boost copy to VDD outside the reset |
 | RSTB | inverter after RESET | Gates of both reset switches |
-| GA, GB | inverter after RESET and NOR(RESETB, PD), both supplied from VGH | OTA gates: A steers through R during a conversion, B to VT during the reset; both low in power-down |
+| GA, GB | inverter after RESET and NOR(RESETB, PDL), both supplied from VGH | OTA gates: A steers through R during a conversion, B to VT during the reset; both low in power-down |
 | RESDB | NOR(RESET, RD4) | RESET with its falling edge delayed, for the OUT gate only (review case Q9) |
 | OUT | NAND(T1, T2B, RESDB), then an inverter | T1 AND NOT T2 AND NOT RESET |
-| EOC | NAND(T1, T2, PDB), then an inverter | Both latches set, low in power-down |
+| EOC | NAND(T1, T2, PDLB), then an inverter | Both latches set, low in power-down |
 | PDC | inverter after PDB, four fingers | Buffered PD for MPSW, MVDDPPD, MNCPD and the compensators |
+| PDL, PDLB | NOR(PD, NRDY), then an inverter | Power-down as the logic sees it: PD or a supply too low for the comparators |
 | KICK | inverter after RDY | High after release until the PMOS bias copy conducts |
-| FIRST, FIRSTB | NOR latch set by PD, cleared by RESETB | High from PD until the end of the first reset after it |
-| PDH | inverter after FIRSTB | PD OR FIRST, gate of the comparator output pull-downs |
+| FIRST, FIRSTB | NOR latch set by PDL, cleared by RESETB | High from PD until the end of the first reset after it |
+| PDH | inverter after FIRSTB | PDL OR FIRST, gate of the comparator output pull-downs |
 
 The latches are cleared only after the timer has run out, so that EOC lasts at least the minimum reset time. When the floor detector ends a conversion above the range, comparator 2 reports armed as soon as the reset lifts RAMP, and with a clear on the comparator alone EOC lasted 2 ns (review case V5). In power-down the latches are cleared as before, because a latch left set through power-down raised EOC as soon as PD fell, with no conversion behind it. The timer is run and cleared from RD3, the inverted RESET delayed by three gates, and not from RESETB. In the first netlist it was cleared from RESETB, so CLR fell as soon as the reset latch started to flip, and at one reset end in twenty the latch fell back and the next conversion started late (review case N2).
 
@@ -152,6 +156,9 @@ Each transfer point runs in an ngspice process of its own and starts from an ope
 | Over range, Is = 10 uA | `cti check` | one OUT pulse per conversion, longer than at Is,max, and conversions go on (Q7) |
 | Input range at the lowest threshold | `tests/test_common_mode.py`, ss_cold and ff_hot | the dt slope changes by at most 1 % from the last step of the range to a step that takes TH2 50 mV below its lowest level |
 | Release, three releases at Is,min and at Is,max | signoff, every corner | release row |
+| Offset, 40 mismatch samples | signoff, every corner | offset row |
+| VDD ramp of 100 us, Is,min with T1 set and Is,max with RESET set and the timer idle | `cti check` | first conversion on a settled supply within the window, every earlier one within the slew band (P1, Q2 to Q4) |
+| IR outage under PD, between t1 and t2 and during the reset | `cti check` | first conversion after the release under PD within the window; dt printed conversion by conversion (Q8) |
 | Power-down current | signoff, the four hot corners | pd_current row, with every gate input within 50 mV of a rail and the inputs fed from a supply of their own |
 
 The schematic gave these figures in `signoff run signoff/cti_converter.toml --only spec` on commit a3cb16f. The gain error is against G4 with the designed MiM and R2 at the corner, so the device load on RAMP (0.5 % of C in the sizing, plus the floor detector's gate) stays in it.
@@ -170,8 +177,34 @@ The schematic gave these figures in `signoff run signoff/cti_converter.toml --on
 
 The same run gave a power-down current of 2.0 nA (ss_hot) to 3.0 nA (ff_hot) at the four hot corners, with every gate input within 50 mV of a rail and Ir + Is,max drawn from the inputs' own supply (review cases T6 and Q15). Simulation holds R flat over temperature; the card's coefficient is applied only in the sizing's headroom and rate lines.
 
-Benches not built yet:
+### Offset bench
 
-- VDD ramp: VDD is ramped slowly with PD low and both ramps at 0 V, once with comparator 2 reporting armed a few ns before comparator 1 and once the other way round. Conversions must follow without a PD toggle, and the first OUT pulse must be within the release window of the settled width. It runs at Is,min and Is,max, at tt in `cti check` and at the crossings.
+The offset bench (`benches/offset.py`, signoff at every corner with 40 fixed-seed mismatch samples) runs one ngspice process per sample with two transients, at Isa = Is,min + 0.25·FS and at Isb = Is,min + 0.75·FS. Each starts from an operating point in the reset state with PD low, where initial conditions hold RESET high, T1 and T2 low, FIRST low and the timer node 50 mV above the switching level of its inverter, so the reset ends as the transient starts and no settling of the bias is simulated. Each transient stops on its EOC. The start state is checked at the first time point, and each transient must show exactly one reset end, one EOC and one OUT pulse, or the sample is an error of the run. The figure is offset_pct_fs = 100·((Isa - Ir) - dta/G)/FS with G = (dtb - dta)/(Isb - Isa). These runs use `trtol=3` with the 4 ns step bound; `trtol=7` moved a trip by up to 3.8 ns at ff_hot.
+
+A conversion from the settled reset state is not quite one after a real reset: the comparators' second-stage nodes are still 40 mV to 140 mV from their settled values at the end of a 0.65 us reset, so the first conversion runs up to about 1 ns short at tt. Against a reference of the second conversion after release, in separate runs of the same seed, the bench agreed within 0.02 % FS on seven of ten samples at tt, ss_cold, ff_hot and ff_cold, and differed by 0.049 % and 0.068 % FS on two samples at tt.
+
+On the netlist before the supply detector, signoff gave these figures with 40 samples (run from a scratch configuration that held the offset bench alone):
+
+| Corner | Mean % FS | Sigma % FS | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|
+| tt | 0.160 | 0.312 | -0.776 | 1.097 |
+| ss_cold | 0.223 | 0.289 | -0.643 | 1.089 |
+| ss_hot | -0.307 | 0.304 | -1.218 | 0.603 |
+| ff_cold | 0.407 | 0.329 | -0.580 | 1.393 |
+| ff_hot | -0.035 | 0.382 | -1.181 | 1.111 |
+| sf_cold | 0.326 | 0.307 | -0.594 | 1.246 |
+| sf_hot | -0.335 | 0.316 | -1.282 | 0.613 |
+| fs_cold | 0.294 | 0.314 | -0.648 | 1.237 |
+| fs_hot | -0.004 | 0.333 | -1.005 | 0.996 |
+
+### VDD-ramp and IR-outage benches
+
+`cti check` ramps VDD from 0 V with PD low on a bench copy of the netlist, which adds 4 mV in series with the ramp-side input of one comparator (that comparator reports armed first) and switches that hold T1/T1B, T2/T2B, RESET/RESETB and TM in a chosen power-up state until VDD reaches 0.3·VDD. OUT, EOC and RESET are read against the instantaneous VDD and only above 0.4·VDD. The first conversion that starts once VDD has settled must carry exactly one OUT pulse within the release window of the settled width (two conversions later in the same run), conversions must go on, and every earlier conversion must carry exactly one OUT pulse between the settled width shortened by the supply slew, settled·k/(k + s) with k = Ir/C and s the VDD slew (review case Q2), and the settled width, each within the window.
+
+Two ramp runs stand in `cti check`, each 100 us long: Is,min with comparator 1 first and T1 set at power-up (review case Q3), and Is,max with comparator 2 first and RESET set with the timer idle (Q4). A third run opens IR for 1 us three times at Is,min: while PD is high (PD falls 3.5 us after IR returns), 20 ns after an OUT rise (between t1 and t2) and 20 ns after an EOC rise (during the reset); it prints dt conversion by conversion. The other power-up states, the other skews and the 1 ms ramps cost 130 s to 200 s of CPU for each 100 us run and about 1,240 s for each 1 ms run, so they ran once outside CI, on a copy of the release-study netlist with a supply detector of about the same size (PMOS diode 4/1, sense device 0.84/1 against 4.82/1 and 0.79/1 as sized now).
+
+Without the supply detector the block started converting at about VDD = 1.0 V, where comparator outputs at 0.42 V already read as armed. At Is,min the first pulses came at 1.05 V to 1.16 V and lasted 126 ns to 230 ns against about 84 ns, and with T1 set at power-up OUT was high for 13.5 us from about 0.5 V. At Is,max with RESET set and the timer idle EOC went high from about 0.63 V with no OUT pulse. The first conversion after VDD settled was right in every state. With the detector all twelve power-up states with comparator 1 first, three with comparator 2 first and the Is,max case passed on the 100 us ramp, and one state on the 1 ms ramp, with the first reading at 1.57 V and 1.54 V. Readings between the release of the detector and the final supply are short by up to 6 % on a 100 us ramp (review case Q2), so the first valid reading is the first conversion after VDD has settled.
+
+The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt. An outage under PD gave no wrong reading. The block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls.
 
 The one-pulse-per-EOC bench does not show the stale latch, because the false pulse is followed by exactly one EOC.

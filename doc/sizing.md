@@ -38,11 +38,13 @@ A series stack of n equal devices is looked up as one device of width W/n at the
 4. C = G·Ir/R, drawn as n × n square MiM units on the grid. The gain of equation (4) is recomputed from the drawn C, the drawn R and Ir.
 5. Where the load of the armed comparator on its ramp passes 3 % of C, the input pairs move into their own p-well on the common source. Where that is not enough, the comparators take a larger share of the offset variance.
 6. The OTA steering pairs and their gate level follow. Cascoded OTA tails are tried first, and plain ones where the gate level finds no window. The Is tail copy's ratio change over the range is read from the tables at its own drain level and its diode's, with the drain difference split over the series stack, and must add no more than 0.1 % FS of INL.
-7. The bias, the logic, the floor detector (review case Q7) and every budget line follow. The reset timer is sized last, from the hold and the reset time, and the release and rate lines use its time. A budget that fails stops the sizing with a one-line error that names it, and nothing is written.
+7. The bias, the logic, the floor detector (review case Q7) and every budget line follow. The reset timer is sized from the hold and the reset time. The supply detector, the bias-ready detector, the gate-line compensators and the second timer capacitor of the first hold after power-down come next, then the leakage, release and rate lines. A budget that fails stops the sizing with a one-line error that names it, and nothing is written.
+
+The compensators are not sized from the tables: each is a fixed fraction of the gate area of the copies that power-down cuts on its line (0.225 on IR, 0.29 on IS), taken from release runs at all nine corners, and the release bench shows whether the fraction still holds. The supply detector's devices are sized at a gm/ID of 17.3 (PMOS diode) and 20.5 (NMOS sense) at a quarter of Ir, and its release level is the sum of their VSG and VGS from the tables, which must stay 30 mV below the supply at every corner.
 
 ## Budget lines
 
-The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit f77db5a, on tables from `cti tables` at commit 89098fe, which the later commits did not change.
+The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit f77db5a, on tables from `cti tables` at commit 89098fe, which the later commits did not change. The rows for the first hold, the supply detector, the release, the leakage and the active current were written by the same commands on the working tree of the commit that added the supply detector (named in the converter note's release section).
 
 | Line | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
@@ -53,13 +55,15 @@ The figures below were written by `cti size specs/sky130_converter.toml` and `ct
 | Headroom at ss_cold with the card's coefficient | 1.0 mV above the guard | 120 mV (82 mV at ss_hot) | 0 or more |
 | Armed comparator load on RAMP | 0.51 % of C (ff_cold) | 2.96 % of C (ff_hot) | 3 % |
 | INL from the Is tail copy's ratio change | 0.007 % FS (sf_hot) | 0.043 % FS (ff_hot) | 0.1 % FS |
-| Power-down leakage at 85 C | 0.09 nA | 85 nA | 200 nA |
+| Power-down leakage at 85 C | 0.10 nA | 85 nA | 200 nA |
 | Hold after power-down (minimum reset, R4) | 0.43 us (ss_cold) | 0.37 us (ss_hot) | |
 | Reset timer, shortest and longest | 0.54 us (ff_cold), 0.77 us (ss_hot) | 0.47 us (ff_hot), 0.60 us (ss_cold) | at least 1.25 times the hold |
+| First hold after power-down, shortest and longest | 0.81 us (ff_cold), 1.16 us (ss_hot) | 0.70 us (ff_hot), 0.90 us (ss_cold) | 1.5 timer periods |
+| Supply detector release level | 1.37 V (ff_hot) to 1.75 V (ss_cold) | 0.51 V (ff_hot) to 0.84 V (ss_cold) | at least 30 mV below the supply |
 | Floor detector below the lowest threshold, its load on RAMP | 206 mV (ss_cold), 0.18 % of C | 393 mV (ss_cold), 0.09 % of C | at least 150 mV |
-| First conversion after release, Is,max | 4.23 us with the coefficient, 3.76 us without | 3.47 us | 5 us |
+| First conversion after release, Is,max | 4.88 us with the coefficient (ss_cold), 4.43 us without (ss_hot) | 4.01 us | 5 us |
 | Conversion rate at the slowest corner | 236 kS/s | 288 kS/s | 200 kS/s |
-| Active supply current without the inputs and logic | 17.25 uA | 17.25 uA | 20 uA |
+| Active supply current without the inputs and logic | 17.75 uA | 17.75 uA | 20 uA |
 | Re-arm margin at Is = 0 with the reset boost, after switch drop and 3 sigma offset | 14.3 mV (ff_hot) | 15.6 mV (ff_hot) | more than 0 |
 | OTA gate level inside its window | 106 mV (ss_cold) | 22.2 mV (ss_hot) | more than 0 |
 

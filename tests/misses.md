@@ -30,3 +30,11 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - `tests/test_transfer.py::test_ngspice_dt_against_thresholds_over_slope` gives its ngspice run a 60 s limit, about three times what it takes on an idle core here.
 - The reset of every conversion lasts 0.44 us at ff_cold and 0.50 us at ff_hot in simulation, where the timer line of the sizing gives 0.54 us at its shortest, and the power-down current is 2.0 nA to 2.9 nA at the hot corners, where the leakage line gives 0.09 nA (review case V9, from the fresh reviewer's runs).
 - At every reset edge VGH drops by about 0.3 V for 10 ns and both plain OTA tails go into triode for that time (review case V6). No bench checks it; the transfer bench includes its effect.
+- An offset sample costs about 6 s to 10 s of CPU, where the architecture and the issue ask for 1.5 s (review case V4). Attempts that did not reach it: a 6 ns or 10 ns step bound (dt off by 2 ns and 8 ns), trtol 7 or 15 (trips moved by up to 3.8 ns and 4 ns), reltol 1e-3 (6.5 ns), `bypass` (0.16 ns, no gain), chgtol 1e-15 with a 50 ns step bound, KLU, options changed at a `stop`, and fixed nodesets (45 to 1,555 iterations). About 1 s of each sample is the loading of the netlist and models.
+- The offset bench starts each conversion from the settled reset state. Against the second conversion after release it agreed within 0.02 % FS on seven of ten samples, and differed by 0.049 % and 0.068 % FS on two samples at tt, where the issue asks for 0.05 % FS, because the comparators' second-stage nodes have not settled at the end of a real reset.
+- No offset sample carries an Is = 0 conversion (review case T3): from the settled reset state it would not show the re-arm within the timer, and `benches/offset.py --zero` costs 37 % more.
+- The supply detector releases at 1.75 V at ss_cold in the sizing's line (1.71 V in a DC sweep of a detector of about the same size), so a supply below about 1.72 V would keep the block in power-down at that corner; the specification gives no supply tolerance. Its hysteresis is about 2 mV in that sweep.
+- The VDD-ramp runs of `cti check` are two 100 us ramps; the other power-up states and skews and the 1 ms ramps ran once outside CI, on a copy of the release-study netlist with a detector of about the same size, not on the generated netlist.
+- The first reading on a rising supply at Is,min came about 6 ns short, 1.4 ns inside the slew band of the VDD-ramp judge, and at Is,max the shortest reading on the rising supply sat at the edge of the band.
+- An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt), which the datasheet rule of review case Q8 covers (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
+- `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
