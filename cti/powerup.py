@@ -15,6 +15,7 @@ STATE_RELEASE = 0.3             # of VDD
 LOGIC_FLOOR = 0.4               # of VDD, below which OUT, EOC and RESET are read as low
 RAMP_MAX_STEP = 20e-9           # s; dt moved by 0.04 ns against 4 ns at tt
 FOLLOWING = 2                   # conversions after the first one that starts on a settled supply
+RISING_EXCESS = 0.05            # of the settled width, the longest reading allowed on a rising supply
 SKEWS = {"c1": ("XMC1IA_", "RAMPR"), "c2": ("XMC2IA_", "RAMP")}
 LATCHES = {"t1": ("T1", "T1B"), "t2": ("T2", "T2B"), "reset": ("RESET", "RESETB"), "tm": ("TM", None)}
 RAMP_WAVES = ["v(out)", "v(eoc)", "v(vdd)", "v(xdut.reset)", "v(xdut.ramp)", "v(xdut.rampr)", "v(xdut.th1)",
@@ -234,10 +235,13 @@ def judge_settled(found, starts, ramp_end, window, label):
 
 def judge_rising(found, first, settled, window, slope, slew, label):
     """Every conversion before the first one on a settled supply carries exactly one OUT pulse, whose width
-    lies between settled·k/(k + s) and the settled width, within the window. k is the ramp slope and s the
-    VDD slew, because VT and both thresholds follow VDD while the ramps fall (review case Q2). A conversion
-    that runs partly on the settled supply lies in the same band."""
+    lies between settled·k/(k + s), less the window, and settled·(1 + RISING_EXCESS). k is the ramp slope and
+    s the VDD slew, because VT and both thresholds follow VDD while the ramps fall (review case Q2).
+
+    Readings on a rising supply are not valid ones. The upper bound lets dt grow as it does on a low steady
+    supply (3.2 % at 1.40 V at ff_hot) and refuses the stale-latch pulse of review cases P1 and Q3."""
     shortest = settled * slope / (slope + slew)
+    longest = settled * (1.0 + RISING_EXCESS)
     earlier = [conversion for conversion in found if conversion["eoc"] < first["eoc"]]
     widths = []
     for conversion in earlier:
@@ -245,10 +249,9 @@ def judge_rising(found, first, settled, window, slope, slew, label):
             raise BenchError(f"{label}: conversion ending at {conversion['eoc'] * 1e6:.3f} us on the rising supply "
                              f"has {len(conversion['pulses'])} OUT pulses")
         width = conversion["pulses"][0].width
-        if not shortest - window <= width <= settled + window:
+        if not shortest - window <= width <= longest:
             raise BenchError(f"{label}: dt {width * 1e9:.2f} ns at {conversion['eoc'] * 1e6:.3f} us on the rising "
-                             f"supply, outside {shortest * 1e9:.2f} ns to {settled * 1e9:.2f} ns "
-                             f"within {window * 1e9:.2f} ns")
+                             f"supply, outside {(shortest - window) * 1e9:.2f} ns to {longest * 1e9:.2f} ns")
         widths.append(width)
     return widths
 

@@ -3,15 +3,16 @@
 import json
 from pathlib import Path
 
-from . import bench
+from . import bench, offset
 from .bench import BenchError
 
 POINTS = 11
 TIME_MARGIN = 1.3               # on the longest conversion the design record predicts at the corner
 DELAY_ALLOWANCE = 0.5e-6        # s, comparator delays and the latches, both trips
 HOLD_ALLOWANCE = 1.5e-6         # s from PD falling to the first ramp start
-MEASURED = 2                    # the second conversion after release is measured, the first only counted
 REFERENCE_DROP = 0.4            # V across the reference R2 chain, about the drop at mid-range Is
+SUPPLY_PROBES = {"pdl": "v(xdut.pdl)", "nrdy": "v(xdut.nrdy)", "idd": "i(vdd)"}
+PERIOD_STOPS = 3                # EOC rise, EOC fall, EOC rise
 
 
 def load_record(path):
@@ -59,15 +60,50 @@ def reference_lines(kit, record):
     return lines
 
 
+# DECKS
+def columns(has_first):
+    return {**offset.probes(has_first), **SUPPLY_PROBES}
+
+
+def period_lines(label, stop, vdd, wave_path, probes):
+    """A run through a whole period: the first conversion, the reset after its EOC and the second conversion.
+
+    The first stop comes on the EOC rise and the second on its fall, so that the third can wait for the next
+    rise.
+    """
+    rise = f"{offset.STOP_FRACTION * vdd:.4g}"
+    fall = f"{(1.0 - offset.STOP_FRACTION) * vdd:.4g}"
+    return [
+        f"stop when v(eoc) > {rise}",
+        f"tran {bench.TRAN_STEP:.3g} {stop:.6g} 0 {offset.MAX_STEP:.3g}",
+        "delete all",
+        f"stop when v(eoc) < {fall}",
+        "resume",
+        "delete all",
+        f"stop when v(eoc) > {rise}",
+        "resume",
+        "delete all",
+        f"wrdata {wave_path} {' '.join(probes.values())}",
+        f"echo \"run {label} done\"",
+    ]
+
+
 def decks(kit, record, corner, vdd, header, netlist, folder, points=None):
     """The reference deck (MiM unit and R2 chain for G4), then one deck for each Is point.
 
-    Each point runs in an ngspice process of its own, so that no point starts from the numerical state
-    that an earlier one left behind.
+    Each point starts from the settled reset with PD low, as the offset bench does, and runs through one
+    whole period: a first conversion, a real reset and the second conversion, whose dt counts. A conversion
+    straight from the settled reset runs up to about 0.6 ns short at tt, and by a different amount at Is,min,
+    because the comparators' second stages have not settled at the end of a real reset.
     """
     values = points if points is not None else currents(record)
-    ir = record["spec"]["reference_current_a"]
     folder = Path(folder)
+    found = offset.nets(Path(netlist).read_text(), "cti_converter")
+    missing = [net for net in ("PDL", "NRDY") if net not in found]
+    if missing:
+        raise BenchError(f"the netlist has no supply detector net {', '.join(missing)}")
+    has_first = "FIRST" in found
+    probes = columns(has_first)
     head = [f".include {header}", f".include {netlist}"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {bench.OPTIONS}"]
     reference = [f"* cti_converter transfer references at {corner}"] + head + reference_lines(kit, record)
@@ -78,12 +114,13 @@ def decks(kit, record, corner, vdd, header, netlist, folder, points=None):
     paths = [folder / "reference.sp"]
     paths[0].write_text("\n".join(reference))
     for k, current in enumerate(values):
-        stop = HOLD_ALLOWANCE + MEASURED * conversion_time(record, corner, current) + reset_time(record)
-        lines = [f"* cti_converter transfer point {k} at {corner}"] + head
-        lines += bench.source_lines(vdd, ir, current, bench.release_pulse(vdd))
-        lines += control + bench.point_lines(k, current, stop, f"point{k}.dat") + ["quit", ".endc", ".end", ""]
-        path = folder / f"point{k}.sp"
-        path.write_text("\n".join(lines))
+        label = f"point{k}"
+        lines = offset.start_lines(record, corner, vdd, header, netlist,
+                                   f"* cti_converter transfer point {k} at {corner}", current, has_first)
+        stop = offset.END_ALLOWANCE + 2 * conversion_time(record, corner, current) + reset_time(record)
+        lines += period_lines(label, stop, vdd, f"{label}.dat", probes)
+        path = folder / f"{label}.sp"
+        path.write_text("\n".join(lines + ["quit", ".endc", ".end", ""]))
         paths.append(path)
     return paths
 
@@ -94,20 +131,69 @@ def run(paths, timeout, init):
     return outputs[0]
 
 
-def point_width(wave, vdd, current):
-    """dt of the second conversion after release, which must carry exactly one OUT pulse, as the first must.
+# POINTS
+def read_point(path):
+    """A point's wave, with FIRST among its vectors where the deck probed it."""
+    path = Path(path)
+    try:
+        head = path.read_text().split("\n", 1)[0].split()
+    except FileNotFoundError:
+        raise BenchError(f"ngspice wrote no {path.name}") from None
+    has_first = columns(True)["first"] in head
+    return bench.read_wave(path, list(columns(has_first))), has_first
 
-    The bias of the copies settles over the first conversion, so that one is only checked.
-    """
-    bench.within_rails(wave, vdd)
-    found = bench.conversions(wave, vdd, after=bench.PD_FALL)
-    if len(found) < MEASURED:
-        raise BenchError(f"{len(found)} EOC at Is = {current * 1e6:.4g} uA, expected {MEASURED}")
-    for number, conversion in enumerate(found[:MEASURED], start=1):
-        if len(conversion["pulses"]) != 1:
-            raise BenchError(f"{len(conversion['pulses'])} OUT pulses in conversion {number} at "
-                             f"Is = {current * 1e6:.4g} uA")
-    return found[MEASURED - 1]["pulses"][0].width, found
+
+def start_state(wave, vdd, has_first):
+    """The settled reset, and the supply detector reporting ready (PDL and NRDY low) for the whole run."""
+    offset.held_state(wave, vdd, has_first)
+    margin = offset.OP_STATE_MARGIN * vdd
+    high = [f"{name} up to {max(wave[name]):.3f} V" for name in ("pdl", "nrdy") if max(wave[name]) > margin]
+    if high:
+        raise BenchError(f"the supply detector reports power-down: {', '.join(high)}")
+
+
+def whole_period(wave, vdd, label):
+    """dt of the second conversion, after a real reset, and the rate and mean supply current from the first
+    EOC to the second."""
+    bench.within_rails(wave, vdd, offset.RAILED)
+    level = bench.LEVEL_FRACTION * vdd
+    starts = bench.crossings(wave.time, wave["reset"], level, False)
+    if len(starts) != 2:
+        raise BenchError(f"run {label}: the reset ended {len(starts)} times, expected twice")
+    found = bench.conversions(wave, vdd, after=starts[0])
+    if len(found) != 2:
+        raise BenchError(f"run {label}: {len(found)} EOC, expected two")
+    if not found[0]["eoc"] < starts[1] < found[1]["eoc"]:
+        raise BenchError(f"run {label}: the second reset does not end between the two EOC")
+    pulses = bench.pulses(wave.time, wave["out"], level)
+    if len(pulses) != 2 or [len(conversion["pulses"]) for conversion in found] != [1, 1]:
+        raise BenchError(f"run {label}: {len(pulses)} OUT pulses, expected one in each conversion")
+    start, end = found[0]["eoc"], found[1]["eoc"]
+    return {"width": found[1]["pulses"][0].width, "rate": 1.0 / (end - start),
+            "current": -bench.mean_current(wave.time, wave["idd"], start, end)}
+
+
+def measure(folder, vdd, values):
+    """dt at every point, then the rate and the supply current from the point at the largest Is."""
+    folder = Path(folder)
+    widths = []
+    period = None
+    for k, current in enumerate(values):
+        label = f"point{k}"
+        try:
+            output = (folder / f"{label}.out").read_text()
+        except FileNotFoundError:
+            raise BenchError(f"ngspice left no {label}.out") from None
+        stops = offset.check_output(output, [label])
+        if stops != PERIOD_STOPS:
+            raise BenchError(f"run {label} stopped {stops} times, expected {PERIOD_STOPS}")
+        wave, has_first = read_point(folder / f"{label}.dat")
+        start_state(wave, vdd, has_first)
+        found = whole_period(wave, vdd, label)
+        widths.append(found["width"])
+        if current == max(values):
+            period = found
+    return widths, period["rate"], period["current"]
 
 
 def analyse(record, corner, vdd, folder, output, wiring, points=None):
@@ -119,17 +205,7 @@ def analyse(record, corner, vdd, folder, output, wiring, points=None):
     # i(vrp) is negative, so the reference resistance is printed with its sign
     resistance = abs(bench.measured(output, "r2_ohm"))
     reference = bench.equation4(capacitance, resistance, ir)
-    widths = []
-    rate = current_draw = None
-    for k, current in enumerate(values):
-        wave = bench.read_wave(Path(folder) / f"point{k}.dat")
-        width, found = point_width(wave, vdd, current)
-        widths.append(width)
-        if current == max(values):
-            # one whole period: the reset after the first conversion and the second conversion
-            start, end = found[0]["eoc"], found[1]["eoc"]
-            rate = 1.0 / (end - start)
-            current_draw = -bench.mean_current(wave.time, wave["idd"], start, end)
+    widths, rate, current_draw = measure(folder, vdd, values)
     figures = bench.transfer_figures(values, widths, reference)
     return {
         "gain_error_pct": figures["gain_error_pct"],

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - A plain XOR pulses for a few ns at every re-arm and reads an input below Ir (an open mux channel) as C·R, which looks like Is = 2·Ir. After power-up with the MiM at 0 V both triggers report tripped, so an edge-fired one-shot never fires. If the upper OTA returned its tail at t1, VT would dip by RT·Ir while the lower comparator is still deciding.
      - Can spoil every row while no row fails.
      - Latched trips, both OTAs returned together at the end of the conversion, OUT = T1 AND NOT T2 AND NOT RESET and a level-sensitive reset. The typed specification must keep Is,min - Ir at twice the offset limit or more. P1 later changes when the reset ends.
-     - Partly in place. ``cti check`` runs Is = 0 (no OUT pulse), five conversions at Is,min and at Is,max (exactly one OUT pulse for each EOC), and the latched trips, the gated OUT and the level-sensitive reset are in the netlist. The VDD ramp with PD low waits for the next issue (``release1:tool:typical_check``). The range rule is in the typed specification and ``tests/test_spec.py`` checks it at the limit and one step past it.
+     - ``cti check`` runs Is = 0 (no OUT pulse), five conversions at Is,min and at Is,max (exactly one OUT pulse for each EOC) and two VDD ramps with PD low from a power-up state with T1 set or with RESET set, and the latched trips, the gated OUT and the level-sensitive reset are in the netlist. The range rule is in the typed specification and ``tests/test_spec.py`` checks it at the limit and one step past it.
    * - R6
      - On a 2-core runner, the offset row (nine corners by 40 runs at 3 s) run three times, together with transfer, faults, tables, DRC and LVS, did not fit in 60 minutes, and no stage had been timed.
      - Stops CI from landing.
@@ -341,4 +341,39 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Same reviewer, by reasoning. The release bench drives PD from an ideal source, holds PD for 1 us each time, never asserts it during the first hold, and compares the first conversion with the second of the same run, so a fault that spoils every conversion alike passes the release row.
      - Minor; the transfer bench catches a fault that spoils every conversion.
      - Open for the PD cases of W1 to W3, which ran outside the bench.
+     - Listed in ``tests/misses.md``.
+   * - D1
+     - Fourth fresh reviewer (supply detector), simulated on a segment at the slope of the 1 ms ramp at tt, Is,max. dt on a low supply is longer than settled: 16 conversions between 1.525 V and 1.607 V read 1642.7 ns to 1620.8 ns, above the settled width plus the window (1619.5 ns), so the first judge of the rising supply refused the 1 ms ramp.
+     - Blocks an own bench.
+     - Readings on a rising supply are not valid ones; the judge allows them up to 5 % above the settled width and still requires one OUT pulse per EOC and the first conversion on the settled supply within the window.
+     - ``tests/test_powerup.py::test_rising_passes_inside_band`` and ``test_rising_refuses_past_band``; the 1 ms ramps ran once outside CI.
+   * - D2
+     - Same reviewer, simulated. The detector releases at 1.36 V (ff_hot) to 1.74 V (ss_cold), while dt at Is,max is within the window only from about 1.62 V at ff_hot and 1.72 V at tt (+38 ns at 1.40 V, ff_hot; +32 ns at 1.56 V, tt). A VSG + VGS sensor spreads 380 mV over the corners and cannot mark the supply at which readings are right.
+     - Risk; the rows are at 1.8 V, the datasheet is affected.
+     - The converter note calls the detector a start-up guard and gives the levels; the datasheet must give the supply range for valid readings.
+     - Runs outside CI; listed in ``tests/misses.md``.
+   * - D3
+     - Same reviewer, simulated. With Ir missing the detector reports a good supply from about 0.53 V. With IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns at tt.
+     - Risk; breaks the start without a PD toggle whenever IR comes with or after VDD.
+     - Open in the circuit. The rule of case Q8 is extended to power-up in the converter note: PD is held high until IR has been present for 3.5 us. A fail-safe detector (a weak pull-up on NRDY that an Ir copy must overcome) would remove the rule.
+     - Listed in ``tests/misses.md``; no bench switches IR in late.
+   * - D4
+     - Same reviewer, simulated at ss_cold, Is,max. The thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2: an 80 mV dip for 2 us read +309 ns with a normal EOC, and a 100 mV dip tripped the detector, which cut OUT to a 1008 ns pulse with no EOC.
+     - Minor for the rows (DC supply); a datasheet condition.
+     - The converter note states the supply-stability condition and that an OUT pulse without EOC is void.
+     - Listed in ``tests/misses.md``.
+   * - D5
+     - Same reviewer, 300 mismatch samples of the detector alone. At ss_cold it rises at 1.7375 V (sigma 8.2 mV, highest 1.762 V); a supply 3 % low would keep about 15 % of ss_cold parts in power-down.
+     - Risk in silicon with a supply tolerance, which the specification does not give.
+     - Open. The sizing line keeps 30 mV below the supply without mismatch or tolerance.
+     - Listed in ``tests/misses.md``.
+   * - D6
+     - Same reviewer, simulated with a triangle on VDD. The hysteresis is 30 mV to 38 mV (22 mV at least over 600 samples), not the 2 mV of a DC sweep, which cannot show it; a PD fall between the falling and rising levels lets the logic out.
+     - Minor.
+     - The converter note gives the falling levels.
+     - None.
+   * - D7
+     - Same reviewer, simulated. PDL is low in a window at power-up (0.42 V to 0.65 V at tt) before it goes high up to the release, and PDL clears the latches, so the power-up states the bench forces until 0.54 V and the 4 mV skew test mainly that PDL clears everything.
+     - Minor; the bench stimulus is weak.
+     - Open. Cases that stress the detector itself (IR late, PD toggled on a ramp, a supply that stops just above the release, a run with NRDY forced low that must fail).
      - Listed in ``tests/misses.md``.

@@ -33,10 +33,7 @@ def run_corner(kit, record, netlist, folder, corner):
     points = transfer.common_mode_points(record, corner)
     transfer.run(transfer.decks(kit, record, corner, kit.corner(corner).vdd, header, netlist, folder, points=points),
                  900, bench.spice_init(kit))
-    widths = []
-    for k, current in enumerate(points):
-        wave = bench.read_wave(folder / f"point{k}.dat")
-        widths.append(transfer.point_width(wave, kit.corner(corner).vdd, current)[0])
+    widths, _, _ = transfer.measure(folder, kit.corner(corner).vdd, points)
     return transfer.slope_change_pct(points, widths)
 
 

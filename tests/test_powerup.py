@@ -90,13 +90,14 @@ def shortest():
     return SETTLED * SLOPE / (SLOPE + SLEW)
 
 
-@pytest.mark.parametrize("width", [shortest() - WINDOW + 0.1e-9, SETTLED + WINDOW - 0.1e-9])
+@pytest.mark.parametrize("width", [shortest() - WINDOW + 0.1e-9, SETTLED * (1 + powerup.RISING_EXCESS) - 0.1e-9])
 def test_rising_passes_inside_band(width):
     found = rising(width)
     assert powerup.judge_rising(found, found[-1], SETTLED, WINDOW, SLOPE, SLEW, "case") == [pytest.approx(width)]
 
 
-@pytest.mark.parametrize("width", [shortest() - WINDOW - 0.1e-9, SETTLED + WINDOW + 0.1e-9, 13.5e-6])
+@pytest.mark.parametrize("width", [shortest() - WINDOW - 0.1e-9, SETTLED * (1 + powerup.RISING_EXCESS) + 0.1e-9,
+                                   13.5e-6])
 def test_rising_refuses_past_band(width):
     found = rising(width)
     with pytest.raises(BenchError, match="rising"):

@@ -14,27 +14,41 @@ WIRING = 50e-15
 GAIN = 0.41                     # s/A, 2.5 % above G4
 BEND = 11e-9                    # s, on the middle point, so the least-squares slope stays GAIN
 SENSE = 3.125e-6
+NAMES = list(transfer.columns(True))
+RESET_END = 20e-9               # s, where the held reset of a synthetic point ends
 
 
-def sampled(stop, out=(), eoc=(), idd=((0.0, 0.0),)):
-    """Time and columns of a point file, OUT and EOC high between each (rise, fall)."""
+def sampled(stop, out=(), eoc=(), reset=((-1.0, RESET_END),), idd=((0.0, 0.0),), levels=None):
+    """Time and columns of a point file, each logic signal high between each (rise, fall), a negative rise
+    meaning high from the start; every other column is held at its level in levels, or at 0 V."""
     shapes = {"idd": list(idd) + [(stop, idd[-1][1])]}
-    for name, highs in (("out", out), ("eoc", eoc)):
-        points = [(0.0, 0.0)]
+    for name, highs in (("out", out), ("eoc", eoc), ("reset", reset)):
+        points = [(0.0, VDD if highs and highs[0][0] < 0 else 0.0)]
         for rise, fall in highs:
-            points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD), (fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
+            if rise >= 0:
+                points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD)]
+            points += [(fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
         shapes[name] = points + [(stop, 0.0)]
     time = sorted({t for points in shapes.values() for t, _ in points})
-    columns = {name: [0.0] * len(time) for name in bench.COLUMNS}
+    columns = {name: [(levels or {}).get(name, 0.0)] * len(time) for name in NAMES}
     columns.update({name: numpy.interp(time, *zip(*points)).tolist() for name, points in shapes.items()})
     return bench.Wave(time, columns)
 
 
-def write_point(path, wave):
-    lines = ["time " + " ".join(bench.WAVES)]
-    for k, time in enumerate(wave.time):
-        lines.append(" ".join(f"{value:.15e}" for value in [time] + [wave[name][k] for name in bench.COLUMNS]))
-    path.write_text("\n".join(lines) + "\n")
+def write_point(folder, k, wave, stops):
+    lines = ["time " + " ".join(transfer.columns(True).values())]
+    for n, time in enumerate(wave.time):
+        lines.append(" ".join(f"{value:.15e}" for value in [time] + [wave[name][n] for name in NAMES]))
+    (folder / f"point{k}.dat").write_text("\n".join(lines) + "\n")
+    (folder / f"point{k}.out").write_text(ngspice_output(f"point{k}", stops))
+
+
+def ngspice_output(label, stops):
+    lines = [f"Circuit: * cti_converter transfer {label}"]
+    for number in range(1, stops + 1):
+        lines += [f"{number} : condition met: stop  when v(eoc) > 1.26", "doAnalyses: pause requested", "",
+                  "simulation interrupted"]
+    return "\n".join(lines + [f"run {label} done", "ngspice-45 done", ""])
 
 
 @pytest.fixture(scope="module")
@@ -51,27 +65,65 @@ def test_currents_span_the_record_range(record):
     assert numpy.diff(values) == pytest.approx([0.375e-6] * 10, rel=1e-9)
 
 
-# ONE POINT
-GOOD_OUT = [(1.0e-6, 1.6e-6), (2.5e-6, 3.2e-6)]
-GOOD_EOC = [(1.8e-6, 2.0e-6), (3.4e-6, 3.6e-6)]
+# START STATE
+GOOD_OUT = [(0.5e-6, 1.2e-6)]
+GOOD_EOC = [(1.3e-6, 1.35e-6)]
 
 
-def test_point_width_of_the_second_conversion():
-    width, found = transfer.point_width(sampled(4e-6, GOOD_OUT, GOOD_EOC), VDD, SENSE)
-    assert width == pytest.approx(0.7e-6, rel=1e-9)
-    assert [item["eoc"] for item in found] == pytest.approx([1.8e-6, 3.4e-6])
+@pytest.mark.parametrize("levels, message", [
+    ({"t2": VDD}, "t2 at 1.800"),
+    ({"first": VDD}, "first at 1.800"),
+    ({"k1": VDD}, "k1 at 1.800"),
+    ({"pdl": VDD}, "pdl up to 1.800"),
+    ({"nrdy": 0.19}, "nrdy up to 0.190"),
+], ids=["latch_set", "first_set", "comparator_tripped", "power_down", "not_ready_just_past"])
+def test_wrong_start_state(levels, message):
+    with pytest.raises(BenchError, match=message):
+        transfer.start_state(sampled(1.35e-6, GOOD_OUT, GOOD_EOC, levels=levels), VDD, True)
 
 
-@pytest.mark.parametrize("out, eoc", [
-    (GOOD_OUT[:1], GOOD_EOC),
-    ([(0.4e-6, 0.6e-6)] + GOOD_OUT, GOOD_EOC),
-    ([(0.9e-6, 0.9003e-6)] + GOOD_OUT, GOOD_EOC),
-    (GOOD_OUT[1:], GOOD_EOC),
-    (GOOD_OUT, GOOD_EOC[:1]),
-], ids=["second_empty", "first_two", "first_runt", "first_eoc_only", "one_eoc"])
-def test_point_width_refuses_bad_conversions(out, eoc):
-    with pytest.raises(BenchError):
-        transfer.point_width(sampled(4e-6, out, eoc), VDD, SENSE)
+def test_start_state_just_inside_the_margin():
+    transfer.start_state(sampled(1.35e-6, GOOD_OUT, GOOD_EOC, levels={"nrdy": 0.17, "pdl": 0.17}), VDD, True)
+
+
+def test_start_state_outside_the_reset():
+    with pytest.raises(BenchError, match="reset at 0.000"):
+        transfer.start_state(sampled(1.35e-6, GOOD_OUT, GOOD_EOC, reset=()), VDD, True)
+
+
+# WHOLE PERIOD
+PERIOD_OUT = [(0.5e-6, 1.2e-6), (2.2e-6, 2.9e-6)]
+PERIOD_EOC = [(1.3e-6, 1.35e-6), (3.0e-6, 3.05e-6)]
+PERIOD_RESET = [(-1.0, RESET_END), (1.31e-6, 2.0e-6)]
+
+
+def test_whole_period_by_hand():
+    wave = sampled(3.05e-6, PERIOD_OUT, PERIOD_EOC, PERIOD_RESET,
+                   idd=[(0.0, -30e-6), (1.3e-6, -8e-6), (3.0e-6, -12e-6)])
+    found = transfer.whole_period(wave, VDD, "point10")
+    assert found["width"] == pytest.approx(0.7e-6, rel=1e-9)
+    assert found["rate"] == pytest.approx(1.0 / 1.7e-6, rel=1e-9)
+    assert found["current"] == pytest.approx(10e-6, rel=1e-9)
+
+
+def test_whole_period_takes_the_second_conversion():
+    out = [(0.5e-6, 1.1e-6), (2.2e-6, 2.9e-6)]
+    assert transfer.whole_period(sampled(3.05e-6, out, PERIOD_EOC, PERIOD_RESET), VDD, "point3")["width"] == \
+        pytest.approx(0.7e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("out, eoc, reset, message", [
+    (PERIOD_OUT, PERIOD_EOC[:1], PERIOD_RESET, "1 EOC"),
+    (PERIOD_OUT[:1], PERIOD_EOC, PERIOD_RESET, "1 OUT pulses"),
+    (PERIOD_OUT[1:], PERIOD_EOC, PERIOD_RESET, "1 OUT pulses"),
+    (PERIOD_OUT[:1] + [(2.1e-6, 2.1003e-6)] + PERIOD_OUT[1:], PERIOD_EOC, PERIOD_RESET, "3 OUT pulses"),
+    (PERIOD_OUT, PERIOD_EOC[:1] + [(2.05e-6, 2.08e-6)] + PERIOD_EOC[1:], PERIOD_RESET, "3 EOC"),
+    (PERIOD_OUT, PERIOD_EOC, PERIOD_RESET[:1], "ended 1 times"),
+    (PERIOD_OUT, PERIOD_EOC, [(-1.0, RESET_END), (3.01e-6, 3.04e-6)], "between the two EOC"),
+], ids=["one_eoc", "second_empty", "first_empty", "runt_before_second", "three_eoc", "no_reset", "late_reset"])
+def test_whole_period_refuses_bad_runs(out, eoc, reset, message):
+    with pytest.raises(BenchError, match=message):
+        transfer.whole_period(sampled(3.05e-6, out, eoc, reset), VDD, "point10")
 
 
 # ANALYSIS OF A RUN FOLDER
@@ -80,20 +132,22 @@ def width_at(current):
 
 
 def point_wave(current):
-    # the second EOC rises 1 us after OUT falls, and VDD draws 8 uA rising to 12 uA over the period
+    # two conversions of the same width, OUT from 0.2 us and EOC 0.1 us after OUT falls, the second EOC
+    # 3.64 us after the first; VDD draws 8 uA rising to 12 uA over the period
     width = width_at(current)
-    second_eoc = 4.0e-6 + width
-    stop = second_eoc + 0.5e-6
-    return sampled(stop, out=[(0.2e-6, 0.2e-6 + width), (3.0e-6, 3.0e-6 + width)],
-                   eoc=[(2.0e-6, 2.2e-6), (second_eoc, second_eoc + 0.2e-6)],
-                   idd=[(0.0, -30e-6), (2.0e-6, -8e-6), (second_eoc, -12e-6), (stop, -30e-6)])
+    first_eoc = 0.3e-6 + width
+    second_eoc = first_eoc + 3.64e-6
+    return sampled(second_eoc + 0.05e-6, [(0.2e-6, 0.2e-6 + width), (second_eoc - 0.1e-6 - width, second_eoc - 0.1e-6)],
+                   [(first_eoc, first_eoc + 0.05e-6), (second_eoc, second_eoc + 0.05e-6)],
+                   [(-1.0, RESET_END), (first_eoc + 0.01e-6, first_eoc + 1e-6)],
+                   idd=[(0.0, -30e-6), (first_eoc, -8e-6), (second_eoc, -12e-6)])
 
 
 @pytest.fixture
 def run_folder(tmp_path):
     def write(values):
         for k, current in enumerate(values):
-            write_point(tmp_path / f"point{k}.dat", point_wave(current))
+            write_point(tmp_path, k, point_wave(current), transfer.PERIOD_STOPS)
         return tmp_path
     return write
 
@@ -107,9 +161,9 @@ def test_analyse_by_hand(run_folder, reverse):
     assert figures["gain_error_pct"] == pytest.approx(2.5, rel=1e-6)
     # residual 10/11 of the bend over dt(5 uA) - dt(1.25 uA) = 0.41 x 3.75 us
     assert figures["inl_pct_fs"] == pytest.approx(100 * 10e-9 / 1.5375e-6, rel=1e-6)
-    # EOC rises at 2 us and 4 us + 1.64 us at 5 uA
     assert figures["rate_ksps"] == pytest.approx(1e-3 / 3.64e-6, rel=1e-9)
     assert figures["idd_active_ua"] == pytest.approx(10.0, rel=1e-9)
+    assert figures["dt_max_ns"] == pytest.approx(1640.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("output", [
@@ -117,24 +171,30 @@ def test_analyse_by_hand(run_folder, reverse):
     OUTPUT + "measured r2_ohm -125000\n",
     OUTPUT.replace("-125000", "-12x5000"),
     OUTPUT.replace("-125000", "nan"),
-], ids=["missing", "twice", "garbled", "nan"])
+    OUTPUT.replace("-125000", ""),
+], ids=["missing", "twice", "garbled", "nan", "no_value"])
 def test_analyse_refuses_bad_output(run_folder, output):
     values = transfer.currents(RECORD)
     with pytest.raises(BenchError):
         transfer.analyse(RECORD, "tt", VDD, run_folder(values), output, WIRING)
 
 
-def test_analyse_refuses_measured_line_without_value(run_folder):
-    values = transfer.currents(RECORD)
-    with pytest.raises(BenchError):
-        transfer.analyse(RECORD, "tt", VDD, run_folder(values), OUTPUT.replace("-125000", ""), WIRING)
-
-
-def test_analyse_refuses_missing_point_file(run_folder):
+@pytest.mark.parametrize("name, text, message", [
+    ("point3.dat", None, "wrote no point3.dat"),
+    ("point3.out", None, "no point3.out"),
+    ("point3.dat", "time v(out)\n0 x\n", "vectors"),
+    ("point3.out", ngspice_output("point3", 0), "stopped 0 times"),
+    ("point3.out", ngspice_output("point2", 1), "finished runs"),
+    ("point10.out", ngspice_output("point10", 1), "stopped 1 times"),
+], ids=["missing_wave", "missing_output", "garbled_wave", "no_stop", "wrong_run", "period_cut_short"])
+def test_analyse_refuses_a_bad_point(run_folder, name, text, message):
     values = transfer.currents(RECORD)
     folder = run_folder(values)
-    (folder / "point3.dat").unlink()
-    with pytest.raises(BenchError):
+    if text is None:
+        (folder / name).unlink()
+    else:
+        (folder / name).write_text(text)
+    with pytest.raises(BenchError, match=message):
         transfer.analyse(RECORD, "tt", VDD, folder, OUTPUT, WIRING)
 
 
@@ -144,10 +204,13 @@ def test_ngspice_dt_against_thresholds_over_slope(kit, root, record, tmp_path):
     assert netlist.is_file(), f"{netlist} is missing; run make first"
     header = tmp_path / "corner.spice"
     header.write_text("\n".join(kit.model_lines(kit.corner("tt")) + [".temp 27", ""]))
-    transfer.run(transfer.decks(kit, record, "tt", VDD, header, netlist, tmp_path, points=[SENSE]), 60, bench.spice_init(kit))
-    wave = bench.read_wave(tmp_path / "point0.dat")
-    width, found = transfer.point_width(wave, VDD, SENSE)
-    pulse = found[1]["pulses"][0]
+    transfer.run(transfer.decks(kit, record, "tt", VDD, header, netlist, tmp_path, points=[SENSE]), 60,
+                 bench.spice_init(kit))
+    widths, rate, _ = transfer.measure(tmp_path, VDD, [SENSE])
+    wave, _ = transfer.read_point(tmp_path / "point0.dat")
+    pulse = bench.conversions(wave, VDD, after=RESET_END)[0]["pulses"][0]
+    width = widths[0]
+    assert rate > 0
 
     def at(name, time):
         return float(numpy.interp(time, wave.time, wave[name]))
@@ -164,7 +227,7 @@ def test_ngspice_dt_against_thresholds_over_slope(kit, root, record, tmp_path):
 
     # ramp slope between a quarter and three quarters of its fall
     time = numpy.array(wave.time)
-    window = (time > found[0]["eoc"]) & (time < pulse.end)
+    window = time < pulse.end
     ramp = numpy.array(wave["ramp"])[window]
     top_time = time[window][numpy.argmax(ramp)]
     top, bottom = ramp.max(), at("ramp", pulse.end)

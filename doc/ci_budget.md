@@ -61,6 +61,8 @@ The release bench ran at commit 55680c4 at all nine corners, four corners at a t
 
 We tried `trtol=7` in place of `trtol=1` on the transfer bench at tt, ss_cold, ff_hot and fs_cold. It halved the time of a single point and agreed within 0.001 % of gain and INL at three corners, but at ff_hot it gave a gain error of 0.65 % and an INL of 0.236 % FS where `trtol=1` gives 0.40 % and 0.093 % FS, so the benches keep `trtol=1`.
 
-## Not measured yet
+## Offset, VDD-ramp and outage runs
 
-The offset sample and the VDD-ramp runs do not exist yet.
+An offset sample is one ngspice process with two transients from operating points in the reset state: 4,600 to 6,500 Newton iterations and 1,000 to 1,500 time points, of which about 1 s is the loading of the netlist and the models. It took 6.3 s to 10.9 s of CPU while helpers loaded the machine (the same deck gave 6.4 s once and 10.9 s another time), and signoff's 360 samples took 2,846 core-seconds in a run pinned to two cores, about 7.9 s per sample, against the 1.5 s of the architecture (review case V4).
+
+In `cti check` the two 100 us VDD ramps take 128 s to 200 s of CPU each with the supply detector, with a 20 ns step bound that moved dt by 0.04 ns against 4 ns, and the outage run 120 s to 160 s. The whole `cti check` on commit 9ceb1c6 took 5 min 17 s of wall time and 588 core-seconds on two cores while helpers loaded the machine. The transfer runs now go first and alone, so `tests/test_check.py` stops after them on the halved-capacitor netlist. A 1 ms ramp costs about 1,240 s of CPU (188,000 time points, because the wake from 0.9 V runs at about 4 ns steps), so the 1 ms ramps and the other power-up states ran once outside CI.

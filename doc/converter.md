@@ -63,7 +63,7 @@ At 1.2 V the SG13G2 converter keeps the same blocks with two more changes that t
 | RESET | High while PD is high, and starts when T1 and T2 are both set. Ends only when T1 and T2 are both clear and the minimum reset time has passed, counted from the later of the reset start and the fall of PD |
 | OUT | T1 AND NOT T2 AND NOT RESET |
 
-In the rules PD stands for PDL, the power-down that the logic sees: PD from the pin, or a supply that the detector finds too low (review cases Q2 and Q3). The detector releases once VDD carries the VSG of its PMOS diode plus the VGS of its NMOS sense device at a quarter of Ir, at 1.37 V (ff_hot) to 1.75 V (ss_cold) in the sizing's supply detector line, so on a supply ramp the block comes up as it does from power-down, with RESET held, both latches clear, FIRST set and the longer first hold. The bias keeps PD from the pin, because the detector reads a copy of Ir and must not switch off its own bias.
+In the rules PD stands for PDL, the power-down that the logic sees: PD from the pin, or a supply below the release level of the supply detector (review cases Q2 and Q3). The detector is a start-up guard, not a check that readings are right: dt at Is,max is right within the window only from about 1.62 V at ff_hot and 1.72 V at tt, while the detector releases from 1.36 V (ff_hot) in simulation, and it falls back about 30 mV to 38 mV lower (review cases D2 and D6). The detector releases once VDD carries the VSG of its PMOS diode plus the VGS of its NMOS sense device at a quarter of Ir, at 1.37 V (ff_hot) to 1.75 V (ss_cold) in the sizing's supply detector line, so on a supply ramp the block comes up as it does from power-down, with RESET held, both latches clear, FIRST set and the longer first hold. The bias keeps PD from the pin, because the detector reads a copy of Ir and must not switch off its own bias.
 
 The reset timer runs whenever RESET is high and is cleared whenever RESET is low, so its state follows the level of RESET and nothing waits for an edge (review case Q4). During the reset both ramps are held at VDD and both thresholds sit at VT, so each comparator reports armed and clears its own latch. The reset is set by level, not by an edge, because after power-up with C at 0 V both comparators report tripped and an edge would never come.
 
@@ -95,7 +95,7 @@ Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, wi
 | OUT | NAND(T1, T2B, RESDB), then an inverter | T1 AND NOT T2 AND NOT RESET |
 | EOC | NAND(T1, T2, PDLB), then an inverter | Both latches set, low in power-down |
 | PDC | inverter after PDB, four fingers | Buffered PD for MPSW, MVDDPPD, MNCPD and the compensators |
-| PDL, PDLB | NOR(PD, NRDY), then an inverter | Power-down as the logic sees it: PD or a supply too low for the comparators |
+| PDL, PDLB | NOR(PD, NRDY), then an inverter | Power-down as the logic sees it: PD, or a supply below the detector's release level |
 | KICK | inverter after RDY | High after release until the PMOS bias copy conducts |
 | FIRST, FIRSTB | NOR latch set by PDL, cleared by RESETB | High from PD until the end of the first reset after it |
 | PDH | inverter after FIRSTB | PDL OR FIRST, gate of the comparator output pull-downs |
@@ -144,9 +144,9 @@ Every first conversion of the six at every corner came within 46 % of its window
 
 ## Benches
 
-The transfer bench (`benches/transfer.py`, run by signoff at every corner) and `cti check` are built. Every bench run writes its own `.spiceinit` beside its deck from the kit file (`ngbehavior=hsa`, as signoff sets it and the kit's models expect, one thread), so that a run behaves the same under signoff and under `cti check`; ngspice reads that file in place of any other. Every transient runs with the Gear method, `trtol=1`, `reltol=1e-4` and `gmin=1e-10`. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, at the default reltol the end of a reset after a long conversion stalled on a time step too small, and at the default gmin so did the fall of PD at fs_cold and ss_cold. The res_xhigh_po body is a behavioural source with a power in its expression. When the first Newton attempt at an operating point throws a node far out, ngspice prints a range error for it and then solves the point by gmin stepping; the benches accept exactly that sequence and fail on every other error. The same body turns negative some tens of volts across a segment, so an operating point can converge far outside the supply (review case N5). Each bench therefore gives the resistor nodes VDD as a nodeset for its operating point in power-down and refuses a run whose probed nodes leave the supply.
+Every bench run writes its own `.spiceinit` beside its deck from the kit file (`ngbehavior=hsa`, as signoff sets it and the kit's models expect, one thread), so that a run behaves the same under signoff and under `cti check`; ngspice reads that file in place of any other. Every transient runs with the Gear method, `reltol=1e-4` and `gmin=1e-10`, with `trtol=1` for the release, power-down and own benches and `trtol=3` with the operating point solved by gmin stepping alone (`noopiter`) for the transfer and offset benches, whose trips stayed within 0.01 ns of those at `trtol=1` (at `trtol=7` a trip moved by up to 3.8 ns at ff_hot). With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, at the default reltol the end of a reset after a long conversion stalled on a time step too small, and at the default gmin so did the fall of PD at fs_cold and ss_cold. The res_xhigh_po body is a behavioural source with a power in its expression. When the first Newton attempt at an operating point throws a node far out, ngspice prints a range error for it and then solves the point by gmin stepping; the benches accept exactly that sequence and fail on every other error. The same body turns negative some tens of volts across a segment, so an operating point can converge far outside the supply (review case N5). Each bench therefore gives the resistor nodes VDD as a nodeset for its operating point in power-down and refuses a run whose probed nodes leave the supply.
 
-Each transfer point runs in an ngspice process of its own and starts from an operating point in power-down. Run one after another in one process, a point could stall on a time step that the same point alone passes. Bench-side switches hold IR and IS at the voltages of that operating point from the start of the transient to 1 us, PD falls at 5 ns with a 10 ns edge, and the second conversion after release is measured, after the first has been checked for one OUT pulse. The hold keeps the charge of case N3 off the gate lines, so that a point does not wait several microseconds for them to settle. The second conversion agrees with the third within 0.02 ns at tt. G4 is read from one MiM unit and one copy of R2 in an operating point of their own, with the corner's models.
+Each transfer point runs in an ngspice process of its own. Run one after another in one process, a point could stall on a time step that the same point alone passes. A point starts from an operating point in the reset state with PD low, as the offset bench does (below), runs one conversion, a real reset and a second conversion, and stops on the second EOC; dt is the width of the second conversion, and the rate and the active current come from the period between the two EOC at Is,max. The first conversion straight from the settled reset runs about 0.5 ns short at tt and only 0.1 ns short at Is,min, because the comparators' second stages have not settled at the end of a real reset, which moved the INL by 0.019 % FS. The second conversion matched the earlier bench, which released the block from power-down with IR and IS held for the first microsecond and measured the second conversion after release, within 0.001 % of gain and INL at tt, ss_cold, ff_hot, fs_cold and sf_hot, at about half of its CPU time. G4 is read from one MiM unit and one copy of R2 in an operating point of their own, with the corner's models.
 
 | Bench | Where | Pass condition |
 |---|---|---|
@@ -203,8 +203,8 @@ On the netlist before the supply detector, signoff gave these figures with 40 sa
 
 Two ramp runs stand in `cti check`, each 100 us long: Is,min with comparator 1 first and T1 set at power-up (review case Q3), and Is,max with comparator 2 first and RESET set with the timer idle (Q4). A third run opens IR for 1 us three times at Is,min: while PD is high (PD falls 3.5 us after IR returns), 20 ns after an OUT rise (between t1 and t2) and 20 ns after an EOC rise (during the reset); it prints dt conversion by conversion. The other power-up states, the other skews and the 1 ms ramps cost 130 s to 200 s of CPU for each 100 us run and about 1,240 s for each 1 ms run, so they ran once outside CI, on a copy of the release-study netlist with a supply detector of about the same size (PMOS diode 4/1, sense device 0.84/1 against 4.82/1 and 0.79/1 as sized now).
 
-Without the supply detector the block started converting at about VDD = 1.0 V, where comparator outputs at 0.42 V already read as armed. At Is,min the first pulses came at 1.05 V to 1.16 V and lasted 126 ns to 230 ns against about 84 ns, and with T1 set at power-up OUT was high for 13.5 us from about 0.5 V. At Is,max with RESET set and the timer idle EOC went high from about 0.63 V with no OUT pulse. The first conversion after VDD settled was right in every state. With the detector all twelve power-up states with comparator 1 first, three with comparator 2 first and the Is,max case passed on the 100 us ramp, and one state on the 1 ms ramp, with the first reading at 1.57 V and 1.54 V. Readings between the release of the detector and the final supply are short by up to 6 % on a 100 us ramp (review case Q2), so the first valid reading is the first conversion after VDD has settled.
+Without the supply detector the block started converting at about VDD = 1.0 V, where comparator outputs at 0.42 V already read as armed. At Is,min the first pulses came at 1.05 V to 1.16 V and lasted 126 ns to 230 ns against about 84 ns, and with T1 set at power-up OUT was high for 13.5 us from about 0.5 V. At Is,max with RESET set and the timer idle EOC went high from about 0.63 V with no OUT pulse. The first conversion after VDD settled was right in every state. With the detector all twelve power-up states with comparator 1 first, three with comparator 2 first and the Is,max case passed on the 100 us ramp, and one state on the 1 ms ramp, with the first reading at 1.57 V and 1.54 V. Readings between the release of the detector and the final supply are short by up to 6 % on a 100 us ramp (review case Q2) and long by up to 3.2 % on a low steady supply (1.40 V at ff_hot, review case D2), so the first valid reading is the first conversion after VDD has settled. The judge of the earlier conversions therefore requires one OUT pulse per EOC with a width between the settled width shortened by the slew, less the window, and 5 % above the settled width; a stale-latch pulse as in review cases P1 and Q3 is several times longer.
 
-The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt. An outage under PD gave no wrong reading. The block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls.
+The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt. An outage under PD gave no wrong reading. The block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls. The same holds at power-up, because the supply detector reads a copy of Ir and reports a good supply while Ir is missing: with IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns (review case D3). PD must therefore be held high at power-up until IR has been present for 3.5 us. The supply must also stay steady during a conversion: the thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2 at ss_cold at Is,max, and an 80 mV dip for 2 us read +309 ns (review case D4). An OUT pulse that PD or the detector cuts short comes without an EOC and is void.
 
 The one-pulse-per-EOC bench does not show the stale latch, because the false pulse is followed by exactly one EOC.
