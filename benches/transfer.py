@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from cti import bench, kit, transfer  # noqa: E402
 from cti.bench import BenchError  # noqa: E402
 
-TIMEOUT = 300
+TIMEOUT = 1800
 
 
 def main():
