@@ -8,12 +8,12 @@ from . import bench, transfer
 from .bench import BenchError
 
 QUARTERS = (0.25, 0.75)         # of the Is range, for dta and dtb
-# Gear as in every bench, with a truncation limit of 3 under the 4 ns step bound. At 7 the comparator trips
-# moved by up to 3.8 ns in two of three ff_hot samples (0.36 % FS), at 3 they stay within 0.01 ns of their
-# times at 1. A 6 ns or 10 ns step moved dt by 2 ns to 8 ns even at 7: the comparator nodes hold too little
-# charge for the truncation check to see them. The direct Newton attempt at the operating point failed at most
-# corners and cost 100 iterations before gmin stepping, so it is skipped.
-OPTIONS = "method=gear trtol=3 reltol=1e-4 gmin=1e-10 noopiter"
+# Gear with the tight truncation limit of every bench. At 3 the T2 latch flipped within one time step in one
+# of 360 signoff samples (fs_hot, seed 19), with no trip behind it, and at 7 the comparator trips moved by up
+# to 3.8 ns at ff_hot. A 6 ns or 10 ns step moved dt by 2 ns to 8 ns even at 7: the comparator nodes hold too
+# little charge for the truncation check to see them. The direct Newton attempt at the operating point failed
+# at most corners and cost 100 iterations before gmin stepping, so it is skipped.
+OPTIONS = "method=gear trtol=1 reltol=1e-4 gmin=1e-10 noopiter"
 MAX_STEP = 4e-9
 TIMER_OVERDRIVE = 0.05          # V above the switching level of the timer's inverter at which TM is held
 END_ALLOWANCE = 0.1e-6          # s from the start of a run to the end of its reset
