@@ -26,11 +26,8 @@ def main():
     parser.add_argument("--zero", action="store_true", help="add a conversion at Is = 0 (review case T3)")
     arguments = parser.parse_args()
     try:
-        header = bench.signoff_variable("SIGNOFF_HEADER")
-        netlist = Path(bench.signoff_variable("SIGNOFF_NETLIST"))
-        folder = Path(bench.signoff_variable("SIGNOFF_DIR"))
-        corner = bench.signoff_variable("SIGNOFF_CORNER")
-        vdd = float(bench.signoff_variable("SIGNOFF_VDD"))
+        run = bench.signoff_run()
+        header, netlist, folder, corner, vdd = run.header, run.netlist, run.folder, run.corner, run.vdd
         bench.signoff_variable("SIGNOFF_SEED")     # the mismatch seed reaches ngspice through the header
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         path = offset.deck(record, corner, vdd, header, netlist, folder, arguments.zero)

@@ -15,10 +15,8 @@ TIMEOUT = 600
 
 def main():
     try:
-        header = bench.signoff_variable("SIGNOFF_HEADER")
-        netlist = Path(bench.signoff_variable("SIGNOFF_NETLIST"))
-        folder = Path(bench.signoff_variable("SIGNOFF_DIR"))
-        vdd = float(bench.signoff_variable("SIGNOFF_VDD"))
+        run = bench.signoff_run()
+        header, netlist, folder, vdd = run.header, run.netlist, run.folder, run.vdd
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         path = powerdown.deck(record, vdd, header, netlist, folder)
         init = bench.spice_init(kit.load("sky130"))

@@ -15,11 +15,8 @@ TIMEOUT = 1800
 
 def main():
     try:
-        header = bench.signoff_variable("SIGNOFF_HEADER")
-        netlist = Path(bench.signoff_variable("SIGNOFF_NETLIST"))
-        folder = Path(bench.signoff_variable("SIGNOFF_DIR"))
-        corner = bench.signoff_variable("SIGNOFF_CORNER")
-        vdd = float(bench.signoff_variable("SIGNOFF_VDD"))
+        run = bench.signoff_run()
+        header, netlist, folder, corner, vdd = run.header, run.netlist, run.folder, run.corner, run.vdd
         chosen = kit.load("sky130")
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         wiring = bench.wiring_capacitance(netlist.read_text(), "cti_converter", "RAMP")

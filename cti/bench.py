@@ -237,6 +237,22 @@ def signoff_variable(name):
     return value
 
 
+@dataclass(frozen=True)
+class SignoffRun:
+    header: str
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+
+
+def signoff_run():
+    """The model header, netlist, run folder, corner and supply that signoff gives a command bench."""
+    return SignoffRun(signoff_variable("SIGNOFF_HEADER"), Path(signoff_variable("SIGNOFF_NETLIST")),
+                      Path(signoff_variable("SIGNOFF_DIR")), signoff_variable("SIGNOFF_CORNER"),
+                      float(signoff_variable("SIGNOFF_VDD")))
+
+
 def wiring_capacitance(netlist, cell, net):
     """Sum of the plain capacitors in cell with one end on net, in F: the extracted wiring, none on a schematic."""
     inside = found = False

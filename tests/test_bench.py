@@ -301,3 +301,33 @@ def test_within_rails_just_inside_and_past(peak, passes):
     else:
         with pytest.raises(BenchError, match="vt"):
             bench.within_rails(wave, 1.8)
+
+
+# SIGNOFF VARIABLES
+SIGNOFF = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": "run",
+           "SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "1.8"}
+
+
+def test_signoff_run_reads_every_variable(monkeypatch):
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+    run = bench.signoff_run()
+    assert (run.header, run.netlist.name, run.folder.name, run.corner, run.vdd) == \
+        ("header.spice", "cells.spice", "run", "ss_hot", 1.8)
+
+
+@pytest.mark.parametrize("missing", sorted(SIGNOFF))
+def test_signoff_run_refuses_a_missing_variable(monkeypatch, missing):
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv(missing)
+    with pytest.raises(BenchError, match=missing):
+        bench.signoff_run()
+
+
+def test_signoff_run_refuses_a_garbled_supply(monkeypatch):
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
+    with pytest.raises(ValueError):
+        bench.signoff_run()
