@@ -66,3 +66,18 @@ We tried `trtol=7` in place of `trtol=1` on the transfer bench at tt, ss_cold, f
 An offset sample is one ngspice process with two transients from operating points in the reset state: 4,600 to 6,500 Newton iterations and 1,000 to 1,500 time points, of which about 1 s is the loading of the netlist and the models. It took 6.3 s to 10.9 s of CPU while helpers loaded the machine (the same deck gave 6.4 s once and 10.9 s another time), and signoff's 360 samples took 2,846 core-seconds in a run pinned to two cores, about 7.9 s per sample, against the 1.5 s of the architecture (review case V4).
 
 In `cti check` the two 100 us VDD ramps take 128 s to 200 s of CPU each with the supply detector, with a 20 ns step bound that moved dt by 0.04 ns against 4 ns, and the outage run 120 s to 160 s. The whole `cti check` on commit 9ceb1c6 took 5 min 17 s of wall time and 588 core-seconds on two cores while helpers loaded the machine. The transfer runs now go first and alone, so `tests/test_check.py` stops after them on the halved-capacitor netlist. A 1 ms ramp costs about 1,240 s of CPU (188,000 time points, because the wake from 0.9 V runs at about 4 ns steps), so the 1 ms ramps and the other power-up states ran once outside CI.
+
+## Whole run at bbb2204
+
+The whole `.ci/run` on a clean clone of commit bbb2204 with an empty HOME, pinned to two cores with the rest of the machine idle, passed `make test` but took 69 min 35 s of wall time and 8,214 core-seconds, so it misses the 60-minute budget by about 10 minutes.
+
+| Stage | Wall s |
+|---|---|
+| Tables, SKY130 and SG13G2 | 76 and 26 |
+| Sizing, SKY130 and SG13G2 | 23 and 27 |
+| `cti check` at tt, with the two VDD ramps and the IR outage | 432 |
+| pytest (531 passed, 1 listed miss), beside the signoff runs | 593 |
+| signoff `cti_converter`: transfer, release and power-down benches, 360 offset samples and the ramp cell | 3,588 |
+
+Most of the signoff run is the offset row. Since the offset and transfer benches went back to `trtol=1` after the latch flip at `trtol=3` (commit ffde65a), one offset sample costs about 9 s instead of 7 s. The budget is not met; a cheaper offset sample is the first thing to find.
+

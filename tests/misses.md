@@ -41,3 +41,4 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt), which the datasheet rule of review case Q8 covers (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
 - `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
+- The whole `.ci/run` on commit bbb2204 took 69 min 35 s on two cores, over the 60-minute budget; the 360 offset samples at `trtol=1` take most of it (see the CI budget note).
