@@ -29,10 +29,14 @@ COMPARATOR_SHARES = {"input": 0.6, "load": 0.1, "second": 0.3}
 LOGIC_GATES = 40                # estimate for the leakage line until the netlist counts them
 MAX_SERIES = 16
 MAX_INPUT_AREA = 2000.0         # um2 per input device
-MAX_SEGMENT = 40.0              # um of resistor body per segment
+# Each res_xhigh_po segment is a behavioural body that ngspice evaluates at every iteration, and each stack
+# member and finger a model evaluation, so resistors are drawn in as few segments and stacks in as few devices
+# as the fitted lengths and the model bins allow.
+MAX_SEGMENT = 200.0             # um of resistor body per segment, the longest that the passive fit has seen
 MIN_SEGMENT = 10.0              # um, the shortest length that the passive fit has seen
+MATCHED_SEGMENTS = 2            # R1/R2 and each pair of loads in pairs of segments, drawn common-centroid
 MAX_MIM_SIDE = 30.0             # um
-MAX_FINGER = 8.0                # um
+MAX_FINGER = 20.0               # um
 
 # ROLE TARGETS
 MIRROR_GM_ID = 6.0
@@ -234,11 +238,20 @@ def gm_id_at(table, device, current, vds, vsb=0.0):
     return at_bias(table, "GM", device, current, vds, vsb) / at_bias(table, "ID", device, current, vds, vsb)
 
 
-def fingered(device, grid):
-    if device.width > MAX_FINGER:
-        fingers = math.ceil(device.width / MAX_FINGER - 1e-9)
+def fingered(device, grid, pairs=False):
+    """Fingers of at most MAX_FINGER; in pairs for a device that is drawn common-centroid with its twin."""
+    fingers = math.ceil(device.width / MAX_FINGER - 1e-9)
+    if pairs:
+        fingers += fingers % 2
+    if fingers > 1:
         device = replace(device, fingers=fingers, width=snap(device.width / fingers, grid))
     return device
+
+
+def drawn_stack(length, series, longest, grid):
+    """A series stack redrawn as the fewest devices of at most longest that give the same total length."""
+    count = max(1, math.ceil(length * series / longest - 1e-9))
+    return round(round(length * series / count / grid) * grid, 6), count
 
 
 def plain(name, kind, role, block, table, current, gm_id, length, grid, min_width, vds, vsb=0.0):
@@ -260,12 +273,13 @@ def stacked(name, kind, role, block, table, current, min_area, min_width, grid, 
     return fingered(device, grid)
 
 
-def resistor_for(tables, name, role, value, grid, width):
-    """Equal segments of the kit's resistor at width, giving value at tt."""
+def resistor_for(tables, name, role, value, grid, width, step=1):
+    """Equal segments of the kit's resistor at width, giving value at tt, in a multiple of step segments."""
     figures = tables.resistor_figures(NOMINAL, width)
     end = figures["end_ohm"]
     per_um = figures["per_um_ohm"]
     segments = max(1, math.ceil((value - end) / per_um / MAX_SEGMENT))
+    segments = step * math.ceil(segments / step)
     length = (value / segments - end) / per_um
     if length < MIN_SEGMENT:
         raise SizingError(f"{name}: {value:.0f} ohm needs a segment under {MIN_SEGMENT:g} um at width {width} um")
@@ -318,12 +332,12 @@ class Sizing:
             self.silicon[corner] = self.tables.resistor_factor(corner) * self.tables.coefficient_factor(corner)
         return self.silicon[corner]
 
-    def resistor(self, name, role, value, relative_sigma=None):
+    def resistor(self, name, role, value, relative_sigma=None, step=1):
         """The narrowest of the kit's widths that gives segments of a fitted length and meets relative_sigma."""
         chosen = None
         for width in self.tables.resistor_widths():
             try:
-                candidate = resistor_for(self.tables, name, role, value, self.grid, width)
+                candidate = resistor_for(self.tables, name, role, value, self.grid, width, step)
             except SizingError:
                 continue
             chosen = candidate
@@ -619,7 +633,7 @@ class Sizing:
         pair = chosen
         gm_id = gm_id_at(nmos, pair, pair.current, vds)
         load_sigma = math.sqrt(COMPARATOR_SHARES["load"]) * target * gm_id / math.sqrt(2.0)
-        self.load = self.resistor("RL", "comparator load", drop / pair.current, load_sigma)
+        self.load = self.resistor("RL", "comparator load", drop / pair.current, load_sigma, MATCHED_SEGMENTS)
         del self.resistors["RL"]
         gain = gm_id * pair.current * self.load.value
 
@@ -681,7 +695,7 @@ class Sizing:
         width = max(width, area / length)
         return fingered(Device("MCI", "nmos", "input pair", "comparator", snap(width, self.grid), length,
                                current=tail_current / 2.0, target_gm_id=gm_id,
-                               body="VSS" if self.body == "VSS" else "TAIL"), self.grid)
+                               body="VSS" if self.body == "VSS" else "TAIL"), self.grid, pairs=True)
 
     def instantiate_comparators(self):
         names = {"input": "I", "tail": "T", "switch": "S", "fold": "F", "fold_tail": "TF", "source": "P",
@@ -785,7 +799,7 @@ class Sizing:
         target = self.offset_targets(largest * lowest_factor)["resistor"]
         value = largest
         for _ in range(20):
-            resistor = self.resistor("R1", "threshold", value, target)
+            resistor = self.resistor("R1", "threshold", value, target, MATCHED_SEGMENTS)
             if resistor.value <= largest:
                 break
             value *= 1.0 - 1e-3
@@ -1414,10 +1428,10 @@ class Sizing:
         for line, names in GATE_LINES.items():
             copies = sum(self.devices[name].area for name in names)
             area = COMPENSATION[line] * copies
-            count = math.ceil(area / COMPENSATOR_LENGTH ** 2 - 1e-9)
-            width = snap(area / (count * COMPENSATOR_LENGTH), self.grid)
-            self.add(Device(f"MC{line}", "nmos", "compensator", "release", width, COMPENSATOR_LENGTH, fingers=count))
-            areas[line] = {"copies_um2": copies, "compensator_um2": width * count * COMPENSATOR_LENGTH}
+            device = fingered(Device(f"MC{line}", "nmos", "compensator", "release",
+                                     snap(area / COMPENSATOR_LENGTH, self.grid), COMPENSATOR_LENGTH), self.grid)
+            self.add(device)
+            areas[line] = {"copies_um2": copies, "compensator_um2": device.area}
 
         side = self.timer["unit_side_um"]
         extra = unit_side(self.tables, (FIRST_HOLD - 1.0) * self.tables.unit_capacitance(side, NOMINAL))
@@ -1532,11 +1546,16 @@ class Sizing:
         spec = self.spec
         gain = budgets.equation4_gain(self.capacitance, self.threshold_resistance, spec.reference_current)
         devices = {}
+        longest = float(self.kit.tables["max_length"])
         for device in sorted(self.devices.values(), key=lambda item: (item.block, item.name)):
             entry = asdict(device)
             entry.pop("name")
             entry["w_um"] = entry.pop("width")
             entry["l_um"] = entry.pop("length")
+            # a stack is sized as members of a table length and drawn as fewer, longer devices
+            if device.series > 1:
+                entry["l_um"], entry["series"] = drawn_stack(device.length, device.series, longest, self.grid)
+                entry["sized_l_um"], entry["sized_series"] = device.length, device.series
             entry["current_a"] = entry.pop("current")
             if device.current > 0 and device.role not in ("switch", "logic", "pull-down"):
                 entry["gm_id_tt"] = gm_id_at(self.table(device.kind), device, device.current, self.vdd / 3.0)

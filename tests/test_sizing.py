@@ -83,6 +83,52 @@ def test_resistors_give_the_recorded_values(sky130_record, sky130_tables):
     assert sky130_record["resistors"]["R1"] == sky130_record["resistors"]["R2"]
 
 
+# DRAWN FORM
+@pytest.mark.parametrize("length, series, drawn", [
+    (8.0, 5, (20.0, 2)),
+    (8.0, 2, (16.0, 1)),
+    (4.0, 5, (20.0, 1)),
+    (4.0, 6, (12.0, 2)),                # 24 um, just past the longest device
+    (8.0, 7, (18.665, 3)),              # 56 um in three, rounded to the grid
+])
+def test_stack_drawn_as_fewer_longer_devices(length, series, drawn):
+    assert sizing.drawn_stack(length, series, 20.0, 0.005) == drawn
+
+
+@pytest.mark.parametrize("width, pairs, fingers", [
+    (20.0, False, 1), (20.005, False, 2), (40.44, False, 3), (40.44, True, 4), (12.0, True, 2)])
+def test_fingers_at_most_the_widest_finger(width, pairs, fingers):
+    device = sizing.fingered(sizing.Device("M", "nmos", "input pair", "comparator", width, 2.0), 0.005, pairs)
+    assert device.fingers == fingers
+    assert device.width * device.fingers == pytest.approx(width, abs=0.005 * fingers)
+
+
+@pytest.mark.parametrize("name, kit", [("sky130_record", "sky130"), ("sg13g2_record", "sg13g2")])
+def test_drawn_devices_keep_their_sized_length_inside_the_bins(request, name, kit):
+    record = request.getfixturevalue(name)
+    longest = kits.load(kit).tables["max_length"]
+    stacks = 0
+    for device in record["devices"].values():
+        assert device["l_um"] <= longest + 1e-9
+        if "sized_series" in device:
+            stacks += 1
+            total = device["sized_l_um"] * device["sized_series"]
+            assert device["l_um"] * device["series"] == pytest.approx(total, abs=0.005 * device["series"])
+            assert device["series"] == math.ceil(total / longest - 1e-9)
+    assert stacks > 0
+    for part in ("MC1IA", "MC1IB", "MC2IA", "MC2IB"):
+        assert record["devices"][part]["fingers"] % 2 == 0
+
+
+@pytest.mark.parametrize("name", ["sky130_record", "sg13g2_record"])
+def test_resistor_segments_inside_the_fit_and_matched_in_pairs(request, name):
+    record = request.getfixturevalue(name)
+    for entry in record["resistors"].values():
+        assert sizing.MIN_SEGMENT <= entry["segment_length"] <= sizing.MAX_SEGMENT
+    for part in ("R1", "R2", "RL1A", "RL1B", "RL2A", "RL2B"):
+        assert record["resistors"][part]["segments"] % sizing.MATCHED_SEGMENTS == 0
+
+
 # HEADROOM (review finding R3)
 def test_card_coefficient_at_ss_cold_against_hand_calculation(sky130_tables):
     # high sheet value 2300 ohm/sq: tc1 = -1.47e-3 - 5e-7 x 2300 = -2.62e-3, tc2 = 2.7e-6, tnom = 25 C

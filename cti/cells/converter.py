@@ -8,8 +8,8 @@ from ..devices import DeviceList, MimArray, Mos, ResistorChain
 CELL = "cti_converter"
 PORTS = ["IS", "IR", "PD", "OUT", "EOC", "VDD", "VSS"]
 PROBES = ["RAMP", "RAMPR", "VT", "TH1", "TH2", "T1", "T2", "RESET"]
-OUTPUT_FINGERS = 2              # the OUT and EOC inverters drive the pins
-PDC_FINGERS = 4                 # the buffered PD drives the compensators, about 2 pF
+OUTPUT_SCALE = 2                # of the unit width, for the OUT and EOC inverters that drive the pins
+PDC_SCALE = 4                   # the buffered PD drives the compensators, about 2 pF
 
 
 class RecordError(ValueError):
@@ -34,15 +34,15 @@ class Builder:
         self.sized = record["devices"]
         self.list = DeviceList(CELL, list(PORTS))
 
-    def mos(self, name, drain, gate, source, body=None, size=None, fingers=None):
-        """One device at the size of its record entry (or of the entry named by size)."""
+    def mos(self, name, drain, gate, source, body=None, size=None, scale=1):
+        """One device at the size of its record entry (or of the entry named by size), scale times as wide."""
         try:
             entry = self.sized[size or name]
         except KeyError:
             raise RecordError(f"the design record has no device {size or name}") from None
         device = Mos(name, entry["kind"], drain=drain, gate=gate, source=source,
-                     body=body or entry["body"], width=entry["w_um"], length=entry["l_um"],
-                     fingers=fingers or entry["fingers"], series=entry["series"], role=entry["role"])
+                     body=body or entry["body"], width=round(scale * entry["w_um"], 6), length=entry["l_um"],
+                     fingers=entry["fingers"], series=entry["series"], role=entry["role"])
         self.list.devices.append(device)
         return device
 
@@ -61,9 +61,9 @@ class Builder:
         self.list.devices.append(MimArray(name, top, "VSS", side, side, rows, columns, role=role))
 
     # LOGIC GATES FROM THE UNIT SIZES
-    def inverter(self, name, a, y, high="VDD", fingers=None):
-        self.mos(f"{name}N", y, a, "VSS", size="LOGIC_NMOS", fingers=fingers)
-        self.mos(f"{name}P", y, a, high, body="VDD", size="LOGIC_PMOS", fingers=fingers)
+    def inverter(self, name, a, y, high="VDD", scale=1):
+        self.mos(f"{name}N", y, a, "VSS", size="LOGIC_NMOS", scale=scale)
+        self.mos(f"{name}P", y, a, high, body="VDD", size="LOGIC_PMOS", scale=scale)
 
     def nor(self, name, inputs, y, high="VDD"):
         """Parallel NMOS, series PMOS from high down to y."""
@@ -191,7 +191,7 @@ def devices(record):
     b.inverter("XPDL", "PDLB", "PDL")
     # the supply switches and the compensators see PD only through this buffer, so that the edge, level and
     # noise of the pin's driver do not reach the gate lines
-    b.inverter("XPDC", "PDB", "PDC", fingers=PDC_FINGERS)
+    b.inverter("XPDC", "PDB", "PDC", scale=PDC_SCALE)
     b.inverter("XK1A", "C1O", "A1")
     b.inverter("XK1", "A1", "K1")
     b.nor("XK2A", ["C2O", "FLB"], "A2")
@@ -235,7 +235,7 @@ def devices(record):
     b.inverter("XRD4", "RD3", "RD4")
     b.nor("XRDB", ["RESET", "RD4"], "RESDB")
     b.nand("XOUTB", ["T1", "T2B", "RESDB"], "OUTB")
-    b.inverter("XOUT", "OUTB", "OUT", fingers=OUTPUT_FINGERS)
+    b.inverter("XOUT", "OUTB", "OUT", scale=OUTPUT_SCALE)
     b.nand("XEOCB", ["T1", "T2", "PDLB"], "EOCB")
-    b.inverter("XEOC", "EOCB", "EOC", fingers=OUTPUT_FINGERS)
+    b.inverter("XEOC", "EOCB", "EOC", scale=OUTPUT_SCALE)
     return b.list
