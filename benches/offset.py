@@ -9,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cti import bench, kit, offset, transfer  # noqa: E402
-from cti.bench import BenchError  # noqa: E402
+from cti import kit  # noqa: E402
+from cti.benches import common, offset, transfer  # noqa: E402
+from cti.benches.common import BenchError  # noqa: E402
 
 TIMEOUT = 1800
 
@@ -26,12 +27,12 @@ def main():
     parser.add_argument("--zero", action="store_true", help="add a conversion at Is = 0 (review case T3)")
     arguments = parser.parse_args()
     try:
-        run = bench.signoff_run()
+        run = common.signoff_run()
         header, netlist, folder, corner, vdd = run.header, run.netlist, run.folder, run.corner, run.vdd
-        bench.signoff_variable("SIGNOFF_SEED")     # the mismatch seed reaches ngspice through the header
+        common.signoff_variable("SIGNOFF_SEED")     # the mismatch seed reaches ngspice through the header
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         path = offset.deck(record, corner, vdd, header, netlist, folder, arguments.zero)
-        output = bench.run(path, TIMEOUT, bench.spice_init(kit.load("sky130")))
+        output = common.run(path, TIMEOUT, common.spice_init(kit.load("sky130")))
         figures = offset.analyse(record, vdd, folder, netlist, output, arguments.zero)
     except (BenchError, kit.KitError, OSError, ValueError) as problem:
         print(f"offset: {problem}", file=sys.stderr)

@@ -7,20 +7,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cti import bench, kit, powerdown, transfer  # noqa: E402
-from cti.bench import BenchError  # noqa: E402
+from cti import kit  # noqa: E402
+from cti.benches import common, powerdown, transfer  # noqa: E402
+from cti.benches.common import BenchError  # noqa: E402
 
 TIMEOUT = 600
 
 
 def main():
     try:
-        run = bench.signoff_run()
+        run = common.signoff_run()
         header, netlist, folder, vdd = run.header, run.netlist, run.folder, run.vdd
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         path = powerdown.deck(record, vdd, header, netlist, folder)
-        init = bench.spice_init(kit.load("sky130"))
-        figures = powerdown.analyse(record, vdd, bench.run(path, TIMEOUT, init))
+        init = common.spice_init(kit.load("sky130"))
+        figures = powerdown.analyse(record, vdd, common.run(path, TIMEOUT, init))
     except (BenchError, kit.KitError, OSError, ValueError) as problem:
         print(f"powerdown: {problem}", file=sys.stderr)
         return 1

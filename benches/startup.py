@@ -7,25 +7,26 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cti import bench, kit, startup, transfer  # noqa: E402
-from cti.bench import BenchError  # noqa: E402
+from cti import kit  # noqa: E402
+from cti.benches import common, release, transfer  # noqa: E402
+from cti.benches.common import BenchError  # noqa: E402
 
 TIMEOUT = 1800
 
 
 def main():
     try:
-        run = bench.signoff_run()
+        run = common.signoff_run()
         header, netlist, folder, corner, vdd = run.header, run.netlist, run.folder, run.corner, run.vdd
         chosen = kit.load("sky130")
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
-        paths = startup.decks(record, corner, vdd, header, netlist, folder)
-        init = bench.spice_init(chosen)
+        paths = release.decks(record, corner, vdd, header, netlist, folder)
+        init = common.spice_init(chosen)
         waves = {}
         for name, path in paths.items():
-            bench.run(path, TIMEOUT, init)
-            waves[name] = bench.within_rails(bench.read_wave(folder / f"{name}.dat"), vdd)
-        result = startup.figures(waves, vdd)
+            common.run(path, TIMEOUT, init)
+            waves[name] = common.within_rails(common.read_wave(folder / f"{name}.dat"), vdd)
+        result = release.figures(waves, vdd)
     except (BenchError, kit.KitError, OSError, ValueError) as problem:
         print(f"startup: {problem}", file=sys.stderr)
         return 1

@@ -7,21 +7,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cti import bench, kit, transfer  # noqa: E402
-from cti.bench import BenchError  # noqa: E402
+from cti import kit  # noqa: E402
+from cti.benches import common, transfer  # noqa: E402
+from cti.benches.common import BenchError  # noqa: E402
 
 TIMEOUT = 1800
 
 
 def main():
     try:
-        run = bench.signoff_run()
+        run = common.signoff_run()
         header, netlist, folder, corner, vdd = run.header, run.netlist, run.folder, run.corner, run.vdd
         chosen = kit.load("sky130")
         record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
-        wiring = bench.wiring_capacitance(netlist.read_text(), "cti_converter", "RAMP")
+        wiring = common.wiring_capacitance(netlist.read_text(), "cti_converter", "RAMP")
         paths = transfer.decks(chosen, record, corner, vdd, header, netlist, folder)
-        output = transfer.run(paths, TIMEOUT, bench.spice_init(chosen))
+        output = transfer.run(paths, TIMEOUT, common.spice_init(chosen))
         figures = transfer.analyse(record, corner, vdd, folder, output, wiring)
     except (BenchError, kit.KitError, OSError, ValueError) as problem:
         print(f"transfer: {problem}", file=sys.stderr)

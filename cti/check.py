@@ -5,8 +5,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, powerup, transfer
-from .bench import BenchError
+from .benches import common, powerup, transfer
+from .benches.common import BenchError
 
 CORNER = "tt"
 CONVERSIONS = 5                 # at Is,min and at Is,max, one OUT pulse for each EOC
@@ -52,9 +52,9 @@ def conversion_deck(record, vdd, head, netlist, folder, name, current, count):
     ir = record["spec"]["reference_current_a"]
     stop = transfer.HOLD_ALLOWANCE + count * period(record, current)
     lines = [f"* cti_converter {name}", f".include {head}", f".include {netlist}"]
-    lines += bench.source_lines(vdd, ir, current, bench.release_pulse(vdd))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {bench.OPTIONS}"]
-    lines += bench.point_lines(name, current, stop, f"{name}.dat")
+    lines += common.source_lines(vdd, ir, current, common.release_pulse(vdd))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {common.OPTIONS}"]
+    lines += common.point_lines(name, current, stop, f"{name}.dat")
     lines += ["quit", ".endc", ".end", ""]
     path = Path(folder) / name / f"{name}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -150,11 +150,11 @@ def check(kit, record, netlist, folder, jobs=None, log=print):
     for name, (current, count) in cases.items():
         runs[name] = conversion_deck(record, vdd, head.resolve(), netlist, folder, name, current, count)
     workers = jobs or len(os.sched_getaffinity(0))
-    init = bench.spice_init(kit)
+    init = common.spice_init(kit)
 
     def simulate(batch):
         with ThreadPoolExecutor(max_workers=max(1, min(workers, len(batch)))) as pool:
-            return dict(zip(batch, pool.map(lambda path: bench.run(path, TIMEOUT, init), batch.values())))
+            return dict(zip(batch, pool.map(lambda path: common.run(path, TIMEOUT, init), batch.values())))
 
     # the transfer runs go first and alone, so that a failing gain or INL row ends the check early
     outputs = simulate(transfer_runs)
@@ -163,8 +163,10 @@ def check(kit, record, netlist, folder, jobs=None, log=print):
     log(report[0])
     outputs.update(simulate(runs))
 
-    found = {name: bench.conversions(bench.within_rails(bench.read_wave(runs[name].parent / f"{name}.dat"), vdd), vdd,
-                                     after=bench.PD_FALL) for name in cases}
+    found = {}
+    for name in cases:
+        wave = common.within_rails(common.read_wave(runs[name].parent / f"{name}.dat"), vdd)
+        found[name] = common.conversions(wave, vdd, after=common.PD_FALL)
     report.append(judge_open(found["open"], record))
     report.append(judge_range(found["low"], spec["sense_current_min_a"], record))
     report.append(judge_range(found["high"], spec["sense_current_max_a"], record))

@@ -3,17 +3,17 @@ import math
 import numpy
 import pytest
 
-from cti import bench
-from cti.bench import BenchError
+from cti.benches import common
+from cti.benches.common import BenchError
 
 VDD = 1.8
 EDGE = 0.1e-9                   # s, logic edges centred on the given times
-HEADER = "time " + " ".join(bench.WAVES)
+HEADER = "time " + " ".join(common.WAVES)
 EXTRACTED_WIRING = 1.5e-15 + 2e-15 + 0.3e-15
 
 
 def row(time, out=0.0):
-    return " ".join(f"{value:.9e}" for value in [time, out] + [0.1 * k for k in range(1, len(bench.COLUMNS))])
+    return " ".join(f"{value:.9e}" for value in [time, out] + [0.1 * k for k in range(1, len(common.COLUMNS))])
 
 
 def wave_file(tmp_path, lines):
@@ -32,25 +32,25 @@ def logic_wave(stop, **signals):
         shapes[name] = points + [(stop, 0.0)]
     time = sorted({t for points in shapes.values() for t, _ in points})
     columns = {name: numpy.interp(time, *zip(*points)).tolist() for name, points in shapes.items()}
-    return bench.Wave(time, columns)
+    return common.Wave(time, columns)
 
 
 # READING WRDATA FILES
 def test_read_wave_maps_every_column(tmp_path):
-    wave = bench.read_wave(wave_file(tmp_path, [HEADER, row(0.0), row(1e-9, 0.5), row(2e-9, 1.8)]))
+    wave = common.read_wave(wave_file(tmp_path, [HEADER, row(0.0), row(1e-9, 0.5), row(2e-9, 1.8)]))
     assert wave.time == [0.0, 1e-9, 2e-9]
     assert wave["out"] == [0.0, 0.5, 1.8]
     assert wave["pd"] == [pytest.approx(0.8)] * 3
-    assert list(wave.columns) == bench.COLUMNS
+    assert list(wave.columns) == common.COLUMNS
 
 
 def test_read_wave_takes_two_points(tmp_path):
-    assert len(bench.read_wave(wave_file(tmp_path, [HEADER, row(0.0), row(1e-9)])).time) == 2
+    assert len(common.read_wave(wave_file(tmp_path, [HEADER, row(0.0), row(1e-9)])).time) == 2
 
 
 def test_read_wave_missing_file(tmp_path):
     with pytest.raises(BenchError):
-        bench.read_wave(tmp_path / "point0.dat")
+        common.read_wave(tmp_path / "point0.dat")
 
 
 @pytest.mark.parametrize("lines", [
@@ -66,12 +66,12 @@ def test_read_wave_missing_file(tmp_path):
 ], ids=["empty", "vectors", "field", "numeric", "nan", "inf", "backwards", "single", "blank"])
 def test_read_wave_refuses_bad_file(tmp_path, lines):
     with pytest.raises(BenchError):
-        bench.read_wave(wave_file(tmp_path, lines))
+        common.read_wave(wave_file(tmp_path, lines))
 
 
 def test_read_wave_refuses_file_without_header(tmp_path):
     with pytest.raises(BenchError):
-        bench.read_wave(wave_file(tmp_path, [row(0.0), row(1e-9), row(2e-9)]))
+        common.read_wave(wave_file(tmp_path, [row(0.0), row(1e-9), row(2e-9)]))
 
 
 # EDGES AND PULSES
@@ -79,20 +79,20 @@ def test_crossings_interpolate_both_edges():
     time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
     values = [0.0, 0.4, 1.6, 1.8, 0.2]
     # 1 ns + 0.5/1.2 ns rising, 3 ns + 0.9/1.6 ns falling
-    assert bench.crossings(time, values, 0.9, True) == [pytest.approx(1.416667e-9, rel=1e-6)]
-    assert bench.crossings(time, values, 0.9, False) == [pytest.approx(3.5625e-9, rel=1e-9)]
+    assert common.crossings(time, values, 0.9, True) == [pytest.approx(1.416667e-9, rel=1e-6)]
+    assert common.crossings(time, values, 0.9, False) == [pytest.approx(3.5625e-9, rel=1e-9)]
 
 
 def test_pulse_high_at_the_end_is_left_out():
     wave = logic_wave(10e-9, out=[(2e-9, 4e-9)])
     time, values = wave.time + [11e-9], wave["out"] + [VDD]
-    found = bench.pulses(time, values, VDD / 2)
+    found = common.pulses(time, values, VDD / 2)
     assert [(pulse.start, pulse.end) for pulse in found] == [pytest.approx((2e-9, 4e-9))]
 
 
 def test_runt_is_a_pulse_of_its_own():
     wave = logic_wave(30e-9, out=[(10e-9, 10.3e-9), (12e-9, 20e-9)])
-    found = bench.pulses(wave.time, wave["out"], VDD / 2)
+    found = common.pulses(wave.time, wave["out"], VDD / 2)
     assert [pulse.width for pulse in found] == [pytest.approx(0.3e-9), pytest.approx(8e-9)]
 
 
@@ -109,19 +109,19 @@ def spans(conversion):
 
 
 def test_conversions_ignore_everything_before_after(three_conversions):
-    found = bench.conversions(three_conversions, VDD, after=0.5e-6)
+    found = common.conversions(three_conversions, VDD, after=0.5e-6)
     assert [(item["start"], item["eoc"]) for item in found] == pytest.approx(
         [(0.5e-6, 2.0e-6), (2.0e-6, 4.0e-6), (4.0e-6, 6.0e-6)])
-    assert len(bench.conversions(three_conversions, VDD)) == 4
+    assert len(common.conversions(three_conversions, VDD)) == 4
 
 
 def test_conversion_holds_both_pulses(three_conversions):
-    first = bench.conversions(three_conversions, VDD, after=0.5e-6)[0]
+    first = common.conversions(three_conversions, VDD, after=0.5e-6)[0]
     assert spans(first) == [pytest.approx((1.0e-6, 1.2e-6)), pytest.approx((1.5e-6, 1.7e-6))]
 
 
 def test_conversion_with_eoc_only(three_conversions):
-    found = bench.conversions(three_conversions, VDD, after=0.5e-6)
+    found = common.conversions(three_conversions, VDD, after=0.5e-6)
     assert spans(found[1]) == []
     assert spans(found[2]) == [pytest.approx((5.0e-6, 5.5e-6))]
 
@@ -130,16 +130,16 @@ def test_conversion_with_eoc_only(three_conversions):
 def test_mean_current_by_hand():
     time, current = [0.0, 1e-6, 3e-6], [0.0, 2e-6, 2e-6]
     # 1 + 4 uA us over 3 us
-    assert bench.mean_current(time, current, 0.0, 3e-6) == pytest.approx(5e-6 / 3, rel=1e-12)
+    assert common.mean_current(time, current, 0.0, 3e-6) == pytest.approx(5e-6 / 3, rel=1e-12)
     # 0.75 + 2 uA us over 1.5 us, both edges between points
-    assert bench.mean_current(time, current, 0.5e-6, 2e-6) == pytest.approx(2.75e-6 / 1.5, rel=1e-12)
-    assert bench.mean_current(time, current, 0.25e-6, 0.75e-6) == pytest.approx(1e-6, rel=1e-12)
+    assert common.mean_current(time, current, 0.5e-6, 2e-6) == pytest.approx(2.75e-6 / 1.5, rel=1e-12)
+    assert common.mean_current(time, current, 0.25e-6, 0.75e-6) == pytest.approx(1e-6, rel=1e-12)
 
 
 @pytest.mark.parametrize("start, end", [(1e-6, 1e-6), (2e-6, 1e-6)])
 def test_mean_current_refuses_empty_window(start, end):
     with pytest.raises(BenchError):
-        bench.mean_current([0.0, 1e-6, 3e-6], [0.0, 2e-6, 2e-6], start, end)
+        common.mean_current([0.0, 1e-6, 3e-6], [0.0, 2e-6, 2e-6], start, end)
 
 
 # LEAST SQUARES AND TRANSFER FIGURES
@@ -152,23 +152,23 @@ def widths(second=0.0, third=0.0):
 
 def test_figures_by_hand():
     # a 0.3 us bend at 2 uA: slope 1 - 0.1 x 0.3, intercept 0.5 x 0.3 us, worst residual 0.7 x 0.3 us
-    figures = bench.transfer_figures(CURRENTS, widths(second=0.3), 1.0)
+    figures = common.transfer_figures(CURRENTS, widths(second=0.3), 1.0)
     assert figures["gain_s_per_a"] == pytest.approx(0.97, rel=1e-9)
     assert figures["gain_error_pct"] == pytest.approx(-3.0, rel=1e-9)
     assert figures["inl_pct_fs"] == pytest.approx(7.0, rel=1e-9)
     assert figures["zero_a"] == pytest.approx(-0.15e-6 / 0.97, rel=1e-9)
-    assert bench.least_squares(CURRENTS, widths(second=0.3)) == pytest.approx((0.97, 0.15e-6))
+    assert common.least_squares(CURRENTS, widths(second=0.3)) == pytest.approx((0.97, 0.15e-6))
 
 
 @pytest.mark.parametrize("second, third", [(-0.3, 0.1), (0.1, -0.3)])
 def test_inl_takes_the_larger_deviation_in_either_order(second, third):
     # residuals 0.11, -0.23, 0.13, -0.01 us and the same mirrored, over a 3 us span
-    figures = bench.transfer_figures(CURRENTS, widths(second, third), 1.0)
+    figures = common.transfer_figures(CURRENTS, widths(second, third), 1.0)
     assert figures["inl_pct_fs"] == pytest.approx(100 * 0.23 / 3, rel=1e-9)
 
 
 def test_figures_take_a_tiny_positive_dt():
-    assert bench.transfer_figures(CURRENTS, [1e-15, 2e-6, 3e-6, 4e-6], 1.0)["inl_pct_fs"] > 0
+    assert common.transfer_figures(CURRENTS, [1e-15, 2e-6, 3e-6, 4e-6], 1.0)["inl_pct_fs"] > 0
 
 
 @pytest.mark.parametrize("currents, values, reference", [
@@ -187,30 +187,30 @@ def test_figures_take_a_tiny_positive_dt():
         "one_input_11", "one_point"])
 def test_figures_refuse_bad_values(currents, values, reference):
     with pytest.raises(BenchError):
-        bench.transfer_figures(currents, values, reference)
+        common.transfer_figures(currents, values, reference)
 
 
 @pytest.mark.parametrize("currents, values", [([2e-6] * 4, widths()), ([1e-6], [1e-6]), (CURRENTS[:3], widths())],
                          ids=["one_input", "one_point", "lengths"])
 def test_least_squares_refuses_bad_points(currents, values):
     with pytest.raises(BenchError):
-        bench.least_squares(currents, values)
+        common.least_squares(currents, values)
 
 
 def test_least_squares_refuses_equal_inputs_at_mid_range():
     with pytest.raises(BenchError):
-        bench.least_squares([3.125e-6] * 11, [k * 1e-7 for k in range(11)])
+        common.least_squares([3.125e-6] * 11, [k * 1e-7 for k in range(11)])
 
 
 def test_figures_refuse_a_flat_line_with_growing_ends():
     with pytest.raises(BenchError):
-        bench.transfer_figures([1.0, 2.0, 3.0, 4.0], [1.0, 4.0, 1.0, 2.0], 1.0)
+        common.transfer_figures([1.0, 2.0, 3.0, 4.0], [1.0, 4.0, 1.0, 2.0], 1.0)
 
 
 # EQUATION (4)
 def test_equation4_by_hand():
     # 3.2676 pF x 122.31 kOhm / 1 uA = 0.39966 us/uA
-    assert bench.equation4(3.2676e-12, 122.31e3, 1e-6) == pytest.approx(0.39966, rel=1e-5)
+    assert common.equation4(3.2676e-12, 122.31e3, 1e-6) == pytest.approx(0.39966, rel=1e-5)
 
 
 @pytest.mark.parametrize("arguments", [(0.0, 122.31e3, 1e-6), (-3.2676e-12, 122.31e3, 1e-6),
@@ -219,7 +219,7 @@ def test_equation4_by_hand():
                                        (3.2676e-12, 122.31e3, math.nan), (math.inf, 122.31e3, 1e-6)])
 def test_equation4_refuses_bad_values(arguments):
     with pytest.raises(BenchError):
-        bench.equation4(*arguments)
+        common.equation4(*arguments)
 
 
 # EXTRACTED WIRING
@@ -232,29 +232,29 @@ def extracted(cases):
                                          ("4.7p", 4.7e-12), ("2u", 2e-6), ("10k", 1e4), ("1meg", 1e6),
                                          ("-2.5e3", -2500.0), ("12", 12.0)])
 def test_spice_number(text, value):
-    assert bench.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
+    assert common.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "f", "abc", "1.5 f", "3.0x5e-17", "-"])
 def test_spice_number_refuses_garbled(text):
     with pytest.raises(BenchError):
-        bench.spice_number(text)
+        common.spice_number(text)
 
 
 def test_spice_number_refuses_two_points():
     with pytest.raises(BenchError):
-        bench.spice_number("1.2.3f")
+        common.spice_number("1.2.3f")
 
 
 def test_wiring_capacitance_hand_sum(extracted):
     # abs=0 because the default absolute tolerance of 1e-12 F would swallow the whole sum
-    total = bench.wiring_capacitance(extracted, "cti_converter", "RAMP")
+    total = common.wiring_capacitance(extracted, "cti_converter", "RAMP")
     assert total == pytest.approx(EXTRACTED_WIRING, rel=1e-12, abs=0)
 
 
 def test_wiring_capacitance_of_a_schematic_is_zero(extracted):
     schematic = "\n".join(line for line in extracted.splitlines() if not line.startswith("C"))
-    assert bench.wiring_capacitance(schematic, "cti_converter", "RAMP") == 0.0
+    assert common.wiring_capacitance(schematic, "cti_converter", "RAMP") == 0.0
 
 
 @pytest.mark.parametrize("old, new", [
@@ -266,7 +266,7 @@ def test_wiring_capacitance_of_a_schematic_is_zero(extracted):
 def test_wiring_capacitance_refuses_garbled_netlist(extracted, old, new):
     assert old in extracted
     with pytest.raises(BenchError):
-        bench.wiring_capacitance(extracted.replace(old, new), "cti_converter", "RAMP")
+        common.wiring_capacitance(extracted.replace(old, new), "cti_converter", "RAMP")
 
 
 # NGSPICE MESSAGES
@@ -276,7 +276,7 @@ RECOVERED = ["vdd#branch -2.0e-09", "", "Error: -6.83297e+154, 2 out of range fo
 
 
 def test_range_error_solved_by_gmin_stepping_is_tolerated():
-    assert bench.recovered(RECOVERED, 2)
+    assert common.recovered(RECOVERED, 2)
 
 
 @pytest.mark.parametrize("lines", [
@@ -284,10 +284,10 @@ def test_range_error_solved_by_gmin_stepping_is_tolerated():
     RECOVERED[:4] + ["Error: singular matrix"] + RECOVERED[5:],             # a second error first
     RECOVERED[:3] + RECOVERED[4:],                                         # no behavioural source named
     [RECOVERED[0], "", "Error: unknown parameter foo"] + RECOVERED[3:],    # another error
-    RECOVERED[:4] + [""] * bench.RECOVERY_LINES + RECOVERED[5:],           # completion too late
+    RECOVERED[:4] + [""] * common.RECOVERY_LINES + RECOVERED[5:],           # completion too late
 ])
 def test_other_errors_are_not_tolerated(lines):
-    assert not bench.recovered(lines, 2)
+    assert not common.recovered(lines, 2)
 
 
 # PROBED NODES WITHIN THE SUPPLY
@@ -295,12 +295,12 @@ def test_other_errors_are_not_tolerated(lines):
 def test_within_rails_just_inside_and_past(peak, passes):
     columns = {name: [0.0, 1.0] for name in ("ramp", "rampr", "th1", "th2", "vt", "out", "eoc")}
     columns["vt"] = [1.7, peak]
-    wave = bench.Wave([0.0, 1e-9], columns)
+    wave = common.Wave([0.0, 1e-9], columns)
     if passes:
-        assert bench.within_rails(wave, 1.8) is wave
+        assert common.within_rails(wave, 1.8) is wave
     else:
         with pytest.raises(BenchError, match="vt"):
-            bench.within_rails(wave, 1.8)
+            common.within_rails(wave, 1.8)
 
 
 # SIGNOFF VARIABLES
@@ -311,7 +311,7 @@ SIGNOFF = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "
 def test_signoff_run_reads_every_variable(monkeypatch):
     for name, value in SIGNOFF.items():
         monkeypatch.setenv(name, value)
-    run = bench.signoff_run()
+    run = common.signoff_run()
     assert (run.header, run.netlist.name, run.folder.name, run.corner, run.vdd) == \
         ("header.spice", "cells.spice", "run", "ss_hot", 1.8)
 
@@ -322,7 +322,7 @@ def test_signoff_run_refuses_a_missing_variable(monkeypatch, missing):
         monkeypatch.setenv(name, value)
     monkeypatch.delenv(missing)
     with pytest.raises(BenchError, match=missing):
-        bench.signoff_run()
+        common.signoff_run()
 
 
 def test_signoff_run_refuses_a_garbled_supply(monkeypatch):
@@ -330,4 +330,4 @@ def test_signoff_run_refuses_a_garbled_supply(monkeypatch):
         monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
     with pytest.raises(ValueError):
-        bench.signoff_run()
+        common.signoff_run()

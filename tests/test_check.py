@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from cti import check
-from cti.bench import Pulse
+from cti.benches.common import Pulse
 
 RECORD = {"spec": {"reference_current_a": 1e-6, "supply_v": 1.8},
           "capacitor": {"corners_f": {"tt": 3e-12}}, "ramp_capacitance_f": 3e-12,

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from cti import bench, transfer
+from cti.benches import common, transfer
 
 CORNERS = ("ss_cold", "ff_hot")
 SLOPE_LIMIT = 1.0               # % change of the dt slope 50 mV below the lowest threshold
@@ -20,9 +20,9 @@ def test_points_reach_past_the_lowest_threshold():
 def test_slope_change_by_hand():
     assert transfer.slope_change_pct([1.0, 2.0, 3.0], [1.0, 3.0, 5.2]) == pytest.approx(10.0)
     assert transfer.slope_change_pct([1.0, 2.0, 3.0], [1.0, 3.0, 4.8]) == pytest.approx(-10.0)
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(common.BenchError):
         transfer.slope_change_pct([1.0, 2.0, 3.0], [3.0, 1.0, 0.5])
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(common.BenchError):
         transfer.slope_change_pct([1.0, 2.0], [1.0, 3.0])
 
 
@@ -32,7 +32,7 @@ def run_corner(kit, record, netlist, folder, corner):
     header.write_text("\n".join(kit.model_lines(kit.corner(corner)) + [f".temp {kit.corner(corner).temp:g}", ""]))
     points = transfer.common_mode_points(record, corner)
     transfer.run(transfer.decks(kit, record, corner, kit.corner(corner).vdd, header, netlist, folder, points=points),
-                 900, bench.spice_init(kit))
+                 900, common.spice_init(kit))
     widths, _, _ = transfer.measure(folder, kit.corner(corner).vdd, points)
     return transfer.slope_change_pct(points, widths)
 

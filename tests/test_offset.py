@@ -1,7 +1,7 @@
 import pytest
 
-from cti import bench, offset
-from cti.bench import BenchError
+from cti.benches import common, offset
+from cti.benches.common import BenchError
 
 VDD = 1.8
 RECORD = {"spec": {"reference_current_a": 1e-6, "sense_current_min_a": 1.25e-6, "sense_current_max_a": 5e-6}}
@@ -14,7 +14,7 @@ def figure(dta_ns, dtb_ns):
 
 
 def wave(cases, name):
-    return bench.read_wave(cases / name, NAMES)
+    return common.read_wave(cases / name, NAMES)
 
 
 # CURRENTS AND FIGURE

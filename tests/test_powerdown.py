@@ -1,7 +1,7 @@
 import pytest
 
-from cti import powerdown
-from cti.bench import BenchError
+from cti.benches import powerdown
+from cti.benches.common import BenchError
 
 RECORD = {"spec": {"reference_current_a": 1e-6, "sense_current_max_a": 5e-6}}
 VDD = 1.8

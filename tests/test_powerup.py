@@ -1,8 +1,8 @@
 import numpy
 import pytest
 
-from cti import bench, powerup
-from cti.bench import BenchError, Pulse
+from cti.benches import common, powerup
+from cti.benches.common import BenchError, Pulse
 
 VDD = 1.8
 EDGE = 0.1e-9

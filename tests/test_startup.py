@@ -3,14 +3,14 @@ import math
 import numpy
 import pytest
 
-from cti import bench, startup
-from cti.bench import BenchError
+from cti.benches import common, release
+from cti.benches.common import BenchError
 
 VDD = 1.8
 EDGE = 0.1e-9
 LOW_WIDTH = 100e-9
 HIGH_WIDTH = 1600e-9
-WINDOW = startup.WINDOW * (HIGH_WIDTH - LOW_WIDTH)      # 7.5 ns
+WINDOW = release.WINDOW * (HIGH_WIDTH - LOW_WIDTH)      # 7.5 ns
 RELEASES = [(0.0, 0.02e-6), (4.0e-6, 5.0e-6), (9.0e-6, 10.0e-6)]   # (PD rise, PD fall); PD starts high
 
 
@@ -33,9 +33,9 @@ def wave(conversions, releases=RELEASES, stop=14e-6):
     eocs = [(end, end + 0.2e-6) for _, end in conversions]
     shapes = {"pd": pd, "out": logic(outs, stop), "eoc": logic(eocs, stop)}
     time = sorted({t for points in shapes.values() for t, _ in points})
-    columns = {name: [0.0] * len(time) for name in bench.COLUMNS}
+    columns = {name: [0.0] * len(time) for name in common.COLUMNS}
     columns.update({name: numpy.interp(time, *zip(*points)).tolist() for name, points in shapes.items()})
-    return bench.Wave(time, columns)
+    return common.Wave(time, columns)
 
 
 def run_at(width, first=None, later=None, first_eoc=2.0e-6):
@@ -55,7 +55,7 @@ def good():
 
 # FIGURE
 def test_good_release_is_the_latest_first_eoc():
-    result = startup.figures(good(), VDD)
+    result = release.figures(good(), VDD)
     assert result["window"] == pytest.approx(WINDOW, rel=1e-3)
     assert result["settled"]["low"] == pytest.approx(LOW_WIDTH, abs=1e-12)
     # the third release falls at 10 us and its first EOC comes at 12 us
@@ -68,15 +68,15 @@ def test_larger_release_time_wins_in_both_orders(slow):
     runs = good()
     width = LOW_WIDTH if slow == "low" else HIGH_WIDTH
     runs[slow] = run_at(width, first_eoc=2.5e-6)
-    result = startup.figures(runs, VDD)
-    assert result["times"][slow, startup.RELEASES[0]] == pytest.approx(2.48e-6, abs=1e-9)
+    result = release.figures(runs, VDD)
+    assert result["times"][slow, release.RELEASES[0]] == pytest.approx(2.48e-6, abs=1e-9)
     assert result["release_us"] == pytest.approx(2.48, abs=1e-3)
 
 
 def test_settled_widths_in_the_wrong_order_fail():
     runs = {"low": good()["high"], "high": good()["low"]}
     with pytest.raises(BenchError):
-        startup.figures(runs, VDD)
+        release.figures(runs, VDD)
 
 
 @pytest.mark.parametrize("error, passes", [(WINDOW * 0.98, True), (WINDOW * 1.02, False),
@@ -84,32 +84,32 @@ def test_settled_widths_in_the_wrong_order_fail():
 def test_first_width_just_inside_and_past_the_window(error, passes):
     runs = good()
     runs["high"] = run_at(HIGH_WIDTH, first=[(0.5e-6, HIGH_WIDTH + error)])
-    value = startup.figures(runs, VDD)["release_us"]
+    value = release.figures(runs, VDD)["release_us"]
     assert math.isfinite(value) == passes
 
 
 def test_wrong_first_pulse_then_right_one_is_infinite():
     runs = good()
     runs["low"] = run_at(LOW_WIDTH, first=[(0.5e-6, 1.2 * LOW_WIDTH)])
-    assert startup.figures(runs, VDD)["release_us"] == math.inf
+    assert release.figures(runs, VDD)["release_us"] == math.inf
 
 
 def test_eoc_only_first_conversion_is_infinite():
     runs = good()
     runs["low"] = run_at(LOW_WIDTH, first=[])
-    assert startup.figures(runs, VDD)["release_us"] == math.inf
+    assert release.figures(runs, VDD)["release_us"] == math.inf
 
 
 def test_runt_before_the_right_pulse_is_infinite():
     runs = good()
     runs["high"] = run_at(HIGH_WIDTH, later=[(0.2e-6, 0.3e-9), (0.5e-6, HIGH_WIDTH)])
-    assert startup.figures(runs, VDD)["release_us"] == math.inf
+    assert release.figures(runs, VDD)["release_us"] == math.inf
 
 
 def test_run_without_pulse_or_eoc_is_infinite():
     runs = good()
     runs["high"] = wave([], stop=14e-6)
-    result = startup.figures(runs, VDD)
+    result = release.figures(runs, VDD)
     assert result["release_us"] == math.inf
     assert result["settled"]["high"] is None
 
@@ -118,7 +118,7 @@ def test_missing_later_release_is_infinite():
     runs = good()
     runs["low"] = wave([([(0.52e-6, LOW_WIDTH)], 2.0e-6), ([(2.6e-6, LOW_WIDTH)], 3.8e-6)],
                        releases=[(0.0, 0.02e-6)])
-    assert startup.figures(runs, VDD)["release_us"] == math.inf
+    assert release.figures(runs, VDD)["release_us"] == math.inf
 
 
 def test_infinite_figure_is_printed_as_inf():
@@ -128,26 +128,26 @@ def test_infinite_figure_is_printed_as_inf():
 
 def test_one_run_missing_fails():
     with pytest.raises(BenchError):
-        startup.figures({"low": good()["low"]}, VDD)
+        release.figures({"low": good()["low"]}, VDD)
 
 
 def test_garbled_wave_fails(tmp_path):
     path = tmp_path / "low.dat"
     path.write_text("time v(out)\n0 0\n1e-9 nan-ish\n")
     with pytest.raises(BenchError):
-        bench.read_wave(path)
+        common.read_wave(path)
 
 
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(BenchError):
-        bench.read_wave(tmp_path / "high.dat")
+        common.read_wave(tmp_path / "high.dat")
 
 
 # DECK
 def test_deck_stops_on_its_own_events(tmp_path, root):
-    from cti import transfer
+    from cti.benches import transfer
     record = transfer.load_record(root / "build" / "sky130" / "cti_converter.design.json")
-    paths = startup.decks(record, "tt", VDD, "header.spice", "netlist.spice", tmp_path)
+    paths = release.decks(record, "tt", VDD, "header.spice", "netlist.spice", tmp_path)
     text = paths["high"].read_text()
     assert "vclamp" not in text and "shr " not in text
     assert text.count(f"alter vpdx dc = {VDD:g}") == 2

@@ -1,8 +1,8 @@
 import numpy
 import pytest
 
-from cti import bench, transfer
-from cti.bench import BenchError
+from cti.benches import common, transfer
+from cti.benches.common import BenchError
 
 VDD = 1.8
 EDGE = 0.1e-9                   # s, logic edges centred on the given times
@@ -32,7 +32,7 @@ def sampled(stop, out=(), eoc=(), reset=((-1.0, RESET_END),), idd=((0.0, 0.0),),
     time = sorted({t for points in shapes.values() for t, _ in points})
     columns = {name: [(levels or {}).get(name, 0.0)] * len(time) for name in NAMES}
     columns.update({name: numpy.interp(time, *zip(*points)).tolist() for name, points in shapes.items()})
-    return bench.Wave(time, columns)
+    return common.Wave(time, columns)
 
 
 def write_point(folder, k, wave, stops):
@@ -205,10 +205,10 @@ def test_ngspice_dt_against_thresholds_over_slope(kit, root, record, tmp_path):
     header = tmp_path / "corner.spice"
     header.write_text("\n".join(kit.model_lines(kit.corner("tt")) + [".temp 27", ""]))
     transfer.run(transfer.decks(kit, record, "tt", VDD, header, netlist, tmp_path, points=[SENSE]), 60,
-                 bench.spice_init(kit))
+                 common.spice_init(kit))
     widths, rate, _ = transfer.measure(tmp_path, VDD, [SENSE])
     wave, _ = transfer.read_point(tmp_path / "point0.dat")
-    pulse = bench.conversions(wave, VDD, after=RESET_END)[0]["pulses"][0]
+    pulse = common.conversions(wave, VDD, after=RESET_END)[0]["pulses"][0]
     width = widths[0]
     assert rate > 0
 
@@ -232,7 +232,7 @@ def test_ngspice_dt_against_thresholds_over_slope(kit, root, record, tmp_path):
     top_time = time[window][numpy.argmax(ramp)]
     top, bottom = ramp.max(), at("ramp", pulse.end)
     levels = [top - 0.25 * (top - bottom), top - 0.75 * (top - bottom)]
-    times = [[t for t in bench.crossings(wave.time, wave["ramp"], level, False) if top_time < t < pulse.end][0]
+    times = [[t for t in common.crossings(wave.time, wave["ramp"], level, False) if top_time < t < pulse.end][0]
              for level in levels]
     slope = (levels[0] - levels[1]) / (times[1] - times[0])
 

@@ -2,8 +2,8 @@
 
 from pathlib import Path
 
-from . import bench
-from .bench import BenchError
+from . import common
+from .common import BenchError
 
 RAIL_MARGIN = 0.05              # V from a rail that a gate input in power-down may sit (review case T6)
 GATE_INPUTS = ["pd", "xdut.pdb", "xdut.c1o", "xdut.c2o", "xdut.flb", "xdut.a1", "xdut.a2", "xdut.k1", "xdut.k2",
@@ -16,7 +16,7 @@ def deck(record, vdd, header, netlist, folder):
     """One operating point in power-down at Is,max, the inputs fed from a supply of their own."""
     spec = record["spec"]
     lines = [f"* cti_converter power-down current", f".include {header}", f".include {netlist}"]
-    lines += bench.source_lines(vdd, spec["reference_current_a"], spec["sense_current_max_a"], f"dc {vdd}")
+    lines += common.source_lines(vdd, spec["reference_current_a"], spec["sense_current_max_a"], f"dc {vdd}")
     lines += [".control", "set num_threads=1", "option reltol=1e-4", "op",
               "let supply = -i(vdd)", "let inputs = -i(vsrc)",
               "echo \"measured supply_a $&supply\"", "echo \"measured inputs_a $&inputs\""]
@@ -35,7 +35,7 @@ def levels(output):
             fields = line.split()
             if len(fields) != 3:
                 raise BenchError(f"unreadable level line: {line}")
-            values[fields[1]] = bench.spice_number(fields[2])
+            values[fields[1]] = common.spice_number(fields[2])
     missing = [net for net in GATE_INPUTS if net not in values]
     if missing:
         raise BenchError(f"ngspice printed no level of {', '.join(missing)}")
@@ -45,8 +45,8 @@ def levels(output):
 def analyse(record, vdd, output):
     """idd_pd_na, after checking that the inputs flow from their own supply and every gate input sits at a rail."""
     spec = record["spec"]
-    supply = bench.measured(output, "supply_a")
-    inputs = bench.measured(output, "inputs_a")
+    supply = common.measured(output, "supply_a")
+    inputs = common.measured(output, "inputs_a")
     expected = spec["reference_current_a"] + spec["sense_current_max_a"]
     if abs(inputs - expected) > 1e-3 * expected:
         raise BenchError(f"the input supply delivers {inputs * 1e6:.4g} uA, not Ir + Is,max = {expected * 1e6:.4g} uA")

@@ -4,8 +4,8 @@ import math
 import re
 from pathlib import Path
 
-from . import bench, transfer
-from .bench import BenchError
+from . import common, transfer
+from .common import BenchError
 
 QUARTERS = (0.25, 0.75)         # of the Is range, for dta and dtb
 # Gear with the tight truncation limit of every bench. At 3 the T2 latch flipped within one time step in one
@@ -122,7 +122,7 @@ def run_lines(label, current, stop, vdd, wave_path, columns, first):
     lines = [] if first else [f"alter iis dc = {current:.6g}"]
     return lines + [
         f"stop when v(eoc) > {STOP_FRACTION * vdd:.4g}",
-        f"tran {bench.TRAN_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+        f"tran {common.TRAN_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
         "delete all",
         f"wrdata {wave_path} {' '.join(columns.values())}",
         f"echo \"run {label} done\"",
@@ -194,17 +194,17 @@ def held_state(wave, vdd, has_first):
 def conversion(wave, vdd, label, pulses_expected):
     """The single conversion of one run: the reset ends once, the ramps run and EOC rises with the given
     number of OUT pulses before it. Returns the pulse width, or None for a run without a pulse."""
-    bench.within_rails(wave, vdd, RAILED)
-    level = bench.LEVEL_FRACTION * vdd
-    starts = bench.crossings(wave.time, wave["reset"], level, False)
+    common.within_rails(wave, vdd, RAILED)
+    level = common.LEVEL_FRACTION * vdd
+    starts = common.crossings(wave.time, wave["reset"], level, False)
     if len(starts) != 1:
         raise BenchError(f"run {label}: the reset ended {len(starts)} times, expected once")
-    found = bench.conversions(wave, vdd, after=starts[0])
+    found = common.conversions(wave, vdd, after=starts[0])
     if not found:
         raise BenchError(f"run {label}: no EOC after the reset ended at {starts[0] * 1e6:.3f} us")
     if len(found) > 1:
         raise BenchError(f"run {label}: {len(found)} EOC, expected one")
-    pulses = bench.pulses(wave.time, wave["out"], level)
+    pulses = common.pulses(wave.time, wave["out"], level)
     if len(pulses) != pulses_expected or len(found[0]["pulses"]) != pulses_expected:
         raise BenchError(f"run {label}: {len(pulses)} OUT pulses, expected {pulses_expected}")
     return pulses[0].width if pulses else None
@@ -219,7 +219,7 @@ def analyse(record, vdd, folder, netlist, output, zero=False):
         raise BenchError("a run ended without reaching its EOC")
     widths = {}
     for label, current in runs(record, zero):
-        wave = bench.read_wave(folder / f"{label}.dat", names)
+        wave = common.read_wave(folder / f"{label}.dat", names)
         held_state(wave, vdd, has_first)
         widths[label] = conversion(wave, vdd, label, 1 if current > 0 else 0)
     reference, isa, isb, full_scale = currents(record)

@@ -4,8 +4,8 @@ import bisect
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, transfer
-from .bench import BenchError
+from . import common, transfer
+from .common import BenchError
 
 WINDOW = 0.005                  # of dt(Is,max) - dt(Is,min), as in the release row
 SKEW = 4e-3                     # V in series with the ramp input of one comparator
@@ -122,8 +122,8 @@ def ramp_deck(record, corner, vdd, header, netlist, folder, case):
              f"iir src ir dc {ir:.6g}", f"iis src is dc {case.current:.6g}", "vpd pd 0 0",
              "xdut is ir pd out eoc vdd vss cti_converter", "cout out 0 20f", "ceoc eoc 0 20f",
              ".model holdswitch sw(vt=0.5 vh=0.1 ron=100 roff=1e15)",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {bench.OPTIONS}",
-             f"tran {bench.TRAN_STEP:.3g} {stop:.6g} 0 {RAMP_MAX_STEP:.3g}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {common.OPTIONS}",
+             f"tran {common.TRAN_STEP:.3g} {stop:.6g} 0 {RAMP_MAX_STEP:.3g}",
              f"wrdata {case.name}.dat {' '.join(RAMP_WAVES)}", f"echo \"ramp {case.name} done\"",
              "quit", ".endc", ".end", ""]
     path = folder / f"{case.name}.sp"
@@ -140,13 +140,13 @@ def outage_deck(record, corner, vdd, header, netlist, folder, current):
     """
     ir = record["spec"]["reference_current_a"]
     cycle = period(record, corner, current)
-    pd_high = bench.PD_FALL + bench.PD_EDGE + OUTAGE_SETTLE * cycle
+    pd_high = common.PD_FALL + common.PD_EDGE + OUTAGE_SETTLE * cycle
     pd_low = pd_high + PD_HOLD
     open_at = pd_high + PD_OPEN
     first_wait = pd_low + OUTAGE_SETTLE * cycle
     stop = first_wait + 2 * (OUTAGE + (OUTAGE_SETTLE + 2) * cycle)
-    edge = bench.PD_EDGE
-    pd = (f"pwl(0 {vdd} {bench.PD_FALL:.6g} {vdd} {bench.PD_FALL + edge:.6g} 0 {pd_high:.6g} 0 "
+    edge = common.PD_EDGE
+    pd = (f"pwl(0 {vdd} {common.PD_FALL:.6g} {vdd} {common.PD_FALL + edge:.6g} 0 {pd_high:.6g} 0 "
           f"{pd_high + edge:.6g} {vdd} {pd_low:.6g} {vdd} {pd_low + edge:.6g} 0)")
     switch = f"pwl(0 0 {open_at:.6g} 0 {open_at + edge:.6g} {vdd} {open_at + OUTAGE:.6g} {vdd} " \
              f"{open_at + OUTAGE + edge:.6g} 0)"
@@ -160,11 +160,11 @@ def outage_deck(record, corner, vdd, header, netlist, folder, current):
              f".model iropen sw(vt={half:.3g} vh=0.1 ron=1000 roff=1e15)",
              "sir irs ir 0 open irclosed", "sdump irs 0 open 0 iropen",
              f"vpd pd 0 {pd}", "xdut is ir pd out eoc vdd vss cti_converter",
-             ".nodeset " + " ".join(f"v(xdut.{net})={vdd}" for net in bench.RESISTOR_NODES),
+             ".nodeset " + " ".join(f"v(xdut.{net})={vdd}" for net in common.RESISTOR_NODES),
              "cout out 0 20f", "ceoc eoc 0 20f",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {bench.OPTIONS}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {common.OPTIONS}",
              f"stop when time > {first_wait:.6g}",
-             f"tran {bench.TRAN_STEP:.3g} {stop:.6g} 0 {bench.TRAN_MAX_STEP:.3g}"]
+             f"tran {common.TRAN_STEP:.3g} {stop:.6g} 0 {common.TRAN_MAX_STEP:.3g}"]
     for name, trigger in (("pulse", "v(out)"), ("reset", "v(eoc)")):
         lines += ["delete all", f"stop when {trigger} < {half:.3g}", "resume",
                   "delete all", f"stop when {trigger} > {half:.3g}", "resume",
@@ -194,14 +194,14 @@ def relative(wave, vdd, names=("out", "eoc", "reset")):
     for name in names:
         columns[name] = [value / level if level > LOGIC_FLOOR * vdd else 0.0
                          for value, level in zip(wave[name], supply)]
-    return bench.Wave(wave.time, columns)
+    return common.Wave(wave.time, columns)
 
 
 def read_ramp(path, vdd):
-    wave = bench.within_rails(bench.read_wave(path, RAMP_COLUMNS), vdd)
+    wave = common.within_rails(common.read_wave(path, RAMP_COLUMNS), vdd)
     scaled = relative(wave, vdd)
-    found = bench.conversions(scaled, 1.0)
-    starts = bench.crossings(scaled.time, scaled["reset"], bench.LEVEL_FRACTION, False)
+    found = common.conversions(scaled, 1.0)
+    starts = common.crossings(scaled.time, scaled["reset"], common.LEVEL_FRACTION, False)
     return found, starts
 
 
@@ -276,12 +276,12 @@ def analyse_outage(output, folder, vdd, times, window, current):
     """The first conversion after power-down with IR opened under it is judged as the release row judges it;
     the conversions after the other two outages are printed, and the block must be back within window by the
     last conversion before the next event."""
-    wave = bench.within_rails(bench.read_wave(Path(folder) / "outage" / "outage.dat", OUTAGE_COLUMNS), vdd)
-    found = bench.conversions(wave, vdd, after=bench.PD_FALL)
+    wave = common.within_rails(common.read_wave(Path(folder) / "outage" / "outage.dat", OUTAGE_COLUMNS), vdd)
+    found = common.conversions(wave, vdd, after=common.PD_FALL)
     events = [("under PD", times["pd_low"]),
-              ("between t1 and t2", bench.measured(output, "pulse_open")),
-              ("during the reset", bench.measured(output, "reset_open"))]
-    ends = [bench.measured(output, "pulse_close"), bench.measured(output, "reset_close")]
+              ("between t1 and t2", common.measured(output, "pulse_open")),
+              ("during the reset", common.measured(output, "reset_open"))]
+    ends = [common.measured(output, "pulse_close"), common.measured(output, "reset_close")]
     if not times["pd_low"] < events[1][1] < ends[0] < events[2][1] < ends[1]:
         raise BenchError("the IR outages are out of order")
     before = [conversion for conversion in found if conversion["eoc"] < times["pd_high"]]
@@ -289,16 +289,16 @@ def analyse_outage(output, folder, vdd, times, window, current):
         raise BenchError(f"IR outage at {current * 1e6:g} uA: no settled conversion before the first outage")
     settled = before[-1]["pulses"][0].width
     label = f"IR outage at Is = {current * 1e6:g} uA"
-    if level(wave, "out", events[1][1]) < bench.LEVEL_FRACTION * vdd:
+    if level(wave, "out", events[1][1]) < common.LEVEL_FRACTION * vdd:
         raise BenchError(f"{label}: OUT was low when IR opened between t1 and t2")
-    if level(wave, "eoc", events[2][1]) < bench.LEVEL_FRACTION * vdd:
+    if level(wave, "eoc", events[2][1]) < common.LEVEL_FRACTION * vdd:
         raise BenchError(f"{label}: EOC was low when IR opened during the reset")
     # the pulse in progress when IR opens between the trips belongs to the first affected conversion
     starts = [times["pd_low"], events[1][1] - 2 * OUTAGE_DELAY, events[2][1]]
     bounds = [events[1][1] - 2 * OUTAGE_DELAY, events[2][1], wave.time[-1]]
     lines = []
     for (name, _), start, bound in zip(events, starts, bounds):
-        affected = [conversion for conversion in bench.conversions(wave, vdd, after=start)
+        affected = [conversion for conversion in common.conversions(wave, vdd, after=start)
                     if conversion["eoc"] <= bound]
         if len(affected) < 2:
             raise BenchError(f"{label} {name}: {len(affected)} EOC after it, conversions stop")

@@ -3,8 +3,8 @@
 import math
 from pathlib import Path
 
-from . import bench, transfer
-from .bench import BenchError
+from . import common, transfer
+from .common import BenchError
 
 WINDOW = 0.005                  # of dt(Is,max) - dt(Is,min), around the settled width
 SETTLED = 2                     # conversion after the first release that gives the settled width
@@ -19,7 +19,7 @@ INFINITE = math.inf
 def pd_lines(vdd):
     """PD from a release edge plus a level that the control script sets, through an RC edge."""
     return [
-        f"vpd pdset pdx {bench.release_pulse(vdd)}",
+        f"vpd pdset pdx {common.release_pulse(vdd)}",
         "vpdx pdx 0 dc 0",
         f"rpd pdset pdf {PD_RESISTANCE:g}",
         f"cpd pdf 0 {PD_CAPACITANCE:g}",
@@ -37,7 +37,7 @@ def stop_time(record, corner, current):
 def control_lines(vdd, stop, wave_path):
     """Stops on the run's own events: PD is asserted right after t1 of the third conversion, released after
     PD_HOLD, asserted again at the EOC of the first conversion after that, and released once more."""
-    half = bench.LEVEL_FRACTION * vdd
+    half = common.LEVEL_FRACTION * vdd
 
     def wait(condition):
         return ["delete all", f"stop when {condition}", "resume"]
@@ -45,14 +45,14 @@ def control_lines(vdd, stop, wave_path):
     def hold():
         return ["let next = time[length(time) - 1] + " + f"{PD_HOLD:g}"] + wait("time > $&next")
 
-    lines = [f"stop when v(eoc) > {half:g}", f"tran {bench.TRAN_STEP:.3g} {stop:.6g} 0 {bench.TRAN_MAX_STEP:.3g}"]
+    lines = [f"stop when v(eoc) > {half:g}", f"tran {common.TRAN_STEP:.3g} {stop:.6g} 0 {common.TRAN_MAX_STEP:.3g}"]
     lines += wait(f"v(eoc) < {half:g}") + wait(f"v(eoc) > {half:g}") + wait(f"v(out) > {half:g}")
     lines += [f"alter vpdx dc = {vdd:g}"] + hold() + ["alter vpdx dc = 0"]
     lines += wait(f"v(eoc) > {half:g}")
     lines += [f"alter vpdx dc = {vdd:g}"] + hold() + ["alter vpdx dc = 0"]
     lines += wait(f"v(eoc) > {half:g}")
     lines += ["let next = time[length(time) - 1] + 50n"] + wait("time > $&next")
-    lines += [f"wrdata {wave_path} {' '.join(bench.WAVES)}"]
+    lines += [f"wrdata {wave_path} {' '.join(common.WAVES)}"]
     return lines
 
 
@@ -60,10 +60,10 @@ def deck(record, corner, vdd, header, netlist, folder, name, current):
     ir = record["spec"]["reference_current_a"]
     lines = [f"* cti_converter release at Is = {current * 1e6:.4g} uA, {corner}",
              f".include {header}", f".include {netlist}"]
-    lines += [line for line in bench.source_lines(vdd, ir, current, 0.0, clamps=False)
+    lines += [line for line in common.source_lines(vdd, ir, current, 0.0, clamps=False)
               if not line.startswith("vpd ")]
     lines += pd_lines(vdd)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {bench.OPTIONS}",
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {common.OPTIONS}",
               "op"]
     lines += control_lines(vdd, stop_time(record, corner, current), f"{name}.dat")
     lines += [f"echo \"release {name} done\"", "quit", ".endc", ".end", ""]
@@ -81,18 +81,18 @@ def decks(record, corner, vdd, header, netlist, folder):
 # FIGURES
 def releases(wave, vdd):
     """The times at which PD falls, and those at which it rises."""
-    level = bench.LEVEL_FRACTION * vdd
-    return (bench.crossings(wave.time, wave["pd"], level, False),
-            bench.crossings(wave.time, wave["pd"], level, True))
+    level = common.LEVEL_FRACTION * vdd
+    return (common.crossings(wave.time, wave["pd"], level, False),
+            common.crossings(wave.time, wave["pd"], level, True))
 
 
 def first_conversions(wave, vdd):
     """For each fall of PD, the first conversion after it: its EOC (None if PD rose or the run ended first)
     and the OUT pulses before that EOC."""
-    level = bench.LEVEL_FRACTION * vdd
+    level = common.LEVEL_FRACTION * vdd
     falls, rises = releases(wave, vdd)
-    ends = bench.crossings(wave.time, wave["eoc"], level, True)
-    outs = bench.pulses(wave.time, wave["out"], level)
+    ends = common.crossings(wave.time, wave["eoc"], level, True)
+    outs = common.pulses(wave.time, wave["out"], level)
     found = []
     for fall in falls:
         later_rises = [rise for rise in rises if rise > fall]
@@ -108,7 +108,7 @@ def settled_width(wave, vdd):
     falls, _ = releases(wave, vdd)
     if not falls:
         return None
-    found = bench.conversions(wave, vdd, after=falls[0])
+    found = common.conversions(wave, vdd, after=falls[0])
     if len(found) < SETTLED or len(found[SETTLED - 1]["pulses"]) != 1:
         return None
     return found[SETTLED - 1]["pulses"][0].width

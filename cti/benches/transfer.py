@@ -3,8 +3,8 @@
 import json
 from pathlib import Path
 
-from . import bench, offset
-from .bench import BenchError
+from . import common, offset
+from .common import BenchError
 
 POINTS = 11
 TIME_MARGIN = 1.3               # on the longest conversion the design record predicts at the corner
@@ -75,7 +75,7 @@ def period_lines(label, stop, vdd, wave_path, probes):
     fall = f"{(1.0 - offset.STOP_FRACTION) * vdd:.4g}"
     return [
         f"stop when v(eoc) > {rise}",
-        f"tran {bench.TRAN_STEP:.3g} {stop:.6g} 0 {offset.MAX_STEP:.3g}",
+        f"tran {common.TRAN_STEP:.3g} {stop:.6g} 0 {offset.MAX_STEP:.3g}",
         "delete all",
         f"stop when v(eoc) < {fall}",
         "resume",
@@ -105,7 +105,7 @@ def decks(kit, record, corner, vdd, header, netlist, folder, points=None):
     has_first = "FIRST" in found
     probes = columns(has_first)
     head = [f".include {header}", f".include {netlist}"]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {bench.OPTIONS}"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {common.OPTIONS}"]
     reference = [f"* cti_converter transfer references at {corner}"] + head + reference_lines(kit, record)
     reference += control + ["op", f"let cunit = {kit.tables['capacitance'].format(instance='xcref')}",
                             f"let rref = {REFERENCE_DROP} / i(vrp)",
@@ -127,7 +127,7 @@ def decks(kit, record, corner, vdd, header, netlist, folder, points=None):
 
 def run(paths, timeout, init):
     """Every deck in turn; the output of the reference deck, which analyse reads."""
-    outputs = [bench.run(path, timeout, init) for path in paths]
+    outputs = [common.run(path, timeout, init) for path in paths]
     return outputs[0]
 
 
@@ -140,7 +140,7 @@ def read_point(path):
     except FileNotFoundError:
         raise BenchError(f"ngspice wrote no {path.name}") from None
     has_first = columns(True)["first"] in head
-    return bench.read_wave(path, list(columns(has_first))), has_first
+    return common.read_wave(path, list(columns(has_first))), has_first
 
 
 def start_state(wave, vdd, has_first):
@@ -155,22 +155,22 @@ def start_state(wave, vdd, has_first):
 def whole_period(wave, vdd, label):
     """dt of the second conversion, after a real reset, and the rate and mean supply current from the first
     EOC to the second."""
-    bench.within_rails(wave, vdd, offset.RAILED)
-    level = bench.LEVEL_FRACTION * vdd
-    starts = bench.crossings(wave.time, wave["reset"], level, False)
+    common.within_rails(wave, vdd, offset.RAILED)
+    level = common.LEVEL_FRACTION * vdd
+    starts = common.crossings(wave.time, wave["reset"], level, False)
     if len(starts) != 2:
         raise BenchError(f"run {label}: the reset ended {len(starts)} times, expected twice")
-    found = bench.conversions(wave, vdd, after=starts[0])
+    found = common.conversions(wave, vdd, after=starts[0])
     if len(found) != 2:
         raise BenchError(f"run {label}: {len(found)} EOC, expected two")
     if not found[0]["eoc"] < starts[1] < found[1]["eoc"]:
         raise BenchError(f"run {label}: the second reset does not end between the two EOC")
-    pulses = bench.pulses(wave.time, wave["out"], level)
+    pulses = common.pulses(wave.time, wave["out"], level)
     if len(pulses) != 2 or [len(conversion["pulses"]) for conversion in found] != [1, 1]:
         raise BenchError(f"run {label}: {len(pulses)} OUT pulses, expected one in each conversion")
     start, end = found[0]["eoc"], found[1]["eoc"]
     return {"width": found[1]["pulses"][0].width, "rate": 1.0 / (end - start),
-            "current": -bench.mean_current(wave.time, wave["idd"], start, end)}
+            "current": -common.mean_current(wave.time, wave["idd"], start, end)}
 
 
 def measure(folder, vdd, values):
@@ -201,12 +201,12 @@ def analyse(record, corner, vdd, folder, output, wiring, points=None):
     spec = record["spec"]
     ir = spec["reference_current_a"]
     units = record["capacitor"]["units"]
-    capacitance = units * abs(bench.measured(output, "unit_capacitance_f")) + wiring
+    capacitance = units * abs(common.measured(output, "unit_capacitance_f")) + wiring
     # i(vrp) is negative, so the reference resistance is printed with its sign
-    resistance = abs(bench.measured(output, "r2_ohm"))
-    reference = bench.equation4(capacitance, resistance, ir)
+    resistance = abs(common.measured(output, "r2_ohm"))
+    reference = common.equation4(capacitance, resistance, ir)
     widths, rate, current_draw = measure(folder, vdd, values)
-    figures = bench.transfer_figures(values, widths, reference)
+    figures = common.transfer_figures(values, widths, reference)
     return {
         "gain_error_pct": figures["gain_error_pct"],
         "inl_pct_fs": figures["inl_pct_fs"],
