@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cti import kit  # noqa: E402
-from cti.benches import common, offset, transfer  # noqa: E402
+from cti.benches import common, offset  # noqa: E402
 from cti.benches.common import BenchError  # noqa: E402
 
 TIMEOUT = 1800
@@ -30,7 +30,7 @@ def main():
         run = common.signoff_run()
         header, netlist, folder, corner, vdd = run.header, run.netlist, run.folder, run.corner, run.vdd
         common.signoff_variable("SIGNOFF_SEED")     # the mismatch seed reaches ngspice through the header
-        record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
+        record = common.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         path = offset.deck(record, corner, vdd, header, netlist, folder, arguments.zero)
         output = common.run(path, TIMEOUT, common.spice_init(kit.load("sky130")))
         figures = offset.analyse(record, vdd, folder, netlist, output, arguments.zero)

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cti import kit  # noqa: E402
-from cti.benches import common, powerdown, transfer  # noqa: E402
+from cti.benches import common, powerdown  # noqa: E402
 from cti.benches.common import BenchError  # noqa: E402
 
 TIMEOUT = 600
@@ -18,7 +18,7 @@ def main():
     try:
         run = common.signoff_run()
         header, netlist, folder, vdd = run.header, run.netlist, run.folder, run.vdd
-        record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
+        record = common.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         path = powerdown.deck(record, vdd, header, netlist, folder)
         init = common.spice_init(kit.load("sky130"))
         figures = powerdown.analyse(record, vdd, common.run(path, TIMEOUT, init))

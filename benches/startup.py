@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cti import kit  # noqa: E402
-from cti.benches import common, release, transfer  # noqa: E402
+from cti.benches import common, release  # noqa: E402
 from cti.benches.common import BenchError  # noqa: E402
 
 TIMEOUT = 1800
@@ -19,7 +19,7 @@ def main():
         run = common.signoff_run()
         header, netlist, folder, corner, vdd = run.header, run.netlist, run.folder, run.corner, run.vdd
         chosen = kit.load("sky130")
-        record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
+        record = common.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         paths = release.decks(record, corner, vdd, header, netlist, folder)
         init = common.spice_init(chosen)
         waves = {}

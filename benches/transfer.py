@@ -19,7 +19,7 @@ def main():
         run = common.signoff_run()
         header, netlist, folder, corner, vdd = run.header, run.netlist, run.folder, run.corner, run.vdd
         chosen = kit.load("sky130")
-        record = transfer.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
+        record = common.load_record(ROOT / "build" / "sky130" / "cti_converter.design.json")
         wiring = common.wiring_capacitance(netlist.read_text(), "cti_converter", "RAMP")
         paths = transfer.decks(chosen, record, corner, vdd, header, netlist, folder)
         output = transfer.run(paths, TIMEOUT, common.spice_init(chosen))

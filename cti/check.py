@@ -44,13 +44,13 @@ def header(kit, folder):
 
 def period(record, current):
     """Longest conversion plus the reset that the design record predicts, at the typical corner."""
-    return transfer.conversion_time(record, CORNER, current) + transfer.reset_time(record)
+    return common.conversion_time(record, CORNER, current) + common.reset_time(record)
 
 
 def conversion_deck(record, vdd, head, netlist, folder, name, current, count):
     """count conversions at one input current, from an operating point in power-down."""
     ir = record["spec"]["reference_current_a"]
-    stop = transfer.HOLD_ALLOWANCE + count * period(record, current)
+    stop = common.HOLD_ALLOWANCE + count * period(record, current)
     lines = [f"* cti_converter {name}", f".include {head}", f".include {netlist}"]
     lines += common.source_lines(vdd, ir, current, common.release_pulse(vdd))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {common.OPTIONS}"]
@@ -189,7 +189,7 @@ def run_check(spec_path, out="build", jobs=None, log=print):
     spec = specs.load(spec_path)
     chosen = kits.load(spec.kit)
     folder = Path(out) / chosen.name
-    record = transfer.load_record(folder / "cti_converter.design.json")
+    record = common.load_record(folder / "cti_converter.design.json")
     netlist = folder / "cti_converter.spice"
     if not netlist.is_file():
         raise CheckError(f"{netlist} is missing; run cti build first")

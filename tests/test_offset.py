@@ -1,12 +1,12 @@
 import pytest
 
-from cti.benches import common, offset
+from cti.benches import common, offset, settled
 from cti.benches.common import BenchError
 
 VDD = 1.8
 RECORD = {"spec": {"reference_current_a": 1e-6, "sense_current_min_a": 1.25e-6, "sense_current_max_a": 5e-6}}
 REFERENCE, ISA, ISB, FULL_SCALE = 1e-6, 2.1875e-6, 4.0625e-6, 3.75e-6
-NAMES = list(offset.probes(False))
+NAMES = list(settled.probes(False))
 
 
 def figure(dta_ns, dtb_ns):
@@ -65,41 +65,41 @@ def test_currents_out_of_order():
 
 # DECK
 def test_first_latch_found_only_where_the_netlist_has_it(cases, root):
-    assert "FIRST" not in offset.nets((cases / "converter_extracted_small.spice").read_text(), "cti_converter")
-    assert "FIRST" in offset.nets((cases / "offset_first_latch.spice").read_text(), "cti_converter")
+    assert "FIRST" not in settled.nets((cases / "converter_extracted_small.spice").read_text(), "cti_converter")
+    assert "FIRST" in settled.nets((cases / "offset_first_latch.spice").read_text(), "cti_converter")
 
 
 def test_netlist_without_the_cell(cases):
     with pytest.raises(BenchError, match="no subcircuit"):
-        offset.nets((cases / "offset_first_latch.spice").read_text(), "nocell")
+        settled.nets((cases / "offset_first_latch.spice").read_text(), "nocell")
 
 
 def test_timer_level_of_an_unknown_corner():
     with pytest.raises(BenchError, match="switching level"):
-        offset.timer_level({"budgets": {"timer": {"switching_level_v": {"tt": 0.77}}}}, "nocorner")
+        settled.timer_level({"budgets": {"timer": {"switching_level_v": {"tt": 0.77}}}}, "nocorner")
 
 
 # NGSPICE OUTPUT
 def test_output_with_both_stops(cases):
-    assert offset.check_output((cases / "offset_output_good.txt").read_text(), ["a", "b"]) == 2
+    assert settled.check_output((cases / "offset_output_good.txt").read_text(), ["a", "b"]) == 2
 
 
 @pytest.mark.parametrize("name, message", [("offset_output_missing_run.txt", "finished runs"),
                                            ("offset_output_no_stop.txt", "doAnalyses")])
 def test_output_that_fails(cases, name, message):
     with pytest.raises(BenchError, match=message):
-        offset.check_output((cases / name).read_text(), ["a", "b"])
+        settled.check_output((cases / name).read_text(), ["a", "b"])
 
 
 def test_empty_output():
     with pytest.raises(BenchError, match="none"):
-        offset.check_output("", ["a", "b"])
+        settled.check_output("", ["a", "b"])
 
 
 # WAVES
 def test_one_conversion_with_one_pulse(cases):
     found = wave(cases, "offset_one_pulse.dat")
-    offset.held_state(found, VDD, False)
+    settled.held_state(found, VDD, False)
     assert offset.conversion(found, VDD, "a", 1) == pytest.approx(470e-9, rel=1e-9)
 
 
@@ -120,7 +120,7 @@ def test_conversion_at_zero_current_without_a_pulse(cases):
 
 def test_operating_point_that_is_not_the_reset(cases):
     with pytest.raises(BenchError, match="t2 at 1.800"):
-        offset.held_state(wave(cases, "offset_not_reset.dat"), VDD, False)
+        settled.held_state(wave(cases, "offset_not_reset.dat"), VDD, False)
 
 
 @pytest.mark.parametrize("name, message", [("offset_garbled.dat", "not numeric"), ("offset_missing.dat", "wrote no")])

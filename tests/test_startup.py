@@ -145,8 +145,7 @@ def test_missing_wave_fails(tmp_path):
 
 # DECK
 def test_deck_stops_on_its_own_events(tmp_path, root):
-    from cti.benches import transfer
-    record = transfer.load_record(root / "build" / "sky130" / "cti_converter.design.json")
+    record = common.load_record(root / "build" / "sky130" / "cti_converter.design.json")
     paths = release.decks(record, "tt", VDD, "header.spice", "netlist.spice", tmp_path)
     text = paths["high"].read_text()
     assert "vclamp" not in text and "shr " not in text

@@ -53,7 +53,7 @@ def ngspice_output(label, stops):
 
 @pytest.fixture(scope="module")
 def record(root):
-    return transfer.load_record(root / "build" / "sky130" / "cti_converter.design.json")
+    return common.load_record(root / "build" / "sky130" / "cti_converter.design.json")
 
 
 # SENSE CURRENTS

@@ -1,5 +1,6 @@
 """Transient benches of cti_converter: decks, ngspice runs and the pulses read back from them."""
 
+import json
 import math
 import os
 import re
@@ -393,3 +394,33 @@ def recovered(lines, number):
         if "gmin stepping completed" in line.lower():
             return True
     return False
+
+
+# DESIGN RECORD
+TIME_MARGIN = 1.3               # on the longest conversion the design record predicts at the corner
+DELAY_ALLOWANCE = 0.5e-6        # s, comparator delays and the latches, both trips
+HOLD_ALLOWANCE = 1.5e-6         # s from PD falling to the first ramp start
+
+
+def load_record(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise BenchError(f"design record {path} is missing; run cti size first") from None
+    except json.JSONDecodeError as error:
+        raise BenchError(f"design record {path} is not JSON: {error}") from None
+
+
+def conversion_time(record, corner, current):
+    """Ramp start to the later trip, with a margin, from the record's C and R at the corner."""
+    spec = record["spec"]
+    capacitance = record["capacitor"]["corners_f"].get(corner, record["ramp_capacitance_f"])
+    resistance = record["resistors"]["R2"]["corners_ohm"].get(corner, record["threshold_resistance_ohm"])
+    ir = spec["reference_current_a"]
+    top = record["top_resistance_ohm"] * (ir + current)
+    later = max(current, ir)
+    return TIME_MARGIN * capacitance * (top + resistance * later) / ir + DELAY_ALLOWANCE
+
+
+def reset_time(record):
+    return record["budgets"]["timer"]["longest_s"] * TIME_MARGIN

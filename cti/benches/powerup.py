@@ -4,7 +4,7 @@ import bisect
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import common, transfer
+from . import common
 from .common import BenchError
 
 WINDOW = 0.005                  # of dt(Is,max) - dt(Is,min), as in the release row
@@ -106,7 +106,7 @@ def bench_copy(netlist, skew, state, release):
 
 # DECKS
 def period(record, corner, current):
-    return transfer.conversion_time(record, corner, current) + transfer.reset_time(record)
+    return common.conversion_time(record, corner, current) + common.reset_time(record)
 
 
 def ramp_deck(record, corner, vdd, header, netlist, folder, case):

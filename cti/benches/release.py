@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from . import common, transfer
+from . import common
 from .common import BenchError
 
 WINDOW = 0.005                  # of dt(Is,max) - dt(Is,min), around the settled width
@@ -29,8 +29,8 @@ def pd_lines(vdd):
 
 def stop_time(record, corner, current):
     """An upper bound on the run, reached only where a conversion never ends."""
-    hold = record["budgets"]["first_hold"]["longest_s"] + transfer.HOLD_ALLOWANCE
-    period = transfer.conversion_time(record, corner, current) + transfer.reset_time(record)
+    hold = record["budgets"]["first_hold"]["longest_s"] + common.HOLD_ALLOWANCE
+    period = common.conversion_time(record, corner, current) + common.reset_time(record)
     return len(RELEASES) * (hold + PD_HOLD) + CONVERSIONS * period
 
 

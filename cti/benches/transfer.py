@@ -1,48 +1,20 @@
 """Transfer bench of cti_converter: dt at equally spaced Is, gain against equation (4), INL, rate and current."""
 
-import json
 from pathlib import Path
 
-from . import common, offset
+from . import common, settled
 from .common import BenchError
 
 POINTS = 11
-TIME_MARGIN = 1.3               # on the longest conversion the design record predicts at the corner
-DELAY_ALLOWANCE = 0.5e-6        # s, comparator delays and the latches, both trips
-HOLD_ALLOWANCE = 1.5e-6         # s from PD falling to the first ramp start
 REFERENCE_DROP = 0.4            # V across the reference R2 chain, about the drop at mid-range Is
 SUPPLY_PROBES = {"pdl": "v(xdut.pdl)", "nrdy": "v(xdut.nrdy)", "idd": "i(vdd)"}
 PERIOD_STOPS = 3                # EOC rise, EOC fall, EOC rise
-
-
-def load_record(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise BenchError(f"design record {path} is missing; run cti size first") from None
-    except json.JSONDecodeError as error:
-        raise BenchError(f"design record {path} is not JSON: {error}") from None
 
 
 def currents(record, points=POINTS):
     spec = record["spec"]
     low, high = spec["sense_current_min_a"], spec["sense_current_max_a"]
     return [low + (high - low) * k / (points - 1) for k in range(points)]
-
-
-def conversion_time(record, corner, current):
-    """Ramp start to the later trip, with a margin, from the record's C and R at the corner."""
-    spec = record["spec"]
-    capacitance = record["capacitor"]["corners_f"].get(corner, record["ramp_capacitance_f"])
-    resistance = record["resistors"]["R2"]["corners_ohm"].get(corner, record["threshold_resistance_ohm"])
-    ir = spec["reference_current_a"]
-    top = record["top_resistance_ohm"] * (ir + current)
-    later = max(current, ir)
-    return TIME_MARGIN * capacitance * (top + resistance * later) / ir + DELAY_ALLOWANCE
-
-
-def reset_time(record):
-    return record["budgets"]["timer"]["longest_s"] * TIME_MARGIN
 
 
 def reference_lines(kit, record):
@@ -62,7 +34,7 @@ def reference_lines(kit, record):
 
 # DECKS
 def columns(has_first):
-    return {**offset.probes(has_first), **SUPPLY_PROBES}
+    return {**settled.probes(has_first), **SUPPLY_PROBES}
 
 
 def period_lines(label, stop, vdd, wave_path, probes):
@@ -71,11 +43,11 @@ def period_lines(label, stop, vdd, wave_path, probes):
     The first stop comes on the EOC rise and the second on its fall, so that the third can wait for the next
     rise.
     """
-    rise = f"{offset.STOP_FRACTION * vdd:.4g}"
-    fall = f"{(1.0 - offset.STOP_FRACTION) * vdd:.4g}"
+    rise = f"{settled.STOP_FRACTION * vdd:.4g}"
+    fall = f"{(1.0 - settled.STOP_FRACTION) * vdd:.4g}"
     return [
         f"stop when v(eoc) > {rise}",
-        f"tran {common.TRAN_STEP:.3g} {stop:.6g} 0 {offset.MAX_STEP:.3g}",
+        f"tran {common.TRAN_STEP:.3g} {stop:.6g} 0 {settled.MAX_STEP:.3g}",
         "delete all",
         f"stop when v(eoc) < {fall}",
         "resume",
@@ -98,7 +70,7 @@ def decks(kit, record, corner, vdd, header, netlist, folder, points=None):
     """
     values = points if points is not None else currents(record)
     folder = Path(folder)
-    found = offset.nets(Path(netlist).read_text(), "cti_converter")
+    found = settled.nets(Path(netlist).read_text(), "cti_converter")
     missing = [net for net in ("PDL", "NRDY") if net not in found]
     if missing:
         raise BenchError(f"the netlist has no supply detector net {', '.join(missing)}")
@@ -115,9 +87,10 @@ def decks(kit, record, corner, vdd, header, netlist, folder, points=None):
     paths[0].write_text("\n".join(reference))
     for k, current in enumerate(values):
         label = f"point{k}"
-        lines = offset.start_lines(record, corner, vdd, header, netlist,
-                                   f"* cti_converter transfer point {k} at {corner}", current, has_first)
-        stop = offset.END_ALLOWANCE + 2 * conversion_time(record, corner, current) + reset_time(record)
+        lines = settled.start_lines(record, corner, vdd, header, netlist,
+                                    f"* cti_converter transfer point {k} at {corner}", current, has_first)
+        conversion = common.conversion_time(record, corner, current)
+        stop = settled.END_ALLOWANCE + 2 * conversion + common.reset_time(record)
         lines += period_lines(label, stop, vdd, f"{label}.dat", probes)
         path = folder / f"{label}.sp"
         path.write_text("\n".join(lines + ["quit", ".endc", ".end", ""]))
@@ -145,8 +118,8 @@ def read_point(path):
 
 def start_state(wave, vdd, has_first):
     """The settled reset, and the supply detector reporting ready (PDL and NRDY low) for the whole run."""
-    offset.held_state(wave, vdd, has_first)
-    margin = offset.OP_STATE_MARGIN * vdd
+    settled.held_state(wave, vdd, has_first)
+    margin = settled.OP_STATE_MARGIN * vdd
     high = [f"{name} up to {max(wave[name]):.3f} V" for name in ("pdl", "nrdy") if max(wave[name]) > margin]
     if high:
         raise BenchError(f"the supply detector reports power-down: {', '.join(high)}")
@@ -155,7 +128,7 @@ def start_state(wave, vdd, has_first):
 def whole_period(wave, vdd, label):
     """dt of the second conversion, after a real reset, and the rate and mean supply current from the first
     EOC to the second."""
-    common.within_rails(wave, vdd, offset.RAILED)
+    common.within_rails(wave, vdd, settled.RAILED)
     level = common.LEVEL_FRACTION * vdd
     starts = common.crossings(wave.time, wave["reset"], level, False)
     if len(starts) != 2:
@@ -184,7 +157,7 @@ def measure(folder, vdd, values):
             output = (folder / f"{label}.out").read_text()
         except FileNotFoundError:
             raise BenchError(f"ngspice left no {label}.out") from None
-        stops = offset.check_output(output, [label])
+        stops = settled.check_output(output, [label])
         if stops != PERIOD_STOPS:
             raise BenchError(f"run {label} stopped {stops} times, expected {PERIOD_STOPS}")
         wave, has_first = read_point(folder / f"{label}.dat")
