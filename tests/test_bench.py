@@ -3,6 +3,7 @@ import math
 import numpy
 import pytest
 
+from cti.benches import __main__ as runner
 from cti.benches import common
 from cti.benches.common import BenchError
 
@@ -331,3 +332,28 @@ def test_signoff_run_refuses_a_garbled_supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
     with pytest.raises(ValueError):
         common.signoff_run()
+
+
+# RUNNER
+@pytest.mark.parametrize("name", ["transfer", "offset", "startup", "powerdown"])
+def test_runner_without_signoff_variables(monkeypatch, capsys, name):
+    for variable in SIGNOFF:
+        monkeypatch.delenv(variable, raising=False)
+    assert runner.main([name]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith(f"{name}: SIGNOFF_") and captured.err.count("\n") == 1
+
+
+def test_runner_offset_needs_the_seed(monkeypatch, capsys):
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert runner.main(["offset", "--zero"]) == 1
+    assert "SIGNOFF_SEED" in capsys.readouterr().err
+
+
+def test_runner_refuses_an_unknown_bench():
+    with pytest.raises(SystemExit) as stop:
+        runner.main(["nothing"])
+    assert stop.value.code != 0
