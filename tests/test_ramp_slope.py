@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import re
@@ -7,6 +6,9 @@ import subprocess
 import sys
 
 import pytest
+
+from cti.benches import common, ramp_slope
+from cti.benches.common import BenchError
 
 CURRENT = 1.0e-6            # A
 DESIGN = 3.6e-12            # F
@@ -18,14 +20,6 @@ FIGURE_LINE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
-def bench(root):
-    spec = importlib.util.spec_from_file_location("ramp_slope", root / "benches" / "ramp_slope.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-@pytest.fixture(scope="module")
 def extracted(cases):
     return (cases / "ramp_extracted_small.spice").read_text()
 
@@ -34,16 +28,18 @@ def measured(values):
     return "\n".join(f"measured {name} {value}" for name, value in values.items()) + "\n"
 
 
-def bench_environment():
-    return {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+def bench_environment(tree):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(tree)
+    return environment
 
 
 # SLOPE ERROR
 
 @pytest.mark.parametrize("target", [2.01, -2.01, 0.5])
-def test_slope_error_is_not_clipped(bench, target):
+def test_slope_error_is_not_clipped(target):
     slope = (1 + target / 100) * CURRENT / (DESIGN + WIRING)
-    assert bench.slope_error_pct(slope, CURRENT, DESIGN, WIRING) == pytest.approx(target, abs=1e-9)
+    assert ramp_slope.slope_error_pct(slope, CURRENT, DESIGN, WIRING) == pytest.approx(target, abs=1e-9)
 
 
 @pytest.mark.parametrize("slope, current, design, wiring", [
@@ -52,15 +48,15 @@ def test_slope_error_is_not_clipped(bench, target):
     (2.7e5, CURRENT, -DESIGN, WIRING),
     (2.7e5, CURRENT, DESIGN, -WIRING),
 ])
-def test_slope_error_refuses_bad_inputs(bench, slope, current, design, wiring):
-    with pytest.raises(bench.BenchError):
-        bench.slope_error_pct(slope, current, design, wiring)
+def test_slope_error_refuses_bad_inputs(slope, current, design, wiring):
+    with pytest.raises(BenchError):
+        ramp_slope.slope_error_pct(slope, current, design, wiring)
 
 
 # NGSPICE OUTPUT
 
-def test_parse_measured_reads_every_quantity(bench):
-    values = bench.parse_measured("Circuit: cti_ramp slope\n" + measured(QUANTITIES))
+def test_parse_measured_reads_every_quantity():
+    values = ramp_slope.parse_measured("Circuit: cti_ramp slope\n" + measured(QUANTITIES))
     assert values == {name: float(text) for name, text in QUANTITIES.items()}
 
 
@@ -72,16 +68,16 @@ def test_parse_measured_reads_every_quantity(bench):
     measured({name: value for name, value in QUANTITIES.items() if name != "design_capacitance_f"}),
     "",
 ])
-def test_parse_measured_refuses_garbled_output(bench, output):
-    with pytest.raises(bench.BenchError):
-        bench.parse_measured(output)
+def test_parse_measured_refuses_garbled_output(output):
+    with pytest.raises(BenchError):
+        ramp_slope.parse_measured(output)
 
 
 # WIRING CAPACITANCE
 
-def test_wiring_capacitance_hand_sum(bench, extracted):
+def test_wiring_capacitance_hand_sum(extracted):
     # abs=0 because the default absolute tolerance of 1e-12 F would swallow the whole sum
-    assert bench.wiring_capacitance(extracted) == pytest.approx(HAND_WIRING, rel=1e-9, abs=0)
+    assert common.wiring_capacitance(extracted, "cti_ramp", "RAMP") == pytest.approx(HAND_WIRING, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -89,30 +85,29 @@ def test_wiring_capacitance_hand_sum(bench, extracted):
     ("Cw1 NBIAS RAMP 3.005e-17", "Cw1 NBIAS RAMP"),
     ("Cw1 NBIAS RAMP 3.005e-17", "Cw1 NBIAS RAMP 3.0x5e-17"),
 ])
-def test_wiring_capacitance_refuses_garbled_netlist(bench, extracted, old, new):
+def test_wiring_capacitance_refuses_garbled_netlist(extracted, old, new):
     assert old in extracted
-    with pytest.raises(bench.BenchError):
-        bench.wiring_capacitance(extracted.replace(old, new))
+    with pytest.raises(BenchError):
+        common.wiring_capacitance(extracted.replace(old, new), "cti_ramp", "RAMP")
 
 
-# SCRIPT UNDER SIGNOFF
+# RUNNER UNDER SIGNOFF
 
-def test_script_without_signoff_environment(root, tmp_path):
+def test_runner_without_signoff_environment(root, tmp_path):
     assert FIGURE_LINE.search("slope_error_pct = -0.1234\n")
-    run = subprocess.run([sys.executable, str(root / "benches" / "ramp_slope.py")], cwd=tmp_path,
-                         env=bench_environment(), capture_output=True, text=True, timeout=60)
+    run = subprocess.run([sys.executable, "-m", "cti.benches", "ramp"], cwd=tmp_path,
+                         env=bench_environment(root), capture_output=True, text=True, timeout=60)
     assert run.returncode != 0
     assert not FIGURE_LINE.search(run.stdout), run.stdout
     assert "SIGNOFF_" in run.stderr
 
 
 def run_copy(root, cases, tmp_path, record=None):
-    # The script finds the device record beside its own checkout, so a copy in
-    # tmp_path sees only the record written here.
-    benches = tmp_path / "benches"
-    benches.mkdir()
-    for name in ("ramp_slope.py", "ramp_slope.sp"):
-        shutil.copy(root / "benches" / name, benches / name)
+    # The runner finds the device record beside its own checkout, so a copy of the
+    # package in tmp_path sees only the record written here.
+    shutil.copytree(root / "cti", tmp_path / "cti", ignore=shutil.ignore_patterns("__pycache__"))
+    (tmp_path / "benches").mkdir()
+    shutil.copy(root / "benches" / "ramp_slope.sp", tmp_path / "benches" / "ramp_slope.sp")
     if record is not None:
         folder = tmp_path / "build" / "sky130"
         folder.mkdir(parents=True)
@@ -121,15 +116,15 @@ def run_copy(root, cases, tmp_path, record=None):
     run_folder.mkdir()
     header = tmp_path / "header.spice"
     header.write_text("* corner header\n")
-    environment = bench_environment()
+    environment = bench_environment(tmp_path)
     environment.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cases / "ramp_extracted_small.spice"),
                        SIGNOFF_DIR=str(run_folder))
-    run = subprocess.run([sys.executable, str(benches / "ramp_slope.py")], cwd=tmp_path,
+    run = subprocess.run([sys.executable, "-m", "cti.benches", "ramp"], cwd=tmp_path,
                          env=environment, capture_output=True, text=True, timeout=60)
     return run, run_folder
 
 
-def test_script_without_device_record(root, cases, tmp_path):
+def test_runner_without_device_record(root, cases, tmp_path):
     run, run_folder = run_copy(root, cases, tmp_path)
     assert run.returncode != 0
     assert not FIGURE_LINE.search(run.stdout), run.stdout
@@ -138,7 +133,7 @@ def test_script_without_device_record(root, cases, tmp_path):
 
 
 @pytest.mark.parametrize("record", ['{"devices": [', '{"devices": [{"type": "Mos", "role": "mirror"}]}'])
-def test_script_with_garbled_device_record(root, cases, tmp_path, record):
+def test_runner_with_garbled_device_record(root, cases, tmp_path, record):
     run, run_folder = run_copy(root, cases, tmp_path, record)
     assert run.returncode != 0
     assert not FIGURE_LINE.search(run.stdout), run.stdout

@@ -1,10 +1,11 @@
 import argparse
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
 from .. import kit
-from . import common, offset, powerdown, release, transfer
+from . import common, offset, powerdown, ramp_slope, release, transfer
 from .common import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,11 +76,24 @@ def run_powerdown(arguments):
     return [f"inputs_ua = {figures['inputs_ua']:.6g}", f"idd_pd_na = {figures['idd_pd_na']:.4f}"]
 
 
+def run_ramp(arguments):
+    header = common.signoff_variable("SIGNOFF_HEADER")
+    netlist = Path(common.signoff_variable("SIGNOFF_NETLIST"))
+    folder = Path(common.signoff_variable("SIGNOFF_DIR"))
+    figures = ramp_slope.measure(header, netlist, folder)
+    return [f"slope_v_per_us = {figures['slope_v_per_s'] * 1e-6:.6g}",
+            f"sink_current_ua = {figures['sink_current_a'] * 1e6:.6g}",
+            f"design_capacitance_pf = {figures['design_capacitance_f'] * 1e12:.6g}",
+            f"wiring_ff = {figures['wiring_f'] * 1e15:.6g}",
+            f"slope_error_pct = {figures['slope_error_pct']:.4f}"]
+
+
 BENCHES = {
     "transfer": (run_transfer, "transfer", "gain error, INL, rate and active current of cti_converter"),
     "offset": (run_offset, "offset", "offset of cti_converter for one mismatch sample"),
     "startup": (run_startup, "startup", "release of cti_converter: the first conversion after each fall of PD"),
     "powerdown": (run_powerdown, "powerdown", "supply current of cti_converter in power-down"),
+    "ramp": (run_ramp, "ramp_slope", "slope of RAMP on cti_ramp against I/Cx"),
 }
 
 
@@ -97,7 +111,7 @@ def main(argv=None):
     function, label, _ = BENCHES[arguments.bench]
     try:
         lines = function(arguments)
-    except (BenchError, kit.KitError, OSError, ValueError) as problem:
+    except (BenchError, kit.KitError, OSError, ValueError, subprocess.TimeoutExpired) as problem:
         print(f"{label}: {problem}", file=sys.stderr)
         return 1
     for line in lines:
