@@ -21,7 +21,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - At FF 85 C the offset budget referred the comparator offsets to nominal R (9.8 mV instead of 7.0 mV at the lowest R) and the mirror and R1/R2 mismatch to Is,max instead of Ir. It also left nothing for the mean (trip delay difference and charge returned to RAMP). Mean plus 3 sigma came to 2.1 % to 3.1 % FS against a 2 % limit.
      - Stops the offset row.
      - The budget is kept in nA at the lowest-R corner with mirror and resistor terms referred to Ir. The mean is held to 15 nA (dtau at most 3 ns) and 3 sigma to 85 % of its share.
-     - The offset line of the design record follows the fix, and ``tests/test_budgets.py`` checks the budget function against a hand-calculated case. The offset bench (``benches/offset.py``) on the schematic gave mean ± 3 sigma within -1.28 % to +1.39 % FS over nine corners with 40 samples each, before the supply detector went in (see "CTI converter", section "Offset bench"); the extracted row waits for the layout (``cti_converter:spec:offset``).
+     - The offset line of the design record follows the fix, and ``tests/test_budgets.py`` checks the budget function against a hand-calculated case. The offset bench (``cti/benches/offset.py``) on the schematic gave mean ± 3 sigma within -1.28 % to +1.39 % FS over nine corners with 40 samples each, before the supply detector went in (see "CTI converter", section "Offset bench"); the extracted row waits for the layout (``cti_converter:spec:offset``).
    * - R3
      - At SS -40 C with high R, the card's tc1 of -1.47e-3/K raises R·Is,max to 0.83 V and puts TH2 at 0.78 V, below the comparator input range. ngspice drops tc1 on the expression-valued res_xhigh_po body and gives 73.89 kOhm at every temperature, so simulation cannot show the case.
      - INL and gain at risk in silicon, only margin lost in simulation.
@@ -31,7 +31,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - Release from power-down at SS with high R and C. Copy gates pulled to ground in power-down need about 2 us to recharge and settle, while a fixed 0.2 us one-shot started the ramp well before that. The bench also looked at mid-range Is only.
      - Stops the release row.
      - Power-down cuts the copies at their cascode gates and leaves the mirror gates on their diodes. The reset is held for a minimum time that the sizing derives. The figure is taken at Is,min and Is,max and the larger value is reported.
-     - The release bench (``benches/startup.py``) on the schematic at all nine corners at Is,min and Is,max, largest time 4.63 us at ss_hot (run on commit 513f16c, see "CTI converter", section "Release from power-down"); the extracted row waits for the layout (``cti_converter:spec:release``). ``tests/test_startup.py::test_larger_release_time_wins_in_both_orders`` takes the larger time with either current slower.
+     - The release bench (``cti/benches/release.py``) on the schematic at all nine corners at Is,min and Is,max, largest time 4.63 us at ss_hot (run on commit 513f16c, see "CTI converter", section "Release from power-down"); the extracted row waits for the layout (``cti_converter:spec:release``). ``tests/test_startup.py::test_larger_release_time_wins_in_both_orders`` takes the larger time with either current slower.
    * - R5
      - A plain XOR pulses for a few ns at every re-arm and reads an input below Ir (an open mux channel) as C·R, which looks like Is = 2·Ir. After power-up with the MiM at 0 V both triggers report tripped, so an edge-fired one-shot never fires. If the upper OTA returned its tail at t1, VT would dip by RT·Ir while the lower comparator is still deciding.
      - Can spoil every row while no row fails.
@@ -56,7 +56,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - EOC is high only while both latches are tripped, and the reset ended when EOC fell once its minimum time had passed. On a slow VDD ramp with PD low and C at 0 V, both latches set and the minimum time runs out while the comparators are still waking. If comparator 2 reports armed a few ns before comparator 1, T2 clears, EOC falls and the reset ends with T1 still set. OUT rises at once and stays high until t2, about 0.59 us at Is,min (164 mV at 0.278 V/us) instead of 0.1 us, which reads 1.5 uA in place of 0.25 uA. The VDD-ramp bench and the one-pulse-per-EOC bench would both pass.
      - False first reading after power-up that no row or own bench shows.
      - The reset starts when both latches are tripped and ends only when both latches are clear and the minimum time from its start has passed. The rule is stated in "CTI converter", section "Reset and latches".
-     - The VDD-ramp bench of ``cti check`` (``cti/powerup.py``): two 100 us ramps in CI, Is,min with comparator 1 armed first and Is,max with comparator 2 first, each with a first conversion on the settled supply within the release window and every earlier conversion within the slew band; twelve power-up states with comparator 1 first and three with comparator 2 first ran once outside CI on a netlist with the supply detector and passed. ``tests/test_powerup.py`` covers the judges. The run at the crossings waits for ``release1:study:crossings``.
+     - The VDD-ramp bench of ``cti check`` (``cti/benches/powerup.py``): two 100 us ramps in CI, Is,min with comparator 1 armed first and Is,max with comparator 2 first, each with a first conversion on the settled supply within the release window and every earlier conversion within the slew band; twelve power-up states with comparator 1 first and three with comparator 2 first ran once outside CI on a netlist with the supply detector and passed. ``tests/test_powerup.py`` covers the judges. The run at the crossings waits for ``release1:study:crossings``.
    * - P2
      - Sensors source current into the pads and a deselected pad is open. Nothing limits the source's compliance, so a sensor on a higher supply lifts its pad until the pd2nw clamp conducts into VDD, and the pad-side junction of the deselected PMOS is forward biased and can inject current into OUT. With two muxes, three deselected sensors at 5 uA and three references at 1 uA put 18 uA into VDD while the converter draws under 0.2 uA in power-down. A regulator that cannot sink current then lets VDD climb above 1.8 V. The leakage row sweeps the pad only up to VDD and the other benches hold VDD with an ideal source, so every row would pass.
      - Can lift VDD and disturb the selected channel in the application, and no row shows it.

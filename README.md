@@ -29,7 +29,7 @@ On a fresh machine two commands do all the set-up:
                   # and runs cti check on it
     make test     # the same, then pytest and the three signoff runs
 
-`.ci/run` installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending` and `tests/misses.md`.
+`.ci/run` installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending` and `tests/misses.md`. Its last line gives the core-seconds of the whole run, the user and system time of every process it started.
 
 ## Commands
 
@@ -50,15 +50,28 @@ The tables are MATLAB structs in the layout of the gm/ID starter kit, because py
 |---|---|
 | `cti/` | the tool: kit files, typed specification, tables, sizing, device lists, SPICE writer, layout primitives and cells |
 | `specs/` | the default typed specifications of both kits |
-| `benches/` | ngspice benches and their figure scripts |
+| `cti/benches/` | the benches of signoff and `cti check`: decks, ngspice runs, figures and the runner |
+| `benches/` | `ramp_slope.sp`, the deck body that the ramp slope bench includes |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest suites, `cases/` for inputs we write, `faults/` for planted patches |
 | `doc/` | design review table, converter, sizing and mux notes, CI budget |
 
 ## Sign-off rows
 
-`signoff/cti_converter.toml` lists `cti_converter` with its schematic only, because its layout is not drawn yet, and the bench `transfer` (`benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in power-down, one process at a time, and measures dt on the second conversion after PD falls. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`benches/startup.py`) runs once at Is,min and once at Is,max at each corner, each from an operating point in power-down with three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The locked rows gain, inl, offset, release and pd_current stay in `signoff/pending` until the layout exists, while their schematic items must pass.
+`signoff/cti_converter.toml` lists `cti_converter` with its schematic only, because its layout is not drawn yet, and the bench `transfer` (`cti/benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in power-down, one process at a time, and measures dt on the second conversion after PD falls. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`cti/benches/release.py`) runs once at Is,min and once at Is,max at each corner, each from an operating point in power-down with three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`cti/benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The locked rows gain, inl, offset, release and pd_current stay in `signoff/pending` until the layout exists, while their schematic items must pass.
 
-`signoff/cti_converter.toml` lists `cti_ramp` with its layout and schematic and adds the project row `ramp_slope`. The bench (`benches/ramp_slope.py`) simulates the extracted cell at every corner, biases the sink from ideal sources and measures the fall rate of RAMP between VDD - 0.1 V and VDD - 0.8 V. It compares that rate with I/Cx, where I is the sink current of a second copy of the cell in the same run with RAMP held across the same range, and Cx is the designed MiM capacitance evaluated with the corner's model card plus the extracted wiring capacitance on RAMP. The row holds -2 % to +2 % at all nine corners.
+`signoff/cti_converter.toml` lists `cti_ramp` with its layout and schematic and adds the project row `ramp_slope`. The bench `ramp` (`cti/benches/ramp_slope.py`, with its deck body in `benches/ramp_slope.sp`) simulates the extracted cell at every corner, biases the sink from ideal sources and measures the fall rate of RAMP between VDD - 0.1 V and VDD - 0.8 V. It compares that rate with I/Cx, where I is the sink current of a second copy of the cell in the same run with RAMP held across the same range, and Cx is the designed MiM capacitance evaluated with the corner's model card plus the extracted wiring capacitance on RAMP. The row holds -2 % to +2 % at all nine corners.
 
 The planted fault `ramp_capacitor_row_missing` drops one row of MiM units from the drawn and netlisted views while the device record keeps the designed array, and the `ramp_slope` row must catch it.
+
+Every command bench of signoff runs through one runner, `python3 -m cti.benches NAME`, started from the project's root. It reads the corner, supply, model header, netlist and run folder from the `SIGNOFF_*` variables that signoff sets, writes its decks into `$SIGNOFF_DIR` and prints its figures as `name = value` lines. A run that fails prints one line on stderr and exits non-zero.
+
+| NAME | Module | Figures that signoff judges |
+|---|---|---|
+| `transfer` | `cti/benches/transfer.py` | gain_error_pct, inl_pct_fs, rate_ksps, idd_active_ua |
+| `offset` | `cti/benches/offset.py` | offset_pct_fs |
+| `startup` | `cti/benches/release.py` | release_us |
+| `powerdown` | `cti/benches/powerdown.py` | idd_pd_na |
+| `ramp` | `cti/benches/ramp_slope.py` | slope_error_pct |
+
+The parts that several benches share (wave reading, the ngspice run, deck lines and the design record) are in `cti/benches/common.py`, and the start from the settled reset that the offset and transfer benches use is in `cti/benches/settled.py`. `cti check` takes its VDD-ramp and IR-outage runs from `cti/benches/powerup.py`. The offset bench also requires `SIGNOFF_SEED`, and `python3 -m cti.benches offset --zero` adds a conversion at Is = 0 (review case T3).

@@ -37,7 +37,7 @@ The figures below were measured at commit f77db5a on the converter netlist at tt
 
 | Work | Command | Wall s | Core-s |
 |---|---|---|---|
-| One transfer run, 11 points, one ngspice process | `benches/transfer.py` with the `SIGNOFF_*` variables of tt | 160 | 160 |
+| One transfer run, 11 points, one ngspice process | the transfer bench (now `python3 -m cti.benches transfer`) with the `SIGNOFF_*` variables of tt | 160 | 160 |
 | `cti check`, transfer and four own benches, two at a time | `cti check specs/sky130_converter.toml --jobs 2` | 170 | 313 |
 
 One transfer run simulates about 79 us in all, because each point starts from the power-down operating point, with IR and IS held for the first microsecond, and runs past the second conversion after release. That is about 2 core-seconds per simulated microsecond, with 239 MOS devices and the time step held to 4 ns or less. The architecture's estimate of 20 s per corner was eight times too low, and its offset sample of 1.5 s cannot hold two conversions (review case V4).

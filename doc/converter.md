@@ -124,7 +124,7 @@ The sizing's release line adds the VBP wake, the first hold and the first conver
 
 The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 at Is,max is about 1.64 us, so two conversions with a 0.2 us reset end by about 3.7 us, and at Is,min a conversion takes about 0.8 us. A rule that waited for the first pulse of the settled width would therefore pass a false first reading.
 
-The release bench (`benches/startup.py`) runs once at Is,min and once at Is,max at each corner, with no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time, and the figure is the largest of the six. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
+The release bench (`cti/benches/release.py`, signoff bench `startup`) runs once at Is,min and once at Is,max at each corner, with no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time, and the figure is the largest of the six. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
 
 These are the figures of the release bench run at each corner with the corner's model lines, on the netlist of commit 513f16c (the largest time and the largest error of the six first conversions against the settled width).
 
@@ -179,7 +179,7 @@ The same run gave a power-down current of 2.0 nA (ss_hot) to 3.0 nA (ff_hot) at 
 
 ### Offset bench
 
-The offset bench (`benches/offset.py`, signoff at every corner with 40 fixed-seed mismatch samples) runs one ngspice process per sample with two transients, at Isa = Is,min + 0.25·FS and at Isb = Is,min + 0.75·FS. Each starts from an operating point in the reset state with PD low, where initial conditions hold RESET high, T1 and T2 low, FIRST low and the timer node 50 mV above the switching level of its inverter, so the reset ends as the transient starts and no settling of the bias is simulated. Each transient stops on its EOC. The start state is checked at the first time point, and each transient must show exactly one reset end, one EOC and one OUT pulse, or the sample is an error of the run. The figure is offset_pct_fs = 100·((Isa - Ir) - dta/G)/FS with G = (dtb - dta)/(Isb - Isa). These runs use the 4 ns step bound.
+The offset bench (`cti/benches/offset.py`, signoff at every corner with 40 fixed-seed mismatch samples) runs one ngspice process per sample with two transients, at Isa = Is,min + 0.25·FS and at Isb = Is,min + 0.75·FS. Each starts from an operating point in the reset state with PD low, where initial conditions hold RESET high, T1 and T2 low, FIRST low and the timer node 50 mV above the switching level of its inverter, so the reset ends as the transient starts and no settling of the bias is simulated. Each transient stops on its EOC. The start state is checked at the first time point, and each transient must show exactly one reset end, one EOC and one OUT pulse, or the sample is an error of the run. The figure is offset_pct_fs = 100·((Isa - Ir) - dta/G)/FS with G = (dtb - dta)/(Isb - Isa). These runs use the 4 ns step bound.
 
 A conversion from the settled reset state is not quite one after a real reset: the comparators' second-stage nodes are still 40 mV to 140 mV from their settled values at the end of a 0.65 us reset, so the first conversion runs up to about 1 ns short at tt. Against a reference of the second conversion after release, in separate runs of the same seed, the bench agreed within 0.02 % FS on seven of ten samples at tt, ss_cold, ff_hot and ff_cold, and differed by 0.049 % and 0.068 % FS on two samples at tt.
 

@@ -32,7 +32,7 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - At every reset edge VGH drops by about 0.3 V for 10 ns and both plain OTA tails go into triode for that time (review case V6). No bench checks it; the transfer bench includes its effect.
 - An offset sample costs about 6 s to 10 s of CPU, where the architecture and the issue ask for 1.5 s (review case V4). Attempts that did not reach it: a 6 ns or 10 ns step bound (dt off by 2 ns and 8 ns), trtol 7 or 15 (trips moved by up to 3.8 ns and 4 ns), reltol 1e-3 (6.5 ns), `bypass` (0.16 ns, no gain), chgtol 1e-15 with a 50 ns step bound, KLU, options changed at a `stop`, and fixed nodesets (45 to 1,555 iterations). About 1 s of each sample is the loading of the netlist and models.
 - The offset bench starts each conversion from the settled reset state. Against the second conversion after release it agreed within 0.02 % FS on seven of ten samples, and differed by 0.049 % and 0.068 % FS on two samples at tt, where the issue asks for 0.05 % FS, because the comparators' second-stage nodes have not settled at the end of a real reset.
-- No offset sample carries an Is = 0 conversion (review case T3): from the settled reset state it would not show the re-arm within the timer, and `benches/offset.py --zero` costs 37 % more.
+- No offset sample carries an Is = 0 conversion (review case T3): from the settled reset state it would not show the re-arm within the timer, and `python3 -m cti.benches offset --zero` costs 37 % more.
 - The supply detector releases at 1.75 V at ss_cold in the sizing's line and at 1.7375 V in simulation, with a sigma of 8.2 mV over 300 mismatch samples (highest 1.762 V), so a supply 3 % low would keep about 15 % of ss_cold parts in power-down; the specification gives no supply tolerance and the sizing keeps 30 mV without mismatch (review case D5). It falls back 30 mV to 38 mV lower (D6).
 - The detector is a start-up guard only: readings at Is,max are within the window only from about 1.62 V (ff_hot) and 1.72 V (tt), while it releases from 1.36 V (review case D2). It reports a good supply while Ir is missing, so IR arriving after VDD gives a stuck EOC and then wrong readings (+78 ns, +7.5 ns); the converter note asks for PD high until IR has been present for 3.5 us, and no circuit or bench covers it (D3).
 - A supply dip between t1 and t2 moves dt by about 3.9 ns per mV at ss_cold (D4); the VDD-ramp bench's forced power-up states are overwritten by PDL, so they mainly show that PDL clears everything (D7).
