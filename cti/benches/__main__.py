@@ -37,7 +37,7 @@ def run_transfer(arguments):
 
 def run_offset(arguments):
     run = common.signoff_run()
-    # not read here, because the mismatch seed reaches ngspice through the header
+    # required, though unused here: the mismatch seed reaches ngspice through the header
     common.signoff_variable("SIGNOFF_SEED")
     record = common.load_record(RECORD)
     path = offset.deck(record, run.corner, run.vdd, run.header, run.netlist, run.folder, arguments.zero)
