@@ -73,6 +73,11 @@ def start_lines(record, corner, vdd, header, netlist, title, current, has_first)
     held = {"reset": vdd, "t1": 0.0, "t2": 0.0, "tm": timer_level(record, corner)}
     if has_first:
         held["first"] = 0.0
+    # The res_xhigh_po body turns negative tens of volts across it, and gmin stepping found operating points
+    # with VT near 900 V in a few mismatch samples. VT and both thresholds are therefore held at the level of
+    # the reset, where RT carries Ir, Is and the boost copy of Ir, until the transient starts.
+    top = vdd - record["resistors"]["RT"]["corners_ohm"][corner] * (2.0 * reference + current)
+    held.update({"vt": top, "th1": top, "th2": top})
     return [title, f".include {header}", f".include {netlist}",
             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vsrc src 0 {vdd}",
             f"iir src ir dc {reference:.6g}", f"iis src is dc {current:.6g}", "vpd pd 0 0",
