@@ -1,5 +1,6 @@
 """cti check: the sized netlist at the typical corner, against the gain and INL rows and the own benches."""
 
+import math
 import os
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -116,13 +117,31 @@ def judge_over_range(found, record, full_scale_width):
            f"to {max(widths) * 1e9:.1f} ns"
 
 
-def judge_transfer(figures, bounds):
+def zero_allowance(record):
+    """The mean offset allowance of the design record, in A."""
+    try:
+        allowance = float(record["budgets"]["offset"]["mean_allowance_na"]) * 1e-9
+    except (KeyError, TypeError, ValueError):
+        raise CheckError("the design record gives no mean offset allowance (budgets.offset.mean_allowance_na)") from None
+    if not (math.isfinite(allowance) and allowance > 0):
+        raise CheckError(f"the mean offset allowance {allowance * 1e9:g} nA is not a positive number")
+    return allowance
+
+
+def judge_transfer(figures, bounds, record):
+    """Gain and INL rows, then the zero of the transfer line against Ir, which the mean offset allowance bounds."""
     low, high = bounds["gain"]
     if not low <= figures["gain_error_pct"] <= high:
         raise CheckError(f"gain: {figures['gain_error_pct']:.3f} % is outside {low:g} % to {high:g} %")
     if not figures["inl_pct_fs"] <= bounds["inl"]:
         raise CheckError(f"inl: {figures['inl_pct_fs']:.3f} % FS is above {bounds['inl']:g} % FS")
-    return f"gain error {figures['gain_error_pct']:.3f} %, INL {figures['inl_pct_fs']:.3f} % FS"
+    allowance = zero_allowance(record)
+    shift = figures["zero_ua"] * 1e-6 - record["spec"]["reference_current_a"]
+    if not abs(shift) <= allowance:
+        raise CheckError(f"zero: dt extrapolates to nothing at Is = {figures['zero_ua']:.4f} uA, "
+                         f"{shift * 1e9:+.1f} nA from Ir, past the mean offset allowance of {allowance * 1e9:.1f} nA")
+    return f"gain error {figures['gain_error_pct']:.3f} %, INL {figures['inl_pct_fs']:.3f} % FS, " \
+           f"zero at {figures['zero_ua']:.4f} uA ({shift * 1e9:+.1f} nA from Ir)"
 
 
 # RUN
@@ -159,7 +178,7 @@ def check(kit, record, netlist, folder, jobs=None, log=print):
     # the transfer runs go first and alone, so that a failing gain or INL row ends the check early
     outputs = simulate(transfer_runs)
     figures = transfer.analyse(record, CORNER, vdd, transfer_folder, outputs["transfer/reference"], 0.0)
-    report = [judge_transfer(figures, bounds)]
+    report = [judge_transfer(figures, bounds, record)]
     log(report[0])
     outputs.update(simulate(runs))
 

@@ -6,13 +6,19 @@ import sys
 import pytest
 
 from cti import check
+from cti.benches import common
 from cti.benches.common import Pulse
 
 RECORD = {"spec": {"reference_current_a": 1e-6, "supply_v": 1.8},
           "capacitor": {"corners_f": {"tt": 3e-12}}, "ramp_capacitance_f": 3e-12,
           "resistors": {"R2": {"corners_ohm": {"tt": 1.2e5}}}, "threshold_resistance_ohm": 1.2e5,
-          "top_resistance_ohm": 1.2e4, "budgets": {"timer": {"longest_s": 0.7e-6}}}
+          "top_resistance_ohm": 1.2e4, "budgets": {"timer": {"longest_s": 0.7e-6},
+                                                   "offset": {"mean_allowance_na": 15.0}}}
 BOUNDS = {"gain": (-5.0, 5.0), "inl": 0.5}
+
+
+def transfer_figures(gain=0.0, inl=0.1, zero=1.0):
+    return {"gain_error_pct": gain, "inl_pct_fs": inl, "zero_ua": zero}
 
 
 def conversion(start, end, *pulses, eoc_width=0.6e-6):
@@ -24,16 +30,45 @@ def series(count, step, width):
             for k in range(count)]
 
 
-# TRANSFER ROWS, JUST INSIDE AND JUST PAST EACH BOUND
-@pytest.mark.parametrize("gain, inl", [(4.99, 0.1), (-4.99, 0.1), (0.0, 0.499)])
-def test_transfer_inside(gain, inl):
-    check.judge_transfer({"gain_error_pct": gain, "inl_pct_fs": inl}, BOUNDS)
+# TRANSFER ROWS AND THE ZERO, JUST INSIDE AND JUST PAST EACH BOUND
+@pytest.mark.parametrize("gain, inl, zero", [(4.99, 0.1, 1.0), (-4.99, 0.1, 1.0), (0.0, 0.499, 1.0),
+                                             (0.0, 0.1, 1.0149), (0.0, 0.1, 0.9851)])
+def test_transfer_inside(gain, inl, zero):
+    line = check.judge_transfer(transfer_figures(gain, inl, zero), BOUNDS, RECORD)
+    assert f"zero at {zero:.4f} uA" in line
 
 
-@pytest.mark.parametrize("gain, inl", [(5.01, 0.1), (-5.01, 0.1), (0.0, 0.501)])
-def test_transfer_past(gain, inl):
-    with pytest.raises(check.CheckError):
-        check.judge_transfer({"gain_error_pct": gain, "inl_pct_fs": inl}, BOUNDS)
+@pytest.mark.parametrize("gain, inl, zero, word", [(5.01, 0.1, 1.0, "gain"), (-5.01, 0.1, 1.0, "gain"),
+                                                   (0.0, 0.501, 1.0, "inl"), (0.0, 0.1, 1.0151, "zero"),
+                                                   (0.0, 0.1, 0.9849, "zero"), (0.0, 0.1, float("nan"), "zero")])
+def test_transfer_past(gain, inl, zero, word):
+    with pytest.raises(check.CheckError, match=word):
+        check.judge_transfer(transfer_figures(gain, inl, zero), BOUNDS, RECORD)
+
+
+def test_zero_against_a_hand_calculation():
+    # dt = G (Is - 1.055 uA) crosses zero 55 nA above Ir, past the 15 nA allowance; the same line shifted
+    # by 10 nA passes
+    slope = 0.4
+    currents = [1.25 + 0.375 * k for k in range(11)]
+    for offset, passes in ((0.055, False), (0.010, True)):
+        widths = [slope * (current - 1.0 - offset) * 1e-6 for current in currents]
+        figures = common.transfer_figures([current * 1e-6 for current in currents], widths, slope)
+        assert figures["zero_a"] == pytest.approx((1.0 + offset) * 1e-6, rel=1e-9)
+        found = transfer_figures(zero=figures["zero_a"] * 1e6)
+        if passes:
+            check.judge_transfer(found, BOUNDS, RECORD)
+        else:
+            with pytest.raises(check.CheckError, match="zero"):
+                check.judge_transfer(found, BOUNDS, RECORD)
+
+
+@pytest.mark.parametrize("budgets", [{}, {"offset": {}}, {"offset": {"mean_allowance_na": "garbled"}},
+                                     {"offset": {"mean_allowance_na": -15.0}}])
+def test_zero_needs_the_allowance_of_the_record(budgets):
+    record = dict(RECORD, budgets=budgets)
+    with pytest.raises(check.CheckError, match="allowance"):
+        check.judge_transfer(transfer_figures(), BOUNDS, record)
 
 
 # ONE PULSE PER EOC
@@ -106,24 +141,41 @@ def test_limits_refuse_a_bad_file(kit, cases, case):
         check.limits(dataclasses.replace(kit, limits=str(cases / case)))
 
 
-# REVIEW CASE R1: THE HALVED RAMP CAPACITOR BUILDS, AND cti check FAILS ON IT
-def test_check_fails_on_halved_ramp_capacitor_while_build_passes(root, tmp_path):
+# PLANTED FAULTS: EACH BUILDS, AND cti check FAILS ON IT
+def patched_copy(root, tmp_path, patch):
     copy = tmp_path / "project"
     for name in ("cti", "specs", "signoff", "benches"):
         shutil.copytree(root / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
     (copy / "build" / "sky130").mkdir(parents=True)
     shutil.copy(root / "build" / "sky130" / "cti_converter.design.json", copy / "build" / "sky130")
-    patch = subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "faults" / "halved_ramp_capacitor.patch")],
-                           cwd=copy, capture_output=True, text=True)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
-
+    applied = subprocess.run(["patch", "-p1", "-i", str(root / "tests" / "faults" / patch)], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
     built = subprocess.run([sys.executable, "-m", "cti", "build", "--kit", "sky130"], cwd=copy,
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
+    return copy
+
+
+def run_check(copy):
+    return subprocess.run([sys.executable, "-m", "cti", "check", "specs/sky130_converter.toml", "--jobs", "2"],
+                          cwd=copy, capture_output=True, text=True, timeout=1800)
+
+
+# review case R1
+def test_check_fails_on_halved_ramp_capacitor_while_build_passes(root, tmp_path):
+    copy = patched_copy(root, tmp_path, "halved_ramp_capacitor.patch")
     netlist = (copy / "build" / "sky130" / "cti_converter.spice").read_text()
     assert netlist.count("XCRAMP_") * 2 == netlist.count("XCRAMPR_")
-
-    checked = subprocess.run([sys.executable, "-m", "cti", "check", "specs/sky130_converter.toml", "--jobs", "2"],
-                             cwd=copy, capture_output=True, text=True, timeout=1800)
+    checked = run_check(copy)
     assert checked.returncode != 0
     assert "cti:" in checked.stderr
+
+
+def test_check_fails_by_the_zero_on_a_shorted_load_segment(root, tmp_path):
+    copy = patched_copy(root, tmp_path, "load_segment_shorted.patch")
+    netlist = (copy / "build" / "sky130" / "cti_converter.spice").read_text()
+    assert "XRL2A_0 VDD VDD " in netlist
+    checked = run_check(copy)
+    assert checked.returncode != 0
+    assert "cti: zero:" in checked.stderr, checked.stderr

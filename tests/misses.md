@@ -42,3 +42,13 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
 - The whole `.ci/run` on commit bbb2204 took 69 min 35 s on two cores, over the 60-minute budget; the 360 offset samples at `trtol=1` take most of it (see the CI budget note).
+
+## Survivors of the netlist fault draw
+
+A random draw of netlist faults on the converter (before commit 2012e56 landed) was run against every bench. Two cases came through the rows:
+
+| Fault | What happened | Status |
+|---|---|---|
+| A shorted segment of one first-stage load of comparator 2 | Zero of the transfer line moved by -55 nA (-1.47 % FS); gain and INL rows passed and only the VDD-ramp bench caught it, 2 ns outside its band | Caught now: `cti check` fails when the zero lies further from Ir than the mean offset allowance. `tests/faults/load_segment_shorted.patch` shorts a sixth of RL2A and `tests/test_check.py::test_check_fails_by_the_zero_on_a_shorted_load_segment` shows the check failing by the zero (+62.7 nA at tt on the netlist of this change) |
+| The first-hold switch XMTMX at twice its length | No bench moved by more than 0.01 ns | Listed, judged benign: the switch only joins the first-hold capacitor CTMX to the timer node during the first reset after power-down and carries at most the timer's copy current, a quarter of Ir. A 0.42/0.5 um nfet_01v8 with its gate at 1.8 V and its source at 0.8 V drops 5.5 mV at 0.25 uA at tt (one operating point), against the timer's swing of about 0.8 V to its switching level |
+
