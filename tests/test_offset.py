@@ -127,3 +127,73 @@ def test_operating_point_that_is_not_the_reset(cases):
 def test_wave_that_cannot_be_read(cases, name, message):
     with pytest.raises(BenchError, match=message):
         wave(cases, name)
+
+
+# SPURIOUS OPERATING POINT
+def listing(**nodes):
+    lines = ["", "Initial Transient Solution", "--------------------------", "",
+             "Node                                   Voltage", "----                                   -------"]
+    return "\n".join(lines + [f"xdut.{name:<33} {value}" for name, value in nodes.items()] + [""])
+
+
+PHYSICAL = listing(vt=1.75114, th1=1.75112, th2=1.75112, d1a=1.37315, d1b=1.68869, d2a=1.37, d2b=1.69)
+
+
+def test_operating_points_on_the_rails_need_no_second_run():
+    assert settled.off_rails(PHYSICAL + PHYSICAL, VDD) == []
+
+
+@pytest.mark.parametrize("node, value, found", [
+    ("vt", 896.608, True), ("d1a", -10.4074, True),
+    ("vt", VDD + common.RAIL_GUARD + 0.001, True), ("vt", VDD + common.RAIL_GUARD - 0.001, False),
+    ("d2b", -common.RAIL_GUARD - 0.001, True), ("d2b", -common.RAIL_GUARD + 0.001, False)])
+def test_resistor_node_just_past_the_guard(node, value, found):
+    spurious = listing(**{**{"vt": 1.75, "d2b": 1.69}, node: value})
+    # the second operating point of a deck is read as well as the first
+    assert bool(settled.off_rails(PHYSICAL + spurious, VDD)) == found
+
+
+def test_garbled_listing_value():
+    with pytest.raises(BenchError):
+        settled.off_rails(listing(vt="1.7x5"), VDD)
+
+
+def fake_runs(monkeypatch, outputs):
+    seen = []
+
+    def run(path, timeout, init):
+        seen.append(path.read_text())
+        return outputs[len(seen) - 1]
+    monkeypatch.setattr(common, "run", run)
+    return seen
+
+
+def test_spurious_point_runs_again_with_source_stepping(monkeypatch, tmp_path):
+    deck = tmp_path / "offset.sp"
+    deck.write_text(f"* deck\n.control\noption {settled.OPTIONS}\ntran 1n 1u\n.endc\n")
+    seen = fake_runs(monkeypatch, [listing(vt=896.608), PHYSICAL])
+    output, note = settled.run(deck, 10, ["set num_threads=1"], VDD)
+    assert output == PHYSICAL
+    assert "VT at 896.6 V" in note
+    assert settled.SOURCE_STEPPING not in seen[0] and settled.SOURCE_STEPPING in seen[1]
+    assert ".nodeset" not in seen[0] and "\n.nodeset v(xdut.vt)=1.8 " in seen[1]
+
+
+def test_good_point_runs_once(monkeypatch, tmp_path):
+    deck = tmp_path / "offset.sp"
+    deck.write_text(f"* deck\n.control\noption {settled.OPTIONS}\ntran 1n 1u\n.endc\n")
+    seen = fake_runs(monkeypatch, [PHYSICAL])
+    assert settled.run(deck, 10, ["set num_threads=1"], VDD) == (PHYSICAL, None)
+    assert len(seen) == 1
+
+
+@pytest.mark.parametrize("text, message", [
+    (f"* deck\n.control\noption {settled.OPTIONS}\n.endc\n", "source stepping too"),
+    ("* deck\n.control\noption reltol=1e-3\n.endc\n", "no option line"),
+    (f"* deck\noption {settled.OPTIONS}\n", "no option line")])
+def test_spurious_point_that_cannot_be_mended(monkeypatch, tmp_path, text, message):
+    deck = tmp_path / "offset.sp"
+    deck.write_text(text)
+    fake_runs(monkeypatch, [listing(vt=896.608), listing(vt=896.608)])
+    with pytest.raises(BenchError, match=message):
+        settled.run(deck, 10, ["set num_threads=1"], VDD)

@@ -1,5 +1,7 @@
 import re
+from pathlib import Path
 
+from . import common
 from .common import BenchError
 
 # Gear with the tight truncation limit of every bench. At 3 the T2 latch flipped within one time step in one
@@ -8,6 +10,7 @@ from .common import BenchError
 # little charge for the truncation check to see them. The direct Newton attempt at the operating point failed
 # at most corners and cost 100 iterations before gmin stepping, so it is skipped.
 OPTIONS = "method=gear trtol=1 reltol=1e-4 gmin=1e-10 noopiter"
+SOURCE_STEPPING = "gminsteps=0"  # skips gmin stepping, so ngspice steps the sources instead
 MAX_STEP = 4e-9
 TIMER_OVERDRIVE = 0.05          # V above the switching level of the timer's inverter at which TM is held
 END_ALLOWANCE = 0.1e-6          # s from the start of a run to the end of its reset
@@ -73,11 +76,6 @@ def start_lines(record, corner, vdd, header, netlist, title, current, has_first)
     held = {"reset": vdd, "t1": 0.0, "t2": 0.0, "tm": timer_level(record, corner)}
     if has_first:
         held["first"] = 0.0
-    # The res_xhigh_po body turns negative tens of volts across it, and gmin stepping found operating points
-    # with VT near 900 V in a few mismatch samples. VT and both thresholds are therefore held at the level of
-    # the reset, where RT carries Ir, Is and the boost copy of Ir, until the transient starts.
-    top = vdd - record["resistors"]["RT"]["corners_ohm"][corner] * (2.0 * reference + current)
-    held.update({"vt": top, "th1": top, "th2": top})
     return [title, f".include {header}", f".include {netlist}",
             f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vsrc src 0 {vdd}",
             f"iir src ir dc {reference:.6g}", f"iis src is dc {current:.6g}", "vpd pd 0 0",
@@ -116,3 +114,49 @@ def held_state(wave, vdd, has_first):
              if abs(wave[name][0] - level) > margin]
     if wrong:
         raise BenchError(f"the operating point is not the reset state: {', '.join(wrong)}")
+
+
+# SPURIOUS OPERATING POINT
+def off_rails(output, vdd):
+    """Resistor nodes of each operating point that ngspice listed before a transient, where they lie further
+    outside the supply than the rail guard."""
+    found = []
+    names = {f"xdut.{net}" for net in common.RESISTOR_NODES}
+    for block in output.split("Initial Transient Solution")[1:]:
+        for line in block.splitlines():
+            fields = line.split()
+            if len(fields) == 2 and fields[0] in names:
+                value = common.spice_number(fields[1])
+                if value < -common.RAIL_GUARD or value > vdd + common.RAIL_GUARD:
+                    found.append(f"{fields[0][5:].upper()} at {value:.4g} V")
+    return found
+
+
+def run(path, timeout, init, vdd):
+    """ngspice on a deck that starts from the settled reset; a second run with source stepping where gmin
+    stepping gave an operating point off the rails. Returns the output and a note, None after one run.
+
+    The res_xhigh_po body turns negative tens of volts across it, and gmin stepping reached operating points
+    with VT near 900 V or D1A at -10 V in three of 360 offset samples. Source stepping with the resistor nodes
+    set to VDD found the physical solution in each; without the nodeset it did not. Only such a sample is run
+    again, so every other one keeps the solution path and the figures of a single run.
+    """
+    path = Path(path)
+    output = common.run(path, timeout, init)
+    spurious = off_rails(output, vdd)
+    if not spurious:
+        return output, None
+    text = path.read_text()
+    if f"option {OPTIONS}" not in text or "\n.control\n" not in text:
+        raise BenchError(f"{path.name} has no option line of the settled-reset benches to change")
+    nodeset = ".nodeset " + " ".join(f"v(xdut.{net})={vdd:g}" for net in common.RESISTOR_NODES)
+    text = text.replace("\n.control\n", f"\n{nodeset}\n.control\n", 1)
+    path.write_text(text.replace(f"option {OPTIONS}", f"option {OPTIONS} {SOURCE_STEPPING}"))
+    output = common.run(path, timeout, init)
+    again = off_rails(output, vdd)
+    if again:
+        raise BenchError(f"{path.name}: the operating point lies off the rails with source stepping too: "
+                         f"{', '.join(again)}")
+    return output, f"{path.stem}: operating point solved again by source stepping, gmin stepping gave " \
+                   f"{', '.join(spurious)}"
+
