@@ -145,7 +145,7 @@ def judge_transfer(figures, bounds, record):
 
 
 # RUN
-def check(kit, record, netlist, folder, jobs=None, log=print):
+def check(kit, record, netlist, folder, jobs=None, log=print, transfer_only=False):
     """Every run of the check side by side, each in its own folder; returns the report lines or raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -188,6 +188,8 @@ def check(kit, record, netlist, folder, jobs=None, log=print):
     figures = transfer.analyse(record, CORNER, vdd, transfer_folder, outputs["transfer/reference"], 0.0)
     report = [judge_transfer(figures, bounds, record)]
     log(report[0])
+    if transfer_only:
+        return report
     outputs.update(simulate(runs))
 
     found = {}
@@ -209,7 +211,7 @@ def check(kit, record, netlist, folder, jobs=None, log=print):
     return report
 
 
-def run_check(spec_path, out="build", jobs=None, log=print):
+def run_check(spec_path, out="build", jobs=None, log=print, transfer_only=False):
     from . import kit as kits
     from . import spec as specs
 
@@ -221,6 +223,6 @@ def run_check(spec_path, out="build", jobs=None, log=print):
     if not netlist.is_file():
         raise CheckError(f"{netlist} is missing; run cti build first")
     try:
-        return check(chosen, record, netlist, folder / "check", jobs, log)
+        return check(chosen, record, netlist, folder / "check", jobs, log, transfer_only)
     except BenchError as error:
         raise CheckError(str(error)) from None

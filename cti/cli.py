@@ -26,6 +26,8 @@ def main(argv=None):
                                                       "rows and the own benches")
     check_command.add_argument("spec", help="typed specification, e.g. specs/sky130_converter.toml")
     check_command.add_argument("--out", default="build")
+    check_command.add_argument("--transfer", action="store_true", help="the transfer run alone: gain, INL and "
+                                                                        "the zero of the transfer line")
     check_command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one per core this "
                                                         "process may use)")
     arguments = parser.parse_args(argv)
@@ -46,7 +48,7 @@ def main(argv=None):
                   f"RT = {record['top_resistance_ohm'] * 1e-3:.4g} kOhm, "
                   f"G = {record['gain_s_per_a']:.4g} us/uA")
         elif arguments.command == "check":
-            check.run_check(arguments.spec, arguments.out, arguments.jobs)
+            check.run_check(arguments.spec, arguments.out, arguments.jobs, transfer_only=arguments.transfer)
             print("cti check: pass")
     except (kit.KitError, tables.TableError, check.CheckError, ValueError, OSError) as error:
         print(f"cti: {error}", file=sys.stderr)

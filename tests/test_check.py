@@ -157,9 +157,9 @@ def patched_copy(root, tmp_path, patch):
     return copy
 
 
-def run_check(copy):
-    return subprocess.run([sys.executable, "-m", "cti", "check", "specs/sky130_converter.toml", "--jobs", "2"],
-                          cwd=copy, capture_output=True, text=True, timeout=1800)
+def run_check(copy, *options):
+    return subprocess.run([sys.executable, "-m", "cti", "check", "specs/sky130_converter.toml", "--jobs", "2",
+                           *options], cwd=copy, capture_output=True, text=True, timeout=1800)
 
 
 # review case R1
@@ -176,6 +176,6 @@ def test_check_fails_by_the_zero_on_a_shorted_load_segment(root, tmp_path):
     copy = patched_copy(root, tmp_path, "load_segment_shorted.patch")
     netlist = (copy / "build" / "sky130" / "cti_converter.spice").read_text()
     assert "XRL2A_0 VDD VDD " in netlist
-    checked = run_check(copy)
+    checked = run_check(copy, "--transfer")
     assert checked.returncode != 0
     assert "cti: zero:" in checked.stderr, checked.stderr
