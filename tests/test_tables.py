@@ -293,8 +293,9 @@ def test_sky130_card_coefficient_follows_the_sheet_value(corner, tc1):
 
 
 def passive_output(change_pct):
-    values = {"r0": 1.0e4, "r1": 2.0e4, "r2": 4.0e4, "c0": 2.0e-13, "c1": 8.0e-13, "c2": 1.8e-12,
-              "r_tnom": 1.0e3, "r_step": 1.0e3 * (1 + change_pct / 100)}
+    values = {f"r{k}": 1.0e3 * length for k, length in enumerate(tables.RESISTOR_LENGTHS)}
+    values.update({"c0": 2.0e-13, "c1": 8.0e-13, "c2": 1.8e-12, "r_tnom": 1.0e3,
+                   "r_step": 1.0e3 * (1 + change_pct / 100)})
     widths = tables.resistor_widths(kits.load("sky130"))
     for j, width in enumerate(widths):
         for k, length in enumerate(tables.RESISTOR_LENGTHS):

@@ -38,7 +38,7 @@ On a fresh machine two commands do all the set-up:
 | `cti tables --kit sky130` (or `sg13g2`) | the kit file and the corners of its locked limits file | `build/<kit>/gmid/`: `nmos_<corner>.mat`, `pmos_<corner>.mat`, `mismatch_<corner>.json`, `passives_<corner>.json`, `index.json` |
 | `cti size specs/sky130_converter.toml` | the typed specification and the tables | `build/<kit>/cti_converter.design.json` |
 | `cti build --kit sky130` | the kit file and the design record | `build/<kit>/cti_converter.{spice,json}` (netlist and device list) and `build/<kit>/cti_ramp.{spice,gds,json}` |
-| `cti check specs/sky130_converter.toml` | the netlist, the design record and the locked gain and INL rows | `build/<kit>/check/`, one folder per ngspice run; exits non-zero when a row or an own bench fails |
+| `cti check specs/sky130_converter.toml` | the netlist, the design record and the locked gain and INL rows | `build/<kit>/check/`, one folder per ngspice run; prints the gain error, the INL and the zero of the transfer line and exits non-zero when a row or an own bench fails, or when the zero lies further from Ir than the mean offset allowance of the design record; `--transfer` runs the transfer alone |
 
 A specification that is malformed or that no sizing can meet stops `cti size` with a one-line error that names the key or the budget, and nothing is written. The typed specification holds one `[converter]` table of quantities with their units, such as `gain = "0.4 us/uA"`.
 
@@ -58,11 +58,11 @@ The tables are MATLAB structs in the layout of the gm/ID starter kit, because py
 
 ## Sign-off rows
 
-`signoff/cti_converter.toml` lists `cti_converter` with its schematic only, because its layout is not drawn yet, and the bench `transfer` (`cti/benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in power-down, one process at a time, and measures dt on the second conversion after PD falls. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`cti/benches/release.py`) runs once at Is,min and once at Is,max at each corner, each from an operating point in power-down with three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`cti/benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The locked rows gain, inl, offset, release and pd_current stay in `signoff/pending` until the layout exists, while their schematic items must pass.
+`signoff/cti_converter.toml` lists `cti_converter` with its schematic only, because its layout is not drawn yet, and the bench `transfer` (`cti/benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in the settled reset, one process at a time, and measures dt on the second conversion, after a real reset. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`cti/benches/release.py`) runs once at Is,min and once at Is,max at each corner, each from an operating point in power-down with three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`cti/benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The locked rows gain, inl, offset, release and pd_current stay in `signoff/pending` until the layout exists, while their schematic items must pass.
 
 `signoff/cti_converter.toml` lists `cti_ramp` with its layout and schematic and adds the project row `ramp_slope`. The bench `ramp` (`cti/benches/ramp_slope.py`, with its deck body in `benches/ramp_slope.sp`) simulates the extracted cell at every corner, biases the sink from ideal sources and measures the fall rate of RAMP between VDD - 0.1 V and VDD - 0.8 V. It compares that rate with I/Cx, where I is the sink current of a second copy of the cell in the same run with RAMP held across the same range, and Cx is the designed MiM capacitance evaluated with the corner's model card plus the extracted wiring capacitance on RAMP. The row holds -2 % to +2 % at all nine corners.
 
-The planted fault `ramp_capacitor_row_missing` drops one row of MiM units from the drawn and netlisted views while the device record keeps the designed array, and the `ramp_slope` row must catch it.
+The planted fault `ramp_capacitor_row_missing` drops one row of MiM units from the drawn and netlisted views while the device record keeps the designed array, and the `ramp_slope` row must catch it. The planted fault `load_segment_shorted` shorts a sixth of the first-stage load RL2A of comparator 2 in the netlist. It leaves the gain and INL rows met and moves the zero of the transfer line, so `cti check --transfer` must fail on it by the zero.
 
 Every command bench of signoff runs through one runner, `python3 -m cti.benches NAME`, started from the project's root. It reads the corner, supply, model header, netlist and run folder from the `SIGNOFF_*` variables that signoff sets, writes its decks into `$SIGNOFF_DIR` and prints its figures as `name = value` lines. A run that fails prints one line on stderr and exits non-zero.
 
