@@ -6,7 +6,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .benches import common, powerup, settled, transfer
+from .benches import common, powerup, transfer
 from .benches.common import BenchError
 
 CORNER = "tt"
@@ -171,20 +171,12 @@ def check(kit, record, netlist, folder, jobs=None, log=print, transfer_only=Fals
     workers = jobs or len(os.sched_getaffinity(0))
     init = common.spice_init(kit)
 
-    def simulate(batch, runner=lambda path: common.run(path, TIMEOUT, init)):
+    def simulate(batch):
         with ThreadPoolExecutor(max_workers=max(1, min(workers, len(batch)))) as pool:
-            return dict(zip(batch, pool.map(runner, batch.values())))
-
-    def transfer_point(path):
-        if path.stem == "reference":
-            return common.run(path, TIMEOUT, init)
-        output, note = settled.run(path, TIMEOUT, init, vdd)
-        if note:
-            log(note)
-        return output
+            return dict(zip(batch, pool.map(lambda path: common.run(path, TIMEOUT, init), batch.values())))
 
     # the transfer runs go first and alone, so that a failing gain or INL row ends the check early
-    outputs = simulate(transfer_runs, transfer_point)
+    outputs = simulate(transfer_runs)
     figures = transfer.analyse(record, CORNER, vdd, transfer_folder, outputs["transfer/reference"], 0.0)
     report = [judge_transfer(figures, bounds, record)]
     log(report[0])

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import kit
-from . import common, offset, powerdown, ramp_slope, release, settled, transfer
+from . import common, offset, powerdown, ramp_slope, release, transfer
 from .common import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,9 +27,9 @@ def run_transfer(arguments):
     record = common.load_record(RECORD)
     wiring = common.wiring_capacitance(run.netlist.read_text(), "cti_converter", "RAMP")
     paths = transfer.decks(chosen, record, run.corner, run.vdd, run.header, run.netlist, run.folder)
-    output, notes = transfer.run(paths, TIMEOUT, common.spice_init(chosen), run.vdd)
+    output = transfer.run(paths, TIMEOUT, common.spice_init(chosen))
     figures = transfer.analyse(record, run.corner, run.vdd, run.folder, output, wiring)
-    lines = [f"* {note}" for note in notes] + [f"{name} = {figures[name]:.6g}" for name in ("gain_us_per_ua", "g4_us_per_ua", "zero_ua", "dt_min_ns",
+    lines = [f"{name} = {figures[name]:.6g}" for name in ("gain_us_per_ua", "g4_us_per_ua", "zero_ua", "dt_min_ns",
                                                           "dt_max_ns", "capacitance_pf", "wiring_ff", "r2_kohm")]
     return lines + [f"{name} = {figures[name]:.4f}"
                     for name in ("gain_error_pct", "inl_pct_fs", "rate_ksps", "idd_active_ua")]
@@ -41,10 +41,9 @@ def run_offset(arguments):
     common.signoff_variable("SIGNOFF_SEED")
     record = common.load_record(RECORD)
     path = offset.deck(record, run.corner, run.vdd, run.header, run.netlist, run.folder, arguments.zero)
-    output, note = settled.run(path, TIMEOUT, common.spice_init(kit.load("sky130")), run.vdd)
+    output = common.run(path, TIMEOUT, common.spice_init(kit.load("sky130")))
     figures = offset.analyse(record, run.vdd, run.folder, run.netlist, output, arguments.zero)
-    notes = [f"* {note}"] if note else []
-    return notes + [f"offset_pct_fs = {figures['offset_pct_fs']:.5f}",
+    return [f"offset_pct_fs = {figures['offset_pct_fs']:.5f}",
             f"dta_ns = {figures['dta_s'] * 1e9:.4f}",
             f"dtb_ns = {figures['dtb_s'] * 1e9:.4f}",
             f"gain_ns_per_ua = {figures['gain_s_per_a'] * 1e3:.5f}",

@@ -1,16 +1,16 @@
 import re
-from pathlib import Path
 
-from . import common
 from .common import BenchError
 
 # Gear with the tight truncation limit of every bench. At 3 the T2 latch flipped within one time step in one
 # of 360 signoff samples (fs_hot, seed 19), with no trip behind it, and at 7 the comparator trips moved by up
 # to 3.8 ns at ff_hot. A 6 ns or 10 ns step moved dt by 2 ns to 8 ns even at 7: the comparator nodes hold too
 # little charge for the truncation check to see them. The direct Newton attempt at the operating point failed
-# at most corners and cost 100 iterations before gmin stepping, so it is skipped.
-OPTIONS = "method=gear trtol=1 reltol=1e-4 gmin=1e-10 noopiter"
-SOURCE_STEPPING = "gminsteps=0"  # skips gmin stepping, so ngspice steps the sources instead
+# at most corners and cost 100 iterations before gmin stepping, so it is skipped. In three of 360 samples gmin
+# stepping landed on an operating point with VT near 900 V or D1A at -10 V, where the res_xhigh_po body turns
+# negative; node damping cuts any Newton step of more than 10 V during the operating point, which kept all three
+# on the physical solution and changed no other sample.
+OPTIONS = "method=gear trtol=1 reltol=1e-4 gmin=1e-10 noopiter nodedamping"
 MAX_STEP = 4e-9
 TIMER_OVERDRIVE = 0.05          # V above the switching level of the timer's inverter at which TM is held
 END_ALLOWANCE = 0.1e-6          # s from the start of a run to the end of its reset
@@ -114,49 +114,3 @@ def held_state(wave, vdd, has_first):
              if abs(wave[name][0] - level) > margin]
     if wrong:
         raise BenchError(f"the operating point is not the reset state: {', '.join(wrong)}")
-
-
-# SPURIOUS OPERATING POINT
-def off_rails(output, vdd):
-    """Resistor nodes of each operating point that ngspice listed before a transient, where they lie further
-    outside the supply than the rail guard."""
-    found = []
-    names = {f"xdut.{net}" for net in common.RESISTOR_NODES}
-    for block in output.split("Initial Transient Solution")[1:]:
-        for line in block.splitlines():
-            fields = line.split()
-            if len(fields) == 2 and fields[0] in names:
-                value = common.spice_number(fields[1])
-                if value < -common.RAIL_GUARD or value > vdd + common.RAIL_GUARD:
-                    found.append(f"{fields[0][5:].upper()} at {value:.4g} V")
-    return found
-
-
-def run(path, timeout, init, vdd):
-    """ngspice on a deck that starts from the settled reset; a second run with source stepping where gmin
-    stepping gave an operating point off the rails. Returns the output and a note, None after one run.
-
-    The res_xhigh_po body turns negative tens of volts across it, and gmin stepping reached operating points
-    with VT near 900 V or D1A at -10 V in three of 360 offset samples. Source stepping with the resistor nodes
-    set to VDD found the physical solution in each; without the nodeset it did not. Only such a sample is run
-    again, so every other one keeps the solution path and the figures of a single run.
-    """
-    path = Path(path)
-    output = common.run(path, timeout, init)
-    spurious = off_rails(output, vdd)
-    if not spurious:
-        return output, None
-    text = path.read_text()
-    if f"option {OPTIONS}" not in text or "\n.control\n" not in text:
-        raise BenchError(f"{path.name} has no option line of the settled-reset benches to change")
-    nodeset = ".nodeset " + " ".join(f"v(xdut.{net})={vdd:g}" for net in common.RESISTOR_NODES)
-    text = text.replace("\n.control\n", f"\n{nodeset}\n.control\n", 1)
-    path.write_text(text.replace(f"option {OPTIONS}", f"option {OPTIONS} {SOURCE_STEPPING}"))
-    output = common.run(path, timeout, init)
-    again = off_rails(output, vdd)
-    if again:
-        raise BenchError(f"{path.name}: the operating point lies off the rails with source stepping too: "
-                         f"{', '.join(again)}")
-    return output, f"{path.stem}: operating point solved again by source stepping, gmin stepping gave " \
-                   f"{', '.join(spurious)}"
-

@@ -98,16 +98,10 @@ def decks(kit, record, corner, vdd, header, netlist, folder, points=None):
     return paths
 
 
-def run(paths, timeout, init, vdd):
-    """Every deck in turn; the output of the reference deck, which analyse reads, and the notes of points whose
-    operating point was solved again."""
-    output = common.run(paths[0], timeout, init)
-    notes = []
-    for path in paths[1:]:
-        _, note = settled.run(path, timeout, init, vdd)
-        if note:
-            notes.append(note)
-    return output, notes
+def run(paths, timeout, init):
+    """Every deck in turn; the output of the reference deck, which analyse reads."""
+    outputs = [common.run(path, timeout, init) for path in paths]
+    return outputs[0]
 
 
 # POINTS

@@ -10,7 +10,7 @@ The device names are those of the design record. Sizes, levels and the budget li
 
 | Block | Devices | Function |
 |---|---|---|
-| Input diodes | MIR, MIS | NMOS diodes at IR and IS, each a series stack of long devices; their gates NR and NS stay biased in power-down |
+| Input diodes | MIR, MIS | NMOS diodes at IR and IS, each two long devices in series; their gates NR and NS stay biased in power-down |
 | Ramps | MSNK, MSNKC, MRST, RAMP array; MSNKR, MSNKRC, MRSTR, RAMPR array | Cascoded copies of NR discharge each MiM array, a PMOS switch holds it at VDD during the reset |
 | OTAs | MO1A/B on MT1, MO2A/B on MT2 | NMOS pairs steer a copy of Ir or Is through R1 or R2 from VT; RT ties VT to VDD |
 | Comparators | MCkIA/B, RLkA/B, MCkT, MCkS; MCkFA/B, MCkTF, MCkPA/B, MCkCA/B, MCkNA/B | A resistor-loaded NMOS pair, then a folded cascode with a single-ended output |
@@ -73,7 +73,7 @@ EOC starts the reset but does not end it. Ending the reset on the fall of EOC, a
 
 ## Gates
 
-Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, with L = 0.25 um. The OUT and EOC drivers have two fingers each.
+Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, with L = 0.25 um. The OUT and EOC drivers are twice the unit width.
 
 | Net | Gate | Function |
 |---|---|---|
@@ -94,7 +94,7 @@ Every gate is a static CMOS gate of the unit sizes LOGIC_NMOS and LOGIC_PMOS, wi
 | RESDB | NOR(RESET, RD4) | RESET with its falling edge delayed, for the OUT gate only (review case Q9) |
 | OUT | NAND(T1, T2B, RESDB), then an inverter | T1 AND NOT T2 AND NOT RESET |
 | EOC | NAND(T1, T2, PDLB), then an inverter | Both latches set, low in power-down |
-| PDC | inverter after PDB, four fingers | Buffered PD for MPSW, MVDDPPD, MNCPD and the compensators |
+| PDC | inverter after PDB, four times the unit width | Buffered PD for MPSW, MVDDPPD, MNCPD and the compensators |
 | PDL, PDLB | NOR(PD, NRDY), then an inverter | Power-down as the logic sees it: PD, or a supply below the detector's release level |
 | KICK | inverter after RDY | High after release until the PMOS bias copy conducts |
 | FIRST, FIRSTB | NOR latch set by PDL, cleared by RESETB | High from PD until the end of the first reset after it |
@@ -144,7 +144,7 @@ Every first conversion of the six at every corner came within 46 % of its window
 
 ## Benches
 
-Every bench run writes its own `.spiceinit` beside its deck from the kit file (`ngbehavior=hsa`, as signoff sets it and the kit's models expect, one thread), so that a run behaves the same under signoff and under `cti check`; ngspice reads that file in place of any other. Every transient runs with the Gear method, `trtol=1`, `reltol=1e-4` and `gmin=1e-10`; the transfer and offset benches solve their operating point by gmin stepping alone (`noopiter`). At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19) flipped within one time step with no trip behind it, and at `trtol=7` a trip moved by up to 3.8 ns at ff_hot. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, at the default reltol the end of a reset after a long conversion stalled on a time step too small, and at the default gmin so did the fall of PD at fs_cold and ss_cold. The res_xhigh_po body is a behavioural source with a power in its expression. When the first Newton attempt at an operating point throws a node far out, ngspice prints a range error for it and then solves the point by gmin stepping; the benches accept exactly that sequence and fail on every other error. The same body turns negative some tens of volts across a segment, so an operating point can converge far outside the supply (review case N5). Each bench therefore gives the resistor nodes VDD as a nodeset for its operating point in power-down and refuses a run whose probed nodes leave the supply.
+Every bench run writes its own `.spiceinit` beside its deck from the kit file (`ngbehavior=hsa`, as signoff sets it and the kit's models expect, one thread), so that a run behaves the same under signoff and under `cti check`; ngspice reads that file in place of any other. Every transient runs with the Gear method, `trtol=1`, `reltol=1e-4` and `gmin=1e-10`; the transfer and offset benches solve their operating point by gmin stepping alone (`noopiter`). At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19) flipped within one time step with no trip behind it, and at `trtol=7` a trip moved by up to 3.8 ns at ff_hot. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, at the default reltol the end of a reset after a long conversion stalled on a time step too small, and at the default gmin so did the fall of PD at fs_cold and ss_cold. The res_xhigh_po body is a behavioural source with a power in its expression. When the first Newton attempt at an operating point throws a node far out, ngspice prints a range error for it and then solves the point by gmin stepping; the benches accept exactly that sequence and fail on every other error. The same body turns negative some tens of volts across a segment, so an operating point can converge far outside the supply (review case N5). Each bench therefore gives the resistor nodes VDD as a nodeset for its operating point in power-down and refuses a run whose probed nodes leave the supply. The transfer and offset benches start from the settled reset instead, where gmin stepping landed on such a solution in three of 360 offset samples of the drawn-form netlist (VT at 897 V to 1,032 V, or D1A at -10 V). These two benches solve their operating point with node damping, which cuts every Newton step of more than 10 V during the operating point. It kept those samples on the physical solution and left the others as they were, to every printed digit. Other remedies moved the samples that had converged, because another solution path alone moves dt by up to 0.3 ns through the slow gate lines (VT held during the operating point moved the offset by up to 0.07 % FS, source stepping by 0.007 % FS at tt), and source stepping failed on one sample of the half-width-input netlist.
 
 Each transfer point runs in an ngspice process of its own. Run one after another in one process, a point could stall on a time step that the same point alone passes. A point starts from an operating point in the reset state with PD low, as the offset bench does (below), runs one conversion, a real reset and a second conversion, and stops on the second EOC; dt is the width of the second conversion, and the rate and the active current come from the period between the two EOC at Is,max. The first conversion straight from the settled reset runs about 0.5 ns short at tt and only 0.1 ns short at Is,min, because the comparators' second stages have not settled at the end of a real reset, which moved the INL by 0.019 % FS. The second conversion matched the earlier bench, which released the block from power-down with IR and IS held for the first microsecond and measured the second conversion after release, within 0.001 % of gain and INL at tt, ss_cold, ff_hot, fs_cold and sf_hot, at about half of its CPU time. G4 is read from one MiM unit and one copy of R2 in an operating point of their own, with the corner's models.
 
