@@ -36,7 +36,7 @@ MAX_SEGMENT = 200.0             # um of resistor body per segment, the longest t
 MIN_SEGMENT = 10.0              # um, the shortest length that the passive fit has seen
 MATCHED_SEGMENTS = 2            # R1/R2 and each pair of loads in pairs of segments, drawn common-centroid
 MAX_MIM_SIDE = 30.0             # um
-MAX_FINGER = 20.0               # um
+MAX_FINGER = 25.0               # um
 
 # ROLE TARGETS
 MIRROR_GM_ID = 6.0

@@ -95,8 +95,12 @@ def test_stack_drawn_as_fewer_longer_devices(length, series, drawn):
     assert sizing.drawn_stack(length, series, 20.0, 0.005) == drawn
 
 
+WIDEST = sizing.MAX_FINGER
+
+
 @pytest.mark.parametrize("width, pairs, fingers", [
-    (20.0, False, 1), (20.005, False, 2), (40.44, False, 3), (40.44, True, 4), (12.0, True, 2)])
+    (WIDEST, False, 1), (WIDEST + 0.005, False, 2), (2.1 * WIDEST, False, 3), (2.1 * WIDEST, True, 4),
+    (0.5 * WIDEST, True, 2)])
 def test_fingers_at_most_the_widest_finger(width, pairs, fingers):
     device = sizing.fingered(sizing.Device("M", "nmos", "input pair", "comparator", width, 2.0), 0.005, pairs)
     assert device.fingers == fingers
