@@ -1547,13 +1547,18 @@ class Sizing:
         gain = budgets.equation4_gain(self.capacitance, self.threshold_resistance, spec.reference_current)
         devices = {}
         longest = float(self.kit.tables["max_length"])
+        # The input diodes and the copies on their gate lines stay stacks of the table length. The compensators
+        # are a fraction of these copies' gate area that the release runs set on stacks, and copies drawn as
+        # single long devices moved the first conversion after a long power-down by -5 ns at ff_hot at Is,max,
+        # against a window of 5.7 ns.
+        stacks = {"MIR", "MIS"}.union(*GATE_LINES.values())
         for device in sorted(self.devices.values(), key=lambda item: (item.block, item.name)):
             entry = asdict(device)
             entry.pop("name")
             entry["w_um"] = entry.pop("width")
             entry["l_um"] = entry.pop("length")
-            # a stack is sized as members of a table length and drawn as fewer, longer devices
-            if device.series > 1:
+            # any other stack is sized as members of a table length and drawn as fewer, longer devices
+            if device.series > 1 and device.name not in stacks:
                 entry["l_um"], entry["series"] = drawn_stack(device.length, device.series, longest, self.grid)
                 entry["sized_l_um"], entry["sized_series"] = device.length, device.series
             entry["current_a"] = entry.pop("current")

@@ -32,11 +32,11 @@ A series stack of n equal devices is looked up as one device of width W/n at the
 
 ## Drawn form
 
-The sizing works with stacks of table-length devices, while the record gives every device as it is drawn, which is what the netlist and the layout carry. A stack of n devices of length L is drawn as the fewest devices of at most 20 um (`max_length` in the kit file) with the same total length, so MIR, sized as five devices of 8 um, is drawn as two of 20 um. On SKY130 the bins of nfet_01v8 and pfet_01v8 end at L = 20.2 um. The record keeps the sized stack of such a device under `sized_l_um` and `sized_series`, and its lookups stay those of the stack. Fingers are at most 25 um wide, and each comparator input device has an even number of them so that the pair can be drawn common-centroid. The compensators take fingers by the same rule, and the OUT, EOC and PDC drivers are single devices of twice and four times the unit width.
+The sizing works with stacks of table-length devices, while the record gives every device as it is drawn, which is what the netlist and the layout carry. A stack of n devices of length L is drawn as the fewest devices of at most 20 um (`max_length` in the kit file) with the same total length, so MC1NA, sized as two devices of 8 um, is drawn as one of 16 um. On SKY130 the bins of nfet_01v8 and pfet_01v8 end at L = 20.2 um. The record keeps the sized stack of such a device under `sized_l_um` and `sized_series`, and its lookups stay those of the stack. The input diodes MIR and MIS and the copies on their gate lines (the devices whose gate area sets the compensators) stay stacks of 8 um. The compensators are a fraction of that gate area taken from release runs on stacks, and with those copies drawn as single long devices the first conversion after a long power-down came 5.5 ns short at ff_hot at Is,max, against a window of 5.7 ns; a long device pinches off more of its channel than a stack when it saturates on release. Fingers are at most 25 um wide, and each comparator input device has an even number of them so that the pair can be drawn common-centroid. The compensators take fingers by the same rule, and the OUT, EOC and PDC drivers are single devices of twice and four times the unit width.
 
 Resistors are drawn in as few segments as the passive fit covers, from 10 um to 200 um of body. R1 and R2 and each comparator's two loads take an even number of segments, so that each pair can be interleaved common-centroid.
 
-Every res_xhigh_po segment is a behavioural body that ngspice evaluates at every Newton iteration, and every stack member and finger is one more model evaluation. The drawn form cut the SKY130 netlist from 346 to 246 kit instances (299 to 222 MOS, 37 to 14 resistor segments) and halved the cost of every converter bench, which the CI budget note gives per bench.
+Every res_xhigh_po segment is a behavioural body that ngspice evaluates at every Newton iteration, and every stack member and finger is one more model evaluation. The drawn form cut the SKY130 netlist from 346 to 266 kit instances (299 to 242 MOS, 37 to 14 resistor segments) and halved the cost of every converter bench, which the CI budget note gives per bench.
 
 ## Order of the sizing
 
