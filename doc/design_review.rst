@@ -31,7 +31,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - Release from power-down at SS with high R and C. Copy gates pulled to ground in power-down need about 2 us to recharge and settle, while a fixed 0.2 us one-shot started the ramp well before that. The bench also looked at mid-range Is only.
      - Stops the release row.
      - Power-down cuts the copies at their cascode gates and leaves the mirror gates on their diodes. The reset is held for a minimum time that the sizing derives. The figure is taken at Is,min and Is,max and the larger value is reported.
-     - The release bench (``cti/benches/release.py``) on the schematic at all nine corners at Is,min and Is,max, largest time 4.63 us at ss_hot (run on commit 513f16c, see "CTI converter", section "Release from power-down"); the extracted row waits for the layout (``cti_converter:spec:release``). ``tests/test_startup.py::test_larger_release_time_wins_in_both_orders`` takes the larger time with either current slower.
+     - The release bench (``cti/benches/release.py``) on the schematic at all nine corners at Is,min and Is,max, largest time 4.63 us at ss_hot on commit 513f16c and 4.50 us at ss_cold on the drawn form of commit 96bf603 (see "CTI converter", section "Release from power-down"); the extracted row waits for the layout (``cti_converter:spec:release``). ``tests/test_startup.py::test_larger_release_time_wins_in_both_orders`` takes the larger time with either current slower.
    * - R5
      - A plain XOR pulses for a few ns at every re-arm and reads an input below Ir (an open mux channel) as C·R, which looks like Is = 2·Ir. After power-up with the MiM at 0 V both triggers report tripped, so an edge-fired one-shot never fires. If the upper OTA returned its tail at t1, VT would dip by RT·Ir while the lower comparator is still deciding.
      - Can spoil every row while no row fails.
@@ -256,7 +256,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Fresh reviewer of the netlist as built, simulated. Released from power-down without the bench-side hold, the first conversion is short at every corner tried: by 35 ns at tt, 13 ns at ss_cold and 70 ns at ff_hot at Is,max, against windows of 7.5 ns, 9.8 ns and 5.6 ns, because IR is still 14 mV to 40 mV high when the first ramp starts (case N3). Two timer units still fail at tt; four pass at tt but end the first conversion after 5.6 us and give 199 kS/s.
      - Blocks the release row.
      - Built as the study found it, sized in ``cti size``: the bias-ready kick of VBP, compensators of 0.225 and 0.29 of the cut copies' gate area on IR and IS, and the FIRST latch with its second timer capacitor and the hold of the comparator outputs. The compensator fraction stays tight (a study run with 10 % less failed at ff_hot), which ``tests/misses.md`` lists.
-     - The release bench on the schematic at all nine corners: largest time 4.63 us (ss_hot), first conversions within 3.6 ns of the settled width against windows of 5.6 ns to 9.8 ns (commit 513f16c).
+     - The release bench on the schematic at all nine corners: largest time 4.63 us (ss_hot), first conversions within 3.6 ns of the settled width against windows of 5.6 ns to 9.8 ns (commit 513f16c). On the drawn form of commit 96bf603, 4.50 us (ss_cold) and within 3.53 ns (ff_cold, window 5.66 ns).
    * - V2
      - Fresh reviewer, simulated. On release VBP first follows VDDP up to 1.70 V and then falls back on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. Until about 1.0 us to 1.2 us at tt the second-stage mirrors are off and C1O and C2O float, then rise to 0.60 V to 0.66 V when the mirrors wake. At sf_cold this happens during the first ramp, 10 mV to 50 mV below the 0.66 V inverter threshold over four mismatch seeds, so a latch can set before its trip.
      - Risk to the release row.

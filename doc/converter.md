@@ -126,21 +126,21 @@ The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 a
 
 The release bench (`cti/benches/release.py`, signoff bench `startup`) runs once at Is,min and once at Is,max at each corner, with no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time, and the figure is the largest of the six. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
 
-These are the figures of the release bench run at each corner with the corner's model lines, on the netlist of commit 513f16c (the largest time and the largest error of the six first conversions against the settled width).
+These are the figures of the release bench at each corner with the corner's model lines, from `signoff run signoff/cti_converter.toml -v` on commit 96bf603 (the largest time, and the largest error of the six first conversions against the settled width).
 
 | Corner | release_us | Worst first-width error ns | Window ns |
 |---|---|---|---|
-| tt | 3.53 | -0.29 | 7.53 |
-| ss_cold | 4.36 | +0.30 | 9.80 |
-| ss_hot | 4.63 | -3.55 | 9.74 |
-| ff_cold | 2.62 | +2.59 | 5.67 |
-| ff_hot | 2.75 | -1.02 | 5.64 |
-| sf_cold | 3.38 | +1.06 | 7.57 |
-| sf_hot | 3.56 | -0.73 | 7.51 |
-| fs_cold | 3.47 | +0.74 | 7.56 |
-| fs_hot | 3.66 | -1.23 | 7.51 |
+| tt | 3.48 | +0.18 | 7.53 |
+| ss_cold | 4.50 | +0.64 | 9.80 |
+| ss_hot | 4.48 | -2.32 | 9.75 |
+| ff_cold | 2.63 | +3.53 | 5.66 |
+| ff_hot | 2.65 | -1.02 | 5.64 |
+| sf_cold | 3.45 | +1.89 | 7.57 |
+| sf_hot | 3.43 | -0.60 | 7.51 |
+| fs_cold | 3.52 | +1.33 | 7.56 |
+| fs_hot | 3.53 | -0.75 | 7.51 |
 
-Every first conversion of the six at every corner came within 46 % of its window, and the three releases at one current agree within 0.9 ns. Runs outside the bench on the same netlist at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot takes 5.19 us, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 7 % of margin at ss_hot, where the first conversion at Is,max ends 4.63 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
+Every first conversion of the six at every corner came within 63 % of its window (ff_cold at Is,max), and the three releases at one current agree within 1.3 ns. On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 10 % of margin at ss_cold, where the first conversion at Is,max ends 4.50 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
 
 ## Benches
 
@@ -161,19 +161,19 @@ Each transfer point runs in an ngspice process of its own. Run one after another
 | IR outage under PD, between t1 and t2 and during the reset | `cti check` | first conversion after the release under PD within the window; dt printed conversion by conversion (Q8) |
 | Power-down current | signoff, the four hot corners | pd_current row, with every gate input within 50 mV of a rail and the inputs fed from a supply of their own |
 
-The schematic gave these figures in `signoff run signoff/cti_converter.toml --only spec` on commit a3cb16f. The gain error is against G4 with the designed MiM and R2 at the corner, so the device load on RAMP (0.5 % of C in the sizing, plus the floor detector's gate) stays in it.
+The schematic gave these figures in `signoff run signoff/cti_converter.toml -v` on commit 96bf603. The gain error is against G4 with the designed MiM and R2 at the corner, so the device load on RAMP (0.5 % of C in the sizing, plus the floor detector's gate) stays in it.
 
 | Corner | Gain error % | INL % FS | Zero uA | dt at Is,min ns | dt at Is,max ns | Rate kS/s | Active current uA |
 |---|---|---|---|---|---|---|---|
-| tt | 0.69 | 0.200 | 0.9961 | 105.2 | 1612 | 324 | 15.0 |
-| ss_cold | 1.34 | 0.281 | 1.0007 | 136.2 | 2097 | 257 | 13.6 |
-| ss_hot | 0.54 | 0.085 | 0.9871 | 137.3 | 2086 | 247 | 14.7 |
-| ff_cold | 1.07 | 0.245 | 1.0017 | 77.9 | 1211 | 434 | 15.2 |
-| ff_hot | 0.39 | 0.092 | 0.9910 | 77.8 | 1205 | 421 | 16.8 |
-| sf_cold | 1.32 | 0.267 | 1.0019 | 104.5 | 1619 | 333 | 14.4 |
-| sf_hot | 0.26 | 0.045 | 0.9835 | 106.9 | 1609 | 322 | 15.7 |
-| fs_cold | 1.12 | 0.295 | 0.9993 | 105.8 | 1617 | 327 | 14.3 |
-| fs_hot | 0.39 | 0.159 | 0.9935 | 105.3 | 1608 | 316 | 15.6 |
+| tt | 0.69 | 0.203 | 0.9939 | 106.1 | 1613 | 320 | 15.9 |
+| ss_cold | 1.37 | 0.326 | 0.9996 | 137.7 | 2098 | 246 | 14.4 |
+| ss_hot | 0.57 | 0.092 | 0.9859 | 138.4 | 2088 | 249 | 15.5 |
+| ff_cold | 1.05 | 0.242 | 0.9997 | 78.5 | 1211 | 420 | 16.1 |
+| ff_hot | 0.40 | 0.111 | 0.9895 | 78.0 | 1206 | 423 | 17.7 |
+| sf_cold | 1.32 | 0.314 | 1.0009 | 105.6 | 1620 | 319 | 15.2 |
+| sf_hot | 0.26 | 0.040 | 0.9813 | 107.8 | 1610 | 324 | 16.6 |
+| fs_cold | 1.13 | 0.318 | 0.9974 | 106.9 | 1618 | 316 | 15.0 |
+| fs_hot | 0.36 | 0.167 | 0.9918 | 106.1 | 1608 | 318 | 16.4 |
 
 The same run gave a power-down current of 2.0 nA (ss_hot) to 3.0 nA (ff_hot) at the four hot corners, with every gate input within 50 mV of a rail and Ir + Is,max drawn from the inputs' own supply (review cases T6 and Q15). Simulation holds R flat over temperature; the card's coefficient is applied only in the sizing's headroom and rate lines.
 
@@ -183,19 +183,19 @@ The offset bench (`cti/benches/offset.py`, signoff at every corner with 40 fixed
 
 A conversion from the settled reset state is not quite one after a real reset: the comparators' second-stage nodes are still 40 mV to 140 mV from their settled values at the end of a 0.65 us reset, so the first conversion runs up to about 1 ns short at tt. Against a reference of the second conversion after release, in separate runs of the same seed, the bench agreed within 0.02 % FS on seven of ten samples at tt, ss_cold, ff_hot and ff_cold, and differed by 0.049 % and 0.068 % FS on two samples at tt.
 
-On the netlist before the supply detector, signoff gave these figures with 40 samples (run from a scratch configuration that held the offset bench alone):
+The same signoff run on commit 96bf603 gave these figures with 40 samples at each corner. Every sample of the 360 gave a figure.
 
 | Corner | Mean % FS | Sigma % FS | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|
-| tt | 0.160 | 0.312 | -0.776 | 1.097 |
-| ss_cold | 0.223 | 0.289 | -0.643 | 1.089 |
-| ss_hot | -0.307 | 0.304 | -1.218 | 0.603 |
-| ff_cold | 0.407 | 0.329 | -0.580 | 1.393 |
-| ff_hot | -0.035 | 0.382 | -1.181 | 1.111 |
-| sf_cold | 0.326 | 0.307 | -0.594 | 1.246 |
-| sf_hot | -0.335 | 0.316 | -1.282 | 0.613 |
-| fs_cold | 0.294 | 0.314 | -0.648 | 1.237 |
-| fs_hot | -0.004 | 0.333 | -1.005 | 0.996 |
+| tt | 0.054 | 0.326 | -0.924 | 1.033 |
+| ss_cold | 0.164 | 0.275 | -0.661 | 0.990 |
+| ss_hot | -0.359 | 0.301 | -1.261 | 0.544 |
+| ff_cold | 0.385 | 0.336 | -0.624 | 1.393 |
+| ff_hot | -0.115 | 0.366 | -1.213 | 0.983 |
+| sf_cold | 0.285 | 0.287 | -0.577 | 1.148 |
+| sf_hot | -0.432 | 0.323 | -1.400 | 0.536 |
+| fs_cold | 0.211 | 0.318 | -0.744 | 1.165 |
+| fs_hot | -0.079 | 0.312 | -1.016 | 0.858 |
 
 ### VDD-ramp and IR-outage benches
 
