@@ -270,7 +270,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - V4
      - Fresh reviewer, measured. A transient of the netlist costs about 1.8 s of CPU per simulated microsecond. The transfer run is 160 core-seconds per corner against 20 in the architecture's estimate, and an offset sample of two conversions after the hold takes 7 s to 8 s against 1.5 s, which puts 40 samples at nine corners above the whole CI budget.
      - Blocks landing of the offset row as planned.
-     - The offset bench starts both conversions from an operating point in the reset state and stops each on its EOC, at about 6 s to 10 s of CPU per sample, which still misses 1.5 s; the transfer bench keeps its own start.
+     - The offset bench starts both conversions from an operating point in the reset state and stops each on its EOC. With the netlist in its drawn form (commit 96bf603) a sample costs 6.4 core-seconds at tt and a transfer run 84, which still misses 1.5 and 20.
      - ``doc/ci_budget.md`` with the offset sample and the whole CI run; the attempts that did not reach 1.5 s are listed in ``tests/misses.md``.
    * - V5
      - Fresh reviewer, simulated. Above the range the floor detector ends the conversion, the reset lifts RAMP, FLB falls within 2 ns and comparator 2 reports armed at once, so T2 cleared and EOC lasted 1.7 ns to 2.5 ns (normal EOC pulses last 117 ns to 169 ns). The over-range bench of ``cti check`` passed it.

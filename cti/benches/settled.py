@@ -8,8 +8,8 @@ from .common import BenchError
 # little charge for the truncation check to see them. The direct Newton attempt at the operating point failed
 # at most corners and cost 100 iterations before gmin stepping, so it is skipped. In three of 360 samples gmin
 # stepping landed on an operating point with VT near 900 V or D1A at -10 V, where the res_xhigh_po body turns
-# negative; node damping cuts any Newton step of more than 10 V during the operating point, which kept all three
-# on the physical solution and changed no other sample.
+# negative. Node damping cuts any Newton step of more than 10 V during the operating point, which kept all three
+# on the physical solution and moved the other samples' figures by 0.0024 % FS at most.
 OPTIONS = "method=gear trtol=1 reltol=1e-4 gmin=1e-10 noopiter nodedamping"
 MAX_STEP = 4e-9
 TIMER_OVERDRIVE = 0.05          # V above the switching level of the timer's inverter at which TM is held

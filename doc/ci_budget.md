@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine, which is 7,200 core-seconds. The architecture's estimate is 4,510 core-seconds in all, of which 700 go to DRC, LVS and extraction of both blocks and their layout faults. We replace that estimate with measured figures stage by stage as the blocks are built.
+CI must end within 60 minutes on a 2-core machine, which is 7,200 core-seconds, and the first release is to stay at or below 6,500 core-seconds (90 %). The architecture's estimate is 4,510 core-seconds in all, of which 700 go to DRC, LVS and extraction of both blocks and their layout faults. We replace that estimate with measured figures stage by stage as the blocks are built. CPU times of one deck vary by 25 % either way on a loaded machine here, while the iteration and time-point counts of ngspice repeat exactly, so every bench figure below gives both.
 
 ## Ramp cell
 
@@ -80,4 +80,80 @@ The whole `.ci/run` on a clean clone of commit bbb2204 with an empty HOME, pinne
 | signoff `cti_converter`: transfer, release and power-down benches, 360 offset samples and the ramp cell | 3,588 |
 
 Most of the signoff run is the offset row. Since the offset and transfer benches went back to `trtol=1` after the latch flip at `trtol=3` (commit ffde65a), one offset sample costs about 9 s instead of 7 s. The budget is not met; a cheaper offset sample is the first thing to find.
+
+## Bench cost of the drawn form
+
+The converter netlist now carries its devices as the sizing note's section "Drawn form" describes: resistors in 14 segments instead of 37, stacks other than the input diodes and the copies on their gate lines drawn as devices of up to 20 um, fingers of up to 25 um, and the OUT, EOC and PDC drivers as single wide devices. The netlist went from 346 kit instances (299 MOS) at commit 2012e56 to 266 (242 MOS) at commit 96bf603. The figures below were measured with the decks of the offset bench (tt, mismatch seed 1) and of the transfer bench (tt, 11 points and the G4 reference deck, run one after another), written by `cti.benches` from the same design record for both netlists, five times each, the two netlists side by side on two otherwise idle cores (`taskset -c 6` and `-c 7`), timed by `/usr/bin/time` on ngspice alone. The counts come from `rusage` in the same decks.
+
+| Bench at tt | Netlist | Core-s, mean of 5 (range) | Newton iterations | Time points (rejected) |
+|---|---|---|---|---|
+| Offset sample, two conversions | 2012e56 | 10.3 (9.2 to 11.7) | 6,348 | 1,872 (353) |
+| Offset sample, two conversions | 96bf603 | 6.4 (5.4 to 7.6) | 6,191 | 1,891 (356) |
+| Transfer, 11 points | 2012e56 | 137 (130 to 148, four runs) | 88,632 | 27,043 |
+| Transfer, 11 points | 96bf603 | 84 (81 to 90) | 87,929 | 27,199 |
+| Release, Is,min and Is,max | 96bf603 | 51 at tt, 53 at ss_cold (three runs each) | | |
+| `cti check` at tt, `--jobs 2` | 96bf603 | 511 (264 s of wall time on two cores) | | |
+
+The iteration and point counts hardly moved, so the gain of 1.6 is the cost of each iteration, which follows the devices that ngspice evaluates. A res_xhigh_po segment costs about as much as four MOS, because its body is a behavioural expression. The goals of 2.5 core-seconds for an offset sample and 40 for a transfer run are not met.
+
+The offset and transfer benches keep their time step of 4 ns at most, `trtol=1` and `reltol=1e-4`. They solve their operating point with node damping now, which changed no figure by more than 0.0024 % FS or 0.017 ns. This was checked against the benches of commit 2012e56 on the netlist of 96bf603 at the same seeds, with `signoff sim signoff/cti_converter.toml offset --corner C --schematic --samples 40` and `signoff sim ... transfer --corner C --schematic` at tt, ss_cold and ff_hot in a work tree of 2012e56, against the whole signoff run of 96bf603 below. Sample 38 at ss_cold gave no figure with the old benches (VT at 83 V in the operating point of its second conversion) and 0.69 % FS with node damping. The transfer points moved by at most 0.016 ns (ss_cold).
+
+These bench changes were tried and dropped, each against today's benches at the same seeds on the netlist of that time:
+
+| Change | Cost | Figures | Result |
+|---|---|---|---|
+| Time step of 20 ns at most on both benches | 16 % fewer iterations | Offset moved by up to 0.018 % FS at ff_hot (8 of 40 samples past 0.01 % FS); transfer points by up to 0.10 ns | Dropped |
+| Time step of 10 ns at most | 12 % fewer iterations | Offset moved by up to 0.017 % FS at tt (5 of 40 past 0.01 % FS) and 0.015 % FS at ff_hot (12 of 40) | Dropped; no better than 20 ns, so the differences are the benches' own numerical spread at 4 ns |
+| `reltol=3e-4` with a 20 ns step | 19 % fewer iterations at 4 ns | dt moved by up to 21 ns and the offset by up to 2.3 % FS at tt | Dropped |
+| `bypass=1` | 10 % less CPU | dtb moved by 0.53 ns at tt, seed 1 | Dropped |
+| `maxord=3` or `4` | none | none | Dropped |
+| `chgtol=1e-15` or `1e-16`, with a 10 ns or 20 ns step | 50 % to 100 % more iterations | | Dropped |
+| Options changed at a `stop` | none: ngspice takes the options of a transient when the analysis starts, so a `resume` keeps them (iteration counts unchanged) | | Not possible |
+| Direct Newton before gmin stepping | 2 % fewer iterations | | Dropped |
+| Timer node held below its switching level, so that the reset ends on its own | 3 % more iterations | | Dropped |
+
+A circuit change that went further was undone: with the input diodes and the copies on their gate lines also drawn as long devices (222 MOS), an offset sample took about 5.5 core-seconds on a loaded machine, but the first conversion after a long power-down came 5.5 ns short at ff_hot at Is,max against a window of 5.7 ns, because the compensators were tuned on stacks.
+
+## Cost of a planted fault
+
+A `[[fault]]` whose `fails` names a spec row makes signoff run that row again on the fault's build at every corner of the row, and with `--only faults` it also runs the spec rows once on a clean copy to show that they pass there. We measured both on a scratch configuration that held the transfer and offset benches of `cti_converter` and two faults, `halved_ramp_capacitor` with `fails = "spec:gain"` and a half-width MC2IA with `fails = "spec:offset"`, with `signoff run --only faults` pinned to four cores on commit cbd18e9 while CI ran on two other cores.
+
+| Run | Bench runs | Core-s |
+|---|---|---|
+| Offset fault on its build | 360 offset samples, all nine corners | 2,419 by the samples' own `cpu_s` (6.7 per sample on the loaded machine) |
+| Gain fault on its build | 9 transfer runs | not printed by the bench; 416 s of wall time on four cores |
+| Clean spec rows, with `--only faults` only | 9 transfer runs and 360 offset samples | 2,610 for the offset samples |
+| Whole command | | 6,649 (2,145 s of wall time on four cores) |
+
+In a whole `signoff run` the spec rows run once, so a fault costs its own row: one offset row (360 samples) for `spec:offset` and one transfer row (nine runs) for `spec:gain`. A fault with an own command costs that command on a clean copy and on the fault's build: `load_segment_shorted`, whose command is `cti check --transfer`, took 42 s of wall time together with `ramp_capacitor_row_missing` in the whole run of commit 96bf603 on six cores, about two transfer runs at tt.
+
+## Budget of the first release
+
+The first release runs the converter's rows on its extracted netlist with the three faults of the layout issue, the mux with its benches and faults, the SG13G2 schematic benches, `cti check`, pytest and the tables. The per-run costs are those above (96bf603, schematic, one core): 6.4 core-seconds for an offset sample, 84 for a transfer run, 52 for a release run and 1.2 for a power-down operating point. An extracted run is taken as 1.2 times a schematic run. A trial on `cti_ramp` at tt, with the extracted and the schematic deck of `signoff sim signoff/cti_converter.toml ramp --corner tt [--schematic]` run five times each on one core, gave 1.18 times the CPU (1.10 over ten more runs), the same 3,017 time points and 0.99 times the iterations, because the extraction adds capacitors between existing nets only. The converter's extraction will add more of them. The SG13G2 runs are taken from a trial on its schematic at tt (the offset and transfer decks of `cti.benches` on the netlist written from `build/sg13g2/cti_converter.design.json`, five offset samples and one transfer run), which took 1.74 times the CPU of SKY130 for an offset sample and 1.44 times for a transfer run. That trial needed decks mended by hand, which `tests/misses.md` lists, so its factors are estimates.
+
+| Item | Basis | Core-s |
+|---|---|---|
+| Installs and build of the views | measured | 15 |
+| gm/ID tables, both kits | measured at 4a5ee52, five resistor lengths since | 130 |
+| Sizing, both kits | measured | 41 |
+| `cti check` at tt, SKY130 | measured | 511 |
+| pytest | measured, `pytest -q tests` alone on two cores (255 s of wall time) | 371 |
+| DRC, LVS and extraction of `cti_converter` and `cti_ramp` | estimated from the ramp cell (9 core-seconds) | 150 |
+| SKY130 transfer, 9 corners, extracted | 9 × 84 × 1.2 | 907 |
+| SKY130 offset, 360 samples, extracted | 360 × 6.4 × 1.2 | 2,765 |
+| SKY130 release, 9 corners, extracted | 9 × 52 × 1.2 | 562 |
+| SKY130 power-down, ramp bench and ramp fault | measured | 50 |
+| Fault `halved_ramp_capacitor`, transfer row and extraction | 9 × 84 × 1.2 + 40 | 947 |
+| Fault `half_width_input_device`, offset row and extraction | 360 × 6.4 × 1.2 + 40 | 2,805 |
+| Fault `ramp_shorted_to_ground`, LVS | estimated | 40 |
+| Fault `load_segment_shorted`, `cti check --transfer` twice | 2 × 84 | 168 |
+| Mux: DRC, LVS, extraction, leakage and human-body-model benches, three faults | estimated | 190 |
+| Mux benches of `cti check` (supply and channel switch) | estimated | 100 |
+| SG13G2 transfer, 9 corners, schematic | 9 × 84 × 1.44 | 1,089 |
+| SG13G2 offset, 360 samples, schematic | 360 × 6.4 × 1.74 | 4,009 |
+| SG13G2 release and power-down, schematic | 9 × 52 × 1.5 + 8, the factor estimated | 710 |
+| `cti check-layout`, LEF, Verilog-A model and datasheets | estimated | 50 |
+| Total | | 15,610 |
+
+The budget of the first release is not met: the sum is about 2.4 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 9,579 core-seconds (SG13G2 4,009, the half-width fault 2,805 and the extracted SKY130 row 2,765), and the transfer rows with the gain fault 2,943. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
 

@@ -30,7 +30,7 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - `tests/test_transfer.py::test_ngspice_dt_against_thresholds_over_slope` gives its ngspice run a 60 s limit, about three times what it takes on an idle core here.
 - The reset of every conversion lasts 0.44 us at ff_cold and 0.50 us at ff_hot in simulation, where the timer line of the sizing gives 0.54 us at its shortest, and the power-down current is 2.0 nA to 2.9 nA at the hot corners, where the leakage line gives 0.09 nA (review case V9, from the fresh reviewer's runs).
 - At every reset edge VGH drops by about 0.3 V for 10 ns and both plain OTA tails go into triode for that time (review case V6). No bench checks it; the transfer bench includes its effect.
-- An offset sample costs about 6 s to 10 s of CPU, where the architecture and the issue ask for 1.5 s (review case V4). Attempts that did not reach it: a 6 ns or 10 ns step bound (dt off by 2 ns and 8 ns), trtol 7 or 15 (trips moved by up to 3.8 ns and 4 ns), reltol 1e-3 (6.5 ns), `bypass` (0.16 ns, no gain), chgtol 1e-15 with a 50 ns step bound, KLU, options changed at a `stop`, and fixed nodesets (45 to 1,555 iterations). About 1 s of each sample is the loading of the netlist and models.
+- An offset sample costs 6.4 core-seconds and a transfer run 84 at tt on the drawn-form netlist of commit 96bf603 (10.3 and 137 on the netlist of 2012e56, five runs each on one core), where the issue asks for 2.5 and 40 and the architecture for 1.5 and 20 (review case V4). The first release as planned then needs about 15,600 core-seconds against 6,500 (see the CI budget note). Attempts that did not reach it, besides the drawn form: a step bound of 20 ns or 10 ns (offset moved by up to 0.018 % FS against 0.01 % FS), reltol 3e-4 (dt by up to 21 ns), `bypass=1` (0.53 ns), maxord 3 or 4 (no change), chgtol 1e-15 or 1e-16 (50 % to 100 % dearer), options changed at a `stop` (not applied before the next analysis), direct Newton at the operating point (2 % fewer iterations) and a reset that ends on the timer (3 % more), all on the drawn form; earlier, a 6 ns or 10 ns step bound at trtol 7, trtol 7 or 15, reltol 1e-3, KLU and fixed nodesets. About 0.7 core-seconds of each sample is the loading of the netlist and models. Drawing the input diodes and the copies on their gate lines as long devices too cut a sample to about 5.5 core-seconds but moved the first conversion after power-down to 5.5 ns of a 5.7 ns window at ff_hot.
 - The offset bench starts each conversion from the settled reset state. Against the second conversion after release it agreed within 0.02 % FS on seven of ten samples, and differed by 0.049 % and 0.068 % FS on two samples at tt, where the issue asks for 0.05 % FS, because the comparators' second-stage nodes have not settled at the end of a real reset.
 - No offset sample carries an Is = 0 conversion (review case T3): from the settled reset state it would not show the re-arm within the timer, and `python3 -m cti.benches offset --zero` costs 37 % more.
 - The supply detector releases at 1.75 V at ss_cold in the sizing's line and at 1.7375 V in simulation, with a sigma of 8.2 mV over 300 mismatch samples (highest 1.762 V), so a supply 3 % low would keep about 15 % of ss_cold parts in power-down; the specification gives no supply tolerance and the sizing keeps 30 mV without mismatch (review case D5). It falls back 30 mV to 38 mV lower (D6).
