@@ -41,7 +41,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - On a 2-core runner, the offset row (nine corners by 40 runs at 3 s) run three times, together with transfer, faults, tables, DRC and LVS, did not fit in 60 minutes, and no stage had been timed.
      - Stops CI from landing.
      - A core-second budget of 4,510 against 7,200. An offset sample is one ngspice run of at most 1.5 s, tables are swept only at the specification's corners, the three signoff runs go side by side and SG13G2 carries no faults in the first release.
-     - Partly in place. CI prints the time of each stage, and the CI budget note will hold measured core-seconds for DRC, LVS, extraction and one ramp bench run. The offset sample and the transfer run that the fix asks to measure are not built yet (``cti_converter:spec:offset`` and ``cti_converter:spec:gain``).
+     - Partly in place. CI prints the time of each stage and the core-seconds of the whole run, which took 41 min 11 s and 4,827 core-seconds on two cores at commit 3f4d38b. The CI budget note gives the offset sample (6.4 core-seconds) and the transfer run (84) at tt on the drawn form, the cost of a planted fault and the budget of the first release, which at about 15,600 core-seconds misses 6,500. The DRC, LVS and extraction of the converter wait for its layout (``release1:cell:cti_converter``).
    * - R7
      - Two comparators sized for the offset budget add 2 % to 4 % of C to RAMP as device capacitance, which equation (4) with extracted C leaves out. Pairs enlarged for R2 push this towards 5 %.
      - Uses up most of the gain margin.

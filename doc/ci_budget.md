@@ -157,3 +157,18 @@ The first release runs the converter's rows on its extracted netlist with the th
 
 The budget of the first release is not met: the sum is about 2.4 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 9,579 core-seconds (SG13G2 4,009, the half-width fault 2,805 and the extracted SKY130 row 2,765), and the transfer rows with the gain fault 2,943. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
 
+## Whole run at 3f4d38b
+
+The whole `.ci/run` on a clean clone of commit 3f4d38b with `shared/` beside it and an empty HOME, pinned to two cores (`taskset -c 0,1`) with the rest of the machine idle, passed `make test` in 41 min 11 s of wall time and 4,827 core-seconds (user 4,669, system 159), as its last line and `/usr/bin/time` gave them.
+
+| Stage | Wall s |
+|---|---|
+| Tables, SKY130 and SG13G2 | 51 and 18 |
+| Sizing, SKY130 and SG13G2 | 20 and 20 |
+| `cti check` at tt, with the two VDD ramps and the IR outage | 224 |
+| pytest (562 passed, 1 listed miss), beside the signoff runs | 451 |
+| signoff `cti_converter`: transfer, release and power-down benches, 360 offset samples, the ramp cell and two faults | 2,135 |
+| signoff `cti_mux4` and `cti_converter_sg13g2` | 1 each |
+
+The run of commit bbb2204 took 69 min 35 s and 8,214 core-seconds, also pinned to two cores, so the drawn form brings today's CI inside its 60 minutes with about 19 minutes to spare. The first release as planned does not fit, as the budget above shows.
+

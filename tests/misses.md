@@ -41,7 +41,7 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt), which the datasheet rule of review case Q8 covers (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
 - `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
-- The whole `.ci/run` on commit bbb2204 took 69 min 35 s on two cores, over the 60-minute budget; the 360 offset samples at `trtol=1` take most of it (see the CI budget note).
+- The whole `.ci/run` on commit 3f4d38b took 41 min 11 s and 4,827 core-seconds on two cores (69 min 35 s on commit bbb2204), inside its 60 minutes, but the first release as planned needs about 15,600 core-seconds, more than twice what two cores give in 60 minutes (see the CI budget note).
 - A trial of the converter benches on the SG13G2 netlist (decks written by `cti.benches.offset.deck` and `cti.benches.transfer.decks` from `build/sg13g2/cti_converter.design.json`, at tt, outside CI) found that they do not run as written. `cti.spice` writes sizes in um with no unit suffix, which the IHP models read as metres (the kit file's `size_suffix = "u"` is used only by the tables), and `transfer.reference_lines` does the same. The sg13g2 kit file gives no `models.spiceinit`. With the units mended by hand, the offset operating point at `reltol=1e-4` converged only with 1 pS from every node to ground, one run in five still ended with NaN on node IR as comparator 2 switched, and the SG13G2 comparators take about 1 us from the ramp crossing to K1 or K2, twice the 0.5 us that `common.conversion_time` allows for both. The nominal transfer gave a zero at 0.72 uA (-7.4 % FS), and at Is,min K1 glitched high as the reset ended. These belong to the SG13G2 benches (`release1:sg13g2:tables_sizing_benches`).
 - `tests/faults/halved_ramp_capacitor.patch` halves the RAMP array alone. On a scratch configuration that named it as a `[[fault]]` with `fails = "spec:gain"` (commit cbd18e9, schematic), comparator 2 then tripped before comparator 1 at Is,min at every corner, so the transfer bench stopped on point 0 with no OUT pulse and signoff reported the gain item as an error, which its faults check does not count as a catch. The same configuration's half-width input device (MC2IA at half width, a scratch patch) moved the offset by about +6 % FS and its samples ran, but signoff did not count it either, because one of 360 samples on that netlist had failed at its operating point (mended since by node damping). The layout issue has to plant the gain fault so that the transfer still gives a figure, for example on both ramps.
 
