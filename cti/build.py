@@ -7,7 +7,7 @@ import tempfile
 from pathlib import Path
 
 from . import spice
-from .cells import converter, ramp
+from .cells import converter, converter_layout, ramp
 
 
 def device_record(devices):
@@ -25,6 +25,7 @@ def build(kit, folder):
     devices = ramp.devices(kit)
     drawing, _ = ramp.layout(kit, devices)
     whole = converter.devices(converter.load_record(folder / f"{converter.CELL}.design.json"))
+    whole_drawing = converter_layout.layout(kit, whole)
     written = []
     with tempfile.TemporaryDirectory(dir=folder) as scratch:
         scratch = Path(scratch)
@@ -32,6 +33,7 @@ def build(kit, folder):
         drawing.write(scratch / f"{devices.cell}.gds")
         (scratch / f"{devices.cell}.json").write_text(json.dumps(device_record(devices), indent=2) + "\n")
         spice.write(kit, whole, scratch / f"{whole.cell}.spice")
+        whole_drawing.write(scratch / f"{whole.cell}.gds")
         (scratch / f"{whole.cell}.json").write_text(json.dumps(device_record(whole), indent=2) + "\n")
         for path in sorted(scratch.iterdir()):
             target = folder / path.name

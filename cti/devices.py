@@ -54,11 +54,23 @@ class ResistorChain:
     role: str = ""
 
 
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    kind: str              # inv, nor or nand
+    inputs: tuple
+    output: str
+    high: str
+    scale: int
+    members: tuple         # names of its MOS devices
+
+
 @dataclass
 class DeviceList:
     cell: str
     ports: list
     devices: list = field(default_factory=list)
+    gates: list = field(default_factory=list)      # Gate records of the logic, drawn as cells
 
     def nets(self):
         names = []

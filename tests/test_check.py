@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import shutil
 import subprocess
 import sys
@@ -166,7 +167,8 @@ def run_check(copy, *options):
 def test_check_fails_on_halved_ramp_capacitor_while_build_passes(root, tmp_path):
     copy = patched_copy(root, tmp_path, "halved_ramp_capacitor.patch")
     netlist = (copy / "build" / "sky130" / "cti_converter.spice").read_text()
-    assert netlist.count("XCRAMP_") * 2 == netlist.count("XCRAMPR_")
+    record = json.loads((copy / "build" / "sky130" / "cti_converter.design.json").read_text())
+    assert netlist.count("XCRAMP_") * 2 == netlist.count("XCRAMPR_") * 2 == record["capacitor"]["units"]
     checked = run_check(copy)
     assert checked.returncode != 0
     assert "cti:" in checked.stderr

@@ -88,7 +88,7 @@ def built(kit, root, tmp_path_factory):
 
 
 def test_views_are_written(built):
-    assert sorted(built) == ["cti_converter.json", "cti_converter.spice", "cti_ramp.gds", "cti_ramp.json",
+    assert sorted(built) == ["cti_converter.gds", "cti_converter.json", "cti_converter.spice", "cti_ramp.gds", "cti_ramp.json",
                              "cti_ramp.spice"]
 
 

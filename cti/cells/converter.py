@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from ..devices import DeviceList, MimArray, Mos, ResistorChain
+from ..devices import DeviceList, Gate, MimArray, Mos, ResistorChain
 
 CELL = "cti_converter"
 PORTS = ["IS", "IR", "PD", "OUT", "EOC", "VDD", "VSS"]
@@ -64,6 +64,7 @@ class Builder:
     def inverter(self, name, a, y, high="VDD", scale=1):
         self.mos(f"{name}N", y, a, "VSS", size="LOGIC_NMOS", scale=scale)
         self.mos(f"{name}P", y, a, high, body="VDD", size="LOGIC_PMOS", scale=scale)
+        self.list.gates.append(Gate(name, "inv", (a,), y, high, scale, (f"{name}N", f"{name}P")))
 
     def nor(self, name, inputs, y, high="VDD"):
         """Parallel NMOS, series PMOS from high down to y."""
@@ -72,6 +73,8 @@ class Builder:
         nodes = [high] + [f"{name}_P{k}" for k in range(1, len(inputs))] + [y]
         for k, a in enumerate(inputs):
             self.mos(f"{name}P{k}", nodes[k + 1], a, nodes[k], body="VDD", size="LOGIC_PMOS")
+        members = tuple(f"{name}{side}{k}" for side in "NP" for k in range(len(inputs)))
+        self.list.gates.append(Gate(name, "nor", tuple(inputs), y, high, 1, members))
 
     def nand(self, name, inputs, y):
         """Parallel PMOS, series NMOS from y down to VSS."""
@@ -80,6 +83,8 @@ class Builder:
         nodes = [y] + [f"{name}_N{k}" for k in range(1, len(inputs))] + ["VSS"]
         for k, a in enumerate(inputs):
             self.mos(f"{name}N{k}", nodes[k], a, nodes[k + 1], size="LOGIC_NMOS")
+        members = tuple(f"{name}{side}{k}" for side in "NP" for k in range(len(inputs)))
+        self.list.gates.append(Gate(name, "nand", tuple(inputs), y, "VDD", 1, members))
 
 
 def devices(record):

@@ -26,6 +26,46 @@ def resistor_chain(d, width, segment_length, segments, x, y, pitch=None, metal="
     merges its implant with the chain's, and one drawn farther out must
     leave the psdm spacing between the two.
     """
+    polys, pads, extent = _segments(d, width, segment_length, segments, x, y, pitch)
+
+    # LINKS
+    for k in range(segments - 1):
+        end = 1 if k % 2 == 0 else 0
+        a = pads[2 * k + end]
+        b = pads[2 * (k + 1) + end]
+        d.rect("li", Box(a.x1, a.y0, b.x0, a.y1))
+
+    # TERMINALS
+    plus = pads[0]
+    minus = pads[2 * (segments - 1) + (1 if segments % 2 == 1 else 0)]
+    if metal != "li":
+        via_stack(d, plus, "li", metal)
+        via_stack(d, minus, "li", metal)
+    return ResistorShape(plus=plus, minus=minus, segments=polys, extent=extent)
+
+
+def resistor_row(d, width, segment_length, segments, x, y, pitch, reach=0):
+    """Separate res_xhigh_po segments under one set of implants, each head on met1.
+
+    Returns the (bottom, top) met1 pads of every segment. Each pad runs reach
+    nm further along the body on met1, so that a router finds room on it for
+    several landing columns.
+    """
+    polys, pads, extent = _segments(d, width, segment_length, segments, x, y, pitch)
+    heads = []
+    for k in range(segments):
+        bottom, top = pads[2 * k], pads[2 * k + 1]
+        via_stack(d, bottom, "li", "met1")
+        via_stack(d, top, "li", "met1")
+        if reach:
+            bottom = d.rect("met1", Box(bottom.x0, bottom.y0, bottom.x1, bottom.y1 + reach))
+            top = d.rect("met1", Box(top.x0, top.y0 - reach, top.x1, top.y1))
+        heads.append((bottom, top))
+    return heads, extent
+
+
+def _segments(d, width, segment_length, segments, x, y, pitch):
+    """Bodies, head contacts, li pads and the implants of a row of segments."""
     w = nm(width)
     if w not in [nm(value) for value in d.kit.rule("xhrpoly", "widths")]:
         raise ValueError(f"xhrpoly width {width} um is not one of the kit's widths")
@@ -67,13 +107,6 @@ def resistor_chain(d, width, segment_length, segments, x, y, pitch=None, metal="
                 d.rect("licon", Box(sx, bottom, sx + slot_width, bottom + slot_length))
             pads.append(d.rect("li", Box(x0, bottom - enclosure, x0 + w, bottom + slot_length + enclosure)))
 
-    # LINKS
-    for k in range(segments - 1):
-        end = 1 if k % 2 == 0 else 0
-        a = pads[2 * k + end]
-        b = pads[2 * (k + 1) + end]
-        d.rect("li", Box(a.x1, a.y0, b.x0, a.y1))
-
     # IMPLANTS AND MARKERS
     # URPM (79/20) is drawn and RPM (86/20) never, because Magic extracts
     # poly.res under RPM as res_high_po, the 320 ohm/sq device.
@@ -87,11 +120,4 @@ def resistor_chain(d, width, segment_length, segments, x, y, pitch=None, metal="
     d.rect("urpm", urpm)
     extent = chain.grow(space)
     d.rect("psdm", extent)
-
-    # TERMINALS
-    plus = pads[0]
-    minus = pads[2 * (segments - 1) + (1 if segments % 2 == 1 else 0)]
-    if metal != "li":
-        via_stack(d, plus, "li", metal)
-        via_stack(d, minus, "li", metal)
-    return ResistorShape(plus=plus, minus=minus, segments=polys, extent=extent)
+    return polys, pads, extent
