@@ -270,6 +270,24 @@ def test_wiring_capacitance_refuses_garbled_netlist(extracted, old, new):
         common.wiring_capacitance(extracted.replace(old, new), "cti_converter", "RAMP")
 
 
+# REVIEW CASE T4
+@pytest.mark.parametrize("ramp, rampr", [(119.9e-15, 115.0e-15), (115.0e-15, 119.9e-15), (80e-15, 80e-15)])
+def test_ramp_wiring_within_the_match_passes(ramp, rampr):
+    assert common.ramp_wiring_difference(ramp, rampr) == pytest.approx(ramp - rampr, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("ramp, rampr", [(120.1e-15, 115.0e-15), (115.0e-15, 120.1e-15)])
+def test_ramp_wiring_just_past_the_match_fails(ramp, rampr):
+    with pytest.raises(BenchError, match="differs by"):
+        common.ramp_wiring_difference(ramp, rampr)
+
+
+@pytest.mark.parametrize("ramp, rampr", [(float("nan"), 1e-15), (1e-15, -1e-15), (float("inf"), 1e-15)])
+def test_ramp_wiring_refuses_garbled_values(ramp, rampr):
+    with pytest.raises(BenchError):
+        common.ramp_wiring_difference(ramp, rampr)
+
+
 # NGSPICE MESSAGES
 RECOVERED = ["vdd#branch -2.0e-09", "", "Error: -6.83297e+154, 2 out of range for ^",
              "    in line b.xdut.xrl2a_5.brbody", "", "Note: Starting dynamic gmin stepping",

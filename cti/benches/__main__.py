@@ -25,12 +25,15 @@ def run_transfer(arguments):
     run = common.signoff_run()
     chosen = kit.load("sky130")
     record = common.load_record(RECORD)
-    wiring = common.wiring_capacitance(run.netlist.read_text(), "cti_converter", "RAMP")
+    netlist = run.netlist.read_text()
+    wiring = common.wiring_capacitance(netlist, "cti_converter", "RAMP")
+    difference = common.ramp_wiring_difference(wiring, common.wiring_capacitance(netlist, "cti_converter", "RAMPR"))
     paths = transfer.decks(chosen, record, run.corner, run.vdd, run.header, run.netlist, run.folder)
     output = transfer.run(paths, TIMEOUT, common.spice_init(chosen))
     figures = transfer.analyse(record, run.corner, run.vdd, run.folder, output, wiring)
     lines = [f"{name} = {figures[name]:.6g}" for name in ("gain_us_per_ua", "g4_us_per_ua", "zero_ua", "dt_min_ns",
                                                           "dt_max_ns", "capacitance_pf", "wiring_ff", "r2_kohm")]
+    lines.append(f"wiring_difference_ff = {difference * 1e15:.6g}")
     return lines + [f"{name} = {figures[name]:.4f}"
                     for name in ("gain_error_pct", "inl_pct_fs", "rate_ksps", "idd_active_ua")]
 

@@ -15,6 +15,7 @@ CLAMP_OPEN = 1.0e-6             # s, the input gate lines are held at their oper
 TRAN_STEP = 1e-9
 TRAN_MAX_STEP = 4e-9
 RESISTOR_NODES = ["vt", "th1", "th2", "d1a", "d1b", "d2a", "d2b"]
+RAMP_MATCH = 5e-15              # F, the largest wiring difference of RAMP and RAMPR (review case T4)
 # V beyond the rails that a probed node may reach before the run is void. The reset kicks TH1 up to 2.15 V
 # through the gate of its comparator's input device when it recharges RAMPR from the floor at Is = 10 uA.
 RAIL_GUARD = 1.0
@@ -281,6 +282,19 @@ def wiring_capacitance(netlist, cell, net):
     if not found:
         raise BenchError(f"the netlist holds no subcircuit {cell}")
     return total
+
+
+def ramp_wiring_difference(ramp, rampr):
+    """Wiring on RAMP less that on RAMPR, in F. A difference past RAMP_MATCH is a fixed offset of about
+    0.37 nA per fF, so it fails the run."""
+    for name, value in (("RAMP", ramp), ("RAMPR", rampr)):
+        if not math.isfinite(value) or value < 0:
+            raise BenchError(f"wiring capacitance {value} on {name} is negative or not a number")
+    difference = ramp - rampr
+    if abs(difference) > RAMP_MATCH:
+        raise BenchError(f"the wiring on RAMP and RAMPR differs by {difference * 1e15:.2f} fF, "
+                         f"more than {RAMP_MATCH * 1e15:.0f} fF")
+    return difference
 
 
 # DECKS

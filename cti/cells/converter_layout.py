@@ -190,4 +190,5 @@ class Floorplan:
 def layout(kit, devices):
     plan = Floorplan(kit, devices)
     block = Block(kit, devices.cell)
-    return block.build(plan.rows(), labels=LABELS)
+    # the two ramps carry the same trunk length, so that their wiring differs by little (review case T4)
+    return block.build(plan.rows(), labels=LABELS, matched=[("RAMP", "RAMPR")])

@@ -174,9 +174,16 @@ class Block:
             intervals[net] = (x0, x1)
         return intervals
 
-    def assign_tracks(self, row, labels, twin=None):
-        """Left-edge packing; a row with a twin first takes each counterpart's track where it fits."""
+    def assign_tracks(self, row, labels, twin=None, extra=None):
+        """Left-edge packing; a row with a twin first takes each counterpart's track where it fits.
+
+        extra lengthens the tracks of some nets to the right by the given nm.
+        """
         intervals = self.spans(row, labels)
+        for net, length in (extra or {}).items():
+            if net in intervals:
+                x0, x1 = intervals[net]
+                intervals[net] = (x0, x1 + length)
         occupied = {}                                  # track -> list of (x0, x1)
 
         def free(track, x0, x1):
@@ -231,20 +238,31 @@ class Block:
             d.rect("via2", Box(x - VIA2 // 2, cy - VIA2 // 2, x + VIA2 // 2, cy + VIA2 // 2))
         return centre
 
-    def draw_trunks(self, centres):
+    def draw_trunks(self, centres, matched=()):
+        """Each trunk from its lowest to its highest track; a matched pair of nets both span the two."""
         d = self.d
-        for net, x in self.trunks.items():
+        spans = {}
+        for net in self.trunks:
             ys = [centre[net] for centre in centres if net in centre]
             risers = [box for row in self.rows for riser_net, box in row.risers if riser_net == net]
-            low = min(ys + [box.y1 - 1000 for box in risers]) - 200
-            high = max(ys + [box.y1 for box in risers]) + 200
             if len(ys) + len(risers) < 2:
                 raise RoutingError(f"trunk of {net} joins nothing")
+            spans[net] = (min(ys + [box.y1 - 1000 for box in risers]) - 200, max(ys + [box.y1 for box in risers]) + 200,
+                          ys)
+        for first, second in matched:
+            if first not in spans or second not in spans:
+                raise RoutingError(f"no trunks to match for {first} and {second}")
+            low = min(spans[first][0], spans[second][0])
+            high = max(spans[first][1], spans[second][1])
+            for net in (first, second):
+                spans[net] = (low, high, spans[net][2])
+        for net, x in self.trunks.items():
+            low, high, ys = spans[net]
             d.rect("met4", Box(x - TRUNK_WIDTH // 2, low, x + TRUNK_WIDTH // 2, high))
             for y in ys:
                 d.rect("via3", Box(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2))
 
-    def build(self, rows, labels=()):
+    def build(self, rows, labels=(), matched=()):
         """Place rows bottom to top, route them and return the drawing."""
         self.rows = rows
         # x placement does not depend on y, so rows are placed once at y = 0 in a scratch pass
@@ -256,9 +274,24 @@ class Block:
             scratch.rows.append(probe)
         width = max(row.extent.x1 for row in scratch.rows)
         scratch.assign_trunks(width)
-        for row, probe in zip(rows, scratch.rows):
+        # a matched pair gets the same length of track: the shorter net's widest track grows by the difference
+        extras = [{} for _ in rows]
+        for pair in matched:
+            lengths, widest = {}, {}
+            for number, probe in enumerate(scratch.rows):
+                for net, (x0, x1) in scratch.spans(probe, labels).items():
+                    if net in pair:
+                        lengths[net] = lengths.get(net, 0) + x1 - x0
+                        if x1 - x0 > widest.get(net, (0, -1))[0]:
+                            widest[net] = (x1 - x0, number)
+            if set(lengths) != set(pair):
+                raise RoutingError(f"no tracks to match for {' and '.join(pair)}")
+            short, long = sorted(pair, key=lambda net: lengths[net])
+            if lengths[long] > lengths[short]:
+                extras[widest[short][1]][short] = lengths[long] - lengths[short]
+        for number, (row, probe) in enumerate(zip(rows, scratch.rows)):
             probe.twin, probe.rename, probe.apart = row.twin, row.rename, row.apart
-            scratch.assign_tracks(probe, labels, scratch.rows[row.twin] if row.twin >= 0 else None)
+            scratch.assign_tracks(probe, labels, scratch.rows[row.twin] if row.twin >= 0 else None, extras[number])
 
         y = 0
         centres = []
@@ -274,7 +307,7 @@ class Block:
             following = rows[rows.index(row) + 1].clearance if row is not rows[-1] else ROW_GAP
             y += max(ROW_GAP, following)
         self.trunks = scratch.trunks
-        self.draw_trunks(centres)
+        self.draw_trunks(centres, matched)
         missing = [net for net in labels if net not in labelled]
         if missing:
             raise RoutingError(f"no track to label for {', '.join(missing)}")

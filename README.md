@@ -2,7 +2,7 @@
 
 `cti` turns a typed specification into a differential current-to-time interval converter on SKY130 and SG13G2, and draws the 4:1 analog input mux that sits in front of it. The converter discharges two equal on-chip MiM capacitors with cascoded copies of the reference current Ir and compares each falling ramp with a threshold that an OTA places R·Ir or R·Is below a common top node. The pulse between the two trips is dt = (C·R/Ir)·(Is - Ir), equation (4) of "Differential current-to-time interval converter for current-mode sensors" (section II). Every view (SPICE, GDS and the device record) is written from one device list, and the layout is drawn with klayout.db from our own primitives.
 
-Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), writes the whole SKY130 converter netlist from that record (`cti build`) and simulates it at tt against the gain and INL rows and its own benches, among them two VDD ramps and an IR outage (`cti check`). signoff runs the transfer, release and offset benches on that netlist at all nine corners, the offset bench with 40 mismatch samples at each, and the power-down bench at the four hot corners. `cti build` also draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink, still from fixed first-cut sizes. The converter layout, the mux and the SG13G2 benches are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md` and the sizing in `doc/sizing.md`.
+Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), writes the whole SKY130 converter netlist from that record (`cti build`) and simulates it at tt against the gain and INL rows and its own benches, among them two VDD ramps and an IR outage (`cti check`). signoff runs the transfer, release and offset benches on that netlist at all nine corners, the offset bench with 40 mismatch samples at each, and the power-down bench at the four hot corners. `cti build` also draws the whole converter `cti_converter` from the same device list, and signoff runs its DRC, LVS and extraction and every converter row on the extracted netlist. It also draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink, still from fixed first-cut sizes. The mux, the SG13G2 benches and the views of the release are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md`, the sizing in `doc/sizing.md` and the layout in `doc/layout.md`.
 
 ## Prerequisites
 
@@ -37,7 +37,7 @@ On a fresh machine two commands do all the set-up:
 |---|---|---|
 | `cti tables --kit sky130` (or `sg13g2`) | the kit file and the corners of its locked limits file | `build/<kit>/gmid/`: `nmos_<corner>.mat`, `pmos_<corner>.mat`, `mismatch_<corner>.json`, `passives_<corner>.json`, `index.json` |
 | `cti size specs/sky130_converter.toml` | the typed specification and the tables | `build/<kit>/cti_converter.design.json` |
-| `cti build --kit sky130` | the kit file and the design record | `build/<kit>/cti_converter.{spice,json}` (netlist and device list) and `build/<kit>/cti_ramp.{spice,gds,json}` |
+| `cti build --kit sky130` | the kit file and the design record | `build/<kit>/cti_converter.{spice,gds,json}` (netlist, layout and device list) and `build/<kit>/cti_ramp.{spice,gds,json}` |
 | `cti check specs/sky130_converter.toml` | the netlist, the design record and the locked gain and INL rows | `build/<kit>/check/`, one folder per ngspice run; prints the gain error, the INL and the zero of the transfer line and exits non-zero when a row or an own bench fails, or when the zero lies further from Ir than the mean offset allowance of the design record; `--transfer` runs the transfer alone |
 
 A specification that is malformed or that no sizing can meet stops `cti size` with a one-line error that names the key or the budget, and nothing is written. The typed specification holds one `[converter]` table of quantities with their units, such as `gain = "0.4 us/uA"`.
@@ -58,7 +58,7 @@ The tables are MATLAB structs in the layout of the gm/ID starter kit, because py
 
 ## Sign-off rows
 
-`signoff/cti_converter.toml` lists `cti_converter` with its schematic only, because its layout is not drawn yet, and the bench `transfer` (`cti/benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in the settled reset, one process at a time, and measures dt on the second conversion, after a real reset. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`cti/benches/release.py`) runs once at Is,min and once at Is,max at each corner, each from an operating point in power-down with three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`cti/benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The locked rows gain, inl, offset, release and pd_current stay in `signoff/pending` until the layout exists, while their schematic items must pass.
+`signoff/cti_converter.toml` lists `cti_converter` with its layout and schematic, so signoff runs DRC, LVS and extraction on the whole block and every row below on the extracted netlist. The extraction keeps the default `parasitics = "c"`: wiring capacitance with no wire resistance. With `"rc"` Magic split the block into 42,851 resistors and one transfer point had not finished after 14 CPU-minutes, against about 15 s with `"c"`. The resistance that matters is small beside the circuit's own: a 100 um met3 track is about 12 Ohm, which is 1e-4 of R1 or R2 and 12 uV at the 1 uA of a ramp sink. The file also lists the bench `transfer` (`cti/benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in the settled reset, one process at a time, and measures dt on the second conversion, after a real reset. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`cti/benches/release.py`) runs once at Is,min and once at Is,max at each corner, each from an operating point in power-down with three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`cti/benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The transfer bench also reads the wiring on RAMPR and fails a run where it differs from that on RAMP by more than 5 fF (review case T4), and prints the difference as wiring_difference_ff. The schematic items of the locked rows gain, inl, offset, release and pd_current must pass as well.
 
 `signoff/cti_converter.toml` lists `cti_ramp` with its layout and schematic and adds the project row `ramp_slope`. The bench `ramp` (`cti/benches/ramp_slope.py`, with its deck body in `benches/ramp_slope.sp`) simulates the extracted cell at every corner, biases the sink from ideal sources and measures the fall rate of RAMP between VDD - 0.1 V and VDD - 0.8 V. It compares that rate with I/Cx, where I is the sink current of a second copy of the cell in the same run with RAMP held across the same range, and Cx is the designed MiM capacitance evaluated with the corner's model card plus the extracted wiring capacitance on RAMP. The row holds -2 % to +2 % at all nine corners.
 
