@@ -169,7 +169,7 @@ def test_check_fails_on_halved_ramp_capacitor_while_build_passes(root, tmp_path)
     netlist = (copy / "build" / "sky130" / "cti_converter.spice").read_text()
     record = json.loads((copy / "build" / "sky130" / "cti_converter.design.json").read_text())
     assert netlist.count("XCRAMP_") * 2 == netlist.count("XCRAMPR_") * 2 == record["capacitor"]["units"]
-    checked = run_check(copy)
+    checked = run_check(copy, "--transfer")
     assert checked.returncode != 0
     assert "cti:" in checked.stderr
 

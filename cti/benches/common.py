@@ -24,8 +24,9 @@ RECOVERY_LINES = 8              # lines after a range error within which gmin st
 # from point to point, at a looser truncation limit a latch can flip within one time step, and at the
 # default reltol the end of a reset after a long conversion stalls on a time step too small. With the
 # default gmin of 1e-12 S the release edge stalled the same way at fs_cold and ss_cold (nodes IR and VDDP);
-# 1e-10 S adds at most 0.18 nA per junction, far below every current these benches measure.
-OPTIONS = "method=gear trtol=1 reltol=1e-4 gmin=1e-10"
+# 1e-10 S adds at most 0.18 nA per junction, far below every current these benches measure. KLU factors the
+# extracted netlist's matrix, with its thousands of coupling capacitors, in half the time of the default solver.
+OPTIONS = "klu method=gear trtol=1 reltol=1e-4 gmin=1e-10"
 WAVES = ["v(out)", "v(eoc)", "i(vdd)", "v(xdut.ramp)", "v(xdut.rampr)", "v(xdut.th1)", "v(xdut.th2)",
          "v(xdut.vt)", "v(pd)"]
 COLUMNS = ["out", "eoc", "idd", "ramp", "rampr", "th1", "th2", "vt", "pd"]

@@ -10,7 +10,7 @@ from .common import BenchError
 # stepping landed on an operating point with VT near 900 V or D1A at -10 V, where the res_xhigh_po body turns
 # negative. Node damping cuts any Newton step of more than 10 V during the operating point, which kept all three
 # on the physical solution and moved the other samples' figures by 0.0024 % FS at most.
-OPTIONS = "method=gear trtol=1 reltol=1e-4 gmin=1e-10 noopiter nodedamping"
+OPTIONS = "klu method=gear trtol=1 reltol=1e-4 gmin=1e-10 noopiter nodedamping"
 MAX_STEP = 4e-9
 TIMER_OVERDRIVE = 0.05          # V above the switching level of the timer's inverter at which TM is held
 END_ALLOWANCE = 0.1e-6          # s from the start of a run to the end of its reset

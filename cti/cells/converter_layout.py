@@ -19,10 +19,14 @@ MIRRORS_IS = ["MIS", "MT2"]
 COPIES_IR = ["MTB", "MBN", "MRDYN", "MSDN"]
 BIAS_N = ["MNCD", "MVBK", "MCIR", "MCIS"]
 SWITCHES_N = ["MSNKC", "MSNKRC", "MO1A", "MO1B", "MO2A", "MO2B", "MTBS", "MTBD", "MVDDPPD", "MBNS", "MNCPD",
-              "MGHA", "MGHB", "MSDS", "MSRN", "MSRH", "MSRHS", "MFDN", "MFDD", "MTMR", "MTMX"]
+              "MGHA", "MGHB", "MSDS", "MSRN", "MSRH", "MSRHS", "MFDN", "MFDD"]
+# the timer node sits beside its own devices and the logic that reads it, because every fF on TM lengthens the
+# reset and the first conversion after power-down
+TIMER_N = ["MTMR", "MTMX"]
+TIMERS = ["CTM", "CTMX"]
 BIAS_P = ["MBP", "MBPNC", "MBPGH", "MRDYP", "MFDP", "MTMP"]
-SUPPLY_P = ["MRST", "MRSTR", "MPSW", "MSDP", "MSDPU", "MSRP", "MTMS"]
-CAPACITORS = ["CRAMP", "CRAMPR", "CTM", "CTMX"]
+SUPPLY_P = ["MTMS", "MRST", "MRSTR", "MPSW", "MSDP", "MSDPU", "MSRP"]
+CAPACITORS = ["CRAMP", "CRAMPR"]
 RESISTORS = ["RT", "RBC"]
 
 # each comparator is one row, the two drawn alike so that their wiring loads them alike
@@ -171,7 +175,9 @@ class Floorplan:
             Row([Island([self.capacitor(name) for name in CAPACITORS], space=3000)]),
             Row([Island(self.centroid(MIRRORS_IR, "VSS"), "p", "VSS"),
                  Island(self.centroid(MIRRORS_IS, "VSS"), "p", "VSS")]),
-            Row([Island(self.centroid(COPIES_IR, "VSS"), "p", "VSS"),
+            Row([Island([self.capacitor(name) for name in TIMERS]),
+                 Island(self.plain(TIMER_N), "p", "VSS"),
+                 Island(self.centroid(COPIES_IR, "VSS"), "p", "VSS"),
                  Island(self.plain(BIAS_N), "p", "VSS"),
                  Island(self.plain(SWITCHES_N), "p", "VSS")]),
             Row([Island(self.gate_cells(), gap=0)]),
