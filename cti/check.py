@@ -6,7 +6,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .benches import common, powerup, transfer
+from .benches import common, powerup, settled, transfer
 from .benches.common import BenchError
 
 CORNER = "tt"
@@ -171,9 +171,17 @@ def check(kit, record, netlist, folder, jobs=None, log=print, transfer_only=Fals
     workers = jobs or len(os.sched_getaffinity(0))
     init = common.spice_init(kit)
 
+    points = transfer.currents(record)
+
+    def one(path):
+        if path.parent == transfer_folder and path.stem.startswith("point"):
+            level = settled.reset_top(record, points[int(path.stem[len("point"):])], vdd)
+            return settled.run(path, TIMEOUT, init, [f"{path.stem}.dat"], vdd, level)
+        return common.run(path, TIMEOUT, init)
+
     def simulate(batch):
         with ThreadPoolExecutor(max_workers=max(1, min(workers, len(batch)))) as pool:
-            return dict(zip(batch, pool.map(lambda path: common.run(path, TIMEOUT, init), batch.values())))
+            return dict(zip(batch, pool.map(one, batch.values())))
 
     # the transfer runs go first and alone, so that a failing gain or INL row ends the check early
     outputs = simulate(transfer_runs)

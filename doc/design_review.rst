@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - By reasoning. The planted half-width input device gives an offset near 5 % FS, which is 17.5 mV at the thresholds with low R. If its sign works against re-arming, only about 5 mV of the 23 mV margin at Is,min with low RT is left, before the switch drop of Q5. The fault copy can then hang on the transfer bench at the ff corners and deliver no figure at all. Which sign the patch produces is a guess.
      - Minor.
      - A missing figure in a fault run counts as an error of the run, never as a catch. The fault is planted on the input device whose offset helps re-arming, so the offset row catches it by value.
-     - The offset bench exits non-zero when a sample gives no figure, and ``tests/test_offset.py`` checks that for a missing or garbled output, a conversion without or with two OUT pulses and a missing EOC. The half-width fault waits for the layout (``release1:fault:half_width_input_device``).
+     - The offset bench exits non-zero when a sample gives no figure, and ``tests/test_offset.py`` checks that for a missing or garbled output, a conversion without or with two OUT pulses and a missing EOC. The half-width fault ``half_width_input_device`` halves MC2IB, the threshold-side device of comparator 2, whose offset delays the trip and helps re-arming; it runs with ``signoff run --release`` because it reruns the 360 extracted offset samples (see R6).
    * - Q7
      - By reasoning. The reset starts only when both latches are set, and no timeout ends a conversion. Above the range, TH2 = VT - R·Is leaves the comparator input range, whose bottom the plan puts near 0.85 V. This happens once R·Is passes about 0.88 V, at about 8 uA nominal, 7 uA with high R and 6.3 uA at SS -40 C with the card's coefficient, only about 25 % above Is,max. A sensor at the end of its compliance or a short at the pad gives such a current. If comparator 2 does not trip before RAMP reaches the compliance of the sink, T2 never sets, OUT stays high and no EOC comes until PD is toggled. Whether the starved comparator still trips at 6 uA to 8 uA is a guess, and at a few times Is,max it cannot.
      - No row would show it.
@@ -206,12 +206,12 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Reviewer, by hand. Extracted capacitance that differs between RAMP and RAMPR gives a fixed offset of 0.37 nA per fF on SKY130 and 0.23 nA per fF on SG13G2. A 20 fF difference takes the 7.5 nA kept for the trip delay difference.
      - Medium.
      - Both arrays and their routes are drawn as mirror images with VSS on the plate with the larger parasitic, and the extracted difference is recorded with a 5 fF limit.
-     - Not built yet. The extraction line and the offset row on the extracted netlist come with the converter layout (``release1:cell:cti_converter``).
+     - In place. The two arrays lie side by side, their trunks are drawn to the same height and the shorter net's track is lengthened to the other's total, so the extracted wiring on RAMP and RAMPR differs by 2.5 fF (``cti build`` and ``signoff extract`` at commit 1b6551e). The transfer bench prints the difference as wiring_difference_ff and fails a run past 5 fF, which ``tests/test_bench.py`` checks just past the limit in both orders. The offset row passes on the extracted netlist at all nine corners.
    * - T5
      - Reviewer, by hand. G follows RAMP, so a halved RAMPR alone moves the gain row by only +RT/(2R), about 4.9 %, which passes 5 %, while it moves the offset row by 16 % FS.
      - Low.
      - The halved-capacitor fault is planted on RAMP (or on the shared ramp cell), and a fault on RAMPR is expected to fail the offset row.
-     - Not built yet (``release1:fault:halved_ramp_capacitor``).
+     - In place. ``halved_ramp_capacitor`` halves both arrays, drawn and netlisted, so that the transfer still gives a figure, and fails the gain row; it runs with ``signoff run --release`` because it reruns the extracted transfer row (see R6).
    * - T6
      - Reviewer, a guess with an own deck. In power-down the comparator outputs and VDDP float into logic gates. A minimum SKY130 inverter at ff_hot draws 5.5 uA with 0.9 V at its input and over 200 nA for inputs from about 0.5 V to 1.2 V.
      - Medium, against the power-down row.
@@ -226,7 +226,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Reviewer, by hand. A first-stage p-well tied to VSS instead of the common source raises the armed load to 2 % to 4 % of C, which the gain row alone passes. A guard-ring check and fault that name one array leave RAMPR unchecked.
      - Low.
      - LVS compares the p-well body terminal, and the own layout check covers the guard ring of every MiM array.
-     - Not built yet (``release1:cell:cti_converter`` and ``release1:check:layout``).
+     - LVS in place: the input pairs sit in a deep n-well with their p-well on CkTAIL, and signoff's LVS passes with that body terminal. The own layout check is not built yet (``release1:check:layout``).
    * - N1
      - Found by the first transient runs of the netlist at tt. The reset boost copy MTB was cut by its switch at every conversion end and restarted at every reset. Its channel charge moved the shared Ir gate line by about ±10 mV each time, which settles with the 0.8 us time constant of that line, so the ramp slope and the Ir tail changed within every conversion.
      - Spoils gain and INL.
@@ -377,3 +377,23 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Minor; the bench stimulus is weak.
      - Open. Cases that stress the detector itself (IR late, PD toggled on a ramp, a supply that stops just above the release, a run with NRDY forced low that must fail).
      - Listed in ``tests/misses.md``.
+   * - L1
+     - First runs on the extracted netlist, one transfer run at tt. With both comparators routed in one channel, their nodes had different neighbours (X1A to X1B 11.6 fF against 0.2 fF for X2A to X2B, C2O to X2B 11.3 fF against 3.3 fF), and the zero of the transfer line moved by +62 nA (1.65 % FS) with INL 0.71 % FS.
+     - Fails the offset and INL rows.
+     - Each comparator is a row of its own, and comparator 2's channel copies comparator 1's track for track. Devices longer than their width stand upright, which halves the wiring on the second-stage nodes.
+     - The offset row on the extracted netlist at all nine corners, worst -1.79 % FS at sf_hot (``signoff run signoff/cti_converter.toml`` on commit 31c2589).
+   * - L2
+     - The same runs. The extracted wiring slows each comparator from about 155 ns to about 280 ns. When comparator 1 trips, C1O pulls X1B up to VDDP and MC1PB leaves saturation, which steps VBP by 10 mV to 14 mV for several hundred ns, and comparator 2 shares VBP. A conversion whose second trip falls inside that window is slowed, which bends dt at the two smallest Is points: INL 0.535 % FS at sf_hot.
+     - Fails the INL row at one corner.
+     - A VBP of its own for each comparator (about 1 uA more) gave 0.303 % FS at sf_hot in a trial netlist, and 4 pF from VBP to VDDP gave 0.350 % FS. Either is a circuit change that needs a review of its own. Less wiring on C1O only moves the step.
+     - Open, ``cti_converter:spec:inl`` in ``signoff/pending``; listed in ``tests/misses.md``.
+   * - L3
+     - The same runs. The timer node TM carried 77 fF of wiring on a 0.21 pF unit, which lengthened the minimum reset and the first conversion after power-down: release 5.02 us at ss_cold.
+     - Fails the release row.
+     - The timer array and its switches sit at the start of the switch row, beside the logic that reads TM, which cuts its wiring to 51 fF.
+     - The release row, 4.84 us at ss_cold on the extracted netlist (``signoff sim`` of the startup bench on commit 1b6551e).
+   * - L4
+     - Cost of the extracted benches. Magic gives every device its drain and source areas, which the schematic leaves at zero, and the kit's models then evaluate the junctions on every iteration: with the same iterations, the load time of an offset deck rose from 3.3 s to 8.3 s, and the 2,400 coupling capacitors add the rest. An extracted offset sample costs about twice a schematic one.
+     - The converter's CI run no longer fits 60 minutes on two cores with the row faults.
+     - KLU as the linear solver (same figures within 0.001 % FS and 0.01 ns), and the two faults that rerun a whole row run with ``signoff run --release``.
+     - The CI budget note.

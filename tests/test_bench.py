@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from cti.benches import __main__ as runner
-from cti.benches import common
+from cti.benches import common, settled
 from cti.benches.common import BenchError
 
 VDD = 1.8
@@ -375,3 +375,62 @@ def test_runner_refuses_an_unknown_bench():
     with pytest.raises(SystemExit) as stop:
         runner.main(["nothing"])
     assert stop.value.code != 0
+
+
+# NON-PHYSICAL OPERATING POINTS
+WAVE_HEAD = "time v(out) v(xdut.vt) v(xdut.th1) v(xdut.th2)"
+
+
+def start_wave(tmp_path, vt, th1=1.7, th2=1.6):
+    path = tmp_path / "a.dat"
+    path.write_text(f"{WAVE_HEAD}\n0 0 {vt} {th1} {th2}\n1e-9 0 {vt} {th1} {th2}\n")
+    return path
+
+
+@pytest.mark.parametrize("vt, expected", [(1.76, False), (-34.47, True), (1.8 + 1.01, True), (1.8 + 0.99, False),
+                                          (-1.01, True), (-0.99, False)])
+def test_spurious_start_just_past_the_rail_guard(tmp_path, vt, expected):
+    assert settled.spurious(start_wave(tmp_path, vt), 1.8) is expected
+
+
+@pytest.mark.parametrize("th1, th2", [(900.0, 1.6), (1.7, -10.0)])
+def test_spurious_start_on_either_threshold(tmp_path, th1, th2):
+    assert settled.spurious(start_wave(tmp_path, 1.76, th1, th2), 1.8)
+
+
+@pytest.mark.parametrize("text", ["", WAVE_HEAD + "\n", WAVE_HEAD + "\n0 0 x 1 1\n", WAVE_HEAD + "\n0 0 1 1\n",
+                                  "time v(out) v(xdut.vt)\n0 0 1.7\n"])
+def test_spurious_start_refuses_garbled_waves(tmp_path, text):
+    path = tmp_path / "a.dat"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        settled.spurious(path, 1.8)
+
+
+def test_spurious_start_refuses_a_missing_wave(tmp_path):
+    with pytest.raises(BenchError, match="wrote no"):
+        settled.spurious(tmp_path / "a.dat", 1.8)
+
+
+def test_guided_deck_holds_the_top_node_and_thresholds():
+    deck = "* title\n.include h\n.ic v(xdut.reset)=1.8\n.control\n.endc\n"
+    lines = settled.guided(deck, 1.75).splitlines()
+    assert lines[2] == ".ic v(xdut.reset)=1.8 v(xdut.vt)=1.75 v(xdut.th1)=1.75 v(xdut.th2)=1.75"
+    assert lines[:2] + lines[3:] == deck.splitlines()[:2] + deck.splitlines()[3:]
+
+
+@pytest.mark.parametrize("deck", ["* title\n.control\n.endc\n", "* t\n.ic v(a)=1\n.ic v(b)=1\n"])
+def test_guided_deck_needs_one_initial_condition_line(deck):
+    with pytest.raises(BenchError):
+        settled.guided(deck, 1.75)
+
+
+def test_reset_top_by_hand():
+    # 12 kOhm carrying 1 uA, 2 uA and the 1 uA boost copy
+    record = {"top_resistance_ohm": 12000.0, "spec": {"reference_current_a": 1e-6}}
+    assert settled.reset_top(record, 2e-6, 1.8) == pytest.approx(1.8 - 0.048, rel=1e-12, abs=0)
+
+
+def test_reset_top_needs_the_top_resistance():
+    with pytest.raises(BenchError, match="top_resistance_ohm"):
+        settled.reset_top({"spec": {"reference_current_a": 1e-6}}, 2e-6, 1.8)

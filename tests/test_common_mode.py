@@ -32,7 +32,7 @@ def run_corner(kit, record, netlist, folder, corner):
     header.write_text("\n".join(kit.model_lines(kit.corner(corner)) + [f".temp {kit.corner(corner).temp:g}", ""]))
     points = transfer.common_mode_points(record, corner)
     transfer.run(transfer.decks(kit, record, corner, kit.corner(corner).vdd, header, netlist, folder, points=points),
-                 900, common.spice_init(kit))
+                 900, common.spice_init(kit), kit.corner(corner).vdd, record, points)
     widths, _, _ = transfer.measure(folder, kit.corner(corner).vdd, points)
     return transfer.slope_change_pct(points, widths)
 

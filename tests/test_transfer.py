@@ -205,7 +205,7 @@ def test_ngspice_dt_against_thresholds_over_slope(kit, root, record, tmp_path):
     header = tmp_path / "corner.spice"
     header.write_text("\n".join(kit.model_lines(kit.corner("tt")) + [".temp 27", ""]))
     transfer.run(transfer.decks(kit, record, "tt", VDD, header, netlist, tmp_path, points=[SENSE]), 60,
-                 common.spice_init(kit))
+                 common.spice_init(kit), VDD, record, [SENSE])
     widths, rate, _ = transfer.measure(tmp_path, VDD, [SENSE])
     wave, _ = transfer.read_point(tmp_path / "point0.dat")
     pulse = common.conversions(wave, VDD, after=RESET_END)[0]["pulses"][0]

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import kit
-from . import common, offset, powerdown, ramp_slope, release, transfer
+from . import common, offset, powerdown, ramp_slope, release, settled, transfer
 from .common import BenchError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -29,7 +29,7 @@ def run_transfer(arguments):
     wiring = common.wiring_capacitance(netlist, "cti_converter", "RAMP")
     difference = common.ramp_wiring_difference(wiring, common.wiring_capacitance(netlist, "cti_converter", "RAMPR"))
     paths = transfer.decks(chosen, record, run.corner, run.vdd, run.header, run.netlist, run.folder)
-    output = transfer.run(paths, TIMEOUT, common.spice_init(chosen))
+    output = transfer.run(paths, TIMEOUT, common.spice_init(chosen), run.vdd, record)
     figures = transfer.analyse(record, run.corner, run.vdd, run.folder, output, wiring)
     lines = [f"{name} = {figures[name]:.6g}" for name in ("gain_us_per_ua", "g4_us_per_ua", "zero_ua", "dt_min_ns",
                                                           "dt_max_ns", "capacitance_pf", "wiring_ff", "r2_kohm")]
@@ -44,7 +44,10 @@ def run_offset(arguments):
     common.signoff_variable("SIGNOFF_SEED")
     record = common.load_record(RECORD)
     path = offset.deck(record, run.corner, run.vdd, run.header, run.netlist, run.folder, arguments.zero)
-    output = common.run(path, TIMEOUT, common.spice_init(kit.load("sky130")))
+    waves = [f"{label}.dat" for label, _ in offset.runs(record, arguments.zero)]
+    _, start, _, _ = offset.currents(record)
+    output = settled.run(path, TIMEOUT, common.spice_init(kit.load("sky130")), waves, run.vdd,
+                         settled.reset_top(record, start, run.vdd))
     figures = offset.analyse(record, run.vdd, run.folder, run.netlist, output, arguments.zero)
     return [f"offset_pct_fs = {figures['offset_pct_fs']:.5f}",
             f"dta_ns = {figures['dta_s'] * 1e9:.4f}",

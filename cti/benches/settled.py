@@ -1,5 +1,7 @@
 import re
+from pathlib import Path
 
+from . import common
 from .common import BenchError
 
 # Gear with the tight truncation limit of every bench. At 3 the T2 latch flipped within one time step in one
@@ -114,3 +116,66 @@ def held_state(wave, vdd, has_first):
              if abs(wave[name][0] - level) > margin]
     if wrong:
         raise BenchError(f"the operating point is not the reset state: {', '.join(wrong)}")
+
+
+# NON-PHYSICAL OPERATING POINTS
+GUIDED_NODES = ("vt", "th1", "th2")             # probed resistor nodes that show a start off the physical solution
+
+
+def spurious(path, vdd):
+    """True where the first point of a wave has VT, TH1 or TH2 outside the supply by more than the rail guard."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"ngspice wrote no {path.name}") from None
+    if len(lines) < 2:
+        raise BenchError(f"{path.name} holds no data")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        values = [float(value) for value in lines[1].split()]
+    except ValueError:
+        raise BenchError(f"unreadable first line in {path.name}") from None
+    if len(values) != len(names):
+        raise BenchError(f"{path.name} has {len(names)} names and {len(values)} values on its first line")
+    found = False
+    for net in GUIDED_NODES:
+        name = f"v(xdut.{net})"
+        if name not in names:
+            raise BenchError(f"{path.name} does not probe {net}")
+        value = values[names.index(name)]
+        found = found or not -common.RAIL_GUARD <= value <= vdd + common.RAIL_GUARD
+    return found
+
+
+def reset_top(record, current, vdd):
+    """VT during the reset: RT carries Ir, Is and the boost copy of Ir. TH1 and TH2 sit at VT then."""
+    try:
+        top = record["top_resistance_ohm"]
+        reference = record["spec"]["reference_current_a"]
+    except KeyError as missing:
+        raise BenchError(f"the design record gives no {missing.args[0]}") from None
+    return vdd - top * (2 * reference + current)
+
+
+def guided(deck, level):
+    """The deck with VT, TH1 and TH2 also held by its .ic line, at their level in the reset."""
+    lines = deck.splitlines()
+    held = [number for number, line in enumerate(lines) if line.startswith(".ic ")]
+    if len(held) != 1:
+        raise BenchError(f"a settled-start deck holds {len(held)} .ic lines, expected one")
+    lines[held[0]] += "".join(f" v(xdut.{net})={level:.6g}" for net in GUIDED_NODES)
+    return "\n".join(lines) + ("\n" if deck.endswith("\n") else "")
+
+
+def run(path, timeout, init, waves, vdd, level):
+    """One settled-start deck. Where a run's operating point landed on the non-physical solution that the
+    res_xhigh_po body allows (VT some tens of volts off the supply), the deck runs once more with VT, TH1 and
+    TH2 held at their reset level through the operating point; a node set alone left one sample there. Every
+    other deck runs once and unchanged, so its figures do not move."""
+    path = Path(path)
+    output = common.run(path, timeout, init)
+    if not any(spurious(path.parent / wave, vdd) for wave in waves):
+        return output
+    path.write_text(guided(path.read_text(), level))
+    return common.run(path, timeout, init)

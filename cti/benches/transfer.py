@@ -98,9 +98,13 @@ def decks(kit, record, corner, vdd, header, netlist, folder, points=None):
     return paths
 
 
-def run(paths, timeout, init):
+def run(paths, timeout, init, vdd, record, points=None):
     """Every deck in turn; the output of the reference deck, which analyse reads."""
-    outputs = [common.run(path, timeout, init) for path in paths]
+    values = points if points is not None else currents(record)
+    outputs = [common.run(paths[0], timeout, init)]
+    for path, current in zip(paths[1:], values, strict=True):
+        level = settled.reset_top(record, current, vdd)
+        outputs.append(settled.run(path, timeout, init, [f"{path.stem}.dat"], vdd, level))
     return outputs[0]
 
 

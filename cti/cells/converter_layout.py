@@ -41,8 +41,13 @@ DEEP_SPACE = 6500
 
 
 def upright(device):
-    """Long narrow devices stand upright, so that a row of mirror copies stays short and its nets with it."""
-    return device.length > device.total_width + 2.0
+    """Long narrow devices stand upright, so that a row of mirror copies stays short and its nets with it.
+
+    The gate-line compensators lie flat with their gate along x as well, so that their gate column does not
+    run beside the PDC columns over the whole finger; that coupling adds to the compensation and moved the
+    first conversion after power-down by about 2 ns at ff_cold.
+    """
+    return device.length > device.total_width + 2.0 or device.role == "compensator"
 
 
 class FloorplanError(ValueError):

@@ -43,7 +43,12 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
 - The whole `.ci/run` on commit 3f4d38b took 41 min 11 s and 4,827 core-seconds on two cores (69 min 35 s on commit bbb2204), inside its 60 minutes, but the first release as planned needs about 15,600 core-seconds, more than twice what two cores give in 60 minutes (see the CI budget note).
 - A trial of the converter benches on the SG13G2 netlist (decks written by `cti.benches.offset.deck` and `cti.benches.transfer.decks` from `build/sg13g2/cti_converter.design.json`, at tt, outside CI) found that they do not run as written. `cti.spice` writes sizes in um with no unit suffix, which the IHP models read as metres (the kit file's `size_suffix = "u"` is used only by the tables), and `transfer.reference_lines` does the same. The sg13g2 kit file gives no `models.spiceinit`. With the units mended by hand, the offset operating point at `reltol=1e-4` converged only with 1 pS from every node to ground, one run in five still ended with NaN on node IR as comparator 2 switched, and the SG13G2 comparators take about 1 us from the ramp crossing to K1 or K2, twice the 0.5 us that `common.conversion_time` allows for both. The nominal transfer gave a zero at 0.72 uA (-7.4 % FS), and at Is,min K1 glitched high as the reset ended. These belong to the SG13G2 benches (`release1:sg13g2:tables_sizing_benches`).
-- `tests/faults/halved_ramp_capacitor.patch` halves the RAMP array alone. On a scratch configuration that named it as a `[[fault]]` with `fails = "spec:gain"` (commit cbd18e9, schematic), comparator 2 then tripped before comparator 1 at Is,min at every corner, so the transfer bench stopped on point 0 with no OUT pulse and signoff reported the gain item as an error, which its faults check does not count as a catch. The same configuration's half-width input device (MC2IA at half width, a scratch patch) moved the offset by about +6 % FS and its samples ran, but signoff did not count it either, because one of 360 samples on that netlist had failed at its operating point (mended since by node damping). The layout issue has to plant the gain fault so that the transfer still gives a figure, for example on both ramps.
+- The first `tests/faults/halved_ramp_capacitor.patch` halved the RAMP array alone, so comparator 2 tripped before comparator 1 at Is,min and the transfer gave no figure (commit cbd18e9, schematic). It now halves both arrays.
+- The extracted INL misses at sf_hot (0.535 % FS on commit 31c2589; `cti_converter:spec:inl` in `signoff/pending`). When comparator 1 trips, C1O pulls X1B up to VDDP, MC1PB leaves saturation and VBP, which comparator 2 shares, steps by 10 mV to 14 mV for several hundred ns; a second trip inside that window is slowed (review case L2). Three layouts were tried: both comparators in one channel (0.71 % FS at tt), one row each with copied channels (0.78 % FS at tt), and upright long devices with split input fingers (0.385 % FS at tt, 0.54 % FS at sf_hot). A VBP of its own for each comparator (0.303 % FS) or 4 pF from VBP to VDDP (0.350 % FS), tried as ideal additions to the sf_hot netlist, are circuit changes not made yet. About -5 ns at Is,min stays with either, from TH1 and TH2 still settling 1 us into the ramp, on the schematic as well.
+- Two common-centroid groups are drawn with one unit per device: the second-stage pairs and loads of each comparator (MCkFA/FB, MCkNA/NB, MCkPA/PB, MCkCA/CB) sit side by side between two dummies, which matches them by neighbourhood but not by centroid. The bias copies of Ir (MTB, MBN, MRDYN, MSDN) differ in width, and their dummies take the first one's size.
+- The input pair unit draws an odd finger count with the pattern ending A B, so the centroids of the two devices lie half a finger pitch apart. The converter always draws an even count.
+- The resistor dummies and the MOS dummies are extracted as devices with every terminal on one net. signoff's LVS drops them, but every extracted bench simulates them (36 of the 310 instances of the extracted netlist).
+- The extracted wiring capacitance on the isolated p-well of each input pair includes about 70 fF to VDD from its deep n-well junction, which the schematic leaves out, as it leaves out every drain and source junction.
 
 ## Survivors of the netlist fault draw
 
