@@ -158,7 +158,8 @@ class Floorplan:
             p_units += self.centroid(named(pair), "VDDP")
         # the loads face the pair with their drain ends, and the output runs into the first gate
         return Row([Island([self.resistor_pair(f"RL{k}A", f"RL{k}B", minus_right=True)], "p", "VSS"),
-                    Island([self.input_pair(k)], space=DEEP_SPACE),
+                    # no trunk crosses the pair, so that no other net couples into its tail or inputs
+                    Island([self.input_pair(k)], space=DEEP_SPACE, open=False),
                     Island(n_units, "p", "VSS"),
                     Island(p_units, "n", "VDDP"),
                     Island(self.gate_cells([COMPARATOR_GATE[k]]), gap=0)],
@@ -202,4 +203,6 @@ def layout(kit, devices):
     plan = Floorplan(kit, devices)
     block = Block(kit, devices.cell)
     # the two ramps carry the same trunk length, so that their wiring differs by little (review case T4)
-    return block.build(plan.rows(), labels=LABELS, matched=[("RAMP", "RAMPR")])
+    # and no other trunk runs beside them: RSTB beside RAMP alone kicked it at every reset end and moved the
+    # zero by -15 nA
+    return block.build(plan.rows(), labels=LABELS, matched=[("RAMP", "RAMPR")], quiet=["RAMP", "RAMPR"])

@@ -20,6 +20,7 @@ TRACK_PITCH = 1600
 TRACK_SPACE = 1200
 TRUNK_WIDTH = 400
 TRUNK_PITCH = 1500
+QUIET_CLEARANCE = 6000        # from a quiet net's riser to any other trunk
 ROW_GAP = 800                 # row extent to the first track, and last track to the next row
 UNIT_GAP = 600
 RING_MARGIN = 600
@@ -40,6 +41,7 @@ class Island:
     net: str = ""             # the ring's net
     gap: int = UNIT_GAP       # between units, 0 for abutting cells
     space: int = ISLAND_GAP   # clear space to the next island
+    open: bool = True         # False keeps every trunk off the island's x range
 
 
 @dataclass
@@ -67,6 +69,8 @@ class Block:
         self.d = Drawing(kit, name)
         self.rows = []
         self.trunks = {}                               # net -> x
+        self.closed = []                               # x ranges that no trunk may cross
+        self.quiet = set()                             # nets whose trunks keep other trunks further off
 
     # PLACEMENT OF ONE ROW, AT HEIGHT y
     def place_row(self, row, y):
@@ -91,6 +95,8 @@ class Block:
                 box = unit.extent.moved(dx, dy)
                 placed = box if placed is None else placed.union(box)
                 cursor = box.x1 + island.gap
+            if not island.open:
+                self.closed.append((placed.x0, placed.x1))
             if island.ring:
                 ring = prim.guard_ring(d, placed.grow(RING_MARGIN), island.ring)
                 side = ring.metal[1]
@@ -134,7 +140,9 @@ class Block:
         for row in self.rows:
             for net, box in row.risers:
                 self.trunks[net] = box.cx - box.cx % 5
-                taken.append((box.x0 - TRUNK_PITCH, box.x1 + TRUNK_PITCH))
+                clearance = QUIET_CLEARANCE if net in self.quiet else TRUNK_PITCH
+                taken.append((box.x0 - clearance, box.x1 + clearance))
+        taken += [(x0 - TRUNK_PITCH, x1 + TRUNK_PITCH) for x0, x1 in self.closed]
         for net in sorted(rows_of, key=lambda n: (-len(rows_of[n]), n)):
             if net in self.trunks or len(rows_of[net]) < 2:
                 continue
@@ -262,11 +270,13 @@ class Block:
             for y in ys:
                 d.rect("via3", Box(x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2))
 
-    def build(self, rows, labels=(), matched=()):
+    def build(self, rows, labels=(), matched=(), quiet=()):
         """Place rows bottom to top, route them and return the drawing."""
         self.rows = rows
+        self.quiet = set(quiet)
         # x placement does not depend on y, so rows are placed once at y = 0 in a scratch pass
         scratch = Block(self.kit, "scratch")
+        scratch.quiet = self.quiet
         for row in rows:
             probe = Row(row.islands)
             scratch.place_row(probe, 0)

@@ -2,7 +2,7 @@
 
 The converter turns the difference between a sensor current Is and a reference current Ir into the width of a pulse on OUT, dt = (C·R/Ir)·(Is - Ir). Two equal ramps, RAMP and RAMPR, are precharged to VDD and then discharged together, each by its own cascoded copy of Ir into its own MiM array. Comparator 1 compares RAMPR with TH1 = VT - R·Ir and comparator 2 compares RAMP with TH2 = VT - R·Is, where VT is the common top node. Each trip sets a latch, T1 for the Ir channel and T2 for the Is channel. For Is above Ir, comparator 1 trips first (t1) and comparator 2 later (t2), and OUT is high between the two trips.
 
-`cti size` sizes every device below from the gm/ID tables into `build/<kit>/cti_converter.design.json`, and `cti build` writes the whole netlist `build/sky130/cti_converter.spice` from that record, one flat subcircuit of own transistors, res_xhigh_po segments and MiM units with no ideal element. The layout of the whole converter is not drawn yet (only the ramp generator cell `cti_ramp`).
+`cti size` sizes every device below from the gm/ID tables into `build/<kit>/cti_converter.design.json`, and `cti build` writes the whole netlist `build/sky130/cti_converter.spice` from that record, one flat subcircuit of own transistors, res_xhigh_po segments and MiM units with no ideal element. `cti build` also draws the whole converter from the same device list (the layout note), and signoff runs every row on its extracted netlist.
 
 ## Blocks
 
@@ -144,7 +144,7 @@ Every first conversion of the six at every corner came within 63 % of its window
 
 ## Benches
 
-Every bench run writes its own `.spiceinit` beside its deck from the kit file (`ngbehavior=hsa`, as signoff sets it and the kit's models expect, one thread), so that a run behaves the same under signoff and under `cti check`; ngspice reads that file in place of any other. Every transient runs with the Gear method, `trtol=1`, `reltol=1e-4` and `gmin=1e-10`; the transfer and offset benches solve their operating point by gmin stepping alone (`noopiter`). At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19) flipped within one time step with no trip behind it, and at `trtol=7` a trip moved by up to 3.8 ns at ff_hot. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, at the default reltol the end of a reset after a long conversion stalled on a time step too small, and at the default gmin so did the fall of PD at fs_cold and ss_cold. The res_xhigh_po body is a behavioural source with a power in its expression. When the first Newton attempt at an operating point throws a node far out, ngspice prints a range error for it and then solves the point by gmin stepping; the benches accept exactly that sequence and fail on every other error. The same body turns negative some tens of volts across a segment, so an operating point can converge far outside the supply (review case N5). Each bench therefore gives the resistor nodes VDD as a nodeset for its operating point in power-down and refuses a run whose probed nodes leave the supply. The transfer and offset benches start from the settled reset instead, where gmin stepping landed on such a solution in three of 360 offset samples of the drawn-form netlist (VT at 897 V to 1,032 V, or D1A at -10 V). These two benches solve their operating point with node damping, which cuts every Newton step of more than 10 V during the operating point. It kept those samples on the physical solution and moved the figures of the others by 0.0024 % FS and 0.017 ns at most (40 samples and the transfer at each of tt, ss_cold and ff_hot, against the benches without it). Other remedies moved the samples that had converged, because another solution path alone moves dt by up to 0.3 ns through the slow gate lines (VT held during the operating point moved the offset by up to 0.07 % FS, source stepping by 0.007 % FS at tt), and source stepping failed on one sample of the half-width-input netlist.
+Every bench run writes its own `.spiceinit` beside its deck from the kit file (`ngbehavior=hsa`, as signoff sets it and the kit's models expect, one thread), so that a run behaves the same under signoff and under `cti check`; ngspice reads that file in place of any other. Every transient runs with the Gear method, `trtol=1`, `reltol=1e-4` and `gmin=1e-10`; the transfer and offset benches solve their operating point by gmin stepping alone (`noopiter`). At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19) flipped within one time step with no trip behind it, and at `trtol=7` a trip moved by up to 3.8 ns at ff_hot. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, at the default reltol the end of a reset after a long conversion stalled on a time step too small, and at the default gmin so did the fall of PD at fs_cold and ss_cold. The res_xhigh_po body is a behavioural source with a power in its expression. When the first Newton attempt at an operating point throws a node far out, ngspice prints a range error for it and then solves the point by gmin stepping; the benches accept exactly that sequence and fail on every other error. The same body turns negative some tens of volts across a segment, so an operating point can converge far outside the supply (review case N5). Each bench therefore gives the resistor nodes VDD as a nodeset for its operating point in power-down and refuses a run whose probed nodes leave the supply. The transfer and offset benches start from the settled reset instead, where gmin stepping landed on such a solution in three of 360 offset samples of the drawn-form netlist (VT at 897 V to 1,032 V, or D1A at -10 V). These two benches solve their operating point with node damping, which cuts every Newton step of more than 10 V during the operating point. On the extracted netlist one sample of 360 (ss_cold, seed 34, commit 1b6551e) still landed on VT at -34.5 V with node damping and with VDD as a node set. Where the first point of a run has VT, TH1 or TH2 off the supply, these benches therefore run the deck once more with the three nodes held through the operating point at their reset level, VDD - RT·(2·Ir + Is). That sample then gave 0.136 % FS. Every other deck runs once and unchanged. It kept those samples on the physical solution and moved the figures of the others by 0.0024 % FS and 0.017 ns at most (40 samples and the transfer at each of tt, ss_cold and ff_hot, against the benches without it). Other remedies moved the samples that had converged, because another solution path alone moves dt by up to 0.3 ns through the slow gate lines (VT held during the operating point moved the offset by up to 0.07 % FS, source stepping by 0.007 % FS at tt), and source stepping failed on one sample of the half-width-input netlist.
 
 Each transfer point runs in an ngspice process of its own. Run one after another in one process, a point could stall on a time step that the same point alone passes. A point starts from an operating point in the reset state with PD low, as the offset bench does (below), runs one conversion, a real reset and a second conversion, and stops on the second EOC; dt is the width of the second conversion, and the rate and the active current come from the period between the two EOC at Is,max. The first conversion straight from the settled reset runs about 0.5 ns short at tt and only 0.1 ns short at Is,min, because the comparators' second stages have not settled at the end of a real reset, which moved the INL by 0.019 % FS. The second conversion matched the earlier bench, which released the block from power-down with IR and IS held for the first microsecond and measured the second conversion after release, within 0.001 % of gain and INL at tt, ss_cold, ff_hot, fs_cold and sf_hot, at about half of its CPU time. G4 is read from one MiM unit and one copy of R2 in an operating point of their own, with the corner's models.
 
