@@ -25,7 +25,8 @@ SWITCHES_N = ["MSNKC", "MSNKRC", "MO1A", "MO1B", "MO2A", "MO2B", "MTBS", "MTBD",
 TIMER_N = ["MTMR", "MTMX"]
 TIMERS = ["CTM", "CTMX"]
 BIAS_P = ["MBP", "MBPNC", "MBPGH", "MRDYP", "MFDP", "MTMP"]
-SUPPLY_P = ["MTMS", "MRST", "MRSTR", "MPSW", "MSDP", "MSDPU", "MSRP"]
+# each reset switch sits between devices whose nets hold still during a conversion
+SUPPLY_P = ["MTMS", "MSDPU", "MRST", "MPSW", "MRSTR", "MSDP", "MSRP"]
 CAPACITORS = ["CRAMP", "CRAMPR"]
 RESISTORS = ["RT", "RBC"]
 
@@ -203,6 +204,6 @@ def layout(kit, devices):
     plan = Floorplan(kit, devices)
     block = Block(kit, devices.cell)
     # the two ramps carry the same trunk length, so that their wiring differs by little (review case T4)
-    # and no other trunk runs beside them: RSTB beside RAMP alone kicked it at every reset end and moved the
-    # zero by -15 nA
+    # and no other trunk or track runs beside them: RSTB beside RAMP alone kicked it at every reset end and
+    # moved the zero by -15 nA
     return block.build(plan.rows(), labels=LABELS, matched=[("RAMP", "RAMPR")], quiet=["RAMP", "RAMPR"])

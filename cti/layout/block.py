@@ -205,12 +205,12 @@ class Block:
         if twin is not None:
             for net in sorted(intervals):
                 counterpart = row.rename.get(net, net)
-                if net in row.apart or counterpart not in twin.tracks:
+                if net in row.apart or net in self.quiet or counterpart not in twin.tracks:
                     continue
                 track = twin.tracks[counterpart][0]
                 if free(track, *intervals[net]):
                     put(net, track)
-        rest = [net for net in intervals if net not in row.tracks and net not in row.apart]
+        rest = [net for net in intervals if net not in row.tracks and net not in row.apart and net not in self.quiet]
         floor = twin.track_count if twin is not None else 0
         # short nets take the lowest tracks, so that local nodes get short columns and the long supply and
         # bias tracks lie above them
@@ -220,9 +220,11 @@ class Block:
                 track += 1
             put(net, track)
         top = max(occupied, default=-1) + 1
-        # nets kept apart sit above an empty track
-        for k, net in enumerate(sorted(net for net in row.apart if net in intervals)):
-            put(net, top + 1 + k)
+        # nets kept apart, quiet ones first, each sit above an empty track
+        kept = sorted((net for net in set(row.apart) | self.quiet if net in intervals),
+                      key=lambda net: (net not in self.quiet, net))
+        for k, net in enumerate(kept):
+            put(net, top + 1 + 2 * k)
         row.track_count = max(occupied, default=-1) + 1
 
     # DRAWING

@@ -127,6 +127,30 @@ A `[[fault]]` whose `fails` names a spec row makes signoff run that row again on
 
 In a whole `signoff run` the spec rows run once, so a fault costs its own row: one offset row (360 samples) for `spec:offset` and one transfer row (nine runs) for `spec:gain`. A fault with an own command costs that command on a clean copy and on the fault's build: `load_segment_shorted`, whose command is `cti check --transfer`, took 42 s of wall time together with `ramp_capacitor_row_missing` in the whole run of commit 96bf603 on six cores, about two transfer runs at tt.
 
+## Converter layout
+
+DRC, LVS and extraction of the whole converter, from `signoff run` with a configuration that names `cti_converter` alone, on the layout of commit e22824c, timed by `/usr/bin/time`:
+
+| Work | Wall s | Core-s |
+|---|---|---|
+| DRC, KLayout deck and Magic full rules | 7.8 | 13.5 |
+| LVS | 4.1 | 4.5 |
+| Extraction with parasitic capacitance | 3.6 | 3.9 |
+
+An extracted bench costs about twice the schematic one. One offset sample at tt (seed 1, commit 31c2589, before KLU), its extracted and its schematic deck run side by side on the same loaded machine, gave these counts for its first conversion. The counts repeat, the seconds do not:
+
+| Quantity | Schematic | Extracted |
+|---|---|---|
+| Newton iterations | 2,954 | 3,045 |
+| Time points (accepted, rejected) | 839 (662, 177) | 937 (743, 194) |
+| Load time, s | 3.33 | 10.72 |
+| Factor time, s | 0.63 | 2.53 |
+| Analysis time, s | 4.75 | 16.10 |
+
+The iterations hardly change, so the cost is in each iteration. Magic gives every device its drain and source areas and perimeters, which the schematic leaves at zero, and the kit's models then evaluate the junctions in every load: the extracted deck without its 2,400 coupling capacitors still took 8.34 s of load time, and without the junction areas, the capacitors and the 36 dummies 2.04 s. The capacitors make the matrix denser, which is most of the factor time. KLU factors it in about half the time of the default solver (1.38 s against 2.53 s above), so the benches now name `klu` in their options. On the schematic that changed no offset sample by more than 0.0008 % FS (six samples each at tt, ss_cold and ff_hot) and no transfer point at tt by more than 0.01 ns, and cut the CPU time by 10 % to 15 %.
+
+With the faults as planted, the two that name a spec row rerun a whole extracted row at every corner: `halved_ramp_capacitor` the nine transfer runs (about 1,300 core-seconds) and `half_width_input_device` the 360 offset samples (about 3,600). Together with the extracted rows themselves they do not fit a two-core hour, so both carry `release = true` and run with `signoff run --release`, before a release is cut. `ramp_shorted_to_ground` needs one build and one LVS, about 10 core-seconds, and runs in every signoff run.
+
 ## Budget of the first release
 
 The first release runs the converter's rows on its extracted netlist with the three faults of the layout issue, the mux with its benches and faults, the SG13G2 schematic benches, `cti check`, pytest and the tables. The per-run costs are those above (96bf603, schematic, one core): 6.4 core-seconds for an offset sample, 84 for a transfer run, 52 for a release run and 1.2 for a power-down operating point. An extracted run is taken as 1.2 times a schematic run. A trial on `cti_ramp` at tt, with the extracted and the schematic deck of `signoff sim signoff/cti_converter.toml ramp --corner tt [--schematic]` run five times each on one core, gave 1.18 times the CPU (1.10 over ten more runs), the same 3,017 time points and 0.99 times the iterations, because the extraction adds capacitors between existing nets only. The converter's extraction will add more of them. The SG13G2 runs are taken from a trial on its schematic at tt (the offset and transfer decks of `cti.benches` on the netlist written from `build/sg13g2/cti_converter.design.json`, five offset samples and one transfer run), which took 1.74 times the CPU of SKY130 for an offset sample and 1.44 times for a transfer run. That trial needed decks mended by hand, which `tests/misses.md` lists, so its factors are estimates.
