@@ -46,7 +46,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - Two comparators sized for the offset budget add 2 % to 4 % of C to RAMP as device capacitance, which equation (4) with extracted C leaves out. Pairs enlarged for R2 push this towards 5 %.
      - Uses up most of the gain margin.
      - The sizing computes the load from the tables and chooses C and the input pairs together, keeping the load under 3 % of C. Where it cannot, the pairs go into an isolated p-well tied to their common source.
-     - Partly in place. The sizing computes the load from the tables and writes it into the design record, which showed that one shared ramp cannot meet this and R2 together (case S1). On the schematic the device load stays in the gain error, which ``gain/schematic`` of the transfer bench gives as +0.26 % to +1.34 % over the nine corners (``signoff run signoff/cti_converter.toml --only spec`` on commit a3cb16f). The extracted row waits for the layout (``cti_converter:spec:gain``).
+     - In place. The sizing computes the load from the tables and writes it into the design record, which showed that one shared ramp cannot meet this and R2 together (case S1). On the extracted netlist RAMP carries the same gates as on the schematic (MC2IA, drawn as four fingers of 10.11 um by 2 um, and MFDN), the record's 14.6 fF, plus the drain junctions of MRST (1.54 um², 11.2 um) and MSNKC (0.19 um², 1.9 um), a few fF, so the device load stays near 0.5 % of C. The gain row on the extracted netlist, with the wiring in G4, gives -0.49 % to +0.58 % over the nine corners (commit 98351cb).
    * - R8
      - A positive human-body-model pulse on a pad reaches VSS only through the pd2nw diode, VDD and a rail clamp that the plan did not contain. A bench that holds VDD with an ideal source hides the missing clamp.
      - Risk to the stretch row.
@@ -386,7 +386,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - The same runs. The extracted wiring slows each comparator from about 155 ns to about 280 ns. When comparator 1 trips, C1O pulls X1B up to VDDP and MC1PB leaves saturation, which steps VBP by 10 mV to 14 mV for several hundred ns, and comparator 2 shares VBP. A conversion whose second trip falls inside that window is slowed, which bends dt at the two smallest Is points: INL 0.535 % FS at sf_hot.
      - Fails the INL row at one corner.
      - A VBP of its own for each comparator (about 1 uA more) gave 0.303 % FS at sf_hot in a trial netlist, and 4 pF from VBP to VDDP gave 0.350 % FS. Either is a circuit change that needs a review of its own. Less wiring on C1O only moves the step.
-     - Open, ``cti_converter:spec:inl`` in ``signoff/pending``; listed in ``tests/misses.md``.
+     - Open, ``cti_converter:spec:inl`` in ``signoff/pending`` (0.515 % FS at sf_hot on commit 98351cb); listed in ``tests/misses.md``.
    * - L3
      - The same runs. The timer node TM carried 77 fF of wiring on a 0.21 pF unit, which lengthened the minimum reset and the first conversion after power-down: release 5.02 us at ss_cold.
      - Fails the release row.
@@ -397,3 +397,8 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - The converter's CI run no longer fits 60 minutes on two cores with the row faults.
      - KLU as the linear solver (same figures within 0.001 % FS and 0.01 ns), and the two faults that rerun a whole row run with ``signoff run --release``.
      - The CI budget note.
+   * - L5
+     - The same runs. With the slower comparators the offset spread at sf_hot grows from about 0.30 % FS on the schematic to 0.42 % FS, and the mean follows what couples into RAMP and RAMPR at the reset end. RSTB beside the RAMP trunk kicked RAMP at every reset end and moved the zero by -15 nA. The offset row missed at -2.24 % FS on commit 3df188f.
+     - Fails the offset row at one corner.
+     - No trunk runs within 6 um of RAMP or RAMPR, each takes a track of its own, and each reset switch sits between quiet neighbours. This gave -2.05 % FS. The floorplan of commit 31c2589 met the row at -1.79 % FS with 77 fF on the timer node, which missed the release row.
+     - Open, ``cti_converter:spec:offset`` in ``signoff/pending``; listed in ``tests/misses.md``.

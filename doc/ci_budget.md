@@ -162,14 +162,14 @@ The first release runs the converter's rows on its extracted netlist with the th
 | Sizing, both kits | measured | 41 |
 | `cti check` at tt, SKY130 | measured | 511 |
 | pytest | measured, `pytest -q tests` alone on two cores (255 s of wall time) | 371 |
-| DRC, LVS and extraction of `cti_converter` and `cti_ramp` | estimated from the ramp cell (9 core-seconds) | 150 |
-| SKY130 transfer, 9 corners, extracted | 9 × 84 × 1.2 | 907 |
-| SKY130 offset, 360 samples, extracted | 360 × 6.4 × 1.2 | 2,765 |
-| SKY130 release, 9 corners, extracted | 9 × 52 × 1.2 | 562 |
+| DRC, LVS and extraction of `cti_converter` and `cti_ramp` | measured (22 and 9 core-seconds) | 31 |
+| SKY130 transfer, 9 corners, extracted | 9 × 84 × 1.8 × 0.87 (extracted factor, then KLU) | 1,184 |
+| SKY130 offset, 360 samples, extracted | 360 × 9.6, the samples' own `cpu_s` at 98351cb | 3,456 |
+| SKY130 release, 9 corners, extracted | 9 × 52 × 1.8 × 0.87 | 733 |
 | SKY130 power-down, ramp bench and ramp fault | measured | 50 |
-| Fault `halved_ramp_capacitor`, transfer row and extraction | 9 × 84 × 1.2 + 40 | 947 |
-| Fault `half_width_input_device`, offset row and extraction | 360 × 6.4 × 1.2 + 40 | 2,805 |
-| Fault `ramp_shorted_to_ground`, LVS | estimated | 40 |
+| Fault `halved_ramp_capacitor`, transfer row and extraction, with `--release` only | 1,184 + 30 | 1,214 |
+| Fault `half_width_input_device`, offset row and extraction, with `--release` only | 3,456 + 30 | 3,486 |
+| Fault `ramp_shorted_to_ground`, build and LVS | measured LVS, build estimated | 10 |
 | Fault `load_segment_shorted`, `cti check --transfer` twice | 2 × 84 | 168 |
 | Mux: DRC, LVS, extraction, leakage and human-body-model benches, three faults | estimated | 190 |
 | Mux benches of `cti check` (supply and channel switch) | estimated | 100 |
@@ -177,9 +177,9 @@ The first release runs the converter's rows on its extracted netlist with the th
 | SG13G2 offset, 360 samples, schematic | 360 × 6.4 × 1.74 | 4,009 |
 | SG13G2 release and power-down, schematic | 9 × 52 × 1.5 + 8, the factor estimated | 710 |
 | `cti check-layout`, LEF, Verilog-A model and datasheets | estimated | 50 |
-| Total | | 15,610 |
+| Total | | 17,548 |
 
-The budget of the first release is not met: the sum is about 2.4 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 9,579 core-seconds (SG13G2 4,009, the half-width fault 2,805 and the extracted SKY130 row 2,765), and the transfer rows with the gain fault 2,943. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
+The rows of the converter layout above replace their estimates with the figures of commit 98351cb, which raised the sum from 15,610 to 17,548 core-seconds. The two faults that rerun a whole row (4,700 core-seconds) run only with `signoff run --release`, so CI carries about 12,850 of it. The budget of the first release is not met: the sum is about 2.7 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 10,951 core-seconds (SG13G2 4,009, the half-width fault 3,486 and the extracted SKY130 row 3,456), and the transfer rows with the gain fault 3,487. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
 
 ## Whole run at 3f4d38b
 

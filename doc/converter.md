@@ -177,6 +177,27 @@ The schematic gave these figures in `signoff run signoff/cti_converter.toml -v` 
 
 The same run gave a power-down current of 2.0 nA (ss_hot) to 3.0 nA (ff_hot) at the four hot corners, with every gate input within 50 mV of a rail and Ir + Is,max drawn from the inputs' own supply (review cases T6 and Q15). Simulation holds R flat over temperature; the card's coefficient is applied only in the sizing's headroom and rate lines.
 
+### On the extracted netlist
+
+Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml --only drc,lvs,pex,spec -v` on commit 98351cb gave these figures. The gain error includes the wiring on RAMP in G4, which added 129 fF, and the wiring on RAMP and RAMPR differed by 0.44 fF.
+
+| Corner | Gain error % | INL % FS | Zero uA | dt at Is,min ns | dt at Is,max ns | Offset mean % FS | Offset sigma % FS | Mean ± 3 sigma % FS | Release us |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.13 | 0.399 | 0.9935 | 101.7 | 1663 | -0.20 | 0.40 | -1.41 to 1.01 | 3.74 |
+| ss_cold | 0.58 | 0.472 | 1.0025 | 130.4 | 2155 | 0.28 | 0.36 | -0.80 to 1.35 | 4.82 |
+| ss_hot | 0.05 | 0.292 | 0.9911 | 132.8 | 2146 | -0.34 | 0.45 | -1.68 to 1.00 | 4.79 |
+| ff_cold | -0.05 | 0.439 | 0.9943 | 75.7 | 1254 | -0.53 | 0.44 | -1.87 to 0.80 | 2.86 |
+| ff_hot | -0.49 | 0.332 | 0.9953 | 75.4 | 1247 | -0.35 | 0.48 | -1.80 to 1.10 | 2.87 |
+| sf_cold | 0.30 | 0.443 | 1.0042 | 100.2 | 1667 | 0.22 | 0.37 | -0.89 to 1.32 | 3.71 |
+| sf_hot | -0.49 | 0.515 | 0.9800 | 103.6 | 1661 | -0.78 | 0.42 | -2.05 to 0.48 | 3.69 |
+| fs_cold | 0.24 | 0.454 | 0.9919 | 102.1 | 1670 | -0.17 | 0.41 | -1.40 to 1.06 | 3.79 |
+| fs_hot | -0.46 | 0.361 | 0.9955 | 101.8 | 1657 | -0.10 | 0.41 | -1.33 to 1.12 | 3.80 |
+
+The power-down current was 10.2 nA (fs_hot) to 12.4 nA (sf_hot), against 2.0 nA to 3.0 nA on the schematic, because the extracted devices carry their drain and source junctions. Two rows miss at sf_hot and stand in `signoff/pending`:
+
+- INL, 0.515 % FS. The extracted wiring slows each comparator from about 155 ns to about 280 ns. When comparator 1 trips, C1O pulls X1B up to VDDP and MC1PB leaves saturation, which steps VBP by 10 mV to 14 mV for several hundred ns. Comparator 2 shares VBP, so a second trip inside that window comes late and the two smallest Is points bend (review case L2). A VBP of its own for each comparator, about 1 uA more, gave 0.303 % FS in a trial netlist.
+- Offset, -2.05 % FS (mean -0.78 % FS, sigma 0.42 % FS). The slower comparators widen the spread of the trip delays, and the mean follows small differences in what couples into RAMP and RAMPR at the reset end, such as the RSTB and TONB columns beside the RAMP trunk. An earlier floorplan (commit 31c2589) met it at -1.79 % FS but missed the release row at ss_cold by 20 ns, because its timer node carried 77 fF of wiring.
+
 ### Offset bench
 
 The offset bench (`cti/benches/offset.py`, signoff at every corner with 40 fixed-seed mismatch samples) runs one ngspice process per sample with two transients, at Isa = Is,min + 0.25·FS and at Isb = Is,min + 0.75·FS. Each starts from an operating point in the reset state with PD low, where initial conditions hold RESET high, T1 and T2 low, FIRST low and the timer node 50 mV above the switching level of its inverter, so the reset ends as the transient starts and no settling of the bias is simulated. Each transient stops on its EOC. The start state is checked at the first time point, and each transient must show exactly one reset end, one EOC and one OUT pulse, or the sample is an error of the run. The figure is offset_pct_fs = 100·((Isa - Ir) - dta/G)/FS with G = (dtb - dta)/(Isb - Isa). These runs use the 4 ns step bound.

@@ -44,7 +44,9 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - The whole `.ci/run` on commit 3f4d38b took 41 min 11 s and 4,827 core-seconds on two cores (69 min 35 s on commit bbb2204), inside its 60 minutes, but the first release as planned needs about 15,600 core-seconds, more than twice what two cores give in 60 minutes (see the CI budget note).
 - A trial of the converter benches on the SG13G2 netlist (decks written by `cti.benches.offset.deck` and `cti.benches.transfer.decks` from `build/sg13g2/cti_converter.design.json`, at tt, outside CI) found that they do not run as written. `cti.spice` writes sizes in um with no unit suffix, which the IHP models read as metres (the kit file's `size_suffix = "u"` is used only by the tables), and `transfer.reference_lines` does the same. The sg13g2 kit file gives no `models.spiceinit`. With the units mended by hand, the offset operating point at `reltol=1e-4` converged only with 1 pS from every node to ground, one run in five still ended with NaN on node IR as comparator 2 switched, and the SG13G2 comparators take about 1 us from the ramp crossing to K1 or K2, twice the 0.5 us that `common.conversion_time` allows for both. The nominal transfer gave a zero at 0.72 uA (-7.4 % FS), and at Is,min K1 glitched high as the reset ended. These belong to the SG13G2 benches (`release1:sg13g2:tables_sizing_benches`).
 - The first `tests/faults/halved_ramp_capacitor.patch` halved the RAMP array alone, so comparator 2 tripped before comparator 1 at Is,min and the transfer gave no figure (commit cbd18e9, schematic). It now halves both arrays.
-- The extracted INL misses at sf_hot (0.535 % FS on commit 31c2589; `cti_converter:spec:inl` in `signoff/pending`). When comparator 1 trips, C1O pulls X1B up to VDDP, MC1PB leaves saturation and VBP, which comparator 2 shares, steps by 10 mV to 14 mV for several hundred ns; a second trip inside that window is slowed (review case L2). Three layouts were tried: both comparators in one channel (0.71 % FS at tt), one row each with copied channels (0.78 % FS at tt), and upright long devices with split input fingers (0.385 % FS at tt, 0.54 % FS at sf_hot). A VBP of its own for each comparator (0.303 % FS) or 4 pF from VBP to VDDP (0.350 % FS), tried as ideal additions to the sf_hot netlist, are circuit changes not made yet. About -5 ns at Is,min stays with either, from TH1 and TH2 still settling 1 us into the ramp, on the schematic as well.
+- The extracted INL misses at sf_hot (0.515 % FS on commit 98351cb, 0.535 % FS on 31c2589; `cti_converter:spec:inl` in `signoff/pending`). When comparator 1 trips, C1O pulls X1B up to VDDP, MC1PB leaves saturation and VBP, which comparator 2 shares, steps by 10 mV to 14 mV for several hundred ns; a second trip inside that window is slowed (review case L2). Three layouts were tried: both comparators in one channel (0.71 % FS at tt), one row each with copied channels (0.78 % FS at tt), and upright long devices with split input fingers (0.385 % FS at tt, 0.54 % FS at sf_hot). A VBP of its own for each comparator (0.303 % FS) or 4 pF from VBP to VDDP (0.350 % FS), tried as ideal additions to the sf_hot netlist, are circuit changes not made yet. About -5 ns at Is,min stays with either, from TH1 and TH2 still settling 1 us into the ramp, on the schematic as well.
+- The extracted offset row misses at sf_hot (-2.05 % FS on commit 98351cb, -2.24 % FS on 3df188f, -1.79 % FS met on 31c2589; `cti_converter:spec:offset` in `signoff/pending`, review case L5). RAMP still couples 1.6 fF to TONB and 0.5 fF to RSTB, both switching at the reset end, where RAMPR couples less than 1 fF to either.
+- The first conversion after power-down at ff_cold, Is,max, lies 5.4 ns off the settled width against a 5.9 ns window on the extracted netlist (commit 3df188f). Less wiring on the timer node shortens the hold and moves it towards the edge, more wiring lengthens the release at ss_cold (5.02 us with 77 fF on TM).
 - Two common-centroid groups are drawn with one unit per device: the second-stage pairs and loads of each comparator (MCkFA/FB, MCkNA/NB, MCkPA/PB, MCkCA/CB) sit side by side between two dummies, which matches them by neighbourhood but not by centroid. The bias copies of Ir (MTB, MBN, MRDYN, MSDN) differ in width, and their dummies take the first one's size.
 - The input pair unit draws an odd finger count with the pattern ending A B, so the centroids of the two devices lie half a finger pitch apart. The converter always draws an even count.
 - The resistor dummies and the MOS dummies are extracted as devices with every terminal on one net. signoff's LVS drops them, but every extracted bench simulates them (36 of the 310 instances of the extracted netlist).
