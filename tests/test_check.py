@@ -3,12 +3,15 @@ import json
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from cti import check
 from cti.benches import common
 from cti.benches.common import Pulse
+
+FAULTS = Path(__file__).resolve().parent / "faults"
 
 RECORD = {"spec": {"reference_current_a": 1e-6, "supply_v": 1.8},
           "capacitor": {"corners_f": {"tt": 3e-12}}, "ramp_capacitance_f": 3e-12,
@@ -181,3 +184,12 @@ def test_check_fails_by_the_zero_on_a_shorted_load_segment(root, tmp_path):
     checked = run_check(copy, "--transfer")
     assert checked.returncode != 0
     assert "cti: zero:" in checked.stderr, checked.stderr
+
+
+@pytest.mark.parametrize("patch", sorted((FAULTS).glob("*.patch")), ids=lambda path: path.name)
+def test_every_planted_fault_applies_to_the_tree_and_says_so(root, tmp_path, patch):
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    copy = tmp_path / "copy"
+    shutil.copytree(root / "cti", copy / "cti")
+    applied = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
