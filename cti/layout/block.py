@@ -70,7 +70,7 @@ class Block:
         self.rows = []
         self.trunks = {}                               # net -> x
         self.closed = []                               # x ranges that no trunk may cross
-        self.quiet = set()                             # nets whose trunks keep other trunks further off
+        self.quiet = set()                             # nets kept clear of other trunks and given tracks of their own
 
     # PLACEMENT OF ONE ROW, AT HEIGHT y
     def place_row(self, row, y):
