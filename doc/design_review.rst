@@ -41,7 +41,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - On a 2-core runner, the offset row (nine corners by 40 runs at 3 s) run three times, together with transfer, faults, tables, DRC and LVS, did not fit in 60 minutes, and no stage had been timed.
      - Stops CI from landing.
      - A core-second budget of 4,510 against 7,200. An offset sample is one ngspice run of at most 1.5 s, tables are swept only at the specification's corners, the three signoff runs go side by side and SG13G2 carries no faults in the first release.
-     - Partly in place. CI prints the time of each stage and the core-seconds of the whole run, which took 41 min 11 s and 4,827 core-seconds on two cores at commit 3f4d38b. The CI budget note gives the offset sample (6.4 core-seconds) and the transfer run (84) at tt on the drawn form, the cost of a planted fault and the budget of the first release, which at about 15,600 core-seconds misses 6,500. The DRC, LVS and extraction of the converter wait for its layout (``release1:cell:cti_converter``).
+     - Partly in place. CI prints the time of each stage and the core-seconds of the whole run, which took 45 min 49 s and 5,151 core-seconds on two cores at commit 019dbbe with every converter row on the extracted netlist (41 min 11 s and 4,827 at commit 3f4d38b, before the layout). The CI budget note gives the offset sample (6.4 core-seconds) and the transfer run (84) at tt on the drawn form, DRC, LVS and extraction of the whole converter (13.5, 4.5 and 3.9 core-seconds), the cost of a planted fault and the budget of the first release, which at about 17,548 core-seconds misses 6,500. The two layout faults that rerun a whole extracted row run only with ``signoff run --release``.
    * - R7
      - Two comparators sized for the offset budget add 2 % to 4 % of C to RAMP as device capacitance, which equation (4) with extracted C leaves out. Pairs enlarged for R2 push this towards 5 %.
      - Uses up most of the gain margin.
@@ -385,7 +385,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - L2
      - The same runs. The extracted wiring slows each comparator from about 155 ns to about 280 ns. When comparator 1 trips, C1O pulls X1B up to VDDP and MC1PB leaves saturation, which steps VBP by 10 mV to 14 mV for several hundred ns, and comparator 2 shares VBP. A conversion whose second trip falls inside that window is slowed, which bends dt at the two smallest Is points: INL 0.535 % FS at sf_hot.
      - Fails the INL row at one corner.
-     - A VBP of its own for each comparator (about 1 uA more) gave 0.303 % FS at sf_hot in a trial netlist, and 4 pF from VBP to VDDP gave 0.350 % FS. Either is a circuit change that needs a review of its own. Less wiring on C1O only moves the step.
+     - A VBP of its own for each comparator (about 1 uA more) gave 0.303 % FS at sf_hot in a trial netlist, and 4 pF from VBP to VDDP gave 0.350 % FS. Either is a circuit change that needs a review of its own. Less wiring on C1O only moves the step. Trials on the extracted netlist of commit 019dbbe at sf_hot: comparator 2's sources on a diode of their own, fed by a copy of Ir with its drain at 0.52 V, sat 44 mV below VBP and moved the offset mean from -0.78 % to +1.58 % FS, because the copy MBN that feeds VBP has only 0.14 V to 0.25 V of drain room over the corners and carries 0.62 uA to 0.78 uA of its 1 uA (ss_cold, tt, sf_hot, ff_cold); 1 MOhm or 3 MOhm from VBP to each comparator's sources gave INL 0.345 % FS and 300 kOhm 0.413 % FS, but the release row then missed at ss_cold (5.21 us and 5.18 us) and, with 1 MOhm, gave no valid first conversion at ff_cold, ss_hot and fs_cold. The drain room of MBN is to be mended first, and the release tuning then taken again.
      - Open, ``cti_converter:spec:inl`` in ``signoff/pending`` (0.515 % FS at sf_hot on commit 98351cb); listed in ``tests/misses.md``.
    * - L3
      - The same runs. The timer node TM carried 77 fF of wiring on a 0.21 pF unit, which lengthened the minimum reset and the first conversion after power-down: release 5.02 us at ss_cold.
@@ -400,5 +400,5 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - L5
      - The same runs. With the slower comparators the offset spread at sf_hot grows from about 0.30 % FS on the schematic to 0.42 % FS, and the mean follows what couples into RAMP and RAMPR at the reset end. RSTB beside the RAMP trunk kicked RAMP at every reset end and moved the zero by -15 nA. The offset row missed at -2.24 % FS on commit 3df188f.
      - Fails the offset row at one corner.
-     - No trunk runs within 6 um of RAMP or RAMPR, each takes a track of its own, and each reset switch sits between quiet neighbours. This gave -2.05 % FS. The floorplan of commit 31c2589 met the row at -1.79 % FS with 77 fF on the timer node, which missed the release row.
+     - No trunk runs within 6 um of RAMP or RAMPR, each takes a track of its own, and each reset switch sits between quiet neighbours. This gave -2.05 % FS. The floorplan of commit 31c2589 met the row at -1.79 % FS with 77 fF on the timer node, which missed the release row. Trials at sf_hot on commit 019dbbe, 40 samples each, show that the mean follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B (-0.33 % FS without it, -1.48 % without X1 alone, +0.38 % without X2 alone) and the bias of their sources (L2); the other comparator nets moved it by less than 0.1 % FS each. The half-width fault cannot be judged by signoff until this row is met.
      - Open, ``cti_converter:spec:offset`` in ``signoff/pending``; listed in ``tests/misses.md``.

@@ -183,6 +183,25 @@ The first release runs the converter's rows on its extracted netlist with the th
 
 The rows of the converter layout above replace their estimates with the figures of commit 98351cb, which raised the sum from 15,610 to 17,548 core-seconds. The two faults that rerun a whole row (4,700 core-seconds) run only with `signoff run --release`, so CI carries about 12,850 of it. The budget of the first release is not met: the sum is about 2.7 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 10,951 core-seconds (SG13G2 4,009, the half-width fault 3,486 and the extracted SKY130 row 3,456), and the transfer rows with the gain fault 3,487. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
 
+## Whole run at 019dbbe
+
+The whole `.ci/run` on a clean clone of commit 019dbbe with `shared/` beside it and an empty HOME, pinned to two cores (`taskset -c 0,1`) while other work ran on the other six cores of the machine, passed `make test` in 45 min 49 s of wall time and 5,151 core-seconds (user 4,983, system 167), as its last line and `/usr/bin/time` gave them. This is the first whole run with the converter layout: every converter row runs on the extracted netlist, and the two faults that rerun a whole row are left to `signoff run --release`.
+
+| Stage | Wall s |
+|---|---|
+| Installs | 36 |
+| Tables, SKY130 and SG13G2 | 107 and 16 |
+| Sizing, SKY130 and SG13G2 | 14 and 14 |
+| Views | 2 |
+| `cti check` at tt, with the two VDD ramps and the IR outage | 143 |
+| pytest (731 passed, 1 listed miss), beside the signoff runs | 531 |
+| signoff `cti_converter`: DRC 27, LVS 4, extraction 3, the rows on the extracted netlist 2,345 and the faults `ramp_capacitor_row_missing`, `load_segment_shorted` and `ramp_shorted_to_ground` 70 | 2,416 |
+| signoff `cti_mux4` and `cti_converter_sg13g2` | 2 and 1 |
+
+The same run gave the extracted figures of the run of commit 98351cb at every corner (gain -0.49 % to +0.58 %, INL 0.515 % FS and offset -2.05 % FS at sf_hot, release 4.815 us at ss_cold, power-down 10.2 nA to 12.4 nA), because the layout has not changed since.
+
+A scratch configuration that held the offset bench and `half_width_input_device` without `release`, run with `signoff run --only faults -v` on commit 019dbbe on six cores, ended after 1,044 s of wall time with the fault failed: signoff refuses to judge a fault whose row fails on the clean build too (`spec:offset fails without the fault too, so it can catch nothing`), and the offset row misses at sf_hot on the clean extracted netlist. The fault stays in `signoff/pending` until that row is met.
+
 ## Whole run at 3f4d38b
 
 The whole `.ci/run` on a clean clone of commit 3f4d38b with `shared/` beside it and an empty HOME, pinned to two cores (`taskset -c 0,1`) with the rest of the machine idle, passed `make test` in 41 min 11 s of wall time and 4,827 core-seconds (user 4,669, system 159), as its last line and `/usr/bin/time` gave them.

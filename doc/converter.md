@@ -198,6 +198,14 @@ The power-down current was 10.2 nA (fs_hot) to 12.4 nA (sf_hot), against 2.0 nA 
 - INL, 0.515 % FS. The extracted wiring slows each comparator from about 155 ns to about 280 ns. When comparator 1 trips, C1O pulls X1B up to VDDP and MC1PB leaves saturation, which steps VBP by 10 mV to 14 mV for several hundred ns. Comparator 2 shares VBP, so a second trip inside that window comes late and the two smallest Is points bend (review case L2). A VBP of its own for each comparator, about 1 uA more, gave 0.303 % FS in a trial netlist.
 - Offset, -2.05 % FS (mean -0.78 % FS, sigma 0.42 % FS). The slower comparators widen the spread of the trip delays, and the mean follows small differences in what couples into RAMP and RAMPR at the reset end, such as the RSTB and TONB columns beside the RAMP trunk. An earlier floorplan (commit 31c2589) met it at -1.79 % FS but missed the release row at ss_cold by 20 ns, because its timer node carried 77 fF of wiring.
 
+Trials on the extracted netlist of commit 019dbbe, outside signoff (40 offset samples with signoff's seeds and one transfer run at sf_hot, release runs at four corners), found where both misses come from:
+
+- The offset mean follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B, about 22 fF on each: without it the mean at sf_hot is -0.33 % FS, without X1's alone -1.48 % and without X2's alone +0.38 %. The other comparator nets moved the mean by less than 0.1 % FS each.
+- The bias copy MBN that feeds VBP has its drain at VBP - Ir·RBC, 0.14 V to 0.20 V at ss_cold, tt, sf_hot and ff_cold, where it carries 0.62 uA to 0.78 uA instead of Ir = 1 uA (mismatch seed 1, start of a conversion). Every PMOS copy on VBP, the comparators' second-stage sources among them, runs short by as much. A diode of its own for comparator 2, fed by a copy with its drain at 0.52 V, made that comparator about 30 ns faster and moved the offset mean at sf_hot to +1.58 % FS.
+- A resistor from VBP to each comparator's sources, which keeps one comparator's trip off the other's bias, brought INL at sf_hot to 0.345 % FS (1 MOhm) or 0.413 % FS (300 kOhm) and the offset to -1.94 % FS (1 MOhm), but delayed the comparators' wake, so the release row missed at ss_cold (5.21 us and 5.18 us).
+
+The drain room of MBN is a sizing fault of the schematic as well. Mending it moves every comparator delay that the release tuning and the offset balance rest on, so it is the next circuit change, with every row run again.
+
 ### Offset bench
 
 The offset bench (`cti/benches/offset.py`, signoff at every corner with 40 fixed-seed mismatch samples) runs one ngspice process per sample with two transients, at Isa = Is,min + 0.25·FS and at Isb = Is,min + 0.75·FS. Each starts from an operating point in the reset state with PD low, where initial conditions hold RESET high, T1 and T2 low, FIRST low and the timer node 50 mV above the switching level of its inverter, so the reset ends as the transient starts and no settling of the bias is simulated. Each transient stops on its EOC. The start state is checked at the first time point, and each transient must show exactly one reset end, one EOC and one OUT pulse, or the sample is an error of the run. The figure is offset_pct_fs = 100·((Isa - Ir) - dta/G)/FS with G = (dtb - dta)/(Isb - Isa). These runs use the 4 ns step bound.
