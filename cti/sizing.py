@@ -72,7 +72,7 @@ DETECTOR_HEADROOM = 0.03        # V from the detector's release level up to the 
 # cuts on it. Both were set by release runs at all nine corners; 10 % either way fails at ff_hot (case V1).
 COMPENSATION = {"IR": 0.225, "IS": 0.29}
 GATE_LINES = {
-    "IR": ("MSNK", "MSNKR", "MT1", "MTB", "MBN", "MC1T", "MC1TF", "MC2T", "MC2TF", "MRDYN", "MSDN"),
+    "IR": ("MSNK", "MSNKR", "MT1", "MTB", "MBN", "MC1T", "MC1TF", "MC2T", "MC2TF", "MRDYN", "MSDN", "MC1BN", "MC2BN"),
     "IS": ("MT2",),
 }
 
@@ -1052,6 +1052,20 @@ class Sizing:
         self.add(replace(diode, body="VDDP"))
         for name in ("MBPNC", "MBPGH"):
             self.add(replace(diode, name=name, role="mirror", body="VDDP"))
+
+        # each comparator's sources hang on a diode of their own, fed by a copy with its whole drain room:
+        # on the shared VBP one comparator's trip slowed the other's, and MBN below RBC runs short of Ir.
+        # Their mismatch moves both sources of one comparator and so its delay, which at the plain bias
+        # size widened the offset spread to 0.66 % FS at fs_cold, so each takes half a source's gate area
+        area = self.devices["MC1PA"].area / 2.0
+        own_diode = stacked("MCBP", "pmos", "diode", "comparator bias", pmos, ir, area, self.min_width, self.grid,
+                            self.pmos_length, vds, gm_id=self.mirror_gm_id)
+        own_copy = stacked("MCBN", "nmos", "mirror", "comparator bias", nmos, ir, area, self.min_width, self.grid,
+                           self.longest, vds, gm_id=self.mirror_gm_id)
+        for k in (1, 2):
+            self.add(replace(own_diode, name=f"MC{k}BP", body="VDDP"))
+            self.add(replace(own_copy, name=f"MC{k}BN"))
+            self.add(self.switch(f"MC{k}BS", "nmos", "comparator bias", ir))
         lowest = min(self.silicon_factor(corner) for corner in self.corners())
 
         # RBC sets the PMOS cascode gate below VBP by the drain room of the sources
@@ -1060,7 +1074,7 @@ class Sizing:
                    for corner in self.corners()) + SATURATION_MARGIN
         self.resistor("RBC", "bias", room / (ir * lowest))
 
-        pmos_current = ir * (3.0 + 2.0 * 2.0 * SECOND_SOURCE)
+        pmos_current = ir * (5.0 + 2.0 * 2.0 * SECOND_SOURCE)
         self.add(self.switch("MPSW", "pmos", "bias", pmos_current))
         self.add(self.switch("MBNS", "nmos", "bias", ir))
         self.add(replace(self.switch("MNCPD", "nmos", "bias", ir), role="pull-down"))
@@ -1272,7 +1286,9 @@ class Sizing:
         ir = spec.reference_current
         devices = self.devices
         holds, resets, conversions, delays, wakes = {}, {}, {}, {}, {}
-        pmos_gates = [device for device in devices.values() if device.kind == "pmos" and device.role in ("mirror", "diode")]
+        # every PMOS gate on one diode, which bounds the comparators' own diodes from above
+        pmos_gates = [device for device in devices.values()
+                      if device.kind == "pmos" and device.role in ("mirror", "diode") and device.block != "comparator bias"]
         cascode_gates = [devices[name] for name in ("MSNKC", "MSNKRC", "MT1C", "MT2C", "MNCD") if name in devices]
         drive_gates = [devices[name] for name in ("MO1A", "MO1B", "MO2A", "MO2B", "MGHA", "MGHB") if name in devices]
         for corner in self.corners():
@@ -1423,6 +1439,8 @@ class Sizing:
         self.add(Device("MRDYN", "nmos", "mirror", "bias ready", snap(ratio * self.longest * series, self.grid),
                         self.longest, series=series, current=READY_FRACTION * ir))
         self.add(Device("MVBK", "nmos", "kick", "bias ready", self.min_width, self.pmos_length))
+        for k in (1, 2):
+            self.add(Device(f"MC{k}BK", "nmos", "kick", "comparator bias", self.min_width, self.pmos_length))
 
         areas = {}
         for line, names in GATE_LINES.items():
@@ -1527,7 +1545,7 @@ class Sizing:
         branches = {
             "ramp sinks": 2.0 * ir,
             "ota tails": ir + spec.sense_current_max,
-            "bias": 3.0 * ir,
+            "bias": 5.0 * ir,
             "comparators": 2.0 * (FIRST_TAIL * ir + 2.0 * SECOND_SOURCE * ir),
             "floor detector": FLOOR_CURRENT * ir,
             "reset boost": ir,

@@ -168,13 +168,18 @@ def devices(record):
         b.mos(f"{c}S", source, "PDB", "VSS")
         b.mos(f"{c}FA", f"X{k}A", f"D{k}A", f"C{k}FT")
         b.mos(f"{c}FB", f"X{k}B", f"D{k}B", f"C{k}FT")
-        b.mos(f"{c}PA", f"X{k}A", "VBP", "VDDP")
-        b.mos(f"{c}PB", f"X{k}B", "VBP", "VDDP")
+        b.mos(f"{c}PA", f"X{k}A", f"VBP{k}", "VDDP")
+        b.mos(f"{c}PB", f"X{k}B", f"VBP{k}", "VDDP")
         b.mos(f"{c}CA", f"Y{k}A", "VBPC", f"X{k}A")
         b.mos(f"{c}CB", f"C{k}O", "VBPC", f"X{k}B")
         b.mos(f"{c}NA", f"Y{k}A", f"Y{k}A", "VSS")
         b.mos(f"{c}NB", f"C{k}O", f"Y{k}A", "VSS")
         b.mos(f"{c}OPD", f"C{k}O", "PDH", "VSS")
+        # sources biased on their own, so that one comparator's trip does not reach the other's current
+        b.mos(f"{c}BP", f"VBP{k}", f"VBP{k}", "VDDP")
+        b.mos(f"{c}BS", f"VBP{k}", "PDB", f"C{k}BN")
+        b.mos(f"{c}BN", f"C{k}BN", "IR", "VSS")
+        b.mos(f"{c}BK", f"VBP{k}", "KICK", "VSS")
 
     # FLOOR DETECTOR: FLB RISES ONCE RAMP FALLS BELOW THE RANGE; A DUMMY GATE LOADS RAMPR ALIKE
     b.mos("MFDP", "FLB", "VBP", "VDDP")

@@ -33,7 +33,7 @@ RESISTORS = ["RT", "RBC"]
 # each comparator is one row, the two drawn alike so that their wiring loads them alike
 COMPARATOR_TAIL = ["MC{k}T", "MC{k}S", "MC{k}TF"]
 COMPARATOR_PAIRS_N = [("MC{k}FA", "MC{k}FB"), ("MC{k}NA", "MC{k}NB")]
-COMPARATOR_N = ["MC{k}OPD"]
+COMPARATOR_N = ["MC{k}OPD", "MC{k}BN", "MC{k}BS", "MC{k}BK"]
 COMPARATOR_P = [("MC{k}PA", "MC{k}PB"), ("MC{k}CA", "MC{k}CB")]
 COMPARATOR_GATE = {1: "XK1A", 2: "XK2A"}
 
@@ -157,6 +157,7 @@ class Floorplan:
         p_units = []
         for pair in COMPARATOR_P:
             p_units += self.centroid(named(pair), "VDDP")
+        p_units += self.plain(named(["MC{k}BP"]))
         # the loads face the pair with their drain ends, and the output runs into the first gate
         return Row([Island([self.resistor_pair(f"RL{k}A", f"RL{k}B", minus_right=True)], "p", "VSS"),
                     # no trunk crosses the pair, so that no other net couples into its tail or inputs

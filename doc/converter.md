@@ -14,7 +14,8 @@ The device names are those of the design record. Sizes, levels and the budget li
 | Ramps | MSNK, MSNKC, MRST, RAMP array; MSNKR, MSNKRC, MRSTR, RAMPR array | Cascoded copies of NR discharge each MiM array, a PMOS switch holds it at VDD during the reset |
 | OTAs | MO1A/B on MT1, MO2A/B on MT2 | NMOS pairs steer a copy of Ir or Is through R1 or R2 from VT; RT ties VT to VDD |
 | Comparators | MCkIA/B, RLkA/B, MCkT, MCkS; MCkFA/B, MCkTF, MCkPA/B, MCkCA/B, MCkNA/B | A resistor-loaded NMOS pair, then a folded cascode with a single-ended output |
-| Bias | MBN, MBNS, MBP, MBPNC, MBPGH, RBC, MNCD, MNCPD, MPSW, MVDDPPD, MGHA/B or RGH | PMOS gate VBP and cascode gate VBPC, the NMOS cascode gate NC from the long diode MNCD, and the high level of the OTA gate drive |
+| Comparator bias | MCkBP, MCkBN, MCkBS, MCkBK | Each comparator's second-stage sources MCkPA/B on a PMOS diode of their own (VBPk), fed by a copy of Ir with its drain on the diode, cut in power-down and kicked by KICK like VBP |
+| Bias | MBN, MBNS, MBP, MBPNC, MBPGH, RBC, MNCD, MNCPD, MPSW, MVDDPPD, MGHA/B or RGH | PMOS gate VBP of the bias copies and cascode gate VBPC, the NMOS cascode gate NC from the long diode MNCD, and the high level of the OTA gate drive |
 | Reset boost | MTB, MTBS, MTBD | A copy of Ir that pulls VT down by RT·Ir while RESET is high and PD is low, and is steered to VDD otherwise |
 | Floor detector | MFDP, MFDN | A quarter of Ir against an NMOS on RAMP; its drain FLB rises once RAMP falls below the range, which sets T2 (review case Q7) |
 | Reset timer | MTMP, MTMS, MTMR, CTM | A quarter of Ir charges one MiM unit while RESET is high and PD is low; the unit is discharged otherwise |
@@ -26,6 +27,8 @@ The device names are those of the design record. Sizes, levels and the budget li
 | Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset latch, OTA gate drive, OUT and EOC |
 
 The first comparator stage is an NMOS pair whose drains carry res_xhigh_po loads from VDD. Its load drop is set so that the pair stays saturated with both inputs at VDD, which the re-arm during the reset needs, and its gain (about 7.6 on SKY130) divides the offset of the folded-cascode second stage. A PMOS-loaded five-transistor stage cannot take an input near VDD, because the PMOS diode alone needs 1.0 V to 1.15 V. The PMOS sources and cascodes of the second stage and every PMOS bias copy sit on VDDP, a rail that the supply switch MPSW cuts in power-down.
+
+The second-stage sources of each comparator hang on a PMOS diode of their own, MCkBP, fed by a copy of Ir whose drain is the diode. On one shared VBP, comparator 1's trip pulled X1B to VDDP, took MC1PB out of saturation and stepped VBP by 10 mV to 14 mV for several hundred ns, which slowed a second trip inside that window and bent the transfer at its smallest Is (review case L2). The shared copy MBN also sits below RBC with 0.14 V to 0.25 V of drain room and carries only 0.62 uA to 0.78 uA of its 1 uA, so the sources ran short of their current. The cascodes keep the shared VBPC, and MBP with MBN still biases the other PMOS copies, whose currents the release tuning and the timers rest on.
 
 Where the RAMP load needs it, the first-stage pair sits in its own p-well tied to its common source (body CkTAIL in the record), so that its gate capacitance follows the ramp while the comparator is armed. The sizing chooses this on SKY130. LVS must compare that body terminal, because a p-well tied to VSS instead raises the armed load to 2 % to 4 % of C, which the gain row alone would pass (review case T8).
 

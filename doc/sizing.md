@@ -21,8 +21,8 @@
 | Cascode, folded cascode | gm/ID 15 | 1 um | from the table at its current |
 | Comparator input pair | gm/ID 24, lower where the load drop needs it | shortest table length that reaches the offset area | raised to the offset area |
 | OTA steering pair | gm/ID 12 | 1 um | from the table at Ir or Is,max |
-| PMOS bias and second-stage sources | gm/ID 6 | 4 um, stacked in series | to the second-stage share of the offset |
-| Bias copy of Ir (MBN, MTB, comparator tails) | gm/ID 6 | 8 um, one device | from the table, no matching asked |
+| PMOS bias and second-stage sources | gm/ID 6 | 4 um, stacked in series | to the second-stage share of the offset; each comparator's diode MCkBP as MBP |
+| Bias copy of Ir (MBN, MTB, MCkBN, comparator tails) | gm/ID 6 | 8 um, one device | from the table, no matching asked |
 | Timer and floor detector sources | gm/ID 6 at a quarter of Ir | 4 um, stacked in series | from the table |
 | Floor sense on RAMP | gm/ID 20 | 1 um | from the table at a quarter of Ir |
 | Switch | on-resistance | 0.25 um | reset switch: Ir·Ron under 1 mV; cut switches: under 10 mV |
@@ -52,7 +52,7 @@ The compensators are not sized from the tables: each is a fixed fraction of the 
 
 ## Budget lines
 
-The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit f77db5a, on tables from `cti tables` at commit 89098fe, which the later commits did not change. The rows for the first hold, the supply detector, the release, the leakage and the active current were written by the same commands on the working tree of the commit that added the supply detector (named in the converter note's release section).
+The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit f77db5a, on tables from `cti tables` at commit 89098fe, which the later commits did not change. The rows for the first hold, the supply detector, the release, the leakage and the active current were written by the same commands on the working tree of the commit that added the supply detector (named in the converter note's release section). The active current row was written again when each comparator's sources got a bias diode of their own, which added two copies of Ir.
 
 | Line | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The figures below were written by `cti size specs/sky130_converter.toml` and `ct
 | Floor detector below the lowest threshold, its load on RAMP | 206 mV (ss_cold), 0.18 % of C | 393 mV (ss_cold), 0.09 % of C | at least 150 mV |
 | First conversion after release, Is,max | 4.88 us with the coefficient (ss_cold), 4.43 us without (ss_hot) | 4.01 us | 5 us |
 | Conversion rate at the slowest corner | 236 kS/s | 288 kS/s | 200 kS/s |
-| Active supply current without the inputs and logic | 17.75 uA | 17.75 uA | 20 uA |
+| Active supply current without the inputs and logic | 19.75 uA | 19.75 uA | 20 uA |
 | Re-arm margin at Is = 0 with the reset boost, after switch drop and 3 sigma offset | 14.3 mV (ff_hot) | 15.6 mV (ff_hot) | more than 0 |
 | OTA gate level inside its window | 106 mV (ss_cold) | 22.2 mV (ss_hot) | more than 0 |
 
