@@ -386,7 +386,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - The same runs. The extracted wiring slows each comparator from about 155 ns to about 280 ns. When comparator 1 trips, C1O pulls X1B up to VDDP and MC1PB leaves saturation, which steps VBP by 10 mV to 14 mV for several hundred ns, and comparator 2 shares VBP. A conversion whose second trip falls inside that window is slowed, which bends dt at the two smallest Is points: INL 0.535 % FS at sf_hot.
      - Fails the INL row at one corner.
      - A VBP of its own for each comparator (about 1 uA more) gave 0.303 % FS at sf_hot in a trial netlist, and 4 pF from VBP to VDDP gave 0.350 % FS. Either is a circuit change that needs a review of its own. Less wiring on C1O only moves the step. Trials on the extracted netlist of commit 019dbbe at sf_hot: comparator 2's sources on a diode of their own, fed by a copy of Ir with its drain at 0.52 V, sat 44 mV below VBP and moved the offset mean from -0.78 % to +1.58 % FS, because the copy MBN that feeds VBP has only 0.14 V to 0.25 V of drain room over the corners and carries 0.62 uA to 0.78 uA of its 1 uA (ss_cold, tt, sf_hot, ff_cold); 1 MOhm or 3 MOhm from VBP to each comparator's sources gave INL 0.345 % FS and 300 kOhm 0.413 % FS, but the release row then missed at ss_cold (5.21 us and 5.18 us) and, with 1 MOhm, gave no valid first conversion at ff_cold, ss_hot and fs_cold. The drain room of MBN is to be mended first, and the release tuning then taken again.
-     - Open, ``cti_converter:spec:inl`` in ``signoff/pending`` (0.515 % FS at sf_hot on commit 98351cb); listed in ``tests/misses.md``.
+     - In place since commit 07747e1, where each comparator's sources have a diode of their own (L6). The INL row on the extracted netlist at all nine corners, worst 0.122 % FS at sf_cold (``signoff run signoff/cti_converter.toml -v``).
    * - L3
      - The same runs. The timer node TM carried 77 fF of wiring on a 0.21 pF unit, which lengthened the minimum reset and the first conversion after power-down: release 5.02 us at ss_cold.
      - Fails the release row.
@@ -401,4 +401,39 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - The same runs. With the slower comparators the offset spread at sf_hot grows from about 0.30 % FS on the schematic to 0.42 % FS, and the mean follows what couples into RAMP and RAMPR at the reset end. RSTB beside the RAMP trunk kicked RAMP at every reset end and moved the zero by -15 nA. The offset row missed at -2.24 % FS on commit 3df188f.
      - Fails the offset row at one corner.
      - No trunk runs within 6 um of RAMP or RAMPR, each takes a track of its own, and each reset switch sits between quiet neighbours. This gave -2.05 % FS. The floorplan of commit 31c2589 met the row at -1.79 % FS with 77 fF on the timer node, which missed the release row. Trials at sf_hot on commit 019dbbe, 40 samples each, show that the mean follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B (-0.33 % FS without it, -1.48 % without X1 alone, +0.38 % without X2 alone) and the bias of their sources (L2); the other comparator nets moved it by less than 0.1 % FS each. The half-width fault cannot be judged by signoff until this row is met.
-     - Open, ``cti_converter:spec:offset`` in ``signoff/pending``; listed in ``tests/misses.md``.
+     - In place since commit 07747e1 (L6). The offset row on the extracted netlist at all nine corners, from -1.46 % FS at sf_hot to +1.61 % FS at ff_cold (``signoff run signoff/cti_converter.toml -v``).
+   * - L6
+     - Trials on the extracted netlist of commit 019dbbe. The bias copy MBN sits below RBC with 0.14 V to 0.25 V of drain room and carries 0.62 uA to 0.78 uA of its 1 uA, so every PMOS copy on VBP, the comparators' second-stage sources among them, runs short. The shared VBP also carries comparator 1's trip into comparator 2 (L2).
+     - Behind the INL and offset misses at sf_hot.
+     - Each comparator's sources MCkPA/B hang on a diode MCkBP of their own on VBPk, fed by a copy MCkBN whose drain is the diode, with a cut switch MCkBS and a kick MCkBK from KICK. Diode and copy take half a source's gate area, because at the plain bias size their mismatch widened the offset spread to 0.66 % FS at fs_cold. The cascodes keep VBPC, and the other PMOS copies stay on VBP and MBN. The two new copies join the IR gate line's cut copies, so MCIR grows with them.
+     - Every converter row on the extracted netlist at all nine corners (``signoff run signoff/cti_converter.toml -v`` on commit 07747e1); the active current misses its 20 uA stretch goal at ff_hot and sf_hot (21.5 uA).
+   * - L7
+     - Fresh reviewer of the L6 plan, reasoning. The release margin at ss_cold was 0.14 us in the trial, run at five corners with MCIR at its old size and no wiring on the new nets.
+     - Could fail the release row.
+     - Run the release row at every corner on the re-extracted layout with the enlarged MCIR.
+     - The release row at all nine corners, 4.87 us at ss_cold (commit 07747e1).
+   * - L8
+     - Same reviewer, reasoning. VBP keeps about a fifth of its former gate load, and KICK is a plain inverter of RDY, so RDY can rise and end the kick on VBP1 and VBP2 while they still settle, and any dip of RDY during a conversion kicks both with tens of uA.
+     - Minor; a possible error of the first conversion.
+     - None beyond the runs.
+     - The release row at nine corners judges the first conversion after each release, and the transfer row the settled ones; no run probes KICK itself. Listed in ``tests/misses.md``.
+   * - L9
+     - Same reviewer. With plain-size bias devices each comparator's current carries the mismatch of two devices of 4.6 um² and 5.4 um²; half-width devices had given a sigma of 0.59 % FS.
+     - Fails the offset row (simulated afterwards: +2.19 % FS at fs_cold).
+     - Diode and copy at half a source's gate area.
+     - The offset row at nine corners, sigma 0.37 % to 0.50 % FS (commit 07747e1).
+   * - L10
+     - Same reviewer, simulated. The power-down current at sf_hot is unchanged by the new devices (12.36 nA), because KICK holds VBP1 and VBP2 at VSS in power-down. At ss_cold the trial's offset lay at -0.81 % to +1.38 % FS.
+     - None.
+     - None.
+     - The power-down row at the four hot corners (12.37 nA at sf_hot, commit 07747e1).
+   * - L11
+     - Same reviewer, reasoning. The IR gate line gains the gate of two more copies, so an IR outage recovers a little more slowly; the VDD-ramp and outage runs were not repeated at other corners.
+     - Minor.
+     - None expected.
+     - ``cti check`` runs the VDD ramps and the outage at tt in CI; other corners not run.
+   * - L12
+     - Same reviewer, reasoning. MCkBN sits in comparator k's row, away from the IR diode, so a gradient between the rows gives a steady difference between the two comparators' currents that mismatch samples never show. The tail copies MCkT and MCkTF sit there already.
+     - Note.
+     - Place both copies at one distance from the IR diode, with dummies.
+     - Not built; listed in ``tests/misses.md``.

@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from cti import budgets, kit as kits, sizing, spec as specs
+from cti.cells import converter
 
 FOLDER = "build/{kit}/gmid"
 
@@ -242,6 +243,39 @@ def test_active_current_just_past_the_figure(sky130_spec, sky130_tables, sky130_
     sized(sky130_spec, sky130_tables, sky130_record, active_current_max=total * 1.001)
     with pytest.raises(sizing.SizingError, match="active current"):
         sized(sky130_spec, sky130_tables, sky130_record, active_current_max=total * 0.999)
+
+
+
+# COMPARATOR BIAS
+def test_each_comparator_sources_hang_on_a_diode_of_their_own(sky130_record):
+    devices = {device.name: device for device in converter.devices(sky130_record).devices}
+    for k in (1, 2):
+        own = f"VBP{k}"
+        assert devices[f"MC{k}PA"].gate == own and devices[f"MC{k}PB"].gate == own
+        diode = devices[f"MC{k}BP"]
+        assert diode.drain == diode.gate == own and diode.source == "VDDP"
+        switch = devices[f"MC{k}BS"]
+        assert switch.drain == own and switch.gate == "PDB" and switch.source == devices[f"MC{k}BN"].drain
+        assert devices[f"MC{k}BN"].gate == "IR" and devices[f"MC{k}BK"].drain == own
+    on_shared = {name for name, device in devices.items() if getattr(device, "gate", None) == "VBP"}
+    assert not on_shared & {"MC1PA", "MC1PB", "MC2PA", "MC2PB"}
+
+
+def test_comparator_bias_keeps_the_bias_density_at_half_a_source_area(sky130_record):
+    devices = sky130_record["devices"]
+
+    def density(entry):
+        return entry["w_um"] / (entry["l_um"] * entry["series"])
+
+    def area(entry):
+        return entry["w_um"] * entry["l_um"] * entry["series"]
+
+    half = area(devices["MC1PA"]) / 2.0
+    for k in (1, 2):
+        assert density(devices[f"MC{k}BP"]) == pytest.approx(density(devices["MBP"]), rel=0.01)
+        assert density(devices[f"MC{k}BN"]) == pytest.approx(density(devices["MBN"]), rel=0.01)
+        assert area(devices[f"MC{k}BP"]) >= half and area(devices[f"MC{k}BN"]) >= half
+    assert {"MC1BN", "MC2BN"} <= set(sizing.GATE_LINES["IR"])
 
 
 # THE COMMAND

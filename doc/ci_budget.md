@@ -153,6 +153,8 @@ With the faults as planted, the two that name a spec row rerun a whole extracted
 
 `signoff run signoff/cti_converter.toml --release -v` on commit 3df188f, on six cores beside other work, ran the faults of the layout in 60 min of wall time within a whole run of 1 h 14 min and 9,433 core-seconds. `halved_ramp_capacitor` was caught by the gain row at all nine corners (-48.1 % to -48.6 %), and `ramp_shorted_to_ground` by LVS. `half_width_input_device` gave -3.76 % to -11.28 % FS in all of the 356 offset samples that had finished (mean -7.0 % FS, 9.4 core-seconds each by their own `cpu_s`) when signoff stopped it at its 60-minute time-out, so signoff reported an error, not a catch. The configuration now sets `patience = 3`. The same run found that `ramp_capacitor_row_missing` no longer applied to `cti/build.py`, which the layout had changed; its patch was mended, and `tests/test_check.py` now applies every patch in `tests/faults/` to the tree.
 
+The comparators' own bias (commit 07747e1) adds eight devices to the extracted netlist (276 against 266 in LVS). `signoff run signoff/cti_converter.toml -v` on that commit, on seven cores (`taskset -c 0-6`) while other work used the eighth, took 9 min 32 s of wall time and 3,755 core-seconds, with 548 s for the rows on the extracted netlist. Its 360 offset samples took 6.3 core-seconds each by their own `cpu_s`, against 9.6 on commit 98351cb on a more loaded machine. The iteration counts of the two were not compared, so the difference is not split between the circuit and the load.
+
 ## Budget of the first release
 
 The first release runs the converter's rows on its extracted netlist with the three faults of the layout issue, the mux with its benches and faults, the SG13G2 schematic benches, `cti check`, pytest and the tables. The per-run costs are those above (96bf603, schematic, one core): 6.4 core-seconds for an offset sample, 84 for a transfer run, 52 for a release run and 1.2 for a power-down operating point. An extracted run is taken as 1.2 times a schematic run. A trial on `cti_ramp` at tt, with the extracted and the schematic deck of `signoff sim signoff/cti_converter.toml ramp --corner tt [--schematic]` run five times each on one core, gave 1.18 times the CPU (1.10 over ten more runs), the same 3,017 time points and 0.99 times the iterations, because the extraction adds capacitors between existing nets only. The converter's extraction will add more of them. The SG13G2 runs are taken from a trial on its schematic at tt (the offset and transfer decks of `cti.benches` on the netlist written from `build/sg13g2/cti_converter.design.json`, five offset samples and one transfer run), which took 1.74 times the CPU of SKY130 for an offset sample and 1.44 times for a transfer run. That trial needed decks mended by hand, which `tests/misses.md` lists, so its factors are estimates.

@@ -182,32 +182,30 @@ The same run gave a power-down current of 2.0 nA (ss_hot) to 3.0 nA (ff_hot) at 
 
 ### On the extracted netlist
 
-Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml --only drc,lvs,pex,spec -v` on commit 98351cb gave these figures. The gain error includes the wiring on RAMP in G4, which added 129 fF, and the wiring on RAMP and RAMPR differed by 0.44 fF.
+Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml -v` on commit 07747e1 gave these figures, every row met at every corner. The gain error includes the wiring on RAMP in G4, which added 129 fF, and the wiring on RAMP and RAMPR differed by 0.13 fF.
 
 | Corner | Gain error % | INL % FS | Zero uA | dt at Is,min ns | dt at Is,max ns | Offset mean % FS | Offset sigma % FS | Mean ± 3 sigma % FS | Release us |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -0.13 | 0.399 | 0.9935 | 101.7 | 1663 | -0.20 | 0.40 | -1.41 to 1.01 | 3.74 |
-| ss_cold | 0.58 | 0.472 | 1.0025 | 130.4 | 2155 | 0.28 | 0.36 | -0.80 to 1.35 | 4.82 |
-| ss_hot | 0.05 | 0.292 | 0.9911 | 132.8 | 2146 | -0.34 | 0.45 | -1.68 to 1.00 | 4.79 |
-| ff_cold | -0.05 | 0.439 | 0.9943 | 75.7 | 1254 | -0.53 | 0.44 | -1.87 to 0.80 | 2.86 |
-| ff_hot | -0.49 | 0.332 | 0.9953 | 75.4 | 1247 | -0.35 | 0.48 | -1.80 to 1.10 | 2.87 |
-| sf_cold | 0.30 | 0.443 | 1.0042 | 100.2 | 1667 | 0.22 | 0.37 | -0.89 to 1.32 | 3.71 |
-| sf_hot | -0.49 | 0.515 | 0.9800 | 103.6 | 1661 | -0.78 | 0.42 | -2.05 to 0.48 | 3.69 |
-| fs_cold | 0.24 | 0.454 | 0.9919 | 102.1 | 1670 | -0.17 | 0.41 | -1.40 to 1.06 | 3.79 |
-| fs_hot | -0.46 | 0.361 | 0.9955 | 101.8 | 1657 | -0.10 | 0.41 | -1.33 to 1.12 | 3.80 |
+| tt | 0.30 | 0.076 | 1.0051 | 103.2 | 1665 | 0.09 | 0.42 | -1.17 to 1.34 | 3.77 |
+| ss_cold | 1.02 | 0.072 | 1.0051 | 133.9 | 2161 | 0.11 | 0.42 | -1.14 to 1.36 | 4.87 |
+| ss_hot | 0.07 | 0.019 | 1.0001 | 133.7 | 2143 | -0.09 | 0.37 | -1.21 to 1.03 | 4.81 |
+| ff_cold | 0.56 | 0.089 | 1.0059 | 77.9 | 1257 | 0.12 | 0.50 | -1.38 to 1.61 | 2.91 |
+| ff_hot | -0.11 | 0.037 | 1.0052 | 76.8 | 1248 | 0.06 | 0.48 | -1.39 to 1.51 | 2.89 |
+| sf_cold | 0.83 | 0.122 | 1.0073 | 103.6 | 1673 | 0.18 | 0.43 | -1.11 to 1.47 | 3.76 |
+| sf_hot | -0.11 | 0.077 | 0.9969 | 103.8 | 1660 | -0.25 | 0.41 | -1.46 to 0.97 | 3.70 |
+| fs_cold | 0.75 | 0.069 | 1.0037 | 104.2 | 1673 | 0.07 | 0.47 | -1.35 to 1.48 | 3.84 |
+| fs_hot | 0.02 | 0.058 | 1.0041 | 103.0 | 1660 | 0.05 | 0.43 | -1.24 to 1.34 | 3.83 |
 
-The power-down current was 10.2 nA (fs_hot) to 12.4 nA (sf_hot), against 2.0 nA to 3.0 nA on the schematic, because the extracted devices carry their drain and source junctions. Two rows miss at sf_hot and stand in `signoff/pending`:
+The power-down current was 10.2 nA (fs_hot) to 12.4 nA (sf_hot), against 2.0 nA to 3.0 nA on the schematic, because the extracted devices carry their drain and source junctions. The rate was 224 kS/s to 375 kS/s. The active current was 17.5 uA (ss_cold) to 21.5 uA (ff_hot), and at ff_hot and sf_hot (20.2 uA) it misses the 20 uA stretch goal, which gates nothing; the comparators' own bias added about 3 uA (18.5 uA at ff_hot before).
 
-- INL, 0.515 % FS. The extracted wiring slows each comparator from about 155 ns to about 280 ns. When comparator 1 trips, C1O pulls X1B up to VDDP and MC1PB leaves saturation, which steps VBP by 10 mV to 14 mV for several hundred ns. Comparator 2 shares VBP, so a second trip inside that window comes late and the two smallest Is points bend (review case L2). A VBP of its own for each comparator, about 1 uA more, gave 0.303 % FS in a trial netlist.
-- Offset, -2.05 % FS (mean -0.78 % FS, sigma 0.42 % FS). The slower comparators widen the spread of the trip delays, and the mean follows small differences in what couples into RAMP and RAMPR at the reset end, such as the RSTB and TONB columns beside the RAMP trunk. An earlier floorplan (commit 31c2589) met it at -1.79 % FS but missed the release row at ss_cold by 20 ns, because its timer node carried 77 fF of wiring.
+Before the comparators had a bias of their own (commit 98351cb), INL missed at sf_hot with 0.515 % FS and the offset with -2.05 % FS (mean -0.78, sigma 0.42). Trials on that extracted netlist outside signoff (40 offset samples with signoff's seeds and one transfer run at sf_hot, release runs at four corners) found where both came from:
 
-Trials on the extracted netlist of commit 019dbbe, outside signoff (40 offset samples with signoff's seeds and one transfer run at sf_hot, release runs at four corners), found where both misses come from:
+- The extracted wiring slows each comparator from about 155 ns to about 280 ns. When comparator 1 trips, C1O pulls X1B up to VDDP and MC1PB leaves saturation, which stepped the shared VBP by 10 mV to 14 mV for several hundred ns and slowed a second trip inside that window, so the two smallest Is points bent (review case L2).
+- The offset mean followed the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B, about 22 fF on each: without it the mean at sf_hot was -0.33 % FS, without X1's alone -1.48 % and without X2's alone +0.38 %. The other comparator nets moved the mean by less than 0.1 % FS each.
+- The bias copy MBN that feeds VBP has its drain at VBP - Ir·RBC, 0.14 V to 0.20 V at ss_cold, tt, sf_hot and ff_cold, where it carries 0.62 uA to 0.78 uA instead of Ir = 1 uA (mismatch seed 1, start of a conversion), so the second-stage sources ran short of their current.
+- A resistor from VBP to each comparator's sources brought INL at sf_hot to 0.345 % FS (1 MOhm) or 0.413 % FS (300 kOhm) but delayed the comparators' wake, so the release row missed at ss_cold (5.21 us and 5.18 us). One new diode shared by both comparators gave 0.313 % FS, and a diode of their own for each comparator 0.065 % FS.
 
-- The offset mean follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B, about 22 fF on each: without it the mean at sf_hot is -0.33 % FS, without X1's alone -1.48 % and without X2's alone +0.38 %. The other comparator nets moved the mean by less than 0.1 % FS each.
-- The bias copy MBN that feeds VBP has its drain at VBP - Ir·RBC, 0.14 V to 0.20 V at ss_cold, tt, sf_hot and ff_cold, where it carries 0.62 uA to 0.78 uA instead of Ir = 1 uA (mismatch seed 1, start of a conversion). Every PMOS copy on VBP, the comparators' second-stage sources among them, runs short by as much. A diode of its own for comparator 2, fed by a copy with its drain at 0.52 V, made that comparator about 30 ns faster and moved the offset mean at sf_hot to +1.58 % FS.
-- A resistor from VBP to each comparator's sources, which keeps one comparator's trip off the other's bias, brought INL at sf_hot to 0.345 % FS (1 MOhm) or 0.413 % FS (300 kOhm) and the offset to -1.94 % FS (1 MOhm), but delayed the comparators' wake, so the release row missed at ss_cold (5.21 us and 5.18 us).
-
-The drain room of MBN is a sizing fault of the schematic as well. Mending it moves every comparator delay that the release tuning and the offset balance rest on, so it is the next circuit change, with every row run again.
+With a diode of their own the comparators are isolated from each other and their sources get the full copy of Ir. At the size of the plain bias devices (4.6 um² and 5.4 um²) their mismatch moved each comparator's delay on its own, and a signoff run of that working tree gave an offset spread of 0.66 % FS at fs_cold (+2.19 % FS, the row missed). At half a source's gate area, as built, the spread is 0.37 % to 0.50 % FS. The other PMOS copies on VBP still run short of Ir. They were left so, because the reset timer, the floor detector and the release tuning rest on their currents.
 
 ### Offset bench
 
@@ -237,6 +235,6 @@ Two ramp runs stand in `cti check`, each 100 us long: Is,min with comparator 1 f
 
 Without the supply detector the block started converting at about VDD = 1.0 V, where comparator outputs at 0.42 V already read as armed. At Is,min the first pulses came at 1.05 V to 1.16 V and lasted 126 ns to 230 ns against about 84 ns, and with T1 set at power-up OUT was high for 13.5 us from about 0.5 V. At Is,max with RESET set and the timer idle EOC went high from about 0.63 V with no OUT pulse. The first conversion after VDD settled was right in every state. With the detector all twelve power-up states with comparator 1 first, three with comparator 2 first and the Is,max case passed on the 100 us ramp, and one state on the 1 ms ramp, with the first reading at 1.57 V and 1.54 V. Readings between the release of the detector and the final supply are short by up to 6 % on a 100 us ramp (review case Q2) and long by up to 3.2 % on a low steady supply (1.40 V at ff_hot, review case D2), so the first valid reading is the first conversion after VDD has settled. The judge of the earlier conversions therefore requires one OUT pulse per EOC with a width between the settled width shortened by the slew, less the window, and 5 % above the settled width; a stale-latch pulse as in review cases P1 and Q3 is several times longer.
 
-The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt. An outage under PD gave no wrong reading. The block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls. The same holds at power-up, because the supply detector reads a copy of Ir and reports a good supply while Ir is missing: with IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns (review case D3). PD must therefore be held high at power-up until IR has been present for 3.5 us. The supply must also stay steady during a conversion: the thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2 at ss_cold at Is,max, and an 80 mV dip for 2 us read +309 ns (review case D4). An OUT pulse that PD or the detector cuts short comes without an EOC and is void.
+The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt (+199 ns and +16 ns, or +251 ns and +18 ns, against 100 ns in `cti check` on commit 07747e1). An outage under PD gave no wrong reading. The block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls. The same holds at power-up, because the supply detector reads a copy of Ir and reports a good supply while Ir is missing: with IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns (review case D3). PD must therefore be held high at power-up until IR has been present for 3.5 us. The supply must also stay steady during a conversion: the thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2 at ss_cold at Is,max, and an 80 mV dip for 2 us read +309 ns (review case D4). An OUT pulse that PD or the detector cuts short comes without an EOC and is void.
 
 The one-pulse-per-EOC bench does not show the stale latch, because the false pulse is followed by exactly one EOC.

@@ -38,16 +38,17 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - A supply dip between t1 and t2 moves dt by about 3.9 ns per mV at ss_cold (D4); the VDD-ramp bench's forced power-up states are overwritten by PDL, so they mainly show that PDL clears everything (D7).
 - The VDD-ramp runs of `cti check` are two 100 us ramps; the other power-up states and skews and the 1 ms ramps ran once outside CI, on a copy of the release-study netlist with a detector of about the same size, not on the generated netlist.
 - The first reading on a rising supply at Is,min came about 6 ns short, 1.4 ns inside the slew band of the VDD-ramp judge, and at Is,max the shortest reading on the rising supply sat at the edge of the band.
-- An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt), which the datasheet rule of review case Q8 covers (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
+- An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt; +199 ns and +16 ns, +251 ns and +18 ns on commit 07747e1), which the datasheet rule of review case Q8 covers (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
 - `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
 - The whole `.ci/run` on commit 019dbbe, with every converter row on the extracted netlist, took 45 min 49 s and 5,151 core-seconds on two cores (41 min 11 s on commit 3f4d38b before the layout), inside its 60 minutes, but the first release as planned needs about 17,548 core-seconds, more than twice what two cores give in 60 minutes (see the CI budget note).
 - A trial of the converter benches on the SG13G2 netlist (decks written by `cti.benches.offset.deck` and `cti.benches.transfer.decks` from `build/sg13g2/cti_converter.design.json`, at tt, outside CI) found that they do not run as written. `cti.spice` writes sizes in um with no unit suffix, which the IHP models read as metres (the kit file's `size_suffix = "u"` is used only by the tables), and `transfer.reference_lines` does the same. The sg13g2 kit file gives no `models.spiceinit`. With the units mended by hand, the offset operating point at `reltol=1e-4` converged only with 1 pS from every node to ground, one run in five still ended with NaN on node IR as comparator 2 switched, and the SG13G2 comparators take about 1 us from the ramp crossing to K1 or K2, twice the 0.5 us that `common.conversion_time` allows for both. The nominal transfer gave a zero at 0.72 uA (-7.4 % FS), and at Is,min K1 glitched high as the reset ended. These belong to the SG13G2 benches (`release1:sg13g2:tables_sizing_benches`).
 - The first `tests/faults/halved_ramp_capacitor.patch` halved the RAMP array alone, so comparator 2 tripped before comparator 1 at Is,min and the transfer gave no figure (commit cbd18e9, schematic). It now halves both arrays.
-- The extracted INL misses at sf_hot (0.515 % FS on commit 98351cb, 0.535 % FS on 31c2589; `cti_converter:spec:inl` in `signoff/pending`). When comparator 1 trips, C1O pulls X1B up to VDDP, MC1PB leaves saturation and VBP, which comparator 2 shares, steps by 10 mV to 14 mV for several hundred ns; a second trip inside that window is slowed (review case L2). Three layouts were tried: both comparators in one channel (0.71 % FS at tt), one row each with copied channels (0.78 % FS at tt), and upright long devices with split input fingers (0.385 % FS at tt, 0.54 % FS at sf_hot). A VBP of its own for each comparator (0.303 % FS) or 4 pF from VBP to VDDP (0.350 % FS), tried as ideal additions to the sf_hot netlist, are circuit changes not made yet. About -5 ns at Is,min stays with either, from TH1 and TH2 still settling 1 us into the ramp, on the schematic as well.
-- The extracted offset row misses at sf_hot (-2.05 % FS on commit 98351cb, -2.24 % FS on 3df188f, -1.79 % FS met on 31c2589; `cti_converter:spec:offset` in `signoff/pending`, review case L5). RAMP still couples 1.6 fF to TONB and 0.5 fF to RSTB, both switching at the reset end, where RAMPR couples less than 1 fF to either.
-- The bias copy MBN that feeds the PMOS diode MBP (and so VBP, the gate of every comparator's second-stage sources and of every PMOS bias copy) has its drain at BN = VBP - Ir·RBC, and carries well below Ir there. In the offset deck of mismatch seed 1 on the extracted netlist of commit 019dbbe, with a 0 V source in series with its drain, MBN carried 0.62 uA at ss_cold (BN = 0.137 V), 0.74 uA at tt (0.185 V), 0.76 uA at sf_hot (0.196 V) and 0.78 uA at ff_cold (0.156 V) against Ir = 1 uA, at the start of the first conversion. The sizing sets RBC from the drain room of the PMOS sources and does not check the drain room that this leaves to MBN. A trial at sf_hot that fed comparator 2's sources from a diode of their own, driven by a copy of Ir with its drain at 0.52 V, put that diode 44 mV below VBP, made comparator 2 about 30 ns faster and moved the offset mean from -0.78 % to +1.58 % FS, so mending the drain room moves the comparators' delays and the offset balance at every corner, and every row has to run again. The schematic has the same bias.
-- Trials on the extracted netlist of commit 019dbbe at sf_hot, 40 offset samples each with the seeds of signoff, removing the wiring capacitance of one group of nets at a time: the comparators' folding nodes X1A/X1B and X2A/X2B move the mean most (-0.78 % to -0.33 % FS without them; -1.48 % without X1 alone, +0.38 % without X2 alone), so the mean follows about 0.05 % FS per fF of difference between the two comparators' folding nodes, which the twin channels hold to 0.3 fF. The outputs C1O/C2O, the first-stage drains, VBP/VBPC, the thresholds and the tails each moved the mean by less than 0.1 % FS. A resistor of 1 MOhm between VBP and each comparator's sources gave -1.94 % FS (mean -0.61, sigma 0.44), inside the row by 0.06 % FS, and INL 0.345 % FS, as an ideal addition to the netlist, but the release row then missed: 5.21 us at ss_cold, and no valid first conversion after release at ff_cold, ss_hot and fs_cold. 3 MOhm gave -1.82 % FS and INL 0.345 % FS; 300 kOhm gave INL 0.413 % FS and 5.18 us at ss_cold. The release tuning rests on how fast VBP reaches the comparators.
+- The other PMOS copies on VBP (MBPNC, MBPGH, MRDYP, MFDP, MTMP) still run short of Ir: the copy MBN that feeds MBP sits below RBC with 0.14 V to 0.25 V of drain room and carried 0.62 uA (ss_cold) to 0.78 uA (ff_cold) of its 1 uA in the offset deck of mismatch seed 1 on the extracted netlist of commit 019dbbe. The sizing sets RBC from the sources' drain room and does not check what it leaves to MBN. The comparators' sources have their own bias since commit 07747e1 (review case L6). The reset timer, the floor detector and the release tuning rest on the short currents, so mending MBN means running the release study again.
+- The offset mean on the extracted netlist follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B by about 0.05 % FS per fF of difference between the two comparators (trials at sf_hot on commit 019dbbe, 40 samples each), which the twin channels hold to 0.3 fF. No check compares the two comparators' extracted wiring.
+- KICK is a plain inverter of RDY, and since the comparators have their own bias VBP carries about a fifth of its former gate load, so RDY can end the kick on VBP1 and VBP2 while they still settle, and a dip of RDY during a conversion would kick both (review case L8). The release and transfer rows passed at nine corners on commit 07747e1; no run probes KICK after the first EOC.
+- The copies MCkBN that feed each comparator's bias diode sit in the comparator rows, as the tail copies do, at different distances from the IR diode, so a gradient between the rows gives a steady difference between the comparators' currents that no mismatch sample shows (review case L12).
+- The active current misses its 20 uA stretch goal at ff_hot (21.5 uA) and sf_hot (20.2 uA) on the extracted netlist of commit 07747e1, after the comparators' own bias added about 3 uA; the sizing's line, without the inputs and the logic, gives 19.75 uA. The goal gates nothing.
 - The first conversion after power-down at ff_cold, Is,max, lies 5.4 ns off the settled width against a 5.9 ns window on the extracted netlist (commit 3df188f). Less wiring on the timer node shortens the hold and moves it towards the edge, more wiring lengthens the release at ss_cold (5.02 us with 77 fF on TM).
 - Two common-centroid groups are drawn with one unit per device: the second-stage pairs and loads of each comparator (MCkFA/FB, MCkNA/NB, MCkPA/PB, MCkCA/CB) sit side by side between two dummies, which matches them by neighbourhood but not by centroid. The bias copies of Ir (MTB, MBN, MRDYN, MSDN) differ in width, and their dummies take the first one's size.
 - The input pair unit draws an odd finger count with the pattern ending A B, so the centroids of the two devices lie half a finger pitch apart. The converter always draws an even count.
