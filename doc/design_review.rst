@@ -400,7 +400,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - L5
      - The same runs. With the slower comparators the offset spread at sf_hot grows from about 0.30 % FS on the schematic to 0.42 % FS, and the mean follows what couples into RAMP and RAMPR at the reset end. RSTB beside the RAMP trunk kicked RAMP at every reset end and moved the zero by -15 nA. The offset row missed at -2.24 % FS on commit 3df188f.
      - Fails the offset row at one corner.
-     - No trunk runs within 6 um of RAMP or RAMPR, each takes a track of its own, and each reset switch sits between quiet neighbours. This gave -2.05 % FS. The floorplan of commit 31c2589 met the row at -1.79 % FS with 77 fF on the timer node, which missed the release row. Trials at sf_hot on commit 019dbbe, 40 samples each, show that the mean follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B (-0.33 % FS without it, -1.48 % without X1 alone, +0.38 % without X2 alone) and the bias of their sources (L2); the other comparator nets moved it by less than 0.1 % FS each. The half-width fault cannot be judged by signoff until this row is met.
+     - No trunk runs within 6 um of RAMP or RAMPR, each takes a track of its own, and each reset switch sits between quiet neighbours. This gave -2.05 % FS. The floorplan of commit 31c2589 met the row at -1.79 % FS with 77 fF on the timer node, which missed the release row. Trials at sf_hot on commit 019dbbe, 40 samples each, show that the mean follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B (-0.33 % FS without it, -1.48 % without X1 alone, +0.38 % without X2 alone) and the bias of their sources (L2); the other comparator nets moved it by less than 0.1 % FS each. signoff judges a fault only where its row passes on the clean build, so the half-width fault could be judged only once this row was met.
      - In place since commit 07747e1 (L6). The offset row on the extracted netlist at all nine corners, from -1.46 % FS at sf_hot to +1.61 % FS at ff_cold (``signoff run signoff/cti_converter.toml -v``).
    * - L6
      - Trials on the extracted netlist of commit 019dbbe. The bias copy MBN sits below RBC with 0.14 V to 0.25 V of drain room and carries 0.62 uA to 0.78 uA of its 1 uA, so every PMOS copy on VBP, the comparators' second-stage sources among them, runs short. The shared VBP also carries comparator 1's trip into comparator 2 (L2).

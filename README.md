@@ -62,7 +62,7 @@ The tables are MATLAB structs in the layout of the gm/ID starter kit, because py
 
 `signoff/cti_converter.toml` lists `cti_ramp` with its layout and schematic and adds the project row `ramp_slope`. The bench `ramp` (`cti/benches/ramp_slope.py`, with its deck body in `benches/ramp_slope.sp`) simulates the extracted cell at every corner, biases the sink from ideal sources and measures the fall rate of RAMP between VDD - 0.1 V and VDD - 0.8 V. It compares that rate with I/Cx, where I is the sink current of a second copy of the cell in the same run with RAMP held across the same range, and Cx is the designed MiM capacitance evaluated with the corner's model card plus the extracted wiring capacitance on RAMP. The row holds -2 % to +2 % at all nine corners.
 
-The layout carries three planted faults, each a patch in `tests/faults/`. `halved_ramp_capacitor` draws and netlists both ramp arrays with half their units, while the design record keeps the designed array, and the gain row must catch it. `half_width_input_device` draws and netlists MC2IB, the threshold-side input of comparator 2, at half width, and the offset row must catch it by its value. `ramp_shorted_to_ground` joins the RAMP riser to the VSS plate of its array in the layout alone, and LVS must catch it. The first two rerun a whole extracted row at every corner, so they run only with `signoff run --release`; the third runs in every signoff run. signoff judges a fault only where its row passes on the clean build, and the offset row misses at sf_hot on the clean extracted netlist, so `half_width_input_device` cannot be shown caught yet and stands in `signoff/pending`; its own offset samples lay at -3.76 % to -11.28 % FS (commit 3df188f).
+The layout carries three planted faults, each a patch in `tests/faults/`. `halved_ramp_capacitor` draws and netlists both ramp arrays with half their units, while the design record keeps the designed array, and the gain row must catch it. `half_width_input_device` draws and netlists MC2IB, the threshold-side input of comparator 2, at half width, and the offset row must catch it by its value. `ramp_shorted_to_ground` joins the RAMP riser to the VSS plate of its array in the layout alone, and LVS must catch it. The first two rerun a whole extracted row at every corner, so they run only with `signoff run --release`; the third runs in every signoff run. `signoff run signoff/cti_converter.toml --release -v` on commit 07747e1 caught all three.
 
 The planted fault `ramp_capacitor_row_missing` drops one row of MiM units from the drawn and netlisted views while the device record keeps the designed array, and the `ramp_slope` row must catch it. The planted fault `load_segment_shorted` shorts a sixth of the first-stage load RL2A of comparator 2 in the netlist. It leaves the gain and INL rows met and moves the zero of the transfer line, so `cti check --transfer` must fail on it by the zero.
 

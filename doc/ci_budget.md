@@ -202,7 +202,7 @@ The whole `.ci/run` on a clean clone of commit 019dbbe with `shared/` beside it 
 
 The same run gave the extracted figures of the run of commit 98351cb at every corner (gain -0.49 % to +0.58 %, INL 0.515 % FS and offset -2.05 % FS at sf_hot, release 4.815 us at ss_cold, power-down 10.2 nA to 12.4 nA), because the layout has not changed since.
 
-A scratch configuration that held the offset bench and `half_width_input_device` without `release`, run with `signoff run --only faults -v` on commit 019dbbe on six cores, ended after 1,044 s of wall time with the fault failed: signoff refuses to judge a fault whose row fails on the clean build too (`spec:offset fails without the fault too, so it can catch nothing`), and the offset row misses at sf_hot on the clean extracted netlist. The fault stays in `signoff/pending` until that row is met.
+A scratch configuration that held the offset bench and `half_width_input_device` without `release`, run with `signoff run --only faults -v` on commit 019dbbe on six cores, ended after 1,044 s of wall time with the fault failed: signoff refuses to judge a fault whose row fails on the clean build too (`spec:offset fails without the fault too, so it can catch nothing`), and the offset row misses at sf_hot on the clean extracted netlist. Since the comparators have a bias of their own (commit 07747e1) the offset row is met, and signoff judges the fault.
 
 ## Whole run at 3f4d38b
 
