@@ -46,7 +46,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - Two comparators sized for the offset budget add 2 % to 4 % of C to RAMP as device capacitance, which equation (4) with extracted C leaves out. Pairs enlarged for R2 push this towards 5 %.
      - Uses up most of the gain margin.
      - The sizing computes the load from the tables and chooses C and the input pairs together, keeping the load under 3 % of C. Where it cannot, the pairs go into an isolated p-well tied to their common source.
-     - In place. The sizing computes the load from the tables and writes it into the design record, which showed that one shared ramp cannot meet this and R2 together (case S1). On the extracted netlist RAMP carries the same gates as on the schematic (MC2IA, drawn as four fingers of 10.11 um by 2 um, and MFDN), the record's 14.6 fF, plus the drain junctions of MRST (1.54 um², 11.2 um) and MSNKC (0.19 um², 1.9 um), a few fF, so the device load stays near 0.5 % of C. The gain row on the extracted netlist, with the wiring in G4, gives -0.49 % to +0.58 % over the nine corners (commit 98351cb).
+     - In place. The sizing computes the load from the tables and writes it into the design record, which showed that one shared ramp cannot meet this and R2 together (case S1). On the extracted netlist RAMP carries the same gates as on the schematic (MC2IA, drawn as four fingers of 10.11 um by 2 um, and MFDN), the record's 14.6 fF, plus the drain junctions of MRST (1.54 um², 11.2 um) and MSNKC (0.19 um², 1.9 um), a few fF, so the device load stays near 0.5 % of C. The gain row on the extracted netlist, with the wiring in G4, gives -0.11 % to +1.02 % over the nine corners (commit 07747e1).
    * - R8
      - A positive human-body-model pulse on a pad reaches VSS only through the pd2nw diode, VDD and a rail clamp that the plan did not contain. A bench that holds VDD with an ideal source hides the missing clamp.
      - Risk to the stretch row.
