@@ -41,7 +41,7 @@ We keep one row here for every failing case found in the plan "CTI converter and
      - On a 2-core runner, the offset row (nine corners by 40 runs at 3 s) run three times, together with transfer, faults, tables, DRC and LVS, did not fit in 60 minutes, and no stage had been timed.
      - Stops CI from landing.
      - A core-second budget of 4,510 against 7,200. An offset sample is one ngspice run of at most 1.5 s, tables are swept only at the specification's corners, the three signoff runs go side by side and SG13G2 carries no faults in the first release.
-     - Partly in place. CI prints the time of each stage and the core-seconds of the whole run, which took 45 min 49 s and 5,151 core-seconds on two cores at commit 019dbbe with every converter row on the extracted netlist (41 min 11 s and 4,827 at commit 3f4d38b, before the layout). The CI budget note gives the offset sample (6.4 core-seconds) and the transfer run (84) at tt on the drawn form, DRC, LVS and extraction of the whole converter (13.5, 4.5 and 3.9 core-seconds), the cost of a planted fault and the budget of the first release, which at about 17,548 core-seconds misses 6,500. The two layout faults that rerun a whole extracted row run only with ``signoff run --release``.
+     - Partly in place. CI prints the time of each stage and the core-seconds of the whole run, which took 45 min 49 s and 5,151 core-seconds on two cores at commit 019dbbe with every converter row on the extracted netlist (41 min 11 s and 4,827 at commit 3f4d38b, before the layout). The CI budget note gives the offset sample (6.4 core-seconds) and the transfer run (84) at tt on the drawn form, DRC, LVS and extraction of the whole converter (13.5, 4.5 and 3.9 core-seconds), the cost of a planted fault and the budget of the first release, which at about 16,005 core-seconds misses 6,500. The two layout faults that rerun a whole extracted row run only with ``signoff run --release``, which on commit 07747e1 caught both in 52 min of wall time on six cores.
    * - R7
      - Two comparators sized for the offset budget add 2 % to 4 % of C to RAMP as device capacitance, which equation (4) with extracted C leaves out. Pairs enlarged for R2 push this towards 5 %.
      - Uses up most of the gain margin.

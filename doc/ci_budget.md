@@ -155,6 +155,10 @@ With the faults as planted, the two that name a spec row rerun a whole extracted
 
 The comparators' own bias (commit 07747e1) adds eight devices to the extracted netlist (276 against 266 in LVS). `signoff run signoff/cti_converter.toml -v` on that commit, on seven cores (`taskset -c 0-6`) while other work used the eighth, took 9 min 32 s of wall time and 3,755 core-seconds, with 548 s for the rows on the extracted netlist. Its 360 offset samples took 6.3 core-seconds each by their own `cpu_s`, against 9.6 on commit 98351cb on a more loaded machine. The iteration counts of the two were not compared, so the difference is not split between the circuit and the load.
 
+The schematic rows of the same circuit, `signoff sim signoff/cti_converter.toml transfer offset startup powerdown --schematic -j 4` on commit 06ea31b, on four cores beside other work, took 11 min 5 s of wall time and 2,491 core-seconds for nine transfer runs, 360 offset samples, nine release runs and four power-down points.
+
+`signoff run signoff/cti_converter.toml --release -v` on commit 07747e1, on six cores beside CI and other work, ended with SIGNOFF PASS after 51 min 59 s of wall time and 7,099 core-seconds. It caught all five planted faults of the configuration: `halved_ramp_capacitor` by the gain row at all nine corners (-48.45 % to -47.93 %), `half_width_input_device` by the offset row at all nine corners (mean ± 3 sigma from -10.98 % to -3.30 % FS), `ramp_shorted_to_ground` by LVS, and the two faults that run in every signoff run. signoff ran each fault's benches one at a time: the gain fault's nine transfer runs took 11 min 55 s of wall time from its build, and the half-width fault's 360 offset samples 2,382 core-seconds by their own `cpu_s` (6.6 each), within 2,440 s for the faults in all.
+
 ## Budget of the first release
 
 The first release runs the converter's rows on its extracted netlist with the three faults of the layout issue, the mux with its benches and faults, the SG13G2 schematic benches, `cti check`, pytest and the tables. The per-run costs are those above (96bf603, schematic, one core): 6.4 core-seconds for an offset sample, 84 for a transfer run, 52 for a release run and 1.2 for a power-down operating point. An extracted run is taken as 1.2 times a schematic run. A trial on `cti_ramp` at tt, with the extracted and the schematic deck of `signoff sim signoff/cti_converter.toml ramp --corner tt [--schematic]` run five times each on one core, gave 1.18 times the CPU (1.10 over ten more runs), the same 3,017 time points and 0.99 times the iterations, because the extraction adds capacitors between existing nets only. The converter's extraction will add more of them. The SG13G2 runs are taken from a trial on its schematic at tt (the offset and transfer decks of `cti.benches` on the netlist written from `build/sg13g2/cti_converter.design.json`, five offset samples and one transfer run), which took 1.74 times the CPU of SKY130 for an offset sample and 1.44 times for a transfer run. That trial needed decks mended by hand, which `tests/misses.md` lists, so its factors are estimates.
@@ -171,8 +175,8 @@ The first release runs the converter's rows on its extracted netlist with the th
 | SKY130 offset, 360 samples, extracted | 360 × 9.6, the samples' own `cpu_s` at 98351cb | 3,456 |
 | SKY130 release, 9 corners, extracted | 9 × 52 × 1.8 × 0.87 | 733 |
 | SKY130 power-down, ramp bench and ramp fault | measured | 50 |
-| Fault `halved_ramp_capacitor`, transfer row and extraction, with `--release` only | 1,184 + 30 | 1,214 |
-| Fault `half_width_input_device`, offset row and extraction, with `--release` only | 3,456 + 30 | 3,486 |
+| Fault `halved_ramp_capacitor`, transfer row and extraction, with `--release` only | measured at 07747e1: nine runs one at a time in 715 s of wall time, + 30 | 745 |
+| Fault `half_width_input_device`, offset row and extraction, with `--release` only | measured at 07747e1: 360 samples, 2,382 by their own `cpu_s`, + 30 | 2,412 |
 | Fault `ramp_shorted_to_ground`, build and LVS | measured LVS, build estimated | 10 |
 | Fault `load_segment_shorted`, `cti check --transfer` twice | 2 × 84 | 168 |
 | Mux: DRC, LVS, extraction, leakage and human-body-model benches, three faults | estimated | 190 |
@@ -181,9 +185,24 @@ The first release runs the converter's rows on its extracted netlist with the th
 | SG13G2 offset, 360 samples, schematic | 360 × 6.4 × 1.74 | 4,009 |
 | SG13G2 release and power-down, schematic | 9 × 52 × 1.5 + 8, the factor estimated | 710 |
 | `cti check-layout`, LEF, Verilog-A model and datasheets | estimated | 50 |
-| Total | | 17,548 |
+| Total | | 16,005 |
 
-The rows of the converter layout above replace their estimates with the figures of commit 98351cb, which raised the sum from 15,610 to 17,548 core-seconds. The two faults that rerun a whole row (4,700 core-seconds) run only with `signoff run --release`, so CI carries about 12,850 of it. The budget of the first release is not met: the sum is about 2.7 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 10,951 core-seconds (SG13G2 4,009, the half-width fault 3,486 and the extracted SKY130 row 3,456), and the transfer rows with the gain fault 3,487. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
+The rows of the converter layout above replace their estimates with the figures of commit 98351cb, which raised the sum from 15,610 to 17,548 core-seconds, and the two faults that rerun a whole row with those of the release run of commit 07747e1 below, which brought it to 16,005. Those two faults (3,157 core-seconds) run only with `signoff run --release`, so CI carries about 12,850 of it. The budget of the first release is not met: the sum is about 2.5 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 9,877 core-seconds (SG13G2 4,009, the extracted SKY130 row 3,456 and the half-width fault 2,412), and the transfer rows with the gain fault 3,018. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
+
+## Whole run at 06ea31b
+
+The whole `.ci/run` on a clean clone of commit 06ea31b, with the comparators' own bias, `shared/` beside it and an empty HOME, pinned to two cores (`taskset -c 0,1`) while other work ran on the other six cores, passed `make test` in 40 min 15 s of wall time and 4,690 core-seconds (user 4,534, system 156). signoff gave SIGNOFF PASS for `cti_converter`.
+
+| Stage | Wall s |
+|---|---|
+| Installs | 2 |
+| Tables, SKY130 and SG13G2 | 75 and 15 |
+| Sizing, SKY130 and SG13G2 | 13 and 12 |
+| Views | 2 |
+| `cti check` at tt, with the two VDD ramps and the IR outage | 160 |
+| pytest (733 passed, 1 listed miss), beside the signoff runs | 366 |
+| signoff `cti_converter`: DRC 15, LVS 3, extraction 3, the rows on the extracted netlist 2,068 and three faults 67 | 2,136 |
+| signoff `cti_mux4` and `cti_converter_sg13g2` | 1 each |
 
 ## Whole run at 019dbbe
 

@@ -180,6 +180,8 @@ The schematic gave these figures in `signoff run signoff/cti_converter.toml -v` 
 
 The same run gave a power-down current of 2.0 nA (ss_hot) to 3.0 nA (ff_hot) at the four hot corners, with every gate input within 50 mV of a rail and Ir + Is,max drawn from the inputs' own supply (review cases T6 and Q15). Simulation holds R flat over temperature; the card's coefficient is applied only in the sizing's headroom and rate lines.
 
+With each comparator on a bias of its own, `signoff sim signoff/cti_converter.toml transfer offset startup powerdown --schematic` on commit 06ea31b met every row on the schematic at every corner: gain error 0.49 % to 1.46 % (ss_cold), INL 0.006 % to 0.114 % FS (sf_hot), offset from -1.38 % FS (sf_hot) to +1.31 % FS as mean ± 3 sigma of 40 samples, release 2.62 us to 4.50 us (ss_cold) and power-down current 2.0 nA to 3.0 nA. The rate was 247 kS/s to 423 kS/s, and the active current 17.3 uA to 20.7 uA, past the 20 uA stretch goal at ff_hot.
+
 ### On the extracted netlist
 
 Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml -v` on commit 07747e1 gave these figures, every row met at every corner. The gain error includes the wiring on RAMP in G4, which added 129 fF, and the wiring on RAMP and RAMPR differed by 0.13 fF.

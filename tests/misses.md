@@ -30,7 +30,7 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - `tests/test_transfer.py::test_ngspice_dt_against_thresholds_over_slope` gives its ngspice run a 60 s limit, about three times what it takes on an idle core here.
 - The reset of every conversion lasts 0.44 us at ff_cold and 0.50 us at ff_hot in simulation, where the timer line of the sizing gives 0.54 us at its shortest, and the power-down current is 2.0 nA to 2.9 nA at the hot corners, where the leakage line gives 0.09 nA (review case V9, from the fresh reviewer's runs).
 - At every reset edge VGH drops by about 0.3 V for 10 ns and both plain OTA tails go into triode for that time (review case V6). No bench checks it; the transfer bench includes its effect.
-- An offset sample costs 6.4 core-seconds and a transfer run 84 at tt on the drawn-form netlist of commit 96bf603 (10.3 and 137 on the netlist of 2012e56, five runs each on one core), where the issue asks for 2.5 and 40 and the architecture for 1.5 and 20 (review case V4). The first release as planned then needs about 17,548 core-seconds against 6,500 (see the CI budget note, with the extracted rows of commit 98351cb). Attempts that did not reach it, besides the drawn form: a step bound of 20 ns or 10 ns (offset moved by up to 0.018 % FS against 0.01 % FS), reltol 3e-4 (dt by up to 21 ns), `bypass=1` (0.53 ns), maxord 3 or 4 (no change), chgtol 1e-15 or 1e-16 (50 % to 100 % dearer), options changed at a `stop` (not applied before the next analysis), direct Newton at the operating point (2 % fewer iterations) and a reset that ends on the timer (3 % more), all on the drawn form; earlier, a 6 ns or 10 ns step bound at trtol 7, trtol 7 or 15, reltol 1e-3, KLU and fixed nodesets. About 0.7 core-seconds of each sample is the loading of the netlist and models. Drawing the input diodes and the copies on their gate lines as long devices too cut a sample to about 5.5 core-seconds but moved the first conversion after power-down to 5.5 ns of a 5.7 ns window at ff_hot.
+- An offset sample costs 6.4 core-seconds and a transfer run 84 at tt on the drawn-form netlist of commit 96bf603 (10.3 and 137 on the netlist of 2012e56, five runs each on one core), where the issue asks for 2.5 and 40 and the architecture for 1.5 and 20 (review case V4). The first release as planned then needs about 16,005 core-seconds against 6,500 (see the CI budget note). Attempts that did not reach it, besides the drawn form: a step bound of 20 ns or 10 ns (offset moved by up to 0.018 % FS against 0.01 % FS), reltol 3e-4 (dt by up to 21 ns), `bypass=1` (0.53 ns), maxord 3 or 4 (no change), chgtol 1e-15 or 1e-16 (50 % to 100 % dearer), options changed at a `stop` (not applied before the next analysis), direct Newton at the operating point (2 % fewer iterations) and a reset that ends on the timer (3 % more), all on the drawn form; earlier, a 6 ns or 10 ns step bound at trtol 7, trtol 7 or 15, reltol 1e-3, KLU and fixed nodesets. About 0.7 core-seconds of each sample is the loading of the netlist and models. Drawing the input diodes and the copies on their gate lines as long devices too cut a sample to about 5.5 core-seconds but moved the first conversion after power-down to 5.5 ns of a 5.7 ns window at ff_hot.
 - The offset bench starts each conversion from the settled reset state. Against the second conversion after release it agreed within 0.02 % FS on seven of ten samples, and differed by 0.049 % and 0.068 % FS on two samples at tt, where the issue asks for 0.05 % FS, because the comparators' second-stage nodes have not settled at the end of a real reset.
 - No offset sample carries an Is = 0 conversion (review case T3): from the settled reset state it would not show the re-arm within the timer, and `python3 -m cti.benches offset --zero` costs 37 % more.
 - The supply detector releases at 1.75 V at ss_cold in the sizing's line and at 1.7375 V in simulation, with a sigma of 8.2 mV over 300 mismatch samples (highest 1.762 V), so a supply 3 % low would keep about 15 % of ss_cold parts in power-down; the specification gives no supply tolerance and the sizing keeps 30 mV without mismatch (review case D5). It falls back 30 mV to 38 mV lower (D6).
@@ -41,7 +41,7 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 - An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt; +199 ns and +16 ns, +251 ns and +18 ns on commit 07747e1), which the datasheet rule of review case Q8 covers (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
 - `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
-- The whole `.ci/run` on commit 019dbbe, with every converter row on the extracted netlist, took 45 min 49 s and 5,151 core-seconds on two cores (41 min 11 s on commit 3f4d38b before the layout), inside its 60 minutes, but the first release as planned needs about 17,548 core-seconds, more than twice what two cores give in 60 minutes (see the CI budget note).
+- The whole `.ci/run` on commit 019dbbe, with every converter row on the extracted netlist, took 45 min 49 s and 5,151 core-seconds on two cores (41 min 11 s on commit 3f4d38b before the layout), inside its 60 minutes, but the first release as planned needs about 16,005 core-seconds, more than twice what two cores give in 60 minutes (see the CI budget note).
 - A trial of the converter benches on the SG13G2 netlist (decks written by `cti.benches.offset.deck` and `cti.benches.transfer.decks` from `build/sg13g2/cti_converter.design.json`, at tt, outside CI) found that they do not run as written. `cti.spice` writes sizes in um with no unit suffix, which the IHP models read as metres (the kit file's `size_suffix = "u"` is used only by the tables), and `transfer.reference_lines` does the same. The sg13g2 kit file gives no `models.spiceinit`. With the units mended by hand, the offset operating point at `reltol=1e-4` converged only with 1 pS from every node to ground, one run in five still ended with NaN on node IR as comparator 2 switched, and the SG13G2 comparators take about 1 us from the ramp crossing to K1 or K2, twice the 0.5 us that `common.conversion_time` allows for both. The nominal transfer gave a zero at 0.72 uA (-7.4 % FS), and at Is,min K1 glitched high as the reset ended. These belong to the SG13G2 benches (`release1:sg13g2:tables_sizing_benches`).
 - The first `tests/faults/halved_ramp_capacitor.patch` halved the RAMP array alone, so comparator 2 tripped before comparator 1 at Is,min and the transfer gave no figure (commit cbd18e9, schematic). It now halves both arrays.
 - The other PMOS copies on VBP (MBPNC, MBPGH, MRDYP, MFDP, MTMP) still run short of Ir: the copy MBN that feeds MBP sits below RBC with 0.14 V to 0.25 V of drain room and carried 0.62 uA (ss_cold) to 0.78 uA (ff_cold) of its 1 uA in the offset deck of mismatch seed 1 on the extracted netlist of commit 019dbbe. The sizing sets RBC from the sources' drain room and does not check what it leaves to MBN. The comparators' sources have their own bias since commit 07747e1 (review case L6). The reset timer, the floor detector and the release tuning rest on the short currents, so mending MBN means running the release study again.
