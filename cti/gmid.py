@@ -5,13 +5,13 @@ import io
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 import pygmid
 from scipy.interpolate import PchipInterpolator
 
 from .tables import FIELDS, TableError
 
 AXES = ("L", "VGS", "VDS", "VSB", "W")
+LOGARITHMIC = ("ID", "ID_W", "GM", "GMB", "GDS")    # rise with the current's exponential in weak inversion
 TOLERANCE = 1e-9
 
 
@@ -174,7 +174,30 @@ class Table:
         name = self._name(name)
         length = self._bias(length, vds, vsb, vgs)
         bias = f"VGS={vgs} V, L={length} um, VDS={vds} V, VSB={vsb} V"
+        if name in LOGARITHMIC:
+            fit, positive = self._remembered(("log", name, length, float(vds), float(vsb)), self._log_fit,
+                                             name, length, vds, vsb)
+            step = min(int(np.searchsorted(self.vgs_axis, vgs, side="right")) - 1, self.vgs_axis.size - 2)
+            between = np.abs(self.vgs_axis - vgs).min() > TOLERANCE
+            if between and positive[max(step - 1, 0):step + 3].all():
+                value = float(np.exp(fit(vgs)))
+                if not np.isfinite(value):
+                    raise TableError(f"{self.name}: {name} at {bias} is not finite")
+                return value
         return self._call(name, bias, self.lookup.look_up, name, VGS=vgs, L=length, VDS=vds, VSB=vsb)
+
+    def _log_fit(self, name, length, vds, vsb):
+        """pchip of the log of a current or conductance over the VGS axis, and where it is positive.
+
+        A straight line between grid points reads a subthreshold current up to 8.5 % high midway. The fit of
+        one grid step rests on the two points on either side, so it is used only where all four are positive.
+        Elsewhere (the VDS = 0 row of ID, PSP's negative gm and gmb near VGS = 0) and on the grid points,
+        pygmid's reading is kept.
+        """
+        curve, _ = self._curve(name, length, vds, vsb)
+        positive = curve > 0
+        logged = np.log(np.where(positive, curve, 1.0))
+        return PchipInterpolator(self.vgs_axis, logged, extrapolate=False), positive
 
     def at_gm_id(self, name, gm_id, length, vds, vsb=0.0):
         """A ratio by pygmid's ratio lookup, or any field at the VGS of that gm/ID where pygmid cannot serve."""

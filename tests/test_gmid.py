@@ -6,6 +6,7 @@ import pygmid
 import pytest
 
 from cti import gmid, tables
+from cti import kit as kits
 from cti.kit import Corner
 from cti.tables import TableError
 
@@ -14,24 +15,40 @@ CORNER = Corner("tt", "tt", 1.2, 27.0, "nom", "nom")
 GRID = tables.Grid(4.0, (0.5, 1.0), np.round(np.arange(49) * 0.025, 9), np.array([0.0, 0.3, 0.6, 1.2]), (0.0, 0.3))
 SLOPE = 1.4 * 0.0259                           # n·UT in V
 BUMP = 0.7                                     # V, centre of the bump in gm/ID
+DIRECT_LIMIT = 0.01                            # relative error of a reading against a direct operating point
+DIRECT_FIELDS = ("ID", "GM", "GDS")
 
 
-def synthetic(path, leakage=0.0, bump=0.0, droop=0.0):
-    """An EKV-like device with an optional leakage floor, a bump in gm/ID near BUMP and a gm/ID turning up at VDD."""
-    vgs = GRID.vgs[None, :, None, None]
-    vds = GRID.vds[None, None, :, None]
-    vsb = np.array(GRID.vsb)[None, None, None, :]
-    length = np.array(GRID.lengths)[:, None, None, None]
+def ekv(vgs, vds, vsb, length):
+    """Normalized overdrive of the synthetic device and its drain and length factor."""
     x = (vgs - (0.35 + 0.1 * vsb + 0.02 / length)) / (2 * SLOPE)
-    shape = np.tanh(vds / 0.05) * (1 + 0.05 * vds) / length
-    channel = 1e-6 * np.log1p(np.exp(x)) ** 2 * shape
-    gm = 1e-6 * np.log1p(np.exp(x)) / (1 + np.exp(-x)) / SLOPE * shape
+    return x, np.tanh(vds / 0.05) * (1 + 0.05 * vds) / length
+
+
+def expected(name, vgs, vds, vsb=0.0, length=1.0):
+    """ID or GM of the synthetic device without leakage or bump."""
+    x, shape = ekv(vgs, vds, vsb, length)
+    if name == "GM":
+        return 1e-6 * np.log1p(np.exp(x)) / (1 + np.exp(-x)) / SLOPE * shape
+    return 1e-6 * np.log1p(np.exp(x)) ** 2 * shape
+
+
+def synthetic(path, leakage=0.0, bump=0.0, droop=0.0, patch=None):
+    """The synthetic device with an optional leakage floor, a bump in gm/ID near BUMP, a gm/ID turning up at VDD
+    and one entry of a field patched."""
+    vgs = GRID.vgs[None, :, None, None]
+    axes = (vgs, GRID.vds[None, None, :, None], np.array(GRID.vsb)[None, None, None, :],
+            np.array(GRID.lengths)[:, None, None, None])
+    gm = expected("GM", *axes)
     gm = gm * (1 + bump * np.exp(-((vgs - BUMP) / 0.05) ** 2)) * (1 + droop * np.exp((vgs - 1.2) / 0.03))
-    current = channel + leakage * shape
+    current = expected("ID", *axes) + leakage * ekv(*axes)[1]
     full = np.broadcast_to(current, (2, 49, 4, 2))
     arrays = {field: np.full(full.shape, 1e-15) for field in tables.FIELDS}
     arrays.update(ID=np.array(full), GM=np.broadcast_to(gm, full.shape).copy(),
                   VT=np.full(full.shape, 0.4), VDSAT=np.full(full.shape, 0.1))
+    if patch is not None:
+        field, index, value = patch
+        arrays[field][index] = value
     tables.write_mat(path, KIT, "nmos", CORNER, GRID, arrays)
     return gmid.Table(path)
 
@@ -185,3 +202,135 @@ def test_bump_takes_the_strong_inversion_crossing(bumped):
     above = bumped.vgs(top * 1.05, 1.0, 0.6)
     assert above < GRID.vgs[rising[0]]
     assert bumped.value("GM_ID", 1.0, above, 0.6) == pytest.approx(top * 1.05, rel=1e-2)
+
+
+# READINGS BETWEEN GRID POINTS
+
+@pytest.mark.parametrize("name, field", [("ID", "ID"), ("ID_W", "ID"), ("GM", "GM")])
+def test_reading_on_the_grid_is_the_stored_value(plain, name, field):
+    for vgs, vds, vsb in ((0.0, 0.6, 0.0), (0.3, 0.6, 0.3), (0.4, 1.2, 0.0), (1.2, 0.3, 0.3), (0.4, 0.45, 0.0)):
+        stored = float(plain.lookup.look_up(field, VGS=vgs, L=1.0, VDS=vds, VSB=vsb))
+        assert plain.value(name, 1.0, vgs, vds, vsb) == stored
+
+
+@pytest.mark.parametrize("name", ["ID", "GM"])
+@pytest.mark.parametrize("vgs", [0.2125, 0.3125, 0.4125, 0.8125])
+def test_reading_between_grid_points_follows_the_device(plain, name, vgs):
+    assert plain.value(name, 1.0, vgs, 0.6) == pytest.approx(expected(name, vgs, 0.6), rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["ID", "GM"])
+def test_reading_off_the_drain_grid_follows_the_device(plain, name):
+    assert plain.value(name, 1.0, 0.3125, 0.625) == pytest.approx(expected(name, 0.3125, 0.625), rel=2e-3)
+
+
+def test_current_at_zero_drain_voltage_is_read_linearly(plain):
+    lookup = pygmid.Lookup(str(plain.path))
+    linear = float(lookup.look_up("ID", VGS=0.3125, L=1.0, VDS=0.0, VSB=0.0))
+    assert plain.value("ID", 1.0, 0.3125, 0.0) == linear
+
+
+@pytest.mark.parametrize("field, value", [("ID", 0.0), ("GM", -1e-12)])
+def test_reading_beside_a_value_that_is_not_positive_is_linear(tmp_path, field, value):
+    table = synthetic(tmp_path / "patched.mat", patch=(field, (1, 2, 2, 0), value))
+    lookup = pygmid.Lookup(str(table.path))
+    for vgs in (0.0125, 0.0625, 0.0875):
+        linear = float(lookup.look_up(field, VGS=vgs, L=1.0, VDS=0.6, VSB=0.0))
+        assert table.value(field, 1.0, vgs, 0.6) == linear
+    assert table.value(field, 1.0, 0.1125, 0.6) == pytest.approx(expected(field, 0.1125, 0.6), rel=2e-3)
+
+
+@pytest.mark.parametrize("field, other", [("ID", "GM"), ("GM", "ID")])
+def test_curve_with_a_hole_is_refused(tmp_path, field, other):
+    table = synthetic(tmp_path / "hole.mat", patch=(field, (1, 12, 2, 0), np.nan))
+    assert np.isfinite(table.value(other, 1.0, 0.3125, 0.6))
+    with pytest.raises(TableError, match="not finite"):
+        table.value(field, 1.0, 0.3125, 0.6)
+
+
+# DIRECT OPERATING POINT
+# weak-inversion gates midway between two grid points, where a linear reading runs 1.4 % to 14 % high
+OFF_GRID = [
+    ("sky130", "nmos", 0.4125, 0.9),
+    ("sky130", "pmos", 0.7125, 0.9),
+    ("sg13g2", "nmos", 0.2375, 0.6),
+    ("sg13g2", "pmos", 0.2875, 0.6),
+]
+
+
+@pytest.fixture(scope="module")
+def swept(tmp_path_factory):
+    """The tt table of one kit's device, swept here from the same model lines as the direct runs."""
+    made = {}
+
+    def table(name, device):
+        if (name, device) not in made:
+            kit = kits.load(name)
+            folder = tmp_path_factory.mktemp(f"{name}_{device}")
+            run = tables.Run(device, kit.corner("tt"))
+            tables.execute(kit, run, folder / "run", folder, tables.grid(kit))
+            made[name, device] = kit, gmid.Table(folder / f"{run.name}.mat")
+        return made[name, device]
+
+    return table
+
+
+def direct_output(kit, device, bias, folder, model=None):
+    """ngspice's printout of ID, GM and GDS of one device of the table's width at bias, at tt."""
+    sign = 1 if device == "nmos" else -1
+    corner = kit.corner("tt")
+    model = model or kit.devices[device]
+    lines = [f"* direct operating point, {kit.name} {model} corner {corner.name}", *kit.model_lines(corner),
+             f".temp {corner.temp:g}",
+             f"vg g 0 {sign * bias['vgs']:g}", f"vd d 0 {sign * bias['vds']:g}", f"vb b 0 {-sign * bias['vsb']:g}",
+             f"x1 d g 0 b {model} w={tables.size(kit, tables.grid(kit).width)} l={tables.size(kit, bias['length'])}",
+             ".control", "op"]
+    for field in DIRECT_FIELDS:
+        terms = [("- " if term.startswith("-") else "+ ") + tables.vector(kit, "x1", model, term.lstrip("-"))
+                 for term in kit.tables["fields"][field]]
+        lines += [f"let {field.lower()} = {' '.join(terms).removeprefix('+ ')}",
+                  f'echo "measured {field.lower()} $&{field.lower()}"']
+    lines += ["quit", ".endc", ".end", ""]
+    return tables.simulate(folder, kit, "\n".join(lines))
+
+
+def direct_error(table, output, bias, name="ID"):
+    """Relative error of a table reading against the value that ngspice printed."""
+    key = name.lower()
+    measured = tables.parse_measured(output, (key,), "direct")[key] / float(table.lookup["SIM_W"])
+    return table.value(name, **bias) / measured - 1.0
+
+
+@pytest.mark.parametrize("step", [0.5, 0.0], ids=["midway", "on the grid"])
+@pytest.mark.parametrize("name, device, vgs, vds", OFF_GRID)
+def test_reading_agrees_with_a_direct_operating_point(swept, tmp_path, name, device, vgs, vds, step):
+    kit, table = swept(name, device)
+    below = table.vgs_axis[np.searchsorted(table.vgs_axis, vgs) - 1]
+    bias = dict(length=1.0, vgs=round(below + step * 0.025, 6), vds=vds, vsb=0.0)
+    output = direct_output(kit, device, bias, tmp_path / "direct")
+    errors = {field: direct_error(table, output, bias, field) for field in DIRECT_FIELDS}
+    assert max(abs(error) for error in errors.values()) <= DIRECT_LIMIT, errors
+
+
+@pytest.mark.parametrize("name", ["ID", "GM"])
+@pytest.mark.parametrize("error, passes", [(0.0, True), (0.0099, True), (-0.0099, True), (0.0101, False),
+                                           (-0.0101, False), (0.02, False)])
+def test_direct_comparison_limit(plain, name, error, passes):
+    bias = dict(length=1.0, vgs=0.4125, vds=0.6, vsb=0.0)
+    printed = plain.value(name, **bias) * GRID.width / (1.0 + error)
+    output = f"measured {name.lower()} {printed:.9g}\n"
+    assert (abs(direct_error(plain, output, bias, name)) <= DIRECT_LIMIT) is passes
+
+
+@pytest.mark.parametrize("output", ["", "measured id\n", "measured id nan\n", "measured id -2e-9\n",
+                                    "measured id 0\n", "measured id 2e-9x\n", "measured gm 2e-9\n",
+                                    "measured id 2e-9\nmeasured id 2e-9\n"])
+def test_missing_or_garbled_direct_output_fails(plain, output):
+    with pytest.raises(TableError):
+        direct_error(plain, output, dict(length=1.0, vgs=0.4125, vds=0.6, vsb=0.0))
+
+
+def test_failed_direct_run_fails(tmp_path):
+    bias = dict(length=1.0, vgs=0.4125, vds=0.9, vsb=0.0)
+    with pytest.raises(TableError, match="ngspice"):
+        direct_output(kits.load("sky130"), "nmos", bias, tmp_path / "direct", model="sky130_fd_pr__nfet_none")

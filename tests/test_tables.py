@@ -224,8 +224,7 @@ def test_table_agrees_with_a_direct_operating_point(request, tmp_path, fixture, 
     measured = direct(kit, device, vgs, vds, 0.3, tmp_path / "direct")
     table = gmid.Table(folder / f"{device}_tt.mat")
     bias = dict(length=1.0, vgs=vgs, vds=vds, vsb=0.3)
-    # ID is interpolated linearly between 25 mV points, so it reads a few percent high in weak inversion
-    assert table.value("ID", **bias) == pytest.approx(measured["id"] / 4.0, rel=0.05)
+    assert table.value("ID", **bias) == pytest.approx(measured["id"] / 4.0, rel=0.01)
     assert table.value("GM_ID", **bias) == pytest.approx(measured["gm"] / measured["id"], rel=0.02)
     assert table.value("CGG", **bias) == pytest.approx(measured["cgg"] / 4.0, rel=0.02)
 

@@ -12,6 +12,27 @@
 | PMOS pair A_VT, 4/2 um | 7.90 mV·um | 3.03 mV·um |
 | Resistor pair A_R | 6.84 %·um (res_xhigh_po, 1.41/20 um) | 2.61 %·um (rppd, 1/20 um) |
 
+Several lines read the tables between the 25 mV points of the VGS axis, at the VGS that `vgs_for_density` gives for a device's current:
+
+- the INL line of the Is tail copy (`check_tail_ratio`) reads ID at the copy's gate with its own drain level and its diode's,
+- the switching level of the logic inverter that sets the reset timer (`switching_level`, used by `size_timer`) reads ID of both devices,
+- `gm_id_at` divides GM by ID at a device's bias, which sets the comparator's input gm/ID, its load, the offset terms of the comparator and the `gm_id_tt` figures of the record,
+- the settling line of the bias nodes (`node_settling`, used by `check_times`) reads GM of the diode,
+- the ramp load line (`approach`, used by `ramp_load`) reads GM and GMB of the armed input pair.
+
+The leakage line (`check_leakage`) reads ID at VGS = 0, which is a grid point. pygmid interpolates linearly between grid points, which in weak inversion reads ID, GM, GMB and GDS up to 8.5 % high midway (GDS of sg13_lv_pmos up to 15 %). `Table.value` therefore reads these fields and ID_W from a pchip of their log over the VGS axis at the device's L, VDS and VSB. Grid points read as before. Where one of the four grid points around a reading is not positive (the VDS = 0 row of ID, PSP's negative gm and gmb near VGS = 0), the linear reading is kept. `tests/test_gmid.py` compares ID, GM and GDS midway between two grid points, at L = 1 um and VSB = 0, with an ngspice operating point of the same models at tt, and allows 1 %:
+
+| Device | VGS, VDS | ID, linear | ID, log fit | GM, linear | GM, log fit |
+|---|---|---|---|---|---|
+| SKY130 nfet_01v8 | 0.4125 V, 0.9 V | +5.11 % | 0.00 % | +4.75 % | 0.00 % |
+| SKY130 pfet_01v8 | 0.7125 V, 0.9 V | +3.79 % | -0.01 % | +2.89 % | -0.01 % |
+| SG13G2 sg13_lv_nmos | 0.2375 V, 0.6 V | +3.29 % | -0.02 % | +1.40 % | -0.04 % |
+| SG13G2 sg13_lv_pmos | 0.2875 V, 0.6 V | +6.70 % | +0.02 % | +5.56 % | +0.02 % |
+
+In a sweep run once outside the tests, over every midpoint from VGS = 0.1 V to VDD - 0.1 V, at L = 0.5, 1 and 4 um and three drain and body biases, the log fit stayed within 0.3 % of ngspice for all four fields. The gm/ID that `gm_id_at` gives for the comparator input pair at tt was 0.25 % low on SKY130 and 1.6 % low on SG13G2 against ngspice, and is now within 0.02 %.
+
+`Table.id_w` reads ID/W through pygmid's gm/ID lookup, which takes ID/W at the grid points only and fits it over gm/ID, so it does not share the fault. Against a 0.5 mV ngspice sweep it is within 0.3 % at the sizing's gm/ID targets. The SKY130 pfet is the exception, because its gm/ID has a bump at most biases. There `id_w` takes the VGS of the strong-inversion crossing and reads ID/W by `Table.value`, which was 0.1 % high at the mirrors' gm/ID of 6 and now takes the log fit. `vgs_for_density` is within 0.04 mV of the sweep. The shoulder of the pfet's gm/ID near 17.5 /V is listed in `tests/misses.md`.
+
 ## Roles
 
 | Role | Target | Length | Width |
