@@ -7,7 +7,7 @@ KITS = sky130 sg13g2
 TABLES = $(foreach kit,$(KITS),build/$(kit)/gmid/index.json)
 RECORDS = $(foreach kit,$(KITS),build/$(kit)/cti_converter.design.json)
 
-.PHONY: all deps tables size views check test pytest signoff $(addprefix signoff-,$(CONFIGS)) clean
+.PHONY: all deps tables size views check test pytest signoff $(addprefix signoff-,$(CONFIGS)) crossing-release clean
 
 all: check
 
@@ -50,7 +50,7 @@ check: views
 # TESTS
 # pytest runs beside the signoff runs, because most of it keeps one core busy at most
 test: check
-	@$(MAKE) --no-print-directory -j4 pytest signoff
+	@$(MAKE) --no-print-directory -j4 pytest signoff crossing-release
 
 pytest: $(STAMP)
 	@start=$$(date +%s); \
@@ -66,6 +66,19 @@ $(addprefix signoff-,$(CONFIGS)): signoff-%:
 	signoff run signoff/$*.toml -v > build/ci/$*.out 2>&1; status=$$?; \
 	cat build/ci/$*.out; \
 	echo "stage signoff $*: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# RELEASE AT ss_cold WITH THE RESISTOR'S TEMPERATURE COEFFICIENT, WHICH SIGNOFF'S MODELS DO NOT APPLY
+# It runs on the netlist that signoff has just extracted, so it waits for that run. The row misses and is listed
+# in tests/misses.md, so the stage passes on that miss (exit 3) and fails when the row is met, when a figure is
+# missing or when the run cannot start, as a strict expected failure would.
+crossing-release: signoff-cti_converter
+	@start=$$(date +%s); \
+	$(PYTHON) -m cti crossings --netlist build/signoff/cti_converter/netlists/cti_converter.spice \
+	  --only ss_cold_tc --benches startup --out build/crossings/release; status=$$?; \
+	echo "stage crossing release: $$(( $$(date +%s) - start )) s"; \
+	if [ $$status -eq 3 ]; then echo "crossing release: listed miss, see tests/misses.md"; exit 0; fi; \
+	if [ $$status -eq 0 ]; then echo "crossing release: met, so its line in tests/misses.md must go"; fi; \
+	exit 1
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
-from . import build, check, kit, sizing, tables
+from . import build, check, crossings, kit, sizing, tables
 
 
 def main(argv=None):
@@ -30,6 +31,19 @@ def main(argv=None):
                                                                         "the zero of the transfer line")
     check_command.add_argument("--jobs", type=int, help="ngspice processes at once (default: one per core this "
                                                         "process may use)")
+    crossings_command = commands.add_parser("crossings", help="the crossing study: signoff's benches once at each "
+                                                              "crossing of the ranges, outside CI")
+    crossings_command.add_argument("--kit", default="sky130")
+    crossings_command.add_argument("--netlist", help="netlist to simulate, e.g. signoff's extracted one "
+                                                     "(default: the built schematic)")
+    crossings_command.add_argument("--out", default="build/crossings")
+    crossings_command.add_argument("--jobs", type=int, help="benches at once (default: one per core this process "
+                                                            "may use)")
+    crossings_command.add_argument("--only", nargs="+", metavar="CROSSING", help="only these crossings")
+    crossings_command.add_argument("--benches", nargs="+", choices=crossings.BENCH_ORDER,
+                                   default=list(crossings.BENCH_ORDER))
+    crossings_command.add_argument("--report", action="store_true", help="print the tables of the results "
+                                                                         "in --out, and run nothing")
     arguments = parser.parse_args(argv)
 
     try:
@@ -50,7 +64,25 @@ def main(argv=None):
         elif arguments.command == "check":
             check.run_check(arguments.spec, arguments.out, arguments.jobs, transfer_only=arguments.transfer)
             print("cti check: pass")
-    except (kit.KitError, tables.TableError, check.CheckError, ValueError, OSError) as error:
+        elif arguments.command == "crossings":
+            chosen = kit.load(arguments.kit)
+            results = Path(arguments.out) / "results.json"
+            if not arguments.report:
+                netlist = arguments.netlist or Path("build") / chosen.name / "cti_converter.spice"
+                workers = arguments.jobs or len(os.sched_getaffinity(0))
+                results = crossings.run(chosen, netlist, arguments.out, workers, arguments.only, arguments.benches,
+                                        log=lambda line: print(line, flush=True))
+            text, missed = crossings.report(chosen, results)
+            print(text)
+            for line in missed:
+                print(f"cti crossings: {line['crossing']} {line['row']}: "
+                      + (line.get("error") or f"{line['value']:.4g} {line['unit']}, margin {line['margin']:+.4g}"))
+            binding = [line for line in missed if not line["informational"]]
+            if any("error" in line for line in binding):
+                return 1
+            if binding:
+                return crossings.MISSED
+    except (kit.KitError, tables.TableError, check.CheckError, crossings.StudyError, ValueError, OSError) as error:
         print(f"cti: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,7 @@
 
 `cti` turns a typed specification into a differential current-to-time interval converter on SKY130 and SG13G2, and draws the 4:1 analog input mux that sits in front of it. The converter discharges two equal on-chip MiM capacitors with cascoded copies of the reference current Ir and compares each falling ramp with a threshold that an OTA places R·Ir or R·Is below a common top node. The pulse between the two trips is dt = (C·R/Ir)·(Is - Ir), equation (4) of "Differential current-to-time interval converter for current-mode sensors" (section II). Every view (SPICE, GDS and the device record) is written from one device list, and the layout is drawn with klayout.db from our own primitives.
 
-Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), writes the whole SKY130 converter netlist from that record (`cti build`) and simulates it at tt against the gain and INL rows and its own benches, among them two VDD ramps and an IR outage (`cti check`). signoff runs the transfer, release and offset benches on that netlist at all nine corners, the offset bench with 40 mismatch samples at each, and the power-down bench at the four hot corners. `cti build` also draws the whole converter `cti_converter` from the same device list, and signoff runs its DRC, LVS and extraction and every converter row on the extracted netlist. It also draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink, still from fixed first-cut sizes. The mux, the SG13G2 benches and the views of the release are still open and are listed in `signoff/pending`. The design is described in `doc/converter.md`, the sizing in `doc/sizing.md` and the layout in `doc/layout.md`.
+Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), writes the whole SKY130 converter netlist from that record (`cti build`) and simulates it at tt against the gain and INL rows and its own benches, among them two VDD ramps and an IR outage (`cti check`). signoff runs the transfer, release and offset benches on that netlist at all nine corners, the offset bench with 40 mismatch samples at each, and the power-down bench at the four hot corners. `cti build` also draws the whole converter `cti_converter` from the same device list, and signoff runs its DRC, LVS and extraction and every converter row on the extracted netlist. It also draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink, still from fixed first-cut sizes. The mux, the SG13G2 benches and the views of the release are still open and are listed in `signoff/pending`. `cti crossings` runs the same benches once at the crossings of the ranges, with the resistor's temperature coefficient applied where signoff's models leave it out, outside CI (`doc/crossings.md`). The design is described in `doc/converter.md`, the sizing in `doc/sizing.md` and the layout in `doc/layout.md`.
 
 ## Prerequisites
 
@@ -27,7 +27,8 @@ On a fresh machine two commands do all the set-up:
     make          # installs the dependencies, sweeps the tables of both kits, sizes both default
                   # specifications, builds every view of the default one (specs/sky130_converter.toml)
                   # and runs cti check on it
-    make test     # the same, then pytest and the three signoff runs
+    make test     # the same, then pytest, the three signoff runs and the release at ss_cold with
+                  # the resistor's temperature coefficient on signoff's extracted netlist
 
 `.ci/run` installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending` and `tests/misses.md`. Its last line gives the core-seconds of the whole run, the user and system time of every process it started.
 
@@ -39,6 +40,7 @@ On a fresh machine two commands do all the set-up:
 | `cti size specs/sky130_converter.toml` | the typed specification and the tables | `build/<kit>/cti_converter.design.json` |
 | `cti build --kit sky130` | the kit file and the design record | `build/<kit>/cti_converter.{spice,gds,json}` (netlist, layout and device list) and `build/<kit>/cti_ramp.{spice,gds,json}` |
 | `cti check specs/sky130_converter.toml` | the netlist, the design record and the locked gain and INL rows | `build/<kit>/check/`, one folder per ngspice run; prints the gain error, the INL and the zero of the transfer line and exits non-zero when a row or an own bench fails, or when the zero lies further from Ir than the mean offset allowance of the design record; `--transfer` runs the transfer alone |
+| `cti crossings --netlist NETLIST` | a netlist (signoff's extracted one for the study), the design record and the kit's locked limits file | `build/crossings/`: one folder per bench run with its model header, and `results.json`; prints one table per row with figure, limit and margin. It runs the transfer, release, offset (ten fixed seeds) and power-down benches at the 21 crossings of `doc/crossings.md`, outside CI. `--only` and `--benches` choose a part, `--report` prints the tables of an earlier run. It exits 3 when a row misses with every figure in, and 1 when a figure is missing |
 
 A specification that is malformed or that no sizing can meet stops `cti size` with a one-line error that names the key or the budget, and nothing is written. The typed specification holds one `[converter]` table of quantities with their units, such as `gain = "0.4 us/uA"`.
 
