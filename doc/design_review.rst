@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. Rows C1 to C3 were found by the crossing study of the extracted converter (``doc/crossings.md``). Rows X1 to X10 were found by another fresh reviewer, who read only the architecture, the locked rows and a plan tried against C1 (the timer source on a diode of its own and a first hold of one timer period), with decks of the reviewer's own on that plan's schematic netlist; the plan was withdrawn. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -437,3 +437,68 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Note.
      - Place both copies at one distance from the IR diode, with dummies.
      - Not built; listed in ``tests/misses.md``.
+   * - C1
+     - Crossing study, simulated. With the resistor body's temperature coefficient from its model card applied (1.182 at -40 C on the high corner), the release at ss_cold takes 5.58 us at Is,max on the extracted netlist, against 5 us. The conversion alone takes 3.9 us there, the timer runs at about 0.16 uA of its 0.25 uA because MBN feeds VBP with 0.12 V of drain room, and the first hold lasts 1.5 timer periods.
+     - High (silicon at ss and -40 C); no locked corner shows it.
+     - Not mended. Four attempts (``doc/crossings.md``, "Release at ss_cold with the coefficient") brought it to 4.84 us to 5.08 us, but each shorter first hold spoiled the first conversion at a fast corner, by up to -10.6 ns against a 5.1 ns window at ff_hot, because the IR gate line settles with a time constant near 1 us.
+     - ``make crossing-release`` runs the release bench at ss_cold with the coefficient on the extracted netlist in every CI run and expects this listed miss (``tests/misses.md``).
+   * - C2
+     - Crossing study, simulated. The offset of ten fixed-seed samples reaches 2.27 % FS (mean plus 3 sigma) at ss and -40 C with low R and C, and 2.08 % FS at fs and -40 C with low R and C, against 2 % FS. Low R refers the comparator offsets up, and the cold slow PMOS slows the second stages.
+     - Medium (ten samples; a 40-sample estimate scatters by about 11 %).
+     - Not mended.
+     - Listed in ``tests/misses.md`` with the figures of ``doc/crossings.md``.
+   * - C3
+     - Crossing study, simulated. At 1.71 V and ss_cold the supply detector, which releases at 1.75 V there in the sizing's line, held the block in power-down in the transfer and offset benches, while the release bench's operating point came up released (5.03 us).
+     - Note (the specification names 1.8 V and gives no tolerance).
+     - None; the supply range is a datasheet item.
+     - ``doc/crossings.md``; listed in ``tests/misses.md``.
+   * - X1
+     - Fresh reviewer of the withdrawn plan, simulated. MTDK held the new timer diode VBT at 0 V through power-down, so after release MTMP carried 1.65 uA at +20 ns and 0.56 uA at +100 ns (tt), the first hold lasted 0.25 us at ff -40 C and 0.20 us at ff 85 C against 0.54 us and 0.59 us in the sizing, and at ff -40 C both comparators tripped 50 ns after it with no valid pulse.
+     - High
+     - Plan withdrawn; the timer stays on VBP with the 1.5-period first hold. A later trial held the timer while KICK is high and put MTMP on comparator 1's diode instead (attempt 3 of C1).
+     - The release row on the extracted netlist at nine corners (``signoff run``), and the crossing study's release runs.
+   * - X2
+     - Same reviewer, simulated. At sf and fs -40 C the first pulse was +10.57 ns and +8.59 ns against 7.59 ns, with IR 4.4 mV low at the end of the hold; the compensator MCIR, grown by 0.225 of the new copy MTDN's gate area, overcorrected (+5.9 ns with MCIR at its former width).
+     - High
+     - Plan withdrawn, MCIR unchanged. Attempt 3 of C1 tried MCIR at 0.8 to 1.1 times its width on the extracted netlist, and no width met ff_cold and ff_hot together.
+     - As X1.
+   * - X3
+     - Same reviewer, simulated. Narrow copies on the IR line carry less than their share: MTDN (0.505 um wide) gave 102 nA at tt and 86 nA at ss -40 C of 125 nA, while a wide copy on the same line gave 1.000 uA, and MBN (0.67/8 um) gives 0.78 uA at ss -40 C even with 0.9 V of drain room. The sizing reads tables of 4 um wide devices.
+     - Medium
+     - Not mended; part of the shortfall of the copies on VBP is width, not drain room.
+     - Listed in ``tests/misses.md``.
+   * - X4
+     - Same reviewer, simulated. The timer current of the plan varied by 2.2 % (tt) and 2.5 % (ff -40 C) one sigma over 40 seeds, while the sizing keeps 0.2 % between the needed hold (0.543 us) and the shortest timer period (0.544 us); the passing release runs used 90 % to 98 % of their windows.
+     - Medium
+     - Plan withdrawn. The built timer's copy has the same kind of mismatch, which no budget line holds.
+     - Listed in ``tests/misses.md``.
+   * - X5
+     - Same reviewer, simulated. VBT stepped up 30 mV when each reset ended and down 5 mV when the count started, so the first reset after a conversion lasted 0.624 us against 0.600 us later (ff -40 C).
+     - Low
+     - Plan withdrawn.
+     - None.
+   * - X6
+     - Same reviewer, simulated. A 20 ns PD pulse during the first hold sent VBT back to 0 V and gave +7.42 ns against 7.56 ns at tt.
+     - Low
+     - Plan withdrawn. The release bench still never pulses PD during the first hold (W9).
+     - Listed in ``tests/misses.md`` under W9.
+   * - X7
+     - Same reviewer, simulated. PD high for 0.2 us between t1 and t2 cut OUT to 642.75 ns with no EOC after it (tt).
+     - Low
+     - A reading is valid only with its EOC; the datasheet must say so.
+     - ``release1:view:datasheet_converter``.
+   * - X8
+     - Same reviewer, simulated on the plan's netlist. On a 10 us VDD ramp from 0 V with PD low the first pulse after the supply detector let go was -26.6 ns off against 5.68 ns at ff -40 C and -10.27 ns against 9.84 ns at ss -40 C, because supply and bias still moved during the one-period hold.
+     - Medium
+     - Not rerun on the built circuit, whose first hold is 1.5 periods.
+     - Listed in ``tests/misses.md``.
+   * - X9
+     - Same reviewer, simulated. Around VDD = 0.9 V on the same ramp, with the supply detector below its release level, both latches read set and EOC sat at the rail for about 0.2 us (ff -40 C). The detector is not part of the plan.
+     - Low
+     - Not mended.
+     - Listed in ``tests/misses.md``.
+   * - X10
+     - Same reviewer, simulated. No failure: power-down current 16.4 nA at ff 85 C (13.4 nA with Ir = 0), and release 3.72 us at ss -40 C with the coefficient on the plan's schematic netlist.
+     - None
+     - None.
+     - None.

@@ -179,15 +179,45 @@ The first release runs the converter's rows on its extracted netlist with the th
 | Fault `half_width_input_device`, offset row and extraction, with `--release` only | measured at 07747e1: 360 samples, 2,382 by their own `cpu_s`, + 30 | 2,412 |
 | Fault `ramp_shorted_to_ground`, build and LVS | measured LVS, build estimated | 10 |
 | Fault `load_segment_shorted`, `cti check --transfer` twice | 2 × 84 | 168 |
+| Release at ss_cold with the resistor's coefficient, extracted (`make crossing-release`) | the release run of the crossing study at ss_cold_tc | 78 |
 | Mux: DRC, LVS, extraction, leakage and human-body-model benches, three faults | estimated | 190 |
 | Mux benches of `cti check` (supply and channel switch) | estimated | 100 |
 | SG13G2 transfer, 9 corners, schematic | 9 × 84 × 1.44 | 1,089 |
 | SG13G2 offset, 360 samples, schematic | 360 × 6.4 × 1.74 | 4,009 |
 | SG13G2 release and power-down, schematic | 9 × 52 × 1.5 + 8, the factor estimated | 710 |
 | `cti check-layout`, LEF, Verilog-A model and datasheets | estimated | 50 |
-| Total | | 16,005 |
+| Total | | 16,083 |
 
-The rows of the converter layout above replace their estimates with the figures of commit 98351cb, which raised the sum from 15,610 to 17,548 core-seconds, and the two faults that rerun a whole row with those of the release run of commit 07747e1 below, which brought it to 16,005. Those two faults (3,157 core-seconds) run only with `signoff run --release`, so CI carries about 12,850 of it. The budget of the first release is not met: the sum is about 2.5 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 9,877 core-seconds (SG13G2 4,009, the extracted SKY130 row 3,456 and the half-width fault 2,412), and the transfer rows with the gain fault 3,018. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
+The rows of the converter layout above replace their estimates with the figures of commit 98351cb, which raised the sum from 15,610 to 17,548 core-seconds, and the two faults that rerun a whole row with those of the release run of commit 07747e1 below, which brought it to 16,005, and the release run at ss_cold with the resistor's coefficient adds 78, to 16,083. Those two faults (3,157 core-seconds) run only with `signoff run --release`, so CI carries about 12,930 of it. The budget of the first release is not met: the sum is about 2.5 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 9,877 core-seconds (SG13G2 4,009, the extracted SKY130 row 3,456 and the half-width fault 2,412), and the transfer rows with the gain fault 3,018. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
+
+## Crossing study
+
+The crossing study (`doc/crossings.md`) runs outside CI. `python3 -m cti crossings --netlist ... --jobs 8` on the extracted netlist of the tree of commit 4246239, on eight cores that ran nothing else, took 5,172 core-seconds over 262 bench runs, each bench process's own CPU time with its ngspice runs:
+
+| Bench | Runs | Core-s | Core-s per run | Time points per run | Iterations and time points of one run |
+|---|---|---|---|---|---|
+| transfer, 11 points and the reference | 21 | 2,224 | 106 | 24,131 | point 5 at tt_tc: 8,248 and 2,755 |
+| release, Is,min and Is,max | 21 | 1,375 | 65 | 15,787 | Is,max at tt_tc: 30,603 and 10,634 |
+| offset, one sample | 210 | 1,563 | 7.4 | 1,707 | seed 1 at tt_tc: 6,217 and 2,056 |
+| power-down, one operating point | 10 | 10 | 1.0 | none | ff_hot_tc: 50 iterations |
+
+The release run at ss_cold_tc alone, which `make crossing-release` repeats in every CI run on signoff's extracted netlist after `signoff-cti_converter`, took 78 core-seconds of the study's 1,375. It runs beside pytest and the other signoff runs, so it adds about 80 s of wall time on two cores at most.
+
+## Whole runs at 9774bc1 and 9ad6b5f
+
+Two runs of `.ci/run` on clean clones with `shared/` beside them and an empty HOME, pinned to two cores (`taskset -c 0,1`) while the other six cores were mostly idle, did the same work in different times. The run of commit 9774bc1 reached the new stage `crossing-release` after 34 min 44 s of `make test` and 4,055 core-seconds, and failed there, because the study wrote relative include paths that ngspice could not find from the deck's folder (mended in commit 9ad6b5f). The run of commit 9ad6b5f passed `make test` in 53 min 50 s of wall time and 6,181 core-seconds (user 6,015, system 167), as its last line gave them. The same benches took half as much CPU time again in the second run, so the difference lies in the machine's speed over those hours, not in the work, and the hour holds only about 6 minutes to spare at the slower speed.
+
+| Stage | Wall s at 9774bc1 | Wall s at 9ad6b5f |
+|---|---|---|
+| Installs | 2 | 2 |
+| Tables, SKY130 and SG13G2 | 38 and 13 | 90 and 16 |
+| Sizing, SKY130 and SG13G2 | 11 and 10 | 14 and 14 |
+| Views | 2 | 1 |
+| `cti check` at tt, with the two VDD ramps and the IR outage | 129 | 176 |
+| pytest (815 passed, 1 listed miss), beside the signoff runs | 333 | 531 |
+| signoff `cti_converter`, SIGNOFF PASS (the rows on the extracted netlist 2,766 s at 9ad6b5f) | 1,880 | 2,839 |
+| `crossing-release`, the release at ss_cold with the coefficient (5.581 us, the listed miss; 78 core-seconds) | 1, failed | 80 |
+| signoff `cti_mux4` and `cti_converter_sg13g2` | 1 each | 2 each |
 
 ## Whole run at 06ea31b
 

@@ -119,7 +119,7 @@ Three effects spoiled the first conversion after release in the first netlist, b
 - The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line, which lifted IR by 30 mV at once and 55 mV at its peak and settled with the 0.8 us time constant of the line. MCIR and MCIS are MOS capacitors with the gate on IR or IS and source and drain on PD. Their channel forms when PD falls and takes up about that charge. Their gate area is a fixed fraction of the cut copies' gate area on the line (0.225 on IR and 0.29 on IS), set by release runs at all nine corners. Their source and drain, like the supply switches, take PD through the buffer PDC and not from the pin, because a fresh review found that the charge they return depends on the edge and the low level of PD: a 1 us edge at ff_cold gave +22.7 ns, a 50 kOhm driver +10.4 ns, a low level of -50 mV +7.8 ns, and a 20 mV step on the pin during a conversion moved dt by 11.4 ns (review cases W1 to W4). A release study found that both lines fail at ff_hot with 10 % less or 25 % more area, so the fraction is tight, although compensator and copies are gates of the same kind and track over process.
 - The comparator outputs float until the folded stages wake, up to 1.2 us after release at tt, and at sf_cold they came within 10 mV to 50 mV of the inverter threshold during the first ramp. The latch FIRST is set by PD and cleared when the first reset after it ends. Through that reset it holds both comparator outputs at VSS (PDH) and adds half a timer unit (CTMX through MTMX) to the timer node, so the first hold lasts 1.5 timer periods (0.81 us at ff_cold to 1.16 us at ss_hot in the sizing). Every later reset keeps the single unit and the rate.
 
-The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.43 us at ss_hot in simulation and 4.88 us at ss_cold with the card's coefficient on R, against 4.63 us and 4.36 us from the release bench below (review case Q10). The line is about 0.2 us short at ss_hot, because the VBP wake in it is the settling of the gate line alone.
+The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.43 us at ss_hot in simulation and 4.88 us at ss_cold with the card's coefficient on R, against 4.63 us and 4.36 us from the release bench below (review case Q10). The line is about 0.2 us short at ss_hot, because the VBP wake in it is the settling of the gate line alone. With the card's coefficient applied in simulation the release at ss_cold takes 5.58 us on the extracted netlist, over its 5 us limit, because the timer's copy on VBP runs at about 0.15 uA there and the first hold lasts 1.5 of its periods. A shorter hold spoils the first conversion at the fast corners, so this stays a listed miss (`doc/crossings.md`).
 
 | Figure | Definition | Limit |
 |---|---|---|
