@@ -192,22 +192,22 @@ The rows of the converter layout above replace their estimates with the figures 
 
 ## Crossing study
 
-The crossing study (`doc/crossings.md`) runs outside CI. `python3 -m cti crossings --netlist ... --jobs 8` on the extracted netlist of the tree of commit 4246239, on eight cores that ran nothing else, took 5,172 core-seconds over 262 bench runs, each bench process's own CPU time with its ngspice runs:
+The crossing study (`doc/crossings.md`) runs outside CI. `python3 -m cti crossings --netlist ... --jobs 8` on the extracted netlist of commit 1432e44, on eight cores that ran nothing else, took 4,199 core-seconds over 262 bench runs, each bench process's own CPU time with its ngspice runs. An earlier session's run of the same study on a commit that did not land took 5,172 core-seconds with the same time points and figures:
 
-| Bench | Runs | Core-s | Core-s per run | Time points per run | Iterations and time points of one run |
-|---|---|---|---|---|---|
-| transfer, 11 points and the reference | 21 | 2,224 | 106 | 24,131 | point 5 at tt_tc: 8,248 and 2,755 |
-| release, Is,min and Is,max | 21 | 1,375 | 65 | 15,787 | Is,max at tt_tc: 30,603 and 10,634 |
-| offset, one sample | 210 | 1,563 | 7.4 | 1,707 | seed 1 at tt_tc: 6,217 and 2,056 |
-| power-down, one operating point | 10 | 10 | 1.0 | none | ff_hot_tc: 50 iterations |
+| Bench | Runs | Core-s | Core-s per run | Core-s in the earlier run | Time points per run | Iterations and time points of one run |
+|---|---|---|---|---|---|---|
+| transfer, 11 points and the reference | 21 | 1,782 | 85 | 2,224 | 24,132 | point 5 at tt_tc: 8,248 and 2,755 |
+| release, Is,min and Is,max | 21 | 1,022 | 49 | 1,375 | 15,787 | Is,max at tt_tc: 30,603 and 10,634 |
+| offset, one sample | 210 | 1,387 | 6.6 | 1,563 | 1,708 | seed 1 at tt_tc: 6,217 and 2,056 |
+| power-down, one operating point | 10 | 7 | 0.7 | 10 | none | ff_hot_tc: 50 iterations |
 
-The release run at ss_cold_tc alone, which `make crossing-release` repeats in every CI run on signoff's extracted netlist after `signoff-cti_converter`, took 78 core-seconds of the study's 1,375. It runs beside pytest and the other signoff runs, so it adds about 80 s of wall time on two cores at most.
+The release run at ss_cold_tc alone, which `make crossing-release` repeats in every CI run on signoff's extracted netlist after `signoff-cti_converter`, took 53 core-seconds of the study's 1,022 (78 in the earlier run), with 18,909 time points. It runs beside pytest and the other signoff runs, so it adds about 80 s of wall time on two cores at most.
 
-## Whole runs at 9774bc1 and 9ad6b5f
+## Whole runs of an earlier session
 
-Two runs of `.ci/run` on clean clones with `shared/` beside them and an empty HOME, pinned to two cores (`taskset -c 0,1`) while the other six cores were mostly idle, did the same work in different times. The run of commit 9774bc1 reached the new stage `crossing-release` after 34 min 44 s of `make test` and 4,055 core-seconds, and failed there, because the study wrote relative include paths that ngspice could not find from the deck's folder (mended in commit 9ad6b5f). The run of commit 9ad6b5f passed `make test` in 53 min 50 s of wall time and 6,181 core-seconds (user 6,015, system 167), as its last line gave them. The same benches took half as much CPU time again in the second run, so the difference lies in the machine's speed over those hours, not in the work, and the hour holds only about 6 minutes to spare at the slower speed.
+An earlier session ran `.ci/run` twice on clean clones with `shared/` beside them and an empty HOME, pinned to two cores (`taskset -c 0,1`) while the other six cores were mostly idle, on two commits of its own that did not land. Their trees held the crossing tool and CI stage of commit 5d61712; the first still wrote relative include paths into the study's headers, the second wrote absolute ones as commit 5d61712 does, and neither had the study's time-out message or the helper that its job list and summary now share. The first run reached the new stage `crossing-release` after 34 min 44 s of `make test` and 4,055 core-seconds, and failed there, because ngspice could not find the relative include paths from the deck's folder. The second passed `make test` in 53 min 50 s of wall time and 6,181 core-seconds (user 6,015, system 167), as its last line gave them. The same benches took half as much CPU time again in the second run, so the difference lies in the machine's speed over those hours, not in the work, and the hour holds only about 6 minutes to spare at the slower speed.
 
-| Stage | Wall s at 9774bc1 | Wall s at 9ad6b5f |
+| Stage | Wall s, first run | Wall s, second run |
 |---|---|---|
 | Installs | 2 | 2 |
 | Tables, SKY130 and SG13G2 | 38 and 13 | 90 and 16 |
@@ -215,7 +215,7 @@ Two runs of `.ci/run` on clean clones with `shared/` beside them and an empty HO
 | Views | 2 | 1 |
 | `cti check` at tt, with the two VDD ramps and the IR outage | 129 | 176 |
 | pytest (815 passed, 1 listed miss), beside the signoff runs | 333 | 531 |
-| signoff `cti_converter`, SIGNOFF PASS (the rows on the extracted netlist 2,766 s at 9ad6b5f) | 1,880 | 2,839 |
+| signoff `cti_converter`, SIGNOFF PASS (the rows on the extracted netlist 2,766 s in the second run) | 1,880 | 2,839 |
 | `crossing-release`, the release at ss_cold with the coefficient (5.581 us, the listed miss; 78 core-seconds) | 1, failed | 80 |
 | signoff `cti_mux4` and `cti_converter_sg13g2` | 1 each | 2 each |
 

@@ -20,7 +20,7 @@ The coefficient is the one on the resistor body's model card, 1 + tc1·(T - 25) 
 
 `python3 -m cti crossings --netlist NETLIST --out DIR --jobs 8` writes the model header of every run with the kit's model lines (with mismatch and `.option seed=N` for the offset samples, seeds 1 to 10 as signoff's first ten), and runs `python3 -m cti.benches NAME` with the `SIGNOFF_*` variables as signoff does. The bench reads its run lengths from the design record at the locked corner with the same R and C. The transfer bench runs its 11 points, the release bench (`startup`) both currents, the offset bench ten samples, and the power-down bench the crossings at 85 C. The offset figure is the end of mean ± 3 sigma of the ten samples that lies farther from zero, against the locked ±2 % FS, which signoff takes over 40 samples. `--report` prints the tables below from `results.json`; they were pasted from that output, with the long cells of the runs that gave no figure shortened.
 
-The netlist was signoff's extracted netlist of the tree of commit 4246239 (`signoff run signoff/cti_converter.toml -v`, SIGNOFF PASS), whose circuit is that of commit 07747e1 with the device widths of the log-fit lookup (commits bd9c13d and 7e36238). All 262 bench runs took 5,172 core-seconds.
+The netlist was signoff's extracted netlist of commit 1432e44 (`signoff run signoff/cti_converter.toml --only lock,drc,lvs,pex`), whose circuit is that of commit 07747e1 with the device widths of the log-fit lookup (commit aedf5bf). All 262 bench runs took 4,199 core-seconds on eight cores that ran nothing else. An earlier session had run the same study on a commit that did not land, whose circuit, benches and study tool were those of commit 1432e44 but for the study's include paths, a time-out message and one helper that its job list and its summary now share; it gave every figure below to the last digit printed, and took 5,172 core-seconds on a slower machine.
 
 ## Gain error
 
@@ -170,10 +170,10 @@ The fast corners need a first hold near 1.2 us and more at ff_hot after a long p
 
 | Bench | Runs | Core-seconds | Core-seconds per run | Time points per run | Iterations of one run |
 |---|---|---|---|---|---|
-| transfer (11 points and the reference) | 21 | 2,224 | 106 | 24,131 | 8,248 for point 5 at tt_tc, 2,755 time points |
-| release (both currents) | 21 | 1,375 | 65 | 15,787 | 30,603 for Is,max at tt_tc, 10,634 time points |
-| offset (one sample) | 210 | 1,563 | 7.4 | 1,707 | 6,217 for seed 1 at tt_tc, 2,056 time points |
-| power-down (operating point) | 10 | 10 | 1.0 | none | 50 at ff_hot_tc |
-| whole study | 262 | 5,172 | | | |
+| transfer (11 points and the reference) | 21 | 1,782 | 85 | 24,132 | 8,248 for point 5 at tt_tc, 2,755 time points |
+| release (both currents) | 21 | 1,022 | 49 | 15,787 | 30,603 for Is,max at tt_tc, 10,634 time points |
+| offset (one sample) | 210 | 1,387 | 6.6 | 1,708 | 6,217 for seed 1 at tt_tc, 2,056 time points |
+| power-down (operating point) | 10 | 7 | 0.7 | none | 50 at ff_hot_tc |
+| whole study | 262 | 4,199 | | | |
 
-The core-seconds are each bench process's own with its ngspice runs, from `wait4`, on eight cores that ran nothing else. The time points per run are the rows of the waveform files the benches wrote. The iterations come from `rusage all` added to one deck of each bench and run again.
+The core-seconds are each bench process's own with its ngspice runs, from `wait4`, in the run of commit 1432e44 on eight cores that ran nothing else. The earlier session's run took 2,224, 1,375, 1,563 and 10 core-seconds for the same benches, 5,172 in all, with the same time points. The time points per run are the rows of the waveform files the benches wrote, averaged over the runs. The iterations come from `rusage all` added to one deck of each bench and run again, in the earlier session.

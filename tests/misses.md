@@ -12,7 +12,7 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 
 ## Misses of the crossing study
 
-The figures are from `python3 -m cti crossings` on the extracted netlist of the tree of commit 4246239 (`doc/crossings.md`).
+The figures are from `python3 -m cti crossings` on the extracted netlist of commit 1432e44 (`doc/crossings.md`).
 
 - The offset, mean ± 3 sigma of ten fixed-seed samples, misses ±2 % FS at -40 C with low R and C (ss -2.30 % FS, fs -2.24 % FS) and by at most 0.07 % FS at 85 C (ff and sf with high R and C -2.05 % FS and -2.01 % FS, fs with low R and C -2.01 % FS, ff with the coefficient -2.07 % FS). Low R refers the comparator offsets up, and at 85 C with high R the mean sits at -0.8 % FS to -0.9 % FS (review row C2).
 - At 1.71 V and ss_cold the supply detector held the block in power-down from the operating points of the transfer and offset benches, while the release bench's came up released (5.03 us). The specification gives no supply tolerance (review row C3).
@@ -55,7 +55,7 @@ The figures are from `python3 -m cti crossings` on the extracted netlist of the 
 - An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt; +199 ns and +16 ns, +251 ns and +18 ns on commit 07747e1), which the datasheet rule of review case Q8 covers (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
 - `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
-- The whole `.ci/run` on commit 9ad6b5f took 53 min 50 s and 6,181 core-seconds on two cores, where the same work on commit 9774bc1 took 34 min 44 s and 4,055 core-seconds a few hours earlier (45 min 49 s on commit 019dbbe), so at the slower machine speed it ends about 6 minutes inside its 60 minutes, but the first release as planned needs about 16,083 core-seconds, more than twice what two cores give in 60 minutes (see the CI budget note).
+- The whole `.ci/run` of the crossing stage took 53 min 50 s and 6,181 core-seconds on two cores in an earlier session, on a commit that did not land, where nearly the same work took 34 min 44 s and 4,055 core-seconds a few hours earlier (45 min 49 s on commit 019dbbe), so at the slower machine speed it ends about 6 minutes inside its 60 minutes, but the first release as planned needs about 16,083 core-seconds, more than twice what two cores give in 60 minutes (see the CI budget note).
 - A trial of the converter benches on the SG13G2 netlist (decks written by `cti.benches.offset.deck` and `cti.benches.transfer.decks` from `build/sg13g2/cti_converter.design.json`, at tt, outside CI) found that they do not run as written. `cti.spice` writes sizes in um with no unit suffix, which the IHP models read as metres (the kit file's `size_suffix = "u"` is used only by the tables), and `transfer.reference_lines` does the same. The sg13g2 kit file gives no `models.spiceinit`. With the units mended by hand, the offset operating point at `reltol=1e-4` converged only with 1 pS from every node to ground, one run in five still ended with NaN on node IR as comparator 2 switched, and the SG13G2 comparators take about 1 us from the ramp crossing to K1 or K2, twice the 0.5 us that `common.conversion_time` allows for both. The nominal transfer gave a zero at 0.72 uA (-7.4 % FS), and at Is,min K1 glitched high as the reset ended. These belong to the SG13G2 benches (`release1:sg13g2:tables_sizing_benches`).
 - The first `tests/faults/halved_ramp_capacitor.patch` halved the RAMP array alone, so comparator 2 tripped before comparator 1 at Is,min and the transfer gave no figure (commit cbd18e9, schematic). It now halves both arrays.
 - The other PMOS copies on VBP (MBPNC, MBPGH, MRDYP, MFDP, MTMP) still run short of Ir: the copy MBN that feeds MBP sits below RBC with 0.14 V to 0.25 V of drain room and carried 0.62 uA (ss_cold) to 0.78 uA (ff_cold) of its 1 uA in the offset deck of mismatch seed 1 on the extracted netlist of commit 019dbbe. The sizing sets RBC from the sources' drain room and does not check what it leaves to MBN. The comparators' sources have their own bias since commit 07747e1 (review case L6). The reset timer, the floor detector and the release tuning rest on the short currents, so mending MBN means running the release study again. Part of the shortfall is the narrow width of MBN, not its drain room (review row X3), and a trial with an accurate VBP (attempt 4 in `doc/crossings.md`) moved the first conversion at ff_hot_tc to -10.6 ns against a 5.1 ns window.
