@@ -2,12 +2,12 @@
 
 import math
 import os
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .benches import common, powerup, settled, transfer
 from .benches.common import BenchError
+from .kit import KitError
 
 CORNER = "tt"
 CONVERSIONS = 5                 # at Is,min and at Is,max, one OUT pulse for each EOC
@@ -26,10 +26,9 @@ class CheckError(Exception):
 def limits(kit):
     """The gain and INL rows of the kit's locked limits file."""
     try:
-        data = tomllib.loads(kit.limits_path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CheckError(f"limits file {kit.limits}: {error}") from None
-    rows = {row.get("name"): row for row in data.get("spec", [])}
+        rows = kit.spec_rows()
+    except KitError as error:
+        raise CheckError(str(error)) from None
     try:
         return {"gain": (rows["gain"]["min"], rows["gain"]["max"]), "inl": rows["inl"]["max"]}
     except KeyError as missing:

@@ -9,7 +9,6 @@ import statistics
 import subprocess
 import sys
 import threading
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -236,10 +235,9 @@ def run(kit, netlist, out, workers, names=None, benches=BENCH_ORDER, log=print):
 def limits(kit):
     """Bounds of the rows that the study's benches give, from the kit's locked limits file."""
     try:
-        data = tomllib.loads(kit.limits_path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"limits file {kit.limits}: {error}") from None
-    rows = {row.get("name"): row for row in data.get("spec", [])}
+        rows = kit.spec_rows()
+    except KitError as error:
+        raise StudyError(str(error)) from None
     found = {}
     for name in FIGURES:
         if name not in rows or not ({"min", "max"} & set(rows[name])):

@@ -62,6 +62,14 @@ class Kit:
             raise KitError(f"kit {self.name} names no limits file")
         return ROOT / self.limits
 
+    def spec_rows(self):
+        """The [[spec]] rows of the kit's locked limits file, by name."""
+        try:
+            data = tomllib.loads(self.limits_path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise KitError(f"limits file {self.limits}: {error}") from None
+        return {row.get("name"): row for row in data.get("spec", [])}
+
     def corners(self):
         """The [[corner]] list of the kit's locked limits file, in file order."""
         return read_corners(self.limits_path, self)
