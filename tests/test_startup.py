@@ -131,6 +131,41 @@ def test_one_run_missing_fails():
         release.figures({"low": good()["low"]}, VDD)
 
 
+# BOTH KINDS OF INPUT
+def both(ideal, pad):
+    return {(kind, name): wave for kind, runs in (("ideal", ideal), ("pad", pad)) for name, wave in runs.items()}
+
+
+@pytest.mark.parametrize("slow", ["ideal", "pad"])
+def test_slower_input_kind_gives_the_figure_in_both_orders(slow):
+    late = good()
+    late["high"] = run_at(HIGH_WIDTH, first_eoc=2.5e-6)
+    results = release.by_inputs(both(late, good()) if slow == "ideal" else both(good(), late), VDD)
+    assert results[slow]["release_us"] == pytest.approx(2.48, abs=1e-3)
+    assert max(result["release_us"] for result in results.values()) == pytest.approx(2.48, abs=1e-3)
+
+
+def test_first_width_past_the_window_behind_a_pad_is_infinite():
+    spoiled = good()
+    spoiled["high"] = run_at(HIGH_WIDTH, first=[(0.5e-6, HIGH_WIDTH + 1.02 * WINDOW)])
+    results = release.by_inputs(both(good(), spoiled), VDD)
+    assert math.isfinite(results["ideal"]["release_us"])
+    assert results["pad"]["release_us"] == math.inf
+
+
+def test_missing_input_kind_fails():
+    runs = {key: value for key, value in both(good(), good()).items() if key[0] == "ideal"}
+    with pytest.raises(BenchError):
+        release.by_inputs(runs, VDD)
+
+
+def test_missing_run_behind_a_pad_fails():
+    runs = both(good(), good())
+    del runs["pad", "low"]
+    with pytest.raises(BenchError):
+        release.by_inputs(runs, VDD)
+
+
 def test_garbled_wave_fails(tmp_path):
     path = tmp_path / "low.dat"
     path.write_text("time v(out)\n0 0\n1e-9 nan-ish\n")
@@ -147,9 +182,27 @@ def test_missing_wave_fails(tmp_path):
 def test_deck_stops_on_its_own_events(tmp_path, root):
     record = common.load_record(root / "build" / "sky130" / "cti_converter.design.json")
     paths = release.decks(record, "tt", VDD, "header.spice", "netlist.spice", tmp_path)
-    text = paths["high"].read_text()
+    assert set(paths) == {(kind, name) for kind in release.INPUTS for name in ("low", "high")}
+    text = paths["ideal", "high"].read_text()
     assert "vclamp" not in text and "shr " not in text
     assert text.count(f"alter vpdx dc = {VDD:g}") == 2
     assert text.count("alter vpdx dc = 0") == 2
     assert "stop when v(out) > 0.9" in text
     assert "iis src is dc 5e-06" in text
+    assert "iir src ir dc 1e-06" in text
+
+
+def test_pad_deck_feeds_each_pin_through_a_pad_and_a_switch(tmp_path, root):
+    record = common.load_record(root / "build" / "sky130" / "cti_converter.design.json")
+    text = release.decks(record, "tt", VDD, "header.spice", "netlist.spice", tmp_path)["pad", "low"].read_text()
+    lines = text.splitlines()
+    for pin, current in (("ir", "1e-06"), ("is", "1.25e-06")):
+        assert f"i{pin} src {pin}pad dc {current}" in lines
+        assert f"c{pin}pad {pin}pad 0 5e-12" in lines
+        assert f"r{pin}switch {pin}pad {pin} 5000" in lines
+    assert not any(line.startswith(("iir src ir ", "iis src is ")) for line in lines)
+
+
+def test_pad_lines_without_input_sources_fail():
+    with pytest.raises(BenchError):
+        release.pad_lines(["vdd vdd 0 1.8", "vss vss 0 0"])

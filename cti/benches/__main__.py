@@ -63,14 +63,18 @@ def run_startup(arguments):
     paths = release.decks(record, run.corner, run.vdd, run.header, run.netlist, run.folder)
     init = common.spice_init(chosen)
     waves = {}
-    for name, path in paths.items():
+    for key, path in paths.items():
         common.run(path, TIMEOUT, init)
-        waves[name] = common.within_rails(common.read_wave(run.folder / f"{name}.dat"), run.vdd)
-    result = release.figures(waves, run.vdd)
-    lines = [f"* {name} current, {label}: {value * 1e6:.4f} us" for (name, label), value in result["times"].items()]
-    for name, width in result["settled"].items():
-        lines.append(f"* settled width at {name} current: " + ("none" if width is None else f"{width * 1e9:.3f} ns"))
-    return lines + [f"release_us = {result['release_us']:.4f}"]
+        waves[key] = common.within_rails(common.read_wave(path.with_suffix(".dat")), run.vdd)
+    results = release.by_inputs(waves, run.vdd)
+    lines = []
+    for inputs, result in results.items():
+        lines += [f"* {inputs} inputs, {name} current, {label}: {value * 1e6:.4f} us"
+                  for (name, label), value in result["times"].items()]
+        lines += [f"* {inputs} inputs, settled width at {name} current: "
+                  + ("none" if width is None else f"{width * 1e9:.3f} ns") for name, width in result["settled"].items()]
+    worst = max(result["release_us"] for result in results.values())
+    return lines + [f"release_us = {worst:.4f}"]
 
 
 def run_powerdown(arguments):

@@ -14,6 +14,9 @@ PD_CAPACITANCE = 1e-12
 RELEASES = ("from power-down", "after PD between t1 and t2", "after PD during the reset")
 CONVERSIONS = 6                 # that the run may take at most, for its length
 INFINITE = math.inf
+PAD_CAPACITANCE = 5e-12         # F on each input: pad, clamps and sensor wiring (review case Q18)
+SWITCH_RESISTANCE = 5e3         # ohm, the closed mux switch between pad and pin
+INPUTS = ("ideal", "pad")       # current sources on the pins, or behind a pad and a switch
 
 
 def pd_lines(vdd):
@@ -56,12 +59,30 @@ def control_lines(vdd, stop, wave_path):
     return lines
 
 
-def deck(record, corner, vdd, header, netlist, folder, name, current):
+def pad_lines(lines):
+    """Each input source into a pad node with PAD_CAPACITANCE, then SWITCH_RESISTANCE to the pin."""
+    found = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] in ("iir", "iis"):
+            pin = fields[2]
+            found += [" ".join([fields[0], fields[1], f"{pin}pad"] + fields[3:]),
+                      f"c{pin}pad {pin}pad 0 {PAD_CAPACITANCE:g}",
+                      f"r{pin}switch {pin}pad {pin} {SWITCH_RESISTANCE:g}"]
+        else:
+            found.append(line)
+    if len(found) != len(lines) + 4:
+        raise BenchError("the source lines hold no input sources iir and iis to put behind a pad")
+    return found
+
+
+def deck(record, corner, vdd, header, netlist, folder, name, current, inputs="ideal"):
     ir = record["spec"]["reference_current_a"]
-    lines = [f"* cti_converter release at Is = {current * 1e6:.4g} uA, {corner}",
+    lines = [f"* cti_converter release at Is = {current * 1e6:.4g} uA, {inputs} inputs, {corner}",
              f".include {header}", f".include {netlist}"]
-    lines += [line for line in common.source_lines(vdd, ir, current, 0.0, clamps=False)
-              if not line.startswith("vpd ")]
+    sources = [line for line in common.source_lines(vdd, ir, current, 0.0, clamps=False)
+               if not line.startswith("vpd ")]
+    lines += pad_lines(sources) if inputs == "pad" else sources
     lines += pd_lines(vdd)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {common.OPTIONS}",
               "op"]
@@ -73,9 +94,11 @@ def deck(record, corner, vdd, header, netlist, folder, name, current):
 
 
 def decks(record, corner, vdd, header, netlist, folder):
+    """The runs at Is,min and Is,max for each kind of input, keyed by (inputs, "low" or "high")."""
     spec = record["spec"]
-    return {name: deck(record, corner, vdd, header, netlist, folder, name, current)
-            for name, current in (("low", spec["sense_current_min_a"]), ("high", spec["sense_current_max_a"]))}
+    currents = (("low", spec["sense_current_min_a"]), ("high", spec["sense_current_max_a"]))
+    return {(inputs, name): deck(record, corner, vdd, header, netlist, folder, f"{name}_{inputs}", current, inputs)
+            for inputs in INPUTS for name, current in currents}
 
 
 # FIGURES
@@ -149,3 +172,13 @@ def figures(waves, vdd):
                 times[name, label] = INFINITE
     worst = max(times.values())
     return {"release_us": worst * 1e6, "times": times, "settled": settled, "window": window}
+
+
+def by_inputs(waves, vdd):
+    """The figures for each kind of input, from runs keyed by (inputs, "low" or "high")."""
+    kinds = {kind for kind, _ in waves}
+    if kinds != set(INPUTS):
+        raise BenchError(f"the release runs hold inputs {', '.join(sorted(kinds)) or 'none'}, "
+                         f"expected {', '.join(INPUTS)}")
+    return {kind: figures({name: wave for (other, name), wave in waves.items() if other == kind}, vdd)
+            for kind in INPUTS}
