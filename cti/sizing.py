@@ -69,8 +69,14 @@ DETECTOR_CURRENT = 0.25         # of Ir, in the supply detector's diode and in i
 DETECTOR_GM_ID = {"pmos": 17.3, "nmos": 20.5}
 DETECTOR_HEADROOM = 0.03        # V from the detector's release level up to the supply
 # Gate area of the compensating capacitor on a gate line over the gate area of the copies that power-down
-# cuts on it. Both were set by release runs at all nine corners; 10 % either way fails at ff_hot (case V1).
-COMPENSATION = {"IR": 0.225, "IS": 0.29}
+# cuts on it, set by release runs at all nine corners with ideal inputs and with pads of 0.5 pF to 10 pF.
+COMPENSATION = {"IR": 0.322, "IS": 0.29}
+# The IR compensator alone takes up less charge at -40 C than the copies give back and more at 85 C, so a
+# MiM capacitor from IR to a node that rises on release gives back a share that does not change with
+# temperature, in F per um2 of the copies' gate area.
+LINEAR_COMPENSATION = 0.196e-15
+DRIVE_PULL_DOWN_WIDTH = 2.0     # um, so that the IR compensator's drive falls as NC passes its threshold
+DRIVE_PULL_UP_LENGTH = 6.0      # um, so that the drive rises over about 0.2 us, as the copies are cut
 GATE_LINES = {
     "IR": ("MSNK", "MSNKR", "MT1", "MTB", "MBN", "MC1T", "MC1TF", "MC2T", "MC2TF", "MRDYN", "MSDN", "MC1BN", "MC2BN"),
     "IS": ("MT2",),
@@ -1451,6 +1457,16 @@ class Sizing:
             self.add(device)
             areas[line] = {"copies_um2": copies, "compensator_um2": device.area}
 
+        # DRIVE OF THE IR COMPENSATOR, TIMED BY NC, AND ITS LINEAR SHARE
+        switch = self.devices["MTMR"]
+        self.add(replace(switch, name="MCRD", role="pull-down", block="release", width=DRIVE_PULL_DOWN_WIDTH))
+        self.add(Device("MCRU", "pmos", "pull-up", "release", self.min_width, DRIVE_PULL_UP_LENGTH, body="VDD"))
+        linear = LINEAR_COMPENSATION * areas["IR"]["copies_um2"]
+        side = unit_side(self.tables, linear)
+        side = round(math.ceil(side / (2 * self.grid) - 1e-9) * 2 * self.grid, 6)
+        self.compensator_capacitor = {"units": 1, "unit_side_um": side}
+        areas["IR"]["linear_f"] = linear
+
         side = self.timer["unit_side_um"]
         extra = unit_side(self.tables, (FIRST_HOLD - 1.0) * self.tables.unit_capacitance(side, NOMINAL))
         extra = round(math.ceil(extra / (2 * self.grid) - 1e-9) * 2 * self.grid, 6)
@@ -1613,6 +1629,7 @@ class Sizing:
             },
             "timer_capacitor": self.timer,
             "first_timer_capacitor": self.timer_first,
+            "compensator_capacitor": self.compensator_capacitor,
             "capacitor": {**self.capacitor, "ramps": ["RAMP", "RAMPR"],
                           "corners_f": {corner: self.capacitance_at(corner) for corner in self.corners()}},
             "resistors": resistors,

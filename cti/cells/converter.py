@@ -54,11 +54,11 @@ class Builder:
         self.list.devices.append(ResistorChain(name, plus, minus, "VSS", entry["width"], entry["segment_length"],
                                                entry["segments"], role=entry["role"]))
 
-    def mim(self, name, top, entry, role):
+    def mim(self, name, top, entry, role, bottom="VSS"):
         side = entry["unit_side_um"]
         rows = entry.get("rows", 1)
         columns = entry.get("columns", entry["units"] // rows)
-        self.list.devices.append(MimArray(name, top, "VSS", side, side, rows, columns, role=role))
+        self.list.devices.append(MimArray(name, top, bottom, side, side, rows, columns, role=role))
 
     # LOGIC GATES FROM THE UNIT SIZES
     def inverter(self, name, a, y, high="VDD", scale=1):
@@ -151,8 +151,14 @@ def devices(record):
     b.mos("MSRH", "NRDY", "SA", "SRH")
     b.mos("MSRHS", "SRH", "PDLB", "VSS")
 
-    # GATE-LINE COMPENSATORS: THEIR CHANNEL FORMS WHEN PDC FALLS AND TAKES UP THE CHARGE THE COPIES RETURN
-    b.mos("MCIR", "PDC", "IR", "PDC")
+    # GATE-LINE COMPENSATORS: THEIR CHANNEL FORMS ON RELEASE AND TAKES UP THE CHARGE THE COPIES RETURN
+    # CRX falls as NC rises, when the largest copies on IR saturate, and rises slowly in power-down, as they
+    # fall into triode; CCR gives back through CRY a share that holds over temperature
+    b.mos("MCIR", "CRX", "IR", "CRX")
+    b.mos("MCRU", "CRX", "PDB", "VDD")
+    b.mos("MCRD", "CRX", "NC", "VSS")
+    b.inverter("XCRY", "CRX", "CRY")
+    b.mim("CCR", "IR", record["compensator_capacitor"], "compensator capacitor", bottom="CRY")
     b.mos("MCIS", "PDC", "IS", "PDC")
 
     # COMPARATORS: RESISTOR-LOADED PAIR, THEN A FOLDED CASCODE; OUTPUT HIGH WHEN TRIPPED
