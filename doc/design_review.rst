@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. Rows C1 to C3 were found by the crossing study of the extracted converter (``doc/crossings.md``). Rows X1 to X10 were found by another fresh reviewer, who read only the architecture, the locked rows and a plan tried against C1 (the timer source on a diode of its own and a first hold of one timer period), with decks of the reviewer's own on that plan's schematic netlist; the plan was withdrawn. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. Rows C1 to C3 were found by the crossing study of the extracted converter (``doc/crossings.md``), and row Y1 by the release bench with pads on its inputs. Rows X1 to X10 were found by another fresh reviewer, who read only the architecture, the locked rows and a plan tried against C1 (the timer source on a diode of its own and a first hold of one timer period), with decks of the reviewer's own on that plan's schematic netlist; the plan was withdrawn. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -502,3 +502,8 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - None
      - None.
      - None.
+   * - Y1
+     - With 5 pF on each input, the first conversion after release at Is,max came 9.1 ns past the settled width at ff_cold (window 5.9 ns).
+     - Stops the release row.
+     - MCIR timed by NC, and CCR.
+     - Release row, pad runs.

@@ -21,7 +21,7 @@ The device names are those of the design record. Sizes, levels and the budget li
 | Reset timer | MTMP, MTMS, MTMR, CTM | A quarter of Ir charges one MiM unit while RESET is high and PD is low; the unit is discharged otherwise |
 | Power-down pull-downs | MNCPD, MVDDPPD, MCkOPD | NC and VDDP to VSS while PD is high, each comparator output while PD is high and through the first reset after it |
 | Bias ready | MRDYP, MRDYN, MVBK | A PMOS copy from VBP against half of Ir from IR; until the PMOS side wins, KICK pulls VBP down |
-| Gate-line compensators | MCIR, MCIS | MOS capacitors with the gate on IR or IS and source and drain on PDC, the buffered PD |
+| Gate-line compensators | MCIR, MCRU, MCRD, XCRY, CCR, MCIS | MOS capacitors with the gate on IR or IS; MCIS has source and drain on PDC, the buffered PD, and MCIR on CRX, which MCRD pulls down once NC rises and MCRU pulls up slowly in power-down; CCR, a MiM unit from IR to CRY (CRX inverted) |
 | First hold | MTMX, CTMX | Half a timer unit more on TM during the first reset after power-down |
 | Supply detector | MSDP, MSDN, MSDS, MSDPU, MSRP, MSRN, MSRH, MSRHS | A PMOS diode fed by a quarter of Ir, read by an NMOS against a PMOS mirror; NRDY stays high until VDD carries both VGS, and MSRH adds hysteresis once the logic runs |
 | Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset latch, OTA gate drive, OUT and EOC |
@@ -116,10 +116,11 @@ Power-down cuts the mirror copies at their cascode gates or cut switches, cuts V
 Three effects spoiled the first conversion after release in the first netlist, by 13 ns to 70 ns at Is,max against windows of 5.6 ns to 9.8 ns (review cases N3, N4, V1 and V2). Each now has its own part in the circuit.
 
 - VBP follows VDDP up when MPSW closes and falls back only on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. A PMOS copy from VBP (MRDYP) works against a copy of half of Ir (MRDYN). Until the PMOS side wins, RDY stays low and KICK pulls VBP down through MVBK, a long and narrow NMOS. At tt KICK is high for about 54 ns after release.
-- The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line, which lifted IR by 30 mV at once and 55 mV at its peak and settled with the 0.8 us time constant of the line. MCIR and MCIS are MOS capacitors with the gate on IR or IS and source and drain on PD. Their channel forms when PD falls and takes up about that charge. Their gate area is a fixed fraction of the cut copies' gate area on the line (0.225 on IR and 0.29 on IS), set by release runs at all nine corners. Their source and drain, like the supply switches, take PD through the buffer PDC and not from the pin, because a fresh review found that the charge they return depends on the edge and the low level of PD: a 1 us edge at ff_cold gave +22.7 ns, a 50 kOhm driver +10.4 ns, a low level of -50 mV +7.8 ns, and a 20 mV step on the pin during a conversion moved dt by 11.4 ns (review cases W1 to W4). A release study found that both lines fail at ff_hot with 10 % less or 25 % more area, so the fraction is tight, although compensator and copies are gates of the same kind and track over process.
+- The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line, which lifted IR by 30 mV at once and 55 mV at its peak and settled with the 0.8 us time constant of the line. MCIR and MCIS are MOS capacitors with the gate on IR or IS, whose channel forms on release and takes up about that charge. Their gate area is a fixed fraction of the cut copies' gate area on the line (0.322 on IR and 0.29 on IS). MCIS has its source and drain on PDC. MCIR has them on CRX, which MCRD pulls down once NC rises, when the largest copies saturate, and which the long PMOS MCRU pulls up over about 0.2 us in power-down, while those copies fall into triode. Neither takes PD from the pin, because the charge they return depends on the edge and the low level of PD: a 1 us edge at ff_cold gave +22.7 ns, a 50 kOhm driver +10.4 ns, a low level of -50 mV +7.8 ns, and a 20 mV step on the pin during a conversion moved dt by 11.4 ns (review cases W1 to W4).
+- Against the copies, a MOS capacitor on the gate line takes up too much charge at -40 C and too little at 85 C. CCR, a MiM unit of about 100 fF from IR to CRY, gives back a share that does not change with temperature (0.196 fF per um² of the copies' gate area). What the compensators leave settles with the time constant of the line, which 5 pF on IR makes about twice as long, so it must stay small. With MCIR on PDC and no CCR, 5 pF on each input put the first conversion at Is,max 9.1 ns past the settled width at ff_cold, against a window of 5.9 ns, in the release bench's decks on signoff's extracted netlist of commit 49d292f (review case Y1). The corner spread of the MiM (low at ff, high at ss) now sets the largest errors, positive at the ff corners and negative at the ss corners, and the fraction on IR is chosen so that both use about the same share of their windows.
 - The comparator outputs float until the folded stages wake, up to 1.2 us after release at tt, and at sf_cold they came within 10 mV to 50 mV of the inverter threshold during the first ramp. The latch FIRST is set by PD and cleared when the first reset after it ends. Through that reset it holds both comparator outputs at VSS (PDH) and adds half a timer unit (CTMX through MTMX) to the timer node, so the first hold lasts 1.5 timer periods (0.81 us at ff_cold to 1.16 us at ss_hot in the sizing). Every later reset keeps the single unit and the rate.
 
-The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.43 us at ss_hot in simulation and 4.88 us at ss_cold with the card's coefficient on R, against 4.63 us and 4.36 us from the release bench below (review case Q10). The line is about 0.2 us short at ss_hot, because the VBP wake in it is the settling of the gate line alone. With the card's coefficient applied in simulation the release at ss_cold takes 5.58 us on the extracted netlist, over its 5 us limit, because the timer's copy on VBP runs at about 0.15 uA there and the first hold lasts 1.5 of its periods. A shorter hold spoils the first conversion at the fast corners, so this stays a listed miss (`doc/crossings.md`).
+The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.43 us at ss_hot in simulation and 4.88 us at ss_cold with the card's coefficient on R, against 4.63 us and 4.36 us from the release bench below (review case Q10). The line is about 0.2 us short at ss_hot, because the VBP wake in it is the settling of the gate line alone. With the card's coefficient applied in simulation the release at ss_cold takes 5.54 us on the extracted netlist of commit bba6b82 (`cti crossings --only ss_cold_tc --benches startup`), over its 5 us limit, because the timer's copy on VBP runs at about 0.15 uA there and the first hold lasts 1.5 of its periods. A shorter hold spoils the first conversion at the fast corners, so this stays a listed miss (`doc/crossings.md`).
 
 | Figure | Definition | Limit |
 |---|---|---|
@@ -127,23 +128,25 @@ The sizing's release line adds the VBP wake, the first hold and the first conver
 
 The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 at Is,max is about 1.64 us, so two conversions with a 0.2 us reset end by about 3.7 us, and at Is,min a conversion takes about 0.8 us. A rule that waited for the first pulse of the settled width would therefore pass a false first reading.
 
-The release bench (`cti/benches/release.py`, signoff bench `startup`) runs once at Is,min and once at Is,max at each corner, with no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time, and the figure is the largest of the six. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
+The release bench (`cti/benches/release.py`, signoff bench `startup`) runs at Is,min and at Is,max at each corner, each twice: once with ideal current sources on IR and IS, and once with each source into a pad node of 5 pF to VSS and then through 5 kOhm into the pin. The 5 pF stands for a pad, its clamps and the sensor wiring (review case Q18) and the 5 kOhm for a closed mux switch. There is no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time, and the figure is the largest of the twelve. The window and the settled widths are taken from the runs with the same kind of input. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
 
-These are the figures of the release bench at each corner with the corner's model lines, from `signoff run signoff/cti_converter.toml -v` on commit 96bf603 (the largest time, and the largest error of the six first conversions against the settled width).
+These are the figures of the release bench at each corner with the corner's model lines, from `signoff run signoff/cti_converter.toml -v` on commit bba6b82, read from the waveforms of that run: the largest time, and for each kind of input the largest error of the six first conversions against the settled width, with its window.
 
-| Corner | release_us | Worst first-width error ns | Window ns |
-|---|---|---|---|
-| tt | 3.48 | +0.18 | 7.53 |
-| ss_cold | 4.50 | +0.64 | 9.80 |
-| ss_hot | 4.48 | -2.32 | 9.75 |
-| ff_cold | 2.63 | +3.53 | 5.66 |
-| ff_hot | 2.65 | -1.02 | 5.64 |
-| sf_cold | 3.45 | +1.89 | 7.57 |
-| sf_hot | 3.43 | -0.60 | 7.51 |
-| fs_cold | 3.52 | +1.33 | 7.56 |
-| fs_hot | 3.53 | -0.75 | 7.51 |
+| Corner | release_us | Worst first-width error, ideal inputs ns | Window ns | Worst first-width error, 5 pF pads ns | Window ns |
+|---|---|---|---|---|---|
+| tt | 3.74 | -0.91 | 7.82 | -3.33 | 7.82 |
+| ss_cold | 4.83 | -1.60 | 10.16 | -5.68 | 10.15 |
+| ss_hot | 4.78 | -3.60 | 10.06 | -7.64 | 10.05 |
+| ff_cold | 2.88 | +3.45 | 5.91 | +4.35 | 5.90 |
+| ff_hot | 2.88 | +3.59 | 5.87 | +3.46 | 5.87 |
+| sf_cold | 3.73 | -0.70 | 7.86 | -3.13 | 7.85 |
+| sf_hot | 3.68 | -1.69 | 7.80 | -4.32 | 7.79 |
+| fs_cold | 3.81 | -0.73 | 7.86 | -2.85 | 7.85 |
+| fs_hot | 3.81 | -1.44 | 7.80 | -3.80 | 7.79 |
 
-Every first conversion of the six at every corner came within 63 % of its window (ff_cold at Is,max), and the three releases at one current agree within 1.3 ns. On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 10 % of margin at ss_cold, where the first conversion at Is,max ends 4.50 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
+The release row therefore holds with ideal current sources on IR and IS and with 5 pF on each input behind 5 kOhm. The largest errors use 74 % (ff_cold) and 76 % (ss_hot) of their windows, and they come from the first release after a long power-down at Is,max. The fraction on IR is tight: with MCIR's width 2.5 % smaller in the extracted netlist of commit bba6b82, the first conversion at ss_hot with pads came 11.05 ns short against 10.04 ns, and 2.5 % larger put ff_cold at +7.09 ns against 5.89 ns (the bench's decks, run outside signoff). With pads the conversions settle more slowly. In 45 us runs of the same decks at Is,max, the second conversion, which the bench takes as settled, differed from the width the run settled to by 0.02 ns (tt), 0.21 ns (ss_cold), 0.74 ns (ff_cold) and 0.84 ns (ss_hot), and that steady width lay 1.3 ns to 2.8 ns below the one with ideal inputs. Measured from the steady width, the first conversion with pads is 8.5 ns short at ss_hot against 10.06 ns and 5.1 ns long at ff_cold against 5.90 ns. At the crossings of the MiM against the transistors, `cti crossings --only ss_cold_rc_low ff_hot_rc_high --benches startup` on the same netlist gave 3.11 us and 4.51 us, both with pads.
+
+On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again on the present circuit. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 3.4 % of margin at ss_cold, where the first conversion at Is,max ends 4.83 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
 
 ## Benches
 

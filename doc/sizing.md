@@ -69,7 +69,7 @@ Every res_xhigh_po segment is a behavioural body that ngspice evaluates at every
 6. The OTA steering pairs and their gate level follow. Cascoded OTA tails are tried first, and plain ones where the gate level finds no window. The Is tail copy's ratio change over the range is read from the tables at its own drain level and its diode's, with the drain difference split over the series stack, and must add no more than 0.1 % FS of INL.
 7. The bias, the logic, the floor detector (review case Q7) and every budget line follow. The reset timer is sized from the hold and the reset time. The supply detector, the bias-ready detector, the gate-line compensators and the second timer capacitor of the first hold after power-down come next, then the leakage, release and rate lines. A budget that fails stops the sizing with a one-line error that names it, and nothing is written.
 
-The compensators are not sized from the tables: each is a fixed fraction of the gate area of the copies that power-down cuts on its line (0.225 on IR, 0.29 on IS), taken from release runs at all nine corners, and the release bench shows whether the fraction still holds. The supply detector's devices are sized at a gm/ID of 17.3 (PMOS diode) and 20.5 (NMOS sense) at a quarter of Ir, and its release level is the sum of their VSG and VGS from the tables, which must stay 30 mV below the supply at every corner.
+The compensators are not sized from the tables: each is a fixed fraction of the gate area of the copies that power-down cuts on its line (0.322 on IR, 0.29 on IS), and CCR, the MiM unit that gives back the share of IR that does not change with temperature, holds 0.196 fF per um² of the IR copies' gate area. All three were taken from release runs at all nine corners, with ideal inputs and with pads of 0.5 pF to 10 pF on both inputs, and the release bench shows whether they still hold. MCRD, which pulls the IR compensator's drive down as NC rises, is 2 um wide, and MCRU, which pulls it up in power-down, is a minimum-width PMOS 6 um long. The supply detector's devices are sized at a gm/ID of 17.3 (PMOS diode) and 20.5 (NMOS sense) at a quarter of Ir, and its release level is the sum of their VSG and VGS from the tables, which must stay 30 mV below the supply at every corner.
 
 ## Budget lines
 
