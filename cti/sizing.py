@@ -71,9 +71,9 @@ DETECTOR_HEADROOM = 0.03        # V from the detector's release level up to the 
 # Gate area of the compensating capacitor on a gate line over the gate area of the copies that power-down
 # cuts on it, set by release runs at all nine corners with ideal inputs and with pads of 0.5 pF to 10 pF.
 COMPENSATION = {"IR": 0.322, "IS": 0.29}
-# The IR compensator alone takes up less charge at -40 C than the copies give back and more at 85 C, so a
-# MiM capacitor from IR to a node that rises on release gives back a share that does not change with
-# temperature, in F per um2 of the copies' gate area.
+# The IR compensator alone takes up more charge at -40 C than the copies give back and less at 85 C. It is
+# made larger, and a MiM capacitor from IR to a node that rises on release gives back a share that does not
+# change with temperature, in F per um2 of the copies' gate area.
 LINEAR_COMPENSATION = 0.196e-15
 DRIVE_PULL_DOWN_WIDTH = 2.0     # um, so that the IR compensator's drive falls as NC passes its threshold
 DRIVE_PULL_UP_LENGTH = 6.0      # um, so that the drive rises over about 0.2 us, as the copies are cut
