@@ -59,7 +59,7 @@ Of the 60 minutes, about 30 are left for the offset, release and VDD-ramp benche
 
 The release bench ran at commit 55680c4 at all nine corners, four corners at a time, each pinned to one core, while helpers used the other cores of the machine. Its two ngspice runs (Is,min and Is,max, three releases each) took 81 core-seconds at tt, and the eight other corners took 688 core-seconds together, 86 on average. That adds about 780 core-seconds to the `cti_converter` signoff run, or about 6.5 minutes of wall time on two cores. A power-down run is one operating point: at ss_hot on commit 55680c4 it took 4.7 s of wall time and 1.2 core-seconds, pinned to one core. On the buffered netlist of commit 513f16c the nine release runs took 903 core-seconds, 100 per corner, while the machine was loaded by helpers.
 
-Since commit bba6b82 the bench runs each current with ideal inputs and again with 5 pF pads. On the extracted netlist of that commit its four ngspice runs at tt took 157 core-seconds, pinned to one core of an otherwise busy machine, with 31,790 time points (7,065 and 8,832 with ideal inputs, 7,061 and 8,832 with pads, at Is,min and Is,max). The whole `signoff run signoff/cti_converter.toml -v` on that tree took 25 min 31 s of wall time and 8,077 core-seconds on eight cores, beside pytest, `cti check` and two crossing runs of our own. The iteration counts of these runs were not recorded.
+Since commit bba6b82 the bench runs each current with ideal inputs and again with 5 pF pads. On the extracted netlist of that commit its four ngspice runs at tt took 157 core-seconds, pinned to one core of an otherwise busy machine, with 31,790 time points (7,065 and 8,832 with ideal inputs, 7,061 and 8,832 with pads, at Is,min and Is,max). The whole `signoff run signoff/cti_converter.toml -v` on that tree took 25 min 31 s of wall time and 8,077 core-seconds on eight cores, beside pytest, `cti check`, two crossing runs and other bench runs of our own. The iteration counts of these runs were not recorded.
 
 We tried `trtol=7` in place of `trtol=1` on the transfer bench at tt, ss_cold, ff_hot and fs_cold. It halved the time of a single point and agreed within 0.001 % of gain and INL at three corners, but at ff_hot it gave a gain error of 0.65 % and an INL of 0.236 % FS where `trtol=1` gives 0.40 % and 0.093 % FS, so the benches keep `trtol=1`.
 

@@ -144,7 +144,7 @@ These are the figures of the release bench at each corner with the corner's mode
 | fs_cold | 3.81 | -0.73 | 7.86 | -2.85 | 7.85 |
 | fs_hot | 3.81 | -1.44 | 7.80 | -3.80 | 7.79 |
 
-The release row therefore holds with ideal current sources on IR and IS and with 5 pF on each input behind 5 kOhm. The largest errors use 74 % (ff_cold) and 76 % (ss_hot) of their windows, and they come from the first release after a long power-down at Is,max. The fraction on IR is tight: with MCIR's width 2.5 % smaller in the extracted netlist of commit bba6b82, the first conversion at ss_hot with pads came 11.05 ns short against 10.04 ns, and 2.5 % larger put ff_cold at +7.09 ns against 5.89 ns (the bench's decks, run outside signoff). With pads the conversions settle more slowly. In 45 us runs of the same decks at Is,max, the second conversion, which the bench takes as settled, differed from the width the run settled to by 0.02 ns (tt), 0.21 ns (ss_cold), 0.74 ns (ff_cold) and 0.84 ns (ss_hot), and that steady width lay 1.3 ns to 2.8 ns below the one with ideal inputs. Measured from the steady width, the first conversion with pads is 8.5 ns short at ss_hot against 10.06 ns and 5.1 ns long at ff_cold against 5.90 ns. At the crossings of the MiM against the transistors, `cti crossings --only ss_cold_rc_low ff_hot_rc_high --benches startup` on the same netlist gave 3.11 us and 4.51 us, both with pads.
+The release row therefore holds with ideal current sources on IR and IS and with 5 pF on each input behind 5 kOhm. The largest errors use 74 % (ff_cold) and 76 % (ss_hot) of their windows, and they come from the first release after a long power-down at Is,max. The fraction on IR is tight: with MCIR's width 2.5 % smaller in the extracted netlist of commit bba6b82, the first conversion at ss_hot with pads came 11.05 ns short against 10.04 ns, and 2.5 % larger put ff_cold at +7.09 ns against 5.89 ns (the bench's decks, run outside signoff). With pads the conversions settle more slowly. In 45 us runs of the same decks at Is,max, the second conversion, which the bench takes as settled, differed from the width the run settled to by 0.02 ns (tt), 0.21 ns (ss_cold), 0.74 ns (ff_cold) and 0.84 ns (ss_hot), and that steady width lay 1.3 ns to 2.8 ns below the one with ideal inputs. Measured from the steady width, the first conversion with pads is 8.5 ns short at ss_hot against 10.06 ns and 5.1 ns long at ff_cold against 5.90 ns. At the crossings of the MiM against the transistors, `cti crossings --only ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` on the same netlist gave 3.11 us at ss_cold_rc_low and 4.51 us at ff_hot_rc_high, each the larger of the two kinds of input.
 
 On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again on the present circuit. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 3.4 % of margin at ss_cold, where the first conversion at Is,max ends 4.83 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
 
