@@ -132,35 +132,62 @@ def test_one_run_missing_fails():
 
 
 # BOTH KINDS OF INPUT
+def single(width, first=None, first_eoc=2.0e-6):
+    """A pad run: one release, the first conversion (of width `first`) and the second, then the end."""
+    first = [(0.5e-6, width)] if first is None else first
+    return wave([([(start + 0.02e-6, w) for start, w in first], first_eoc), ([(2.6e-6, width)], 3.8e-6)],
+                releases=[(0.0, 0.02e-6)], stop=4.5e-6)
+
+
+def pads():
+    return {"low": single(LOW_WIDTH), "high": single(HIGH_WIDTH)}
+
+
 def both(ideal, pad):
     return {(kind, name): wave for kind, runs in (("ideal", ideal), ("pad", pad)) for name, wave in runs.items()}
 
 
 @pytest.mark.parametrize("slow", ["ideal", "pad"])
 def test_slower_input_kind_gives_the_figure_in_both_orders(slow):
-    late = good()
-    late["high"] = run_at(HIGH_WIDTH, first_eoc=2.5e-6)
-    results = release.by_inputs(both(late, good()) if slow == "ideal" else both(good(), late), VDD)
+    ideal, pad = good(), pads()
+    if slow == "ideal":
+        ideal["high"] = run_at(HIGH_WIDTH, first_eoc=2.5e-6)
+    else:
+        pad["high"] = single(HIGH_WIDTH, first_eoc=2.5e-6)
+    results = release.by_inputs(both(ideal, pad), VDD)
     assert results[slow]["release_us"] == pytest.approx(2.48, abs=1e-3)
     assert max(result["release_us"] for result in results.values()) == pytest.approx(2.48, abs=1e-3)
 
 
-def test_first_width_past_the_window_behind_a_pad_is_infinite():
-    spoiled = good()
-    spoiled["high"] = run_at(HIGH_WIDTH, first=[(0.5e-6, HIGH_WIDTH + 1.02 * WINDOW)])
-    results = release.by_inputs(both(good(), spoiled), VDD)
+def test_pad_runs_give_one_release_each():
+    results = release.by_inputs(both(good(), pads()), VDD)
+    assert len(results["pad"]["times"]) == 2
+    assert len(results["ideal"]["times"]) == 6
+    assert results["pad"]["release_us"] == pytest.approx(1.98, abs=1e-3)
+
+
+def test_pad_run_with_three_releases_fails():
+    with pytest.raises(BenchError):
+        release.by_inputs(both(good(), good()), VDD)
+
+
+@pytest.mark.parametrize("error, passes", [(WINDOW * 0.98, True), (WINDOW * 1.02, False)])
+def test_first_width_behind_a_pad_just_inside_and_past_the_window(error, passes):
+    pad = pads()
+    pad["high"] = single(HIGH_WIDTH, first=[(0.5e-6, HIGH_WIDTH + error)])
+    results = release.by_inputs(both(good(), pad), VDD)
     assert math.isfinite(results["ideal"]["release_us"])
-    assert results["pad"]["release_us"] == math.inf
+    assert math.isfinite(results["pad"]["release_us"]) == passes
 
 
 def test_missing_input_kind_fails():
-    runs = {key: value for key, value in both(good(), good()).items() if key[0] == "ideal"}
+    runs = {key: value for key, value in both(good(), pads()).items() if key[0] == "ideal"}
     with pytest.raises(BenchError):
         release.by_inputs(runs, VDD)
 
 
 def test_missing_run_behind_a_pad_fails():
-    runs = both(good(), good())
+    runs = both(good(), pads())
     del runs["pad", "low"]
     with pytest.raises(BenchError):
         release.by_inputs(runs, VDD)
@@ -196,6 +223,9 @@ def test_pad_deck_feeds_each_pin_through_a_pad_and_a_switch(tmp_path, root):
     record = common.load_record(root / "build" / "sky130" / "cti_converter.design.json")
     text = release.decks(record, "tt", VDD, "header.spice", "netlist.spice", tmp_path)["pad", "low"].read_text()
     lines = text.splitlines()
+    # one release: PD is never asserted again, and the run ends after the second EOC
+    assert "alter vpdx" not in text
+    assert text.count("stop when v(eoc) > 0.9") == 2
     for pin, current in (("ir", "1e-06"), ("is", "1.25e-06")):
         assert f"i{pin} src {pin}pad dc {current}" in lines
         assert f"c{pin}pad {pin}pad 0 5e-12" in lines
@@ -206,3 +236,8 @@ def test_pad_deck_feeds_each_pin_through_a_pad_and_a_switch(tmp_path, root):
 def test_pad_lines_without_input_sources_fail():
     with pytest.raises(BenchError):
         release.pad_lines(["vdd vdd 0 1.8", "vss vss 0 0"])
+
+
+def test_release_count_other_than_one_or_three_is_refused():
+    with pytest.raises(BenchError):
+        release.control_lines(VDD, 1e-5, "run.dat", releases=2)

@@ -17,6 +17,10 @@ INFINITE = math.inf
 PAD_CAPACITANCE = 5e-12         # F on each input: pad, clamps and sensor wiring (review case Q18)
 SWITCH_RESISTANCE = 5e3         # ohm, the closed mux switch between pad and pin
 INPUTS = ("ideal", "pad")       # current sources on the pins, or behind a pad and a switch
+# The pad runs stop after the first release and its settled width, to keep CI inside its hour. Behind a pad
+# that release, from a long power-down, gave the largest error at every corner; the later ones run with
+# ideal inputs only.
+RELEASES_OF = {"ideal": RELEASES, "pad": RELEASES[:1]}
 
 
 def pd_lines(vdd):
@@ -30,16 +34,19 @@ def pd_lines(vdd):
     ]
 
 
-def stop_time(record, corner, current):
+def stop_time(record, corner, current, releases=len(RELEASES)):
     """An upper bound on the run, reached only where a conversion never ends."""
     hold = record["budgets"]["first_hold"]["longest_s"] + common.HOLD_ALLOWANCE
     period = common.conversion_time(record, corner, current) + common.reset_time(record)
-    return len(RELEASES) * (hold + PD_HOLD) + CONVERSIONS * period
+    return releases * (hold + PD_HOLD) + CONVERSIONS * period
 
 
-def control_lines(vdd, stop, wave_path):
+def control_lines(vdd, stop, wave_path, releases=len(RELEASES)):
     """Stops on the run's own events: PD is asserted right after t1 of the third conversion, released after
-    PD_HOLD, asserted again at the EOC of the first conversion after that, and released once more."""
+    PD_HOLD, asserted again at the EOC of the first conversion after that, and released once more. With one
+    release the run ends after the second conversion."""
+    if releases not in (1, len(RELEASES)):
+        raise BenchError(f"a release run holds 1 or {len(RELEASES)} releases, not {releases}")
     half = common.LEVEL_FRACTION * vdd
 
     def wait(condition):
@@ -49,11 +56,13 @@ def control_lines(vdd, stop, wave_path):
         return ["let next = time[length(time) - 1] + " + f"{PD_HOLD:g}"] + wait("time > $&next")
 
     lines = [f"stop when v(eoc) > {half:g}", f"tran {common.TRAN_STEP:.3g} {stop:.6g} 0 {common.TRAN_MAX_STEP:.3g}"]
-    lines += wait(f"v(eoc) < {half:g}") + wait(f"v(eoc) > {half:g}") + wait(f"v(out) > {half:g}")
-    lines += [f"alter vpdx dc = {vdd:g}"] + hold() + ["alter vpdx dc = 0"]
-    lines += wait(f"v(eoc) > {half:g}")
-    lines += [f"alter vpdx dc = {vdd:g}"] + hold() + ["alter vpdx dc = 0"]
-    lines += wait(f"v(eoc) > {half:g}")
+    lines += wait(f"v(eoc) < {half:g}") + wait(f"v(eoc) > {half:g}")
+    if releases > 1:
+        lines += wait(f"v(out) > {half:g}")
+        lines += [f"alter vpdx dc = {vdd:g}"] + hold() + ["alter vpdx dc = 0"]
+        lines += wait(f"v(eoc) > {half:g}")
+        lines += [f"alter vpdx dc = {vdd:g}"] + hold() + ["alter vpdx dc = 0"]
+        lines += wait(f"v(eoc) > {half:g}")
     lines += ["let next = time[length(time) - 1] + 50n"] + wait("time > $&next")
     lines += [f"wrdata {wave_path} {' '.join(common.WAVES)}"]
     return lines
@@ -86,7 +95,8 @@ def deck(record, corner, vdd, header, netlist, folder, name, current, inputs="id
     lines += pd_lines(vdd)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {common.OPTIONS}",
               "op"]
-    lines += control_lines(vdd, stop_time(record, corner, current), f"{name}.dat")
+    releases = len(RELEASES_OF[inputs])
+    lines += control_lines(vdd, stop_time(record, corner, current, releases), f"{name}.dat", releases)
     lines += [f"echo \"release {name} done\"", "quit", ".endc", ".end", ""]
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines))
@@ -147,7 +157,7 @@ def release_time(conversion, settled, window):
     return conversion["eoc"] - conversion["release"]
 
 
-def figures(waves, vdd):
+def figures(waves, vdd, releases=RELEASES):
     """release_us, the largest over both currents and every release, and the parts it came from.
 
     waves maps "low" and "high" to the runs at Is,min and Is,max.
@@ -163,9 +173,9 @@ def figures(waves, vdd):
     times = {}
     for name, wave in waves.items():
         found = first_conversions(wave, vdd)
-        if len(found) > len(RELEASES):
-            raise BenchError(f"{len(found)} releases in the run at {name} current, expected {len(RELEASES)}")
-        for number, label in enumerate(RELEASES):
+        if len(found) > len(releases):
+            raise BenchError(f"{len(found)} releases in the run at {name} current, expected {len(releases)}")
+        for number, label in enumerate(releases):
             if number < len(found) and window is not None:
                 times[name, label] = release_time(found[number], settled[name], window)
             else:
@@ -180,5 +190,6 @@ def by_inputs(waves, vdd):
     if kinds != set(INPUTS):
         raise BenchError(f"the release runs hold inputs {', '.join(sorted(kinds)) or 'none'}, "
                          f"expected {', '.join(INPUTS)}")
-    return {kind: figures({name: wave for (other, name), wave in waves.items() if other == kind}, vdd)
+    return {kind: figures({name: wave for (other, name), wave in waves.items() if other == kind}, vdd,
+                          RELEASES_OF[kind])
             for kind in INPUTS}

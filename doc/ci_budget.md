@@ -59,7 +59,7 @@ Of the 60 minutes, about 30 are left for the offset, release and VDD-ramp benche
 
 The release bench ran at commit 55680c4 at all nine corners, four corners at a time, each pinned to one core, while helpers used the other cores of the machine. Its two ngspice runs (Is,min and Is,max, three releases each) took 81 core-seconds at tt, and the eight other corners took 688 core-seconds together, 86 on average. That adds about 780 core-seconds to the `cti_converter` signoff run, or about 6.5 minutes of wall time on two cores. A power-down run is one operating point: at ss_hot on commit 55680c4 it took 4.7 s of wall time and 1.2 core-seconds, pinned to one core. On the buffered netlist of commit 513f16c the nine release runs took 903 core-seconds, 100 per corner, while the machine was loaded by helpers.
 
-Since commit bba6b82 the bench runs each current with ideal inputs and again with 5 pF pads. On the extracted netlist of that commit its four ngspice runs at tt took 157 core-seconds, pinned to one core of an otherwise busy machine, with 31,790 time points (7,065 and 8,832 with ideal inputs, 7,061 and 8,832 with pads, at Is,min and Is,max). The whole `signoff run signoff/cti_converter.toml -v` on that tree took 25 min 31 s of wall time and 8,077 core-seconds on eight cores, beside pytest, `cti check`, two crossing runs and other bench runs of our own. The iteration counts of these runs were not recorded.
+Since commit bba6b82 the bench runs each current with ideal inputs and again with 5 pF pads. On the extracted netlist of that commit its four ngspice runs at tt took 157 core-seconds, pinned to one core of an otherwise busy machine, with 31,790 time points (7,065 and 8,832 with ideal inputs, 7,061 and 8,832 with pads, at Is,min and Is,max). A whole CI run of commit c96c7b1 then took 60 min 31 s on two cores of a slow machine, 3,129 s of it in the `cti_converter` signoff run. Since the pad runs stop after the first release and the second conversion, the four runs at tt took 81 core-seconds with 21,688 time points (2,467 and 3,324 with pads), pinned to one core, and the release at ss_cold_tc of `make crossing-release` 126 core-seconds with 26,404 time points. The whole `signoff run signoff/cti_converter.toml -v` on that tree took 25 min 31 s of wall time and 8,077 core-seconds on eight cores, beside pytest, `cti check`, two crossing runs and other bench runs of our own. The iteration counts of these runs were not recorded.
 
 We tried `trtol=7` in place of `trtol=1` on the transfer bench at tt, ss_cold, ff_hot and fs_cold. It halved the time of a single point and agreed within 0.001 % of gain and INL at three corners, but at ff_hot it gave a gain error of 0.65 % and an INL of 0.236 % FS where `trtol=1` gives 0.40 % and 0.093 % FS, so the benches keep `trtol=1`.
 
@@ -175,22 +175,22 @@ The first release runs the converter's rows on its extracted netlist with the th
 | DRC, LVS and extraction of `cti_converter` and `cti_ramp` | measured (22 and 9 core-seconds) | 31 |
 | SKY130 transfer, 9 corners, extracted | 9 × 84 × 1.8 × 0.87 (extracted factor, then KLU) | 1,184 |
 | SKY130 offset, 360 samples, extracted | 360 × 9.6, the samples' own `cpu_s` at 98351cb | 3,456 |
-| SKY130 release, 9 corners, extracted, ideal and pad inputs | 9 × 157, measured at tt on commit bba6b82 | 1,413 |
+| SKY130 release, 9 corners, extracted, ideal and pad inputs | 9 × 81, measured at tt with one release behind the pads | 729 |
 | SKY130 power-down, ramp bench and ramp fault | measured | 50 |
 | Fault `halved_ramp_capacitor`, transfer row and extraction, with `--release` only | measured at 07747e1: nine runs one at a time in 715 s of wall time, + 30 | 745 |
 | Fault `half_width_input_device`, offset row and extraction, with `--release` only | measured at 07747e1: 360 samples, 2,382 by their own `cpu_s`, + 30 | 2,412 |
 | Fault `ramp_shorted_to_ground`, build and LVS | measured LVS, build estimated | 10 |
 | Fault `load_segment_shorted`, `cti check --transfer` twice | 2 × 84 | 168 |
-| Release at ss_cold with the resistor's coefficient, extracted (`make crossing-release`) | the release bench at ss_cold_tc on commit bba6b82, four runs, on a loaded machine | 228 |
+| Release at ss_cold with the resistor's coefficient, extracted (`make crossing-release`) | the release bench at ss_cold_tc with one release behind the pads, pinned to one core | 126 |
 | Mux: DRC, LVS, extraction, leakage and human-body-model benches, three faults | estimated | 190 |
 | Mux benches of `cti check` (supply and channel switch) | estimated | 100 |
 | SG13G2 transfer, 9 corners, schematic | 9 × 84 × 1.44 | 1,089 |
 | SG13G2 offset, 360 samples, schematic | 360 × 6.4 × 1.74 | 4,009 |
 | SG13G2 release and power-down, schematic | 9 × 52 × 1.5 + 8, the factor estimated | 710 |
 | `cti check-layout`, LEF, Verilog-A model and datasheets | estimated | 50 |
-| Total | | 16,913 |
+| Total | | 16,127 |
 
-The rows of the converter layout above replace their estimates with the figures of commit 98351cb, which raised the sum from 15,610 to 17,548 core-seconds, and the two faults that rerun a whole row with those of the release run of commit 07747e1 below, which brought it to 16,005, and the release run at ss_cold with the resistor's coefficient adds 78, to 16,083. Since commit bba6b82 the release bench runs each current twice, with ideal inputs and with 5 pF pads, which raised the release rows by 830 core-seconds to 16,913. Those two faults (3,157 core-seconds) run only with `signoff run --release`, so CI carries about 13,760 of it. The budget of the first release is not met: the sum is about 2.5 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 9,877 core-seconds (SG13G2 4,009, the extracted SKY130 row 3,456 and the half-width fault 2,412), and the transfer rows with the gain fault 3,018. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
+The rows of the converter layout above replace their estimates with the figures of commit 98351cb, which raised the sum from 15,610 to 17,548 core-seconds, and the two faults that rerun a whole row with those of the release run of commit 07747e1 below, which brought it to 16,005, and the release run at ss_cold with the resistor's coefficient adds 78, to 16,083. Since commit bba6b82 the release bench runs each current twice, with ideal inputs and with 5 pF pads that hold one release, which changed the release rows by +44 core-seconds to 16,127. Those two faults (3,157 core-seconds) run only with `signoff run --release`, so CI carries about 12,970 of it. The budget of the first release is not met: the sum is about 2.5 times the 6,500 core-seconds and more than twice what two cores give in 60 minutes. The offset rows make up 9,877 core-seconds (SG13G2 4,009, the extracted SKY130 row 3,456 and the half-width fault 2,412), and the transfer rows with the gain fault 3,018. Met at today's sample counts, the budget asks for about 2.5 core-seconds per offset sample and 40 per transfer run, as the issue set, and the attempts above did not reach it.
 
 ## Crossing study
 

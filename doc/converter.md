@@ -128,9 +128,9 @@ The sizing's release line adds the VBP wake, the first hold and the first conver
 
 The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 at Is,max is about 1.64 us, so two conversions with a 0.2 us reset end by about 3.7 us, and at Is,min a conversion takes about 0.8 us. A rule that waited for the first pulse of the settled width would therefore pass a false first reading.
 
-The release bench (`cti/benches/release.py`, signoff bench `startup`) runs at Is,min and at Is,max at each corner, each twice: once with ideal current sources on IR and IS, and once with each source into a pad node of 5 pF to VSS and then through 5 kOhm into the pin. The 5 pF stands for a pad, its clamps and the sensor wiring (review case Q18) and the 5 kOhm for a closed mux switch. There is no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time, and the figure is the largest of the twelve. The window and the settled widths are taken from the runs with the same kind of input. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
+The release bench (`cti/benches/release.py`, signoff bench `startup`) runs at Is,min and at Is,max at each corner, each twice: once with ideal current sources on IR and IS, and once with each source into a pad node of 5 pF to VSS and then through 5 kOhm into the pin. The 5 pF stands for a pad, its clamps and the sensor wiring (review case Q18) and the 5 kOhm for a closed mux switch. There is no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time. The runs with pads stop after the second conversion, so they hold the first release alone, which keeps CI inside its hour. In the signoff run of commit bba6b82, whose pad runs still held all three releases, the first release gave the largest error of the three in 16 of the 18 pad runs and the largest error with pads at every corner; at Is,min at ff_cold and ff_hot a later release was larger by 0.31 ns and 0.02 ns (2.63 ns and 3.33 ns against windows of 5.9 ns). The figure is the largest of the eight times. The window and the settled widths are taken from the runs with the same kind of input. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
 
-These are the figures of the release bench at each corner with the corner's model lines, from `signoff run signoff/cti_converter.toml -v` on commit bba6b82, read from the waveforms of that run: the largest time, and for each kind of input the largest error of the six first conversions against the settled width, with its window.
+These are the figures of the release bench at each corner with the corner's model lines, from `signoff run signoff/cti_converter.toml -v` on commit bba6b82, read from the waveforms of that run: the largest time, and for each kind of input the largest error of the first conversions against the settled width, with its window. The bench with one release behind the pads, run outside signoff on the same extracted netlist with the same model headers, gave the same times and errors to the last digit shown.
 
 | Corner | release_us | Worst first-width error, ideal inputs ns | Window ns | Worst first-width error, 5 pF pads ns | Window ns |
 |---|---|---|---|---|---|

@@ -31,6 +31,7 @@ The figures are from `python3 -m cti crossings` on the extracted netlist of comm
 - The tail ratio line (review case T1) reads one table device at 8 um and splits the drain difference over the series stack. Review case T1 simulated 0.16 % to 0.35 % FS on SG13G2 with its own shorter tail devices, where the line gives 0.043 % FS for the sized stacks. On SKY130 the transfer bench gives the whole INL of the schematic, with no split by cause, and SG13G2 has no transfer bench yet.
 - The first-stage VDS at VDD in silicon (with the card's coefficient on the load) comes down to 0.10 V at sf_hot on SKY130, which the re-arm bench will have to show is enough.
 - The gate-line compensators MCIR and MCIS are a fixed fraction of the cut copies' gate area (0.322 on IR, 0.29 on IS), and CCR a fixed capacitance per um² of the IR copies' gate area, taken from release runs on copies of the netlist, not computed from the tables. With MCIR's width 2.5 % smaller in the extracted netlist of commit bba6b82 the first conversion at ss_hot with 5 pF pads came 11.05 ns short against a 10.04 ns window, and 2.5 % larger put ff_cold at +7.09 ns against 5.89 ns, so a change of the copies' geometry or a spec with other currents can break the release row without a sizing error. The release bench shows it. The MiM corner spread of CCR (low at ff, high at ss) sets the largest errors.
+- The release bench runs the releases after a short power-down (PD between t1 and t2, and PD during the reset) with ideal inputs only, to keep CI inside its hour. With 5 pF pads they were not the worst at any corner in the signoff run of commit bba6b82, but at Is,min at ff_cold and ff_hot they came 0.31 ns and 0.02 ns past the first release (2.63 ns and 3.33 ns against windows of 5.9 ns).
 - With 5 pF pads the second conversion after release, which the release bench takes as the settled width, is up to 0.84 ns off the width that a 45 us run settles to (ss_hot at Is,max, commit bba6b82), so the row reads the first conversion at ss_hot as 7.64 ns short where it is 8.5 ns short of the steady width, against 10.06 ns. The steady width with pads lies 1.3 ns to 2.8 ns below the one with ideal inputs at Is,max, and no transfer row runs with pads.
 - The release line of the sizing gives 4.43 us at ss_hot, where the release bench gave 4.63 us on commit 55680c4: the VBP wake in the line is the settling of the gate line alone, and the line is 0.2 us short. At ss_cold it gives 4.88 us with the card's coefficient against 4.36 us simulated with flat R, and the crossing study simulated 5.58 us with the coefficient on the extracted netlist, because the timer's copy on VBP runs short there and the line takes no wiring.
 - The release bench runs without mismatch, and no bench checks C1O and C2O against the inverter threshold during the first ramp after release with mismatch at sf_cold and ff_cold (review case V2).
