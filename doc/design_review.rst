@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. Rows C1 to C3 were found by the crossing study of the extracted converter (``doc/crossings.md``), and row Y1 by the release bench with pads on its inputs. Rows X1 to X10 were found by another fresh reviewer, who read only the architecture, the locked rows and a plan tried against C1 (the timer source on a diode of its own and a first hold of one timer period), with decks of the reviewer's own on that plan's schematic netlist; the plan was withdrawn. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. Rows C1 to C3 were found by the crossing study of the extracted converter (``doc/crossings.md``), and rows Y1 and Y2 by runs with pads on the inputs. Rows X1 to X10 were found by another fresh reviewer, who read only the architecture, the locked rows and a plan tried against C1 (the timer source on a diode of its own and a first hold of one timer period), with decks of the reviewer's own on that plan's schematic netlist; the plan was withdrawn. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - Q8
      - By reasoning. Ir feeds the ramp sink and the comparator bias, and the IR mux opens IR when EN is low and during a select change. With Ir at 0 the ramp stops and the comparators lose their bias. If IR opens between t1 and t2, OUT stays high through the outage, so 1 us of outage at Is,min turns a 0.1 us pulse into 1.1 us, which reads Is - Ir = 2.75 uA. If IR opens during the reset, the latches cannot clear until Ir returns, and by then the minimum time has run out, so the ramp starts with unsettled copies as in Q1. Every bench keeps IR connected.
      - No row would show it.
-     - The IR mux is enabled and switched only while PD is high, which the converter and mux notes state, so the held reset after PD covers the restart. A detector that holds RESET while the Ir mirror gate is low would also cover a reference that opens by itself.
+     - The IR mux is enabled and switched only while PD is high, which the converter note states for a source with no capacitance at the pin (row Y2), so the held reset after PD covers the restart. A detector that holds RESET while the Ir mirror gate is low would also cover a reference that opens by itself.
      - The IR-outage run of ``cti check`` at Is,min: an outage under PD gave no wrong reading with IR back 3.5 us before PD falls, while an outage between t1 and t2 or during the reset gave two wrong readings after IR returned (+223 ns and +15 ns, +285 ns and +17 ns against 105 ns at tt, on a netlist with the supply detector). The rule stands in "CTI converter", section "VDD-ramp and IR-outage benches", and in ``tests/misses.md``; a channel switch of the mux is not simulated yet.
    * - Q9
      - By reasoning. When the minimum time has already passed (after power-up, or after PD with the timing of Q1), the reset ends on the clearing of the last latch. If that latch is T1 and the reset logic sees T1 fall before the OUT gate does, OUT = T1 AND NOT T2 AND NOT RESET is high for the skew between the two paths, a guess of 0.1 ns to 1 ns. The release figure counts a pulse of a few ns as the first pulse, and the one-pulse-per-EOC bench would count one pulse too many. Charge from the opening reset switch lifts RAMP away from both thresholds, so no comparator trips at this point.
@@ -355,7 +355,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - D3
      - Same reviewer, simulated. With Ir missing the detector reports a good supply from about 0.53 V. With IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns at tt.
      - Risk; breaks the start without a PD toggle whenever IR comes with or after VDD.
-     - Open in the circuit. The rule of case Q8 is extended to power-up in the converter note: PD is held high until IR has been present for 3.5 us. A fail-safe detector (a weak pull-up on NRDY that an Ir copy must overcome) would remove the rule.
+     - Open in the circuit. The rule of case Q8 is extended to power-up in the converter note: with a source that has no capacitance at the pin, PD is held high until IR has been present for 3.5 us (row Y2). A fail-safe detector (a weak pull-up on NRDY that an Ir copy must overcome) would remove the rule.
      - Listed in ``tests/misses.md``; no bench switches IR in late.
    * - D4
      - Same reviewer, simulated at ss_cold, Is,max. The thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2: an 80 mV dip for 2 us read +309 ns with a normal EOC, and a 100 mV dip tripped the detector, which cut OUT to a 1008 ns pulse with no EOC.
@@ -507,3 +507,8 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Stops the release row.
      - MCIR timed by NC, and CCR.
      - Release row, pad runs.
+   * - Y2
+     - With 5 pF on IR, the 3.5 us leads of Q8 and D3 left the first conversion long (commit 49d292f).
+     - Wrong first readings.
+     - Both rules narrowed to sources without pin capacitance; no pad lead given.
+     - None; ``tests/misses.md``.

@@ -144,7 +144,7 @@ These are the figures of the release bench at each corner with the corner's mode
 | fs_cold | 3.81 | -0.73 | 7.86 | -2.85 | 7.85 |
 | fs_hot | 3.81 | -1.44 | 7.80 | -3.80 | 7.79 |
 
-The release row therefore holds with ideal current sources on IR and IS and with 5 pF on each input behind 5 kOhm. The largest errors use 74 % (ff_cold) and 76 % (ss_hot) of their windows, and they come from the first release after a long power-down at Is,max. The fraction on IR is tight: with MCIR's width 2.5 % smaller in the extracted netlist of commit bba6b82, the first conversion at ss_hot with pads came 11.05 ns short against 10.04 ns, and 2.5 % larger put ff_cold at +7.09 ns against 5.89 ns (the bench's decks, run outside signoff). With pads the conversions settle more slowly. In 45 us runs of the same decks at Is,max, the second conversion, which the bench takes as settled, differed from the width the run settled to by 0.02 ns (tt), 0.21 ns (ss_cold), 0.74 ns (ff_cold) and 0.84 ns (ss_hot), and that steady width lay 1.3 ns to 2.8 ns below the one with ideal inputs. Measured from the steady width, the first conversion with pads is 8.5 ns short at ss_hot against 10.06 ns and 5.1 ns long at ff_cold against 5.90 ns. At the crossings of the MiM against the transistors, `cti crossings --only ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` on the same netlist gave 3.11 us at ss_cold_rc_low and 4.51 us at ff_hot_rc_high, each the larger of the two kinds of input.
+The release row therefore holds for two kinds of source on IR and IS: ideal current sources straight into the pins, for all three releases, and each source into 5 pF to VSS behind 5 kOhm, for the first release after a long power-down alone. In both, IR and IS are present through the whole power-down, so the pads sit at their power-down voltage when PD falls; a source that arrives or returns shortly before the release is the case of the IR rules in section "VDD-ramp and IR-outage benches", which give no lead for a pad. The largest errors use 74 % (ff_cold) and 76 % (ss_hot) of their windows, and they come from the first release after a long power-down at Is,max. The fraction on IR is tight: with MCIR's width 2.5 % smaller in the extracted netlist of commit bba6b82, the first conversion at ss_hot with pads came 11.05 ns short against 10.04 ns, and 2.5 % larger put ff_cold at +7.09 ns against 5.89 ns (the bench's decks, run outside signoff). With pads the conversions settle more slowly. In 45 us runs of the same decks at Is,max, the second conversion, which the bench takes as settled, differed from the width the run settled to by 0.02 ns (tt), 0.21 ns (ss_cold), 0.74 ns (ff_cold) and 0.84 ns (ss_hot), and that steady width lay 1.3 ns to 2.8 ns below the one with ideal inputs. Measured from the steady width, the first conversion with pads is 8.5 ns short at ss_hot against 10.06 ns and 5.1 ns long at ff_cold against 5.90 ns. At the crossings of the MiM against the transistors, `cti crossings --only ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` on the same netlist gave 3.11 us at ss_cold_rc_low and 4.51 us at ff_hot_rc_high, each the larger of the two kinds of input.
 
 On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again on the present circuit. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 3.4 % of margin at ss_cold, where the first conversion at Is,max ends 4.83 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
 
@@ -161,10 +161,10 @@ Each transfer point runs in an ngspice process of its own. Run one after another
 | Five conversions at Is,min and at Is,max | `cti check` | exactly one OUT pulse for each EOC (R5) |
 | Over range, Is = 10 uA | `cti check` | one OUT pulse per conversion, longer than at Is,max, and conversions go on (Q7) |
 | Input range at the lowest threshold | `tests/test_common_mode.py`, ss_cold and ff_hot | the dt slope changes by at most 1 % from the last step of the range to a step that takes TH2 50 mV below its lowest level |
-| Release, three releases at Is,min and at Is,max | signoff, every corner | release row |
+| Release, three releases at Is,min and at Is,max with ideal inputs, the first release also with 5 pF pads | signoff, every corner | release row |
 | Offset, 40 mismatch samples | signoff, every corner | offset row |
 | VDD ramp of 100 us, Is,min with T1 set and Is,max with RESET set and the timer idle | `cti check` | first conversion on a settled supply within the window, every earlier one within the slew band (P1, Q2 to Q4) |
-| IR outage under PD, between t1 and t2 and during the reset | `cti check` | first conversion after the release under PD within the window; dt printed conversion by conversion (Q8) |
+| IR outage under PD, between t1 and t2 and during the reset, from an ideal source on IR | `cti check` | first conversion after the release under PD within the window; dt printed conversion by conversion (Q8) |
 | Power-down current | signoff, the four hot corners | pd_current row, with every gate input within 50 mV of a rail and the inputs fed from a supply of their own |
 
 The schematic gave these figures in `signoff run signoff/cti_converter.toml -v` on commit 96bf603. The gain error is against G4 with the designed MiM and R2 at the corner, so the device load on RAMP (0.5 % of C in the sizing, plus the floor detector's gate) stays in it.
@@ -187,7 +187,7 @@ With each comparator on a bias of its own, `signoff sim signoff/cti_converter.to
 
 ### On the extracted netlist
 
-Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml -v` on commit 07747e1 gave these figures, every row met at every corner. The gain error includes the wiring on RAMP in G4, which added 129 fF, and the wiring on RAMP and RAMPR differed by 0.13 fF.
+Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml -v` on commit 07747e1 gave these figures, every row met at every corner, with every bench feeding IR and IS from ideal current sources straight into the pins. The gain error includes the wiring on RAMP in G4, which added 129 fF, and the wiring on RAMP and RAMPR differed by 0.13 fF.
 
 | Corner | Gain error % | INL % FS | Zero uA | dt at Is,min ns | dt at Is,max ns | Offset mean % FS | Offset sigma % FS | Mean ± 3 sigma % FS | Release us |
 |---|---|---|---|---|---|---|---|---|---|
@@ -236,10 +236,10 @@ The same signoff run on commit 96bf603 gave these figures with 40 samples at eac
 
 `cti check` ramps VDD from 0 V with PD low on a bench copy of the netlist, which adds 4 mV in series with the ramp-side input of one comparator (that comparator reports armed first) and switches that hold T1/T1B, T2/T2B, RESET/RESETB and TM in a chosen power-up state until VDD reaches 0.3·VDD. OUT, EOC and RESET are read against the instantaneous VDD and only above 0.4·VDD. The first conversion that starts once VDD has settled must carry exactly one OUT pulse within the release window of the settled width (two conversions later in the same run), conversions must go on, and every earlier conversion must carry exactly one OUT pulse between the settled width shortened by the supply slew, settled·k/(k + s) with k = Ir/C and s the VDD slew (review case Q2), and the settled width, each within the window.
 
-Two ramp runs stand in `cti check`, each 100 us long: Is,min with comparator 1 first and T1 set at power-up (review case Q3), and Is,max with comparator 2 first and RESET set with the timer idle (Q4). A third run opens IR for 1 us three times at Is,min: while PD is high (PD falls 3.5 us after IR returns), 20 ns after an OUT rise (between t1 and t2) and 20 ns after an EOC rise (during the reset); it prints dt conversion by conversion. The other power-up states, the other skews and the 1 ms ramps cost 130 s to 200 s of CPU for each 100 us run and about 1,240 s for each 1 ms run, so they ran once outside CI, on a copy of the release-study netlist with a supply detector of about the same size (PMOS diode 4/1, sense device 0.84/1 against 4.82/1 and 0.79/1 as sized now).
+Two ramp runs stand in `cti check`, each 100 us long: Is,min with comparator 1 first and T1 set at power-up (review case Q3), and Is,max with comparator 2 first and RESET set with the timer idle (Q4). A third run opens IR, fed from an ideal current source with nothing on the pin, for 1 us three times at Is,min: while PD is high (PD falls 3.5 us after IR returns), 20 ns after an OUT rise (between t1 and t2) and 20 ns after an EOC rise (during the reset); it prints dt conversion by conversion. The other power-up states, the other skews and the 1 ms ramps cost 130 s to 200 s of CPU for each 100 us run and about 1,240 s for each 1 ms run, so they ran once outside CI, on a copy of the release-study netlist with a supply detector of about the same size (PMOS diode 4/1, sense device 0.84/1 against 4.82/1 and 0.79/1 as sized now).
 
 Without the supply detector the block started converting at about VDD = 1.0 V, where comparator outputs at 0.42 V already read as armed. At Is,min the first pulses came at 1.05 V to 1.16 V and lasted 126 ns to 230 ns against about 84 ns, and with T1 set at power-up OUT was high for 13.5 us from about 0.5 V. At Is,max with RESET set and the timer idle EOC went high from about 0.63 V with no OUT pulse. The first conversion after VDD settled was right in every state. With the detector all twelve power-up states with comparator 1 first, three with comparator 2 first and the Is,max case passed on the 100 us ramp, and one state on the 1 ms ramp, with the first reading at 1.57 V and 1.54 V. Readings between the release of the detector and the final supply are short by up to 6 % on a 100 us ramp (review case Q2) and long by up to 3.2 % on a low steady supply (1.40 V at ff_hot, review case D2), so the first valid reading is the first conversion after VDD has settled. The judge of the earlier conversions therefore requires one OUT pulse per EOC with a width between the settled width shortened by the slew, less the window, and 5 % above the settled width; a stale-latch pulse as in review cases P1 and Q3 is several times longer.
 
-The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt (+199 ns and +16 ns, or +251 ns and +18 ns, against 100 ns in `cti check` on commit 07747e1). An outage under PD gave no wrong reading. The block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls. The same holds at power-up, because the supply detector reads a copy of Ir and reports a good supply while Ir is missing: with IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns (review case D3). PD must therefore be held high at power-up until IR has been present for 3.5 us. The supply must also stay steady during a conversion: the thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2 at ss_cold at Is,max, and an 80 mV dip for 2 us read +309 ns (review case D4). An OUT pulse that PD or the detector cuts short comes without an EOC and is void.
+The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt (+199 ns and +16 ns, or +251 ns and +18 ns, against 100 ns in `cti check` on commit 07747e1). An outage under PD gave no wrong reading. For a source with no capacitance at the pin the block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls. The same holds at power-up, because the supply detector reads a copy of Ir and reports a good supply while Ir is missing: with IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns (review case D3). With such a source PD must therefore be held high at power-up until IR has been present for 3.5 us. With a pad on IR neither 3.5 us rule holds, and the first conversions after the release read long: Ir must first charge the pad and the IR gate line to the diode's voltage, and at 1 uA each pF takes 1 us per volt. Runs outside the project's benches on the extracted netlist of commit 49d292f, with IR and IS each from a current source into 5 pF to VSS and through 5 kOhm into the pin and PD from a sky130_fd_sc_hd__buf_2, put the first conversion after the release outside its window at tt, ss_cold and ff_hot when IR came back 3.5 us before PD fell, and at tt, ss_cold, ff_hot, fs_cold and sf_hot when PD fell 3.5 us after a 1 us VDD ramp that brought IR and IS up with it. They were not repeated on the present circuit, and no run of the project gives a lead for a pad on IR, so this note gives none. The supply must also stay steady during a conversion: the thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2 at ss_cold at Is,max, and an 80 mV dip for 2 us read +309 ns (review case D4). An OUT pulse that PD or the detector cuts short comes without an EOC and is void.
 
 The one-pulse-per-EOC bench does not show the stale latch, because the false pulse is followed by exactly one EOC.

@@ -50,11 +50,12 @@ The figures are from `python3 -m cti crossings` on the extracted netlist of comm
 - The offset bench starts each conversion from the settled reset state. Against the second conversion after release it agreed within 0.02 % FS on seven of ten samples, and differed by 0.049 % and 0.068 % FS on two samples at tt, where the issue asks for 0.05 % FS, because the comparators' second-stage nodes have not settled at the end of a real reset.
 - No offset sample carries an Is = 0 conversion (review case T3): from the settled reset state it would not show the re-arm within the timer, and `python3 -m cti.benches offset --zero` costs 37 % more.
 - The supply detector releases at 1.75 V at ss_cold in the sizing's line and at 1.7375 V in simulation, with a sigma of 8.2 mV over 300 mismatch samples (highest 1.762 V), so a supply 3 % low would keep about 15 % of ss_cold parts in power-down; the specification gives no supply tolerance and the sizing keeps 30 mV without mismatch (review case D5). It falls back 30 mV to 38 mV lower (D6).
-- The detector is a start-up guard only: readings at Is,max are within the window only from about 1.62 V (ff_hot) and 1.72 V (tt), while it releases from 1.36 V (review case D2). It reports a good supply while Ir is missing, so IR arriving after VDD gives a stuck EOC and then wrong readings (+78 ns, +7.5 ns); the converter note asks for PD high until IR has been present for 3.5 us, and no circuit or bench covers it (D3).
+- The detector is a start-up guard only: readings at Is,max are within the window only from about 1.62 V (ff_hot) and 1.72 V (tt), while it releases from 1.36 V (review case D2). It reports a good supply while Ir is missing, so IR arriving after VDD gives a stuck EOC and then wrong readings (+78 ns, +7.5 ns); for a source with no capacitance at the pin the converter note asks for PD high until IR has been present for 3.5 us, and no circuit or bench covers it (D3).
 - A supply dip between t1 and t2 moves dt by about 3.9 ns per mV at ss_cold (D4); the VDD-ramp bench's forced power-up states are overwritten by PDL, so they mainly show that PDL clears everything (D7).
 - The VDD-ramp runs of `cti check` are two 100 us ramps; the other power-up states and skews and the 1 ms ramps ran once outside CI, on a copy of the release-study netlist with a detector of about the same size, not on the generated netlist.
 - The first reading on a rising supply at Is,min came about 6 ns short, 1.4 ns inside the slew band of the VDD-ramp judge, and at Is,max the shortest reading on the rising supply sat at the edge of the band.
-- An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt; +199 ns and +16 ns, +251 ns and +18 ns on commit 07747e1), which the datasheet rule of review case Q8 covers (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
+- An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt; +199 ns and +16 ns, +251 ns and +18 ns on commit 07747e1), which the datasheet rule of review case Q8 covers for a source with no capacitance at the pin (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
+- With a pad on IR neither 3.5 us rule holds (review row Y2). Runs outside the project's benches on the extracted netlist of commit 49d292f, with IR and IS each from a current source into 5 pF to VSS and through 5 kOhm into the pin, put the first conversion after the release outside its window at tt, ss_cold and ff_hot with IR back 3.5 us before PD fell, and at five corners with PD falling 3.5 us after a 1 us VDD ramp. No bench opens or brings up IR behind a pad, the runs were not repeated on the present circuit, and no lead for a pad capacitance has been run.
 - `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
 - The whole `.ci/run` of the crossing stage took 53 min 50 s and 6,181 core-seconds on two cores in an earlier session, on a commit that did not land, where nearly the same work took 34 min 44 s and 4,055 core-seconds a few hours earlier (45 min 49 s on commit 019dbbe), so at the slower machine speed it ends about 6 minutes inside its 60 minutes, but the first release as planned needs about 16,083 core-seconds, more than twice what two cores give in 60 minutes (see the CI budget note).
