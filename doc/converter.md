@@ -240,6 +240,6 @@ Two ramp runs stand in `cti check`, each 100 us long: Is,min with comparator 1 f
 
 Without the supply detector the block started converting at about VDD = 1.0 V, where comparator outputs at 0.42 V already read as armed. At Is,min the first pulses came at 1.05 V to 1.16 V and lasted 126 ns to 230 ns against about 84 ns, and with T1 set at power-up OUT was high for 13.5 us from about 0.5 V. At Is,max with RESET set and the timer idle EOC went high from about 0.63 V with no OUT pulse. The first conversion after VDD settled was right in every state. With the detector all twelve power-up states with comparator 1 first, three with comparator 2 first and the Is,max case passed on the 100 us ramp, and one state on the 1 ms ramp, with the first reading at 1.57 V and 1.54 V. Readings between the release of the detector and the final supply are short by up to 6 % on a 100 us ramp (review case Q2) and long by up to 3.2 % on a low steady supply (1.40 V at ff_hot, review case D2), so the first valid reading is the first conversion after VDD has settled. The judge of the earlier conversions therefore requires one OUT pulse per EOC with a width between the settled width shortened by the slew, less the window, and 5 % above the settled width; a stale-latch pulse as in review cases P1 and Q3 is several times longer.
 
-The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt (+199 ns and +16 ns, or +251 ns and +18 ns, against 100 ns in `cti check` on commit 07747e1). An outage under PD gave no wrong reading. For a source with no capacitance at the pin the block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls. The same holds at power-up, because the supply detector reads a copy of Ir and reports a good supply while Ir is missing: with IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns (review case D3). With such a source PD must therefore be held high at power-up until IR has been present for 3.5 us. With a pad on IR neither 3.5 us rule holds, and the first conversions after the release read long: Ir must first charge the pad and the IR gate line to the diode's voltage, and at 1 uA each pF takes 1 us per volt. Runs outside the project's benches on the extracted netlist of commit 49d292f, with IR and IS each from a current source into 5 pF to VSS and through 5 kOhm into the pin and PD from a sky130_fd_sc_hd__buf_2, put the first conversion after the release outside its window at tt, ss_cold and ff_hot when IR came back 3.5 us before PD fell, and at tt, ss_cold, ff_hot, fs_cold and sf_hot when PD fell 3.5 us after a 1 us VDD ramp that brought IR and IS up with it. They were not repeated on the present circuit, and no run of the project gives a lead for a pad on IR, so this note gives none. The supply must also stay steady during a conversion: the thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2 at ss_cold at Is,max, and an 80 mV dip for 2 us read +309 ns (review case D4). An OUT pulse that PD or the detector cuts short comes without an EOC and is void.
+The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt (+199 ns and +16 ns, or +251 ns and +18 ns, against 100 ns in `cti check` on commit 07747e1). An outage under PD gave no wrong reading. For a source with no capacitance at the pin the block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls. The same holds at power-up, because the supply detector reads a copy of Ir and reports a good supply while Ir is missing: with IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns (review case D3). With such a source PD must therefore be held high at power-up until IR has been present for 3.5 us. With a pad on IR neither 3.5 us rule holds, and the first conversions after the release read long: Ir must first charge the pad and the IR gate line to the diode's voltage, and at 1 uA each pF takes 1 us per volt. Runs outside the project's benches on the extracted netlist of commit 49d292f with the card's coefficient on the res_xhigh_po body, with IR and IS each from a current source into 5 pF to VSS and through 5 kOhm into the pin and PD from a sky130_fd_sc_hd__buf_2, put the first conversion after the release outside its window at tt, ss_cold and ff_hot when IR came back 3.5 us before PD fell, and at tt, ss_cold, ff_hot, fs_cold and sf_hot when PD fell 3.5 us after a 1 us VDD ramp that brought IR and IS up with it. They were not repeated on the present circuit, and no run of the project gives a lead for a pad on IR, so this note gives none. The supply must also stay steady during a conversion: the thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2 at ss_cold at Is,max, and an 80 mV dip for 2 us read +309 ns (review case D4). An OUT pulse that PD or the detector cuts short comes without an EOC and is void.
 
 The one-pulse-per-EOC bench does not show the stale latch, because the false pulse is followed by exactly one EOC.
