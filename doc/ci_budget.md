@@ -69,20 +69,20 @@ An offset sample is one ngspice process with two transients from operating point
 
 In `cti check` the two 100 us VDD ramps take 128 s to 200 s of CPU each with the supply detector, with a 20 ns step bound that moved dt by 0.04 ns against 4 ns, and the outage run 120 s to 160 s. The whole `cti check` on commit 9ceb1c6 took 5 min 17 s of wall time and 588 core-seconds on two cores while helpers loaded the machine. The transfer runs now go first and alone, so `tests/test_check.py` stops after them on the halved-capacitor netlist. A 1 ms ramp costs about 1,240 s of CPU (188,000 time points, because the wake from 0.9 V runs at about 4 ns steps), so the 1 ms ramps and the other power-up states ran once outside CI.
 
-## Whole runs at 5b50eff and 56304d5
+## Whole runs at 5b50eff, 56304d5 and aab04cb
 
-The whole `.ci/run` on clean clones with `shared/` beside them, an empty HOME and `taskset -c 0,1` passed `make test` on commit 5b50eff in 54 min 37 s of wall time and 6,300 core-seconds (user 6,121, system 178), and on commit 56304d5, which changed documents alone and so ran the same benches on the same netlist, in 67 min 45 s and 7,828 core-seconds (user 7,625, system 202), past the 60 minutes and the 7,200 core-seconds of the budget. Both gave SIGNOFF PASS for `cti_converter`. The difference lies in the machine's speed: the offset deck of tt sample 1 from the signoff folder of the second run, run again with `ngspice -b` on one core while the rest of the machine was idle, took 7.0 s, 7.7 s, 9.5 s, 9.6 s and 13.1 s of user time in five runs, and 7.8 s and 11.7 s in two runs side by side on the two cores of CI. Their iteration counts were not recorded. On a day like that the same work needs about 10 % less CPU time to end inside the hour.
+The whole `.ci/run` on clean clones with `shared/` beside them, an empty HOME and `taskset -c 0,1` passed `make test` on commit 5b50eff in 54 min 37 s of wall time and 6,300 core-seconds (user 6,121, system 178), and on commit 56304d5, which changed documents alone and so ran the same benches on the same netlist, in 67 min 45 s and 7,828 core-seconds (user 7,625, system 202), past the 60 minutes and the 7,200 core-seconds of the budget. Commit aab04cb, which also changed documents alone, took 73 min 24 s and 8,505 core-seconds (user 8,288, system 216) the same day. All three gave SIGNOFF PASS for `cti_converter`. The difference lies in the machine's speed: the offset deck of tt sample 1 from the signoff folder of the second run, run again with `ngspice -b` on one core while the rest of the machine was idle, took 7.0 s, 7.7 s, 9.5 s, 9.6 s and 13.1 s of user time in five runs, and 7.8 s and 11.7 s in two runs side by side on the two cores of CI. Their iteration counts were not recorded. On days like those the same work needs 10 % to 15 % less CPU time to end inside the hour.
 
-| Stage | Wall s, 5b50eff | Wall s, 56304d5 |
-|---|---|---|
-| Tables, SKY130 and SG13G2 | not recorded | 78 and 18 |
-| Sizing, SKY130 and SG13G2 | not recorded | 19 and 16 |
-| Views | not recorded | 2 |
-| `cti check` at tt, with the two VDD ramps and the IR outage | not recorded | 205 |
-| pytest, beside the signoff runs | 445 | 482 (829 passed, 1 listed miss) |
-| signoff `cti_converter`: DRC 15, LVS 9, extraction 9, the rows on the extracted netlist 3,501 and three faults 96 in the second run | 2,826 | 3,599 |
-| `crossing-release` | 102 | 126 |
-| signoff `cti_mux4` and `cti_converter_sg13g2` | not recorded | 2 each |
+| Stage | Wall s, 5b50eff | Wall s, 56304d5 | Wall s, aab04cb |
+|---|---|---|---|
+| Tables, SKY130 and SG13G2 | not recorded | 78 and 18 | 84 and 19 |
+| Sizing, SKY130 and SG13G2 | not recorded | 19 and 16 | 21 and 20 |
+| Views | not recorded | 2 | 1 |
+| `cti check` at tt, with the two VDD ramps and the IR outage | not recorded | 205 | 259 |
+| pytest, beside the signoff runs | 445 | 482 (829 passed, 1 listed miss) | 646 (829 passed, 1 listed miss) |
+| signoff `cti_converter`: DRC 15, LVS 9, extraction 9, the rows on the extracted netlist 3,501 and three faults 96 in the second run | 2,826 | 3,599 | 3,855 |
+| `crossing-release` | 102 | 126 | 143 |
+| signoff `cti_mux4` and `cti_converter_sg13g2` | not recorded | 2 each | 2 each |
 
 ## Whole run at bbb2204
 

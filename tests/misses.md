@@ -55,10 +55,10 @@ The figures are from `python3 -m cti crossings` on the extracted netlist of comm
 - The VDD-ramp runs of `cti check` are two 100 us ramps; the other power-up states and skews and the 1 ms ramps ran once outside CI, on a copy of the release-study netlist with a detector of about the same size, not on the generated netlist.
 - The first reading on a rising supply at Is,min came about 6 ns short, 1.4 ns inside the slew band of the VDD-ramp judge, and at Is,max the shortest reading on the rising supply sat at the edge of the band.
 - An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt; +199 ns and +16 ns, +251 ns and +18 ns on commit 07747e1), which the datasheet rule of review case Q8 covers for a source with no capacitance at the pin (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
-- With a pad on IR neither 3.5 us rule holds (review row Y2). Runs outside the project's benches on the extracted netlist of commit 49d292f with the card's coefficient on the res_xhigh_po body, with IR and IS each from a current source into 5 pF to VSS and through 5 kOhm into the pin, put the first conversion after the release outside its window at tt, ss_cold and ff_hot with IR back 3.5 us before PD fell, and at five corners with PD falling 3.5 us after a 1 us VDD ramp. No bench opens or brings up IR behind a pad, the runs were not repeated on the present circuit, and no lead for a pad capacitance has been run.
+- With a pad on IR neither 3.5 us rule holds (review row Y2; the runs that showed it, on the extracted netlist of commit 49d292f, are in "CTI converter", section "VDD-ramp and IR-outage benches"). No bench opens or brings up IR behind a pad, the runs were not repeated on the present circuit, and no lead for a pad capacitance has been run.
 - `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
-- The whole `.ci/run` of commit 56304d5 took 67 min 45 s and 7,828 core-seconds on two cores, past its 60 minutes, where the same benches on the same netlist took 54 min 37 s and 6,300 core-seconds on commit 5b50eff a day earlier, and the CPU time of one offset deck ranged from 7.0 s to 13.1 s in repeated runs on one core (see the CI budget note). On a slow day the hour therefore holds no margin. The first release as planned needs about 16,083 core-seconds, more than twice what two cores give in 60 minutes.
+- On a slow day the whole `.ci/run` ends past its 60 minutes: it took 67 min 45 s on commit 56304d5 and 73 min 24 s on commit aab04cb, for the benches and netlist that took 54 min 37 s on commit 5b50eff (CI budget note, section "Whole runs at 5b50eff, 56304d5 and aab04cb"). The first release as planned needs about 16,083 core-seconds, more than twice what two cores give in 60 minutes.
 - A trial of the converter benches on the SG13G2 netlist (decks written by `cti.benches.offset.deck` and `cti.benches.transfer.decks` from `build/sg13g2/cti_converter.design.json`, at tt, outside CI) found that they do not run as written. `cti.spice` writes sizes in um with no unit suffix, which the IHP models read as metres (the kit file's `size_suffix = "u"` is used only by the tables), and `transfer.reference_lines` does the same. The sg13g2 kit file gives no `models.spiceinit`. With the units mended by hand, the offset operating point at `reltol=1e-4` converged only with 1 pS from every node to ground, one run in five still ended with NaN on node IR as comparator 2 switched, and the SG13G2 comparators take about 1 us from the ramp crossing to K1 or K2, twice the 0.5 us that `common.conversion_time` allows for both. The nominal transfer gave a zero at 0.72 uA (-7.4 % FS), and at Is,min K1 glitched high as the reset ended. These belong to the SG13G2 benches (`release1:sg13g2:tables_sizing_benches`).
 - The first `tests/faults/halved_ramp_capacitor.patch` halved the RAMP array alone, so comparator 2 tripped before comparator 1 at Is,min and the transfer gave no figure (commit cbd18e9, schematic). It now halves both arrays.
 - The other PMOS copies on VBP (MBPNC, MBPGH, MRDYP, MFDP, MTMP) still run short of Ir: the copy MBN that feeds MBP sits below RBC with 0.14 V to 0.25 V of drain room and carried 0.62 uA (ss_cold) to 0.78 uA (ff_cold) of its 1 uA in the offset deck of mismatch seed 1 on the extracted netlist of commit 019dbbe. The sizing sets RBC from the sources' drain room and does not check what it leaves to MBN. The comparators' sources have their own bias since commit 07747e1 (review case L6). The reset timer, the floor detector and the release tuning rest on the short currents, so mending MBN means running the release study again. Part of the shortfall is the narrow width of MBN, not its drain room (review row X3), and a trial with an accurate VBP (attempt 4 in `doc/crossings.md`) moved the first conversion at ff_hot_tc to -10.6 ns against a 5.1 ns window.
