@@ -69,12 +69,14 @@ DETECTOR_CURRENT = 0.25         # of Ir, in the supply detector's diode and in i
 DETECTOR_GM_ID = {"pmos": 17.3, "nmos": 20.5}
 DETECTOR_HEADROOM = 0.03        # V from the detector's release level up to the supply
 # Gate area of the compensating capacitor on a gate line over the gate area of the copies that power-down
-# cuts on it, set by release runs at all nine corners with ideal inputs and with pads of 0.5 pF to 10 pF.
-COMPENSATION = {"IR": 0.322, "IS": 0.29}
+# cuts on it, set by release runs at all nine corners with ideal inputs and with 2 pF and 5 pF pads.
+COMPENSATION = {"IR": 0.332, "IS": 0.232}
 # The IR compensator alone takes up more charge at -40 C than the copies give back and less at 85 C. It is
-# made larger, and a MiM capacitor from IR to a node that rises on release gives back a share that does not
-# change with temperature, in F per um2 of the copies' gate area.
-LINEAR_COMPENSATION = 0.196e-15
+# made larger, and a PMOS capacitor gives back a share that barely moves with temperature or process: its gate
+# rises on release and its n-well sits on IR, so it swings mostly in accumulation. Its gate area is given per
+# um2 of the copies' gate area. A MiM capacitor in its place carried the MiM corner spread (about 16 %) into
+# the first conversion, 8 ns at ff_cold with 5 pF pads.
+ACCUMULATION_COMPENSATION = 0.0236
 DRIVE_PULL_DOWN_WIDTH = 2.0     # um, so that the IR compensator's drive falls as NC passes its threshold
 DRIVE_PULL_UP_LENGTH = 6.0      # um, so that the drive rises over about 0.2 us, as the copies are cut
 GATE_LINES = {
@@ -669,7 +671,11 @@ class Sizing:
                                      self.min_width, self.grid, self.longest, vds, gm_id=self.mirror_gm_id)
         parts["cascode"] = replace(plain("MCC", "pmos", "cascode", "comparator", pmos, fold, CASCODE_GM_ID,
                                          CASCODE_LENGTH, self.grid, self.min_width, vds), body="VDDP")
-        parts["switch"] = self.switch("MCS", "nmos", "comparator", tail_current + second_tail)
+        # each tail copy is cut at its drain, so that in power-down it sits at VDS = 0 like every other copy
+        # on IR; cut at a shared source, that node floated to where leakage left it, and the copies' charge
+        # with it
+        parts["switch"] = self.switch("MCS", "nmos", "comparator", tail_current)
+        parts["fold_switch"] = self.switch("MCSF", "nmos", "comparator", second_tail)
         parts["pull_down"] = replace(self.switch("MCOPD", "nmos", "comparator", 1e-9), role="pull-down")
 
     def first_stage_room(self, corner, pair, level, saturated=True):
@@ -704,8 +710,8 @@ class Sizing:
                                body="VSS" if self.body == "VSS" else "TAIL"), self.grid, pairs=True)
 
     def instantiate_comparators(self):
-        names = {"input": "I", "tail": "T", "switch": "S", "fold": "F", "fold_tail": "TF", "source": "P",
-                 "cascode": "C", "mirror": "N", "pull_down": "OPD"}
+        names = {"input": "I", "tail": "T", "switch": "S", "fold": "F", "fold_tail": "TF", "fold_switch": "SF",
+                 "source": "P", "cascode": "C", "mirror": "N", "pull_down": "OPD"}
         paired = ("input", "fold", "source", "cascode", "mirror")
         for k in (1, 2):
             for part, letter in names.items():
@@ -1085,6 +1091,8 @@ class Sizing:
         self.add(self.switch("MBNS", "nmos", "bias", ir))
         self.add(replace(self.switch("MNCPD", "nmos", "bias", ir), role="pull-down"))
         self.add(replace(self.switch("MVDDPPD", "nmos", "bias", ir), role="pull-down"))
+        for name in ("MVGHPD", "MTMSPD"):
+            self.add(replace(self.switch(name, "nmos", "bias", 1e-9), role="pull-down"))
 
         # during the reset an extra copy of Ir pulls VT down by RT·Ir, which doubles the re-arm margin at Is = 0.
         # The copy runs all the time and is steered to VDD outside the reset, because a copy that is cut and
@@ -1457,15 +1465,13 @@ class Sizing:
             self.add(device)
             areas[line] = {"copies_um2": copies, "compensator_um2": device.area}
 
-        # DRIVE OF THE IR COMPENSATOR, TIMED BY NC, AND ITS LINEAR SHARE
+        # DRIVE OF THE IR COMPENSATOR, TIMED BY NC, AND ITS ACCUMULATION SHARE
         switch = self.devices["MTMR"]
         self.add(replace(switch, name="MCRD", role="pull-down", block="release", width=DRIVE_PULL_DOWN_WIDTH))
         self.add(Device("MCRU", "pmos", "pull-up", "release", self.min_width, DRIVE_PULL_UP_LENGTH, body="VDD"))
-        linear = LINEAR_COMPENSATION * areas["IR"]["copies_um2"]
-        side = unit_side(self.tables, linear)
-        side = round(math.ceil(side / (2 * self.grid) - 1e-9) * 2 * self.grid, 6)
-        self.compensator_capacitor = {"units": 1, "unit_side_um": side}
-        areas["IR"]["linear_f"] = linear
+        side = snap(math.sqrt(ACCUMULATION_COMPENSATION * areas["IR"]["copies_um2"]), self.grid)
+        self.add(Device("MCCR", "pmos", "compensator", "release", side, side, body="IR"))
+        areas["IR"]["accumulation_um2"] = self.devices["MCCR"].area
 
         side = self.timer["unit_side_um"]
         extra = unit_side(self.tables, (FIRST_HOLD - 1.0) * self.tables.unit_capacitance(side, NOMINAL))
@@ -1629,7 +1635,6 @@ class Sizing:
             },
             "timer_capacitor": self.timer,
             "first_timer_capacitor": self.timer_first,
-            "compensator_capacitor": self.compensator_capacitor,
             "capacitor": {**self.capacitor, "ramps": ["RAMP", "RAMPR"],
                           "corners_f": {corner: self.capacitance_at(corner) for corner in self.corners()}},
             "resistors": resistors,

@@ -170,24 +170,12 @@ def test_mim_unit_rises_on_its_top_plate_net(kit):
     assert [pin.net for pin in unit.pins] == ["VSS"]
 
 
-def test_coupling_mim_unit_lands_its_plate_apart_from_the_ring(kit):
-    unit = parts.coupling_mim_unit(kit, "coupling", "IR", "CRY", 6.93)
-    assert [net for net, _ in unit.risers] == ["IR"]
-    assert sorted(pin.net for pin in unit.pins) == ["CRY", "VSS"]
-    landing = next(pin.box for pin in unit.pins if pin.net == "CRY")
-    # the router's via1 must not land on the stack's own cuts
-    cuts = db.Region(unit.drawing.cell.begin_shapes_rec(unit.drawing.index("via1")))
-    pad = db.Region(db.Box(landing.x0, landing.y0, landing.x1, landing.y1))
-    assert (cuts & pad).is_empty()
-    metal = db.Region(unit.drawing.cell.begin_shapes_rec(unit.drawing.index("met1")))
-    assert (pad - metal).is_empty()
-
-
-def test_ir_compensator_hangs_on_its_drive_and_coupling(record):
+def test_ir_compensator_hangs_on_its_drive_and_accumulation_share(record):
     devices = converter.devices(record)
     compensator = devices.find("MCIR")
     assert (compensator.drain, compensator.gate, compensator.source) == ("CRX", "IR", "CRX")
     assert devices.find("MCRD").gate == "NC" and devices.find("MCRU").gate == "PDB"
-    coupling = devices.find("CCR")
-    assert (coupling.top, coupling.bottom) == ("IR", "CRY")
+    share = devices.find("MCCR")
+    assert share.kind == "pmos"
+    assert (share.drain, share.gate, share.source, share.body) == ("IR", "CRY", "IR", "IR")
     assert devices.find("MCIS").drain == "PDC"

@@ -322,14 +322,14 @@ def test_sg13g2_first_stage_saturated_with_its_inputs_at_vdd(sg13g2_record):
     assert sg13g2_record["choices"]["first_stage_saturated_to"] == "VDD"
 
 
-def test_ir_compensator_and_its_linear_share_follow_the_copies(sky130_record):
+def test_ir_compensator_and_its_accumulation_share_follow_the_copies(sky130_record):
     lines = sky130_record["budgets"]["first_hold"]["gate_lines"]["IR"]
     copies = lines["copies_um2"]
     device = sky130_record["devices"]["MCIR"]
     area = device["w_um"] * device["fingers"] * device["l_um"]
     assert area == pytest.approx(sizing.COMPENSATION["IR"] * copies, rel=0.01)
-    # cap_mim_m3_1 at nominal: 2.0 fF/um2 on (side + 0.15 um) squared, as the card's own unit test has it
-    side = sky130_record["compensator_capacitor"]["unit_side_um"]
-    hand = 2.0e-15 * (side + 0.15) ** 2
-    assert hand == pytest.approx(sizing.LINEAR_COMPENSATION * copies, rel=0.03, abs=0)
-    assert lines["linear_f"] == pytest.approx(sizing.LINEAR_COMPENSATION * copies, rel=1e-9, abs=0)
+    share = sky130_record["devices"]["MCCR"]
+    assert (share["kind"], share["body"]) == ("pmos", "IR")
+    assert share["w_um"] == share["l_um"]
+    assert share["w_um"] * share["l_um"] == pytest.approx(sizing.ACCUMULATION_COMPENSATION * copies, rel=0.01)
+    assert lines["accumulation_um2"] == pytest.approx(share["w_um"] * share["l_um"], rel=1e-9)

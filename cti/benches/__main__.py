@@ -69,9 +69,13 @@ def run_startup(arguments):
     results = release.by_inputs(waves, run.vdd)
     lines = []
     for inputs, result in results.items():
-        lines += [f"* {inputs} inputs, {name} current, {label}: {value * 1e6:.4f} us"
+        about = release.describe(inputs)
+        numbers = release.SETTLED_OF[inputs]
+        settled = (f"conversion {numbers[0]}" if len(numbers) == 1
+                   else f"mean of conversions {numbers[0]} to {numbers[-1]}")
+        lines += [f"* {about}, {name} current, {label}: {value * 1e6:.4f} us"
                   for (name, label), value in result["times"].items()]
-        lines += [f"* {inputs} inputs, settled width at {name} current: "
+        lines += [f"* {about}, settled width at {name} current ({settled}): "
                   + ("none" if width is None else f"{width * 1e9:.3f} ns") for name, width in result["settled"].items()]
     worst = max(result["release_us"] for result in results.values())
     return lines + [f"release_us = {worst:.4f}"]

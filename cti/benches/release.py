@@ -14,13 +14,31 @@ PD_CAPACITANCE = 1e-12
 RELEASES = ("from power-down", "after PD between t1 and t2", "after PD during the reset")
 CONVERSIONS = 6                 # that the run may take at most, for its length
 INFINITE = math.inf
-PAD_CAPACITANCE = 5e-12         # F on each input: pad, clamps and sensor wiring (review case Q18)
+PAD_CAPACITANCES = (2e-12, 5e-12)   # F on each input from pad, clamps and sensor wiring, 5 pF as in review case Q18
 SWITCH_RESISTANCE = 5e3         # ohm, the closed mux switch between pad and pin
-INPUTS = ("ideal", "pad")       # current sources on the pins, or behind a pad and a switch
-# The pad runs stop after the first release and its settled width, to keep CI inside its hour. Behind a pad
-# that release, from a long power-down, gave the largest error at every corner; the later ones run with
-# ideal inputs only.
-RELEASES_OF = {"ideal": RELEASES, "pad": RELEASES[:1]}
+PAD_CONVERSIONS = 6             # after the release in a pad run
+PAD_SETTLED = tuple(range(3, PAD_CONVERSIONS + 1))  # conversions whose mean width is the settled one behind a pad
+PAD_KINDS = {f"pad{capacitance * 1e12:.0f}p": capacitance for capacitance in PAD_CAPACITANCES}
+INPUTS = ("ideal",) + tuple(PAD_KINDS)  # current sources on the pins, or behind a pad and a switch
+
+# The pad runs hold the first release alone, to keep CI inside its hour. Behind a pad that release, from a
+# long power-down, gave the largest error at every corner, and the later ones run with ideal inputs only.
+RELEASES_OF = {"ideal": RELEASES, **{kind: RELEASES[:1] for kind in PAD_KINDS}}
+SETTLED_OF = {"ideal": (SETTLED,), **{kind: PAD_SETTLED for kind in PAD_KINDS}}
+
+# The pad runs use the default gmin of ngspice. At 1e-10 S across every junction gmin sets the level of the
+# nodes that float in power-down, which moved the first conversion behind the pads at the cold corners.
+PAD_GMIN = 1e-12
+PAD_OPTIONS = " ".join([field for field in common.OPTIONS.split() if not field.startswith("gmin=")]
+                       + [f"gmin={PAD_GMIN:g}"])
+OPTIONS_OF = {"ideal": common.OPTIONS, **{kind: PAD_OPTIONS for kind in PAD_KINDS}}
+
+
+def describe(kind):
+    """The kind of input in words, for the printed lines."""
+    if kind == "ideal":
+        return "ideal inputs"
+    return f"{PAD_KINDS[kind] * 1e12:g} pF pads"
 
 
 def pd_lines(vdd):
@@ -34,19 +52,21 @@ def pd_lines(vdd):
     ]
 
 
-def stop_time(record, corner, current, releases=len(RELEASES)):
+def stop_time(record, corner, current, releases=len(RELEASES), conversions=CONVERSIONS):
     """An upper bound on the run, reached only where a conversion never ends."""
     hold = record["budgets"]["first_hold"]["longest_s"] + common.HOLD_ALLOWANCE
     period = common.conversion_time(record, corner, current) + common.reset_time(record)
-    return releases * (hold + PD_HOLD) + CONVERSIONS * period
+    return releases * (hold + PD_HOLD) + conversions * period
 
 
-def control_lines(vdd, stop, wave_path, releases=len(RELEASES)):
-    """Stops on the run's own events: PD is asserted right after t1 of the third conversion, released after
-    PD_HOLD, asserted again at the EOC of the first conversion after that, and released once more. With one
-    release the run ends after the second conversion."""
+def control_lines(vdd, stop, wave_path, releases=len(RELEASES), conversions=SETTLED):
+    """Stops on the run's own events: after the EOC of the given number of conversions PD is asserted right
+    after t1 of the next one, released after PD_HOLD, asserted again at the EOC of the first conversion after
+    that, and released once more. With one release the run ends after those conversions."""
     if releases not in (1, len(RELEASES)):
         raise BenchError(f"a release run holds 1 or {len(RELEASES)} releases, not {releases}")
+    if conversions < 1:
+        raise BenchError(f"a release run waits for one conversion or more, not {conversions}")
     half = common.LEVEL_FRACTION * vdd
 
     def wait(condition):
@@ -56,7 +76,8 @@ def control_lines(vdd, stop, wave_path, releases=len(RELEASES)):
         return ["let next = time[length(time) - 1] + " + f"{PD_HOLD:g}"] + wait("time > $&next")
 
     lines = [f"stop when v(eoc) > {half:g}", f"tran {common.TRAN_STEP:.3g} {stop:.6g} 0 {common.TRAN_MAX_STEP:.3g}"]
-    lines += wait(f"v(eoc) < {half:g}") + wait(f"v(eoc) > {half:g}")
+    for _ in range(conversions - 1):
+        lines += wait(f"v(eoc) < {half:g}") + wait(f"v(eoc) > {half:g}")
     if releases > 1:
         lines += wait(f"v(out) > {half:g}")
         lines += [f"alter vpdx dc = {vdd:g}"] + hold() + ["alter vpdx dc = 0"]
@@ -68,15 +89,15 @@ def control_lines(vdd, stop, wave_path, releases=len(RELEASES)):
     return lines
 
 
-def pad_lines(lines):
-    """Each input source into a pad node with PAD_CAPACITANCE, then SWITCH_RESISTANCE to the pin."""
+def pad_lines(lines, capacitance):
+    """Each input source into a pad node with the given capacitance, then SWITCH_RESISTANCE to the pin."""
     found = []
     for line in lines:
         fields = line.split()
         if fields and fields[0] in ("iir", "iis"):
             pin = fields[2]
             found += [" ".join([fields[0], fields[1], f"{pin}pad"] + fields[3:]),
-                      f"c{pin}pad {pin}pad 0 {PAD_CAPACITANCE:g}",
+                      f"c{pin}pad {pin}pad 0 {capacitance:g}",
                       f"r{pin}switch {pin}pad {pin} {SWITCH_RESISTANCE:g}"]
         else:
             found.append(line)
@@ -86,17 +107,26 @@ def pad_lines(lines):
 
 
 def deck(record, corner, vdd, header, netlist, folder, name, current, inputs="ideal"):
+    if inputs not in INPUTS:
+        raise BenchError(f"no release run with inputs {inputs}, expected one of {', '.join(INPUTS)}")
     ir = record["spec"]["reference_current_a"]
-    lines = [f"* cti_converter release at Is = {current * 1e6:.4g} uA, {inputs} inputs, {corner}",
+    lines = [f"* cti_converter release at Is = {current * 1e6:.4g} uA, {describe(inputs)}, {corner}",
              f".include {header}", f".include {netlist}"]
     sources = [line for line in common.source_lines(vdd, ir, current, 0.0, clamps=False)
                if not line.startswith("vpd ")]
-    lines += pad_lines(sources) if inputs == "pad" else sources
+    lines += pad_lines(sources, PAD_KINDS[inputs]) if inputs in PAD_KINDS else sources
     lines += pd_lines(vdd)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"option {common.OPTIONS}",
-              "op"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"option {OPTIONS_OF[inputs]}", "op"]
+
+    # run length
     releases = len(RELEASES_OF[inputs])
-    lines += control_lines(vdd, stop_time(record, corner, current, releases), f"{name}.dat", releases)
+    if inputs in PAD_KINDS:
+        waited, length = PAD_CONVERSIONS, PAD_CONVERSIONS + 1
+    else:
+        waited, length = SETTLED, CONVERSIONS
+    stop = stop_time(record, corner, current, releases, length)
+    lines += control_lines(vdd, stop, f"{name}.dat", releases, waited)
     lines += [f"echo \"release {name} done\"", "quit", ".endc", ".end", ""]
     path = Path(folder) / f"{name}.sp"
     path.write_text("\n".join(lines))
@@ -136,15 +166,19 @@ def first_conversions(wave, vdd):
     return found
 
 
-def settled_width(wave, vdd):
-    """Width of the SETTLED-th conversion after the first release, or None where it carries no single pulse."""
+def settled_width(wave, vdd, numbers=(SETTLED,)):
+    """Mean width of the numbered conversions after the first release, or None where one of them is missing or
+    carries no single pulse."""
     falls, _ = releases(wave, vdd)
-    if not falls:
+    if not falls or not numbers:
         return None
     found = common.conversions(wave, vdd, after=falls[0])
-    if len(found) < SETTLED or len(found[SETTLED - 1]["pulses"]) != 1:
-        return None
-    return found[SETTLED - 1]["pulses"][0].width
+    widths = []
+    for number in numbers:
+        if len(found) < number or len(found[number - 1]["pulses"]) != 1:
+            return None
+        widths.append(found[number - 1]["pulses"][0].width)
+    return sum(widths) / len(widths)
 
 
 def release_time(conversion, settled, window):
@@ -157,14 +191,15 @@ def release_time(conversion, settled, window):
     return conversion["eoc"] - conversion["release"]
 
 
-def figures(waves, vdd, releases=RELEASES):
+def figures(waves, vdd, releases=RELEASES, settled_conversions=(SETTLED,)):
     """release_us, the largest over both currents and every release, and the parts it came from.
 
-    waves maps "low" and "high" to the runs at Is,min and Is,max.
+    waves maps "low" and "high" to the runs at Is,min and Is,max. The settled width is the mean of the
+    conversions after the first release that settled_conversions numbers.
     """
     if set(waves) != {"low", "high"}:
         raise BenchError("the release figure needs the runs at Is,min and Is,max")
-    settled = {name: settled_width(wave, vdd) for name, wave in waves.items()}
+    settled = {name: settled_width(wave, vdd, settled_conversions) for name, wave in waves.items()}
     window = None
     if None not in settled.values():
         window = WINDOW * (settled["high"] - settled["low"])
@@ -191,5 +226,5 @@ def by_inputs(waves, vdd):
         raise BenchError(f"the release runs hold inputs {', '.join(sorted(kinds)) or 'none'}, "
                          f"expected {', '.join(INPUTS)}")
     return {kind: figures({name: wave for (other, name), wave in waves.items() if other == kind}, vdd,
-                          RELEASES_OF[kind])
+                          RELEASES_OF[kind], SETTLED_OF[kind])
             for kind in INPUTS}

@@ -126,6 +126,8 @@ def devices(record):
     b.mos("MNCD", "NC", "NC", "VSS")
     b.mos("MNCPD", "NC", "PDC", "VSS")
     b.mos("MBPGH", "VGH", "VBP", "VDDP")
+    # held at VSS in power-down, so that the OTA gate drive wakes from the same level whatever the leakage
+    b.mos("MVGHPD", "VGH", "PDC", "VSS")
     if "MGHA" in record["devices"]:
         b.mos("MGHA", "VGH", "VGH", "VGHM")
         b.mos("MGHB", "VGHM", "VGHM", "VSS")
@@ -153,25 +155,28 @@ def devices(record):
 
     # GATE-LINE COMPENSATORS: THEIR CHANNEL FORMS ON RELEASE AND TAKES UP THE CHARGE THE COPIES RETURN
     # CRX falls as NC rises, when the largest copies on IR saturate, and rises slowly in power-down, as they
-    # fall into triode; CCR gives back through CRY a share that holds over temperature
+    # fall into triode. MCCR, in accumulation on its own n-well on IR, gives back through CRY a share that holds
+    # over temperature and process
     b.mos("MCIR", "CRX", "IR", "CRX")
     b.mos("MCRU", "CRX", "PDB", "VDD")
     b.mos("MCRD", "CRX", "NC", "VSS")
     b.inverter("XCRY", "CRX", "CRY")
-    b.mim("CCR", "IR", record["compensator_capacitor"], "compensator capacitor", bottom="CRY")
+    b.mos("MCCR", "IR", "CRY", "IR")
     b.mos("MCIS", "PDC", "IS", "PDC")
 
     # COMPARATORS: RESISTOR-LOADED PAIR, THEN A FOLDED CASCODE; OUTPUT HIGH WHEN TRIPPED
     for k, ramp in ((1, "RAMPR"), (2, "RAMP")):
         c = f"MC{k}"
-        tail, source = f"C{k}TAIL", f"C{k}S"
+        tail = f"C{k}TAIL"
         b.mos(f"{c}IA", f"D{k}A", ramp, tail)
         b.mos(f"{c}IB", f"D{k}B", f"TH{k}", tail)
         b.resistor(f"RL{k}A", "VDD", f"D{k}A")
         b.resistor(f"RL{k}B", "VDD", f"D{k}B")
-        b.mos(f"{c}T", tail, "IR", source)
-        b.mos(f"{c}TF", f"C{k}FT", "IR", source)
-        b.mos(f"{c}S", source, "PDB", "VSS")
+        # both tail copies are cut at their drains, so that they sit at VDS = 0 in power-down
+        b.mos(f"{c}T", f"C{k}TN", "IR", "VSS")
+        b.mos(f"{c}S", tail, "PDB", f"C{k}TN")
+        b.mos(f"{c}TF", f"C{k}FN", "IR", "VSS")
+        b.mos(f"{c}SF", f"C{k}FT", "PDB", f"C{k}FN")
         b.mos(f"{c}FA", f"X{k}A", f"D{k}A", f"C{k}FT")
         b.mos(f"{c}FB", f"X{k}B", f"D{k}B", f"C{k}FT")
         b.mos(f"{c}PA", f"X{k}A", f"VBP{k}", "VDDP")
@@ -195,6 +200,7 @@ def devices(record):
     # RESET TIMER, CHARGED ONLY WHILE RESET IS HIGH AND PD LOW
     b.mos("MTMP", "TMS", "VBP", "VDDP")
     b.mos("MTMS", "TM", "TONB", "TMS")
+    b.mos("MTMSPD", "TMS", "PDC", "VSS")
     b.mos("MTMR", "TM", "TONB", "VSS")
     b.mim("CTM", "TM", record["timer_capacitor"], "timer capacitor")
     b.mos("MTMX", "TM", "FIRST", "TMX")

@@ -19,12 +19,11 @@ MIRRORS_IS = ["MIS", "MT2"]
 COPIES_IR = ["MTB", "MBN", "MRDYN", "MSDN"]
 BIAS_N = ["MNCD", "MVBK", "MCIR", "MCIS"]
 SWITCHES_N = ["MSNKC", "MSNKRC", "MO1A", "MO1B", "MO2A", "MO2B", "MTBS", "MTBD", "MVDDPPD", "MBNS", "MNCPD",
-              "MCRD", "MGHA", "MGHB", "MSDS", "MSRN", "MSRH", "MSRHS", "MFDN", "MFDD"]
+              "MCRD", "MGHA", "MGHB", "MVGHPD", "MTMSPD", "MSDS", "MSRN", "MSRH", "MSRHS", "MFDN", "MFDD"]
 # the timer node sits beside its own devices and the logic that reads it, because every fF on TM lengthens the
 # reset and the first conversion after power-down
 TIMER_N = ["MTMR", "MTMX"]
 TIMERS = ["CTM", "CTMX"]
-COUPLING = "CCR"
 BIAS_P = ["MBP", "MBPNC", "MBPGH", "MRDYP", "MFDP", "MTMP"]
 # each reset switch sits between devices whose nets hold still during a conversion
 SUPPLY_P = ["MTMS", "MSDPU", "MRST", "MPSW", "MRSTR", "MSDP", "MSRP", "MCRU"]
@@ -32,7 +31,7 @@ CAPACITORS = ["CRAMP", "CRAMPR"]
 RESISTORS = ["RT", "RBC"]
 
 # each comparator is one row, the two drawn alike so that their wiring loads them alike
-COMPARATOR_TAIL = ["MC{k}T", "MC{k}S", "MC{k}TF"]
+COMPARATOR_TAIL = ["MC{k}T", "MC{k}S", "MC{k}TF", "MC{k}SF"]
 COMPARATOR_PAIRS_N = [("MC{k}FA", "MC{k}FB"), ("MC{k}NA", "MC{k}NB")]
 COMPARATOR_N = ["MC{k}OPD", "MC{k}BN", "MC{k}BS", "MC{k}BK"]
 COMPARATOR_P = [("MC{k}PA", "MC{k}PB"), ("MC{k}CA", "MC{k}CB")]
@@ -124,12 +123,6 @@ class Floorplan:
         c = self.take(name)
         return parts.mim_unit(self.kit, name, c.top, c.unit_width, c.rows, c.columns)
 
-    def coupling_capacitor(self, name):
-        c = self.take(name)
-        if (c.rows, c.columns) != (1, 1):
-            raise FloorplanError(f"{name} is drawn as one unit, not {c.rows} by {c.columns}")
-        return parts.coupling_mim_unit(self.kit, name, c.top, c.bottom, c.unit_width)
-
     def gate_cells(self, names=None):
         from ..layout import gates
         cells = []
@@ -190,7 +183,9 @@ class Floorplan:
             Row([Island([self.capacitor(name) for name in CAPACITORS], space=3000)]),
             Row([Island(self.centroid(MIRRORS_IR, "VSS"), "p", "VSS"),
                  Island(self.centroid(MIRRORS_IS, "VSS"), "p", "VSS")]),
-            Row([Island([self.capacitor(name) for name in TIMERS] + [self.coupling_capacitor(COUPLING)]),
+            Row([Island([self.capacitor(name) for name in TIMERS]),
+                 # the accumulation compensator's n-well is its plate on IR
+                 Island(self.plain(["MCCR"]), "n", "IR"),
                  Island(self.plain(TIMER_N), "p", "VSS"),
                  Island(self.centroid(COPIES_IR, "VSS"), "p", "VSS"),
                  Island(self.plain(BIAS_N), "p", "VSS"),

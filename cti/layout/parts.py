@@ -80,28 +80,3 @@ def mim_unit(kit, name, net, unit_side, rows, columns, riser_length=1.5):
     side = ring.metal[1]
     pins = [Pin("VSS", Box(side.x0, side.y0, side.x0 + 1000, side.y1))]
     return Unit(name, d, d.bbox(), pins, [(net, riser)])
-
-
-def coupling_mim_unit(kit, name, top_net, bottom_net, unit_side, riser_length=1.5):
-    """One MiM unit whose met3 plate is a net of its own, landed on met1 beside it, in a VSS guard ring."""
-    d = Drawing(kit, name)
-    mim = prim.mim_array(d, unit_side, unit_side, 1, 1, 0.0, 0.0)
-    plate = mim.plate
-
-    # PLATE TAB, CARRIED DOWN TO MET1, AND A LANDING BESIDE THE STACK
-    # the landing is kept clear of the stack, so that the router's via1 does not merge with its cuts
-    stack = Box(plate.x1, plate.cy - 400, plate.x1 + 800, plate.cy + 400)
-    d.rect("met3", Box(plate.x1 - 200, stack.y0, stack.x1, stack.y1))
-    prim.via_stack(d, stack, "met1", "met3")
-    landing = Box(stack.x1, stack.y0, stack.x1 + 800, stack.y1)
-    d.rect("met1", Box(stack.x0, stack.y0, landing.x1, landing.y1))
-    ring = prim.guard_ring(d, Box(plate.x0, plate.y0, landing.x1, plate.y1).grow(nm(1.0)), "p")
-
-    # RISER FROM THE TOP PLATE'S COLUMN STRAP
-    strap = mim.top[-1]
-    top = max(plate.y1, ring.outer.y1) + nm(riser_length)
-    riser = d.rect("met4", Box(strap.x0, strap.y1 - 1000, strap.x1, top))
-
-    side = ring.metal[1]
-    pins = [Pin(bottom_net, landing), Pin("VSS", Box(side.x0, side.y0, side.x0 + 1000, side.y1))]
-    return Unit(name, d, d.bbox(), pins, [(top_net, riser)])
