@@ -55,6 +55,10 @@ STEERING_LENGTH = 1.0
 FIRST_TAIL = 1.0
 SECOND_TAIL = 0.5
 SECOND_SOURCE = 0.75
+# The second-stage sources are drawn at four times the area that their offset share asks. Their mismatch also
+# moves the comparator's trip delay, which the offset line does not count, and it set most of the offset
+# spread of the extracted netlist: 0.60 % FS sigma at ff_cold over 40 samples, 0.42 % FS at four times the area.
+SOURCE_AREA = 4.0
 TIMER_CURRENT = 0.25
 FLOOR_CURRENT = 0.25
 
@@ -657,8 +661,9 @@ class Sizing:
         sources = stacked("MCP", "pmos", "mirror", "comparator", pmos, source, 0.0, self.min_width, self.grid,
                           self.pmos_length, vds, gm_id=self.mirror_gm_id)
         ratio = gm_id_at(pmos, sources, source, vds) * source / gm_fold
-        sources = stacked("MCP", "pmos", "mirror", "comparator", pmos, source, (a_p * ratio / share) ** 2,
-                          self.min_width, self.grid, self.pmos_length, vds, gm_id=self.mirror_gm_id)
+        sources = stacked("MCP", "pmos", "mirror", "comparator", pmos, source,
+                          SOURCE_AREA * (a_p * ratio / share) ** 2, self.min_width, self.grid, self.pmos_length, vds,
+                          gm_id=self.mirror_gm_id)
         mirror = stacked("MCN", "nmos", "mirror", "comparator", nmos, fold, 0.0, self.min_width, self.grid,
                          self.longest, vds, gm_id=self.mirror_gm_id)
         ratio = gm_id_at(nmos, mirror, fold, vds) * fold / gm_fold
@@ -1068,8 +1073,9 @@ class Sizing:
         # each comparator's sources hang on a diode of their own, fed by a copy with its whole drain room:
         # on the shared VBP one comparator's trip slowed the other's, and MBN below RBC runs short of Ir.
         # Their mismatch moves both sources of one comparator and so its delay, which at the plain bias
-        # size widened the offset spread to 0.66 % FS at fs_cold, so each takes half a source's gate area
-        area = self.devices["MC1PA"].area / 2.0
+        # size widened the offset spread to 0.66 % FS at fs_cold, so each takes half the gate area that a source's
+        # offset share asks
+        area = self.devices["MC1PA"].area / (2.0 * SOURCE_AREA)
         own_diode = stacked("MCBP", "pmos", "diode", "comparator bias", pmos, ir, area, self.min_width, self.grid,
                             self.pmos_length, vds, gm_id=self.mirror_gm_id)
         own_copy = stacked("MCBN", "nmos", "mirror", "comparator bias", nmos, ir, area, self.min_width, self.grid,
@@ -1453,8 +1459,12 @@ class Sizing:
         self.add(Device("MRDYN", "nmos", "mirror", "bias ready", snap(ratio * self.longest * series, self.grid),
                         self.longest, series=series, current=READY_FRACTION * ir))
         self.add(Device("MVBK", "nmos", "kick", "bias ready", self.min_width, self.pmos_length))
+        # each comparator's kick pulls its VBPk below its level within the kick, so that its diode brings it back
+        # at once; at the minimum width it left the sources' larger gate load above that level, and the first
+        # conversion after release came 13 ns short at ff_hot
         for k in (1, 2):
-            self.add(Device(f"MC{k}BK", "nmos", "kick", "comparator bias", self.min_width, self.pmos_length))
+            self.add(Device(f"MC{k}BK", "nmos", "kick", "comparator bias", snap(SOURCE_AREA * self.min_width, self.grid),
+                            self.pmos_length))
 
         areas = {}
         for line, names in GATE_LINES.items():
