@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. Rows C1 to C3 were found by the crossing study of the extracted converter (``doc/crossings.md``), and rows Y1 and Y2 by runs with pads on the inputs. Rows X1 to X10 were found by another fresh reviewer, who read only the architecture, the locked rows and a plan tried against C1 (the timer source on a diode of its own and a first hold of one timer period), with decks of the reviewer's own on that plan's schematic netlist; the plan was withdrawn. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. Rows C1 to C3 were found by the crossing study of the extracted converter (``doc/crossings.md``), and rows Y1 to Y3 by runs with pads on the inputs. Rows Z1 to Z8 were found by another fresh reviewer, who read only the requirements and the plan that replaced CCR by a PMOS in accumulation and held VGH and TMS at VSS in power-down, with decks of the reviewer's own on a copy of the extracted netlist of commit b5d0b3f with that device added. Rows X1 to X10 were found by another fresh reviewer, who read only the architecture, the locked rows and a plan tried against C1 (the timer source on a diode of its own and a first hold of one timer period), with decks of the reviewer's own on that plan's schematic netlist; the plan was withdrawn. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -505,10 +505,55 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - Y1
      - With 5 pF on each input, the first conversion after release at Is,max came 9.1 ns past the settled width at ff_cold (window 5.9 ns).
      - Stops the release row.
-     - MCIR timed by NC, and CCR.
+     - MCIR timed by NC, and a share given back on IR (now MCCR, row Y3).
      - Release row, pad runs.
    * - Y2
      - With 5 pF on IR, the 3.5 us leads of Q8 and D3 left the first conversion long (commit 49d292f).
      - Wrong first readings.
      - Both rules narrowed to sources without pin capacitance; no pad lead given.
      - None; ``tests/misses.md``.
+   * - Y3
+     - At default gmin with 1 to 5 pF pads, the first conversion at Is,max at ff_cold came 8.0 ns long (window 5.85 ns).
+     - Stops the release row.
+     - MCCR replaces CCR; tail copies cut at drains.
+     - Release row, 2 pF and 5 pF pads.
+   * - Z1
+     - Comparator nodes float in power-down (C1S, C1TAIL, X1A, Y1A and their twins). The first conversion at ff_cold moved by 0.4 ns from gmin 1e-12 to 1e-13 and by 1.9 ns between power-downs of 1 us and 3 us.
+     - High
+     - The tail copies are cut at their drains, so no floating node is left on IR. The other nodes are not held.
+     - Runs at gmin 1e-12 and 1e-13 and after power-downs of 3 us and 10 us, in the converter note and ``tests/misses.md``.
+   * - Z2
+     - The pad runs release only from the operating point in power-down, never after a finite power-down.
+     - Medium
+     - Not mended in the bench, to keep CI near its hour.
+     - Runs after 3 us and 10 us outside CI; listed in ``tests/misses.md``.
+   * - Z3
+     - At Is,min with 5 pF the first conversion was 4.7 ns short at ff_hot (window 5.9 ns), and the plan quoted Is,max alone.
+     - Medium
+     - MCIS from 0.29 to 0.232 of the IS copy's gate area, set at both currents.
+     - Release row at Is,min with 2 pF and 5 pF pads.
+   * - Z4
+     - The PMOS capacitor's charge moves by +11 % at sf_cold and -7 % at fs_hot against tt, and with the IR level, where the plan claimed 1.5 %.
+     - Medium
+     - The converter note gives these figures; the fractions were set over all nine corners.
+     - Release row at nine corners.
+   * - Z5
+     - The plan's figures came from a device added by hand to an extracted netlist, with the old CRY wiring.
+     - Medium
+     - MCCR is drawn in an n-well of its own on IR, and the figures come from the extracted netlist.
+     - DRC, LVS and the release row in signoff.
+   * - Z6
+     - The n-well on IR injects into the substrate if IR falls below about -0.5 V, and collects stray substrate current into Ir (1 nA is 0.1 % of gain).
+     - Low
+     - Not mended. The island has an n-tap ring on IR and no p-tap ring of its own.
+     - None; ``tests/misses.md``.
+   * - Z7
+     - With IR at 0 V through power-down MCCR gives back 286 fC instead of 175 fC, and the line needs 8 us or more to recharge.
+     - Low
+     - The release row holds with IR present through power-down, as the converter note states.
+     - None.
+   * - Z8
+     - No failure in the pull-downs on VGH and TMS: 16 pA off-state leakage at ff 85 C; the first EOC at ss_cold stayed at 4.845 us.
+     - None
+     - None.
+     - Release row at ss_cold.

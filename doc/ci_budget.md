@@ -61,6 +61,8 @@ The release bench ran at commit 55680c4 at all nine corners, four corners at a t
 
 Since commit bba6b82 the bench runs each current with ideal inputs and again with 5 pF pads. On the extracted netlist of that commit its four ngspice runs at tt took 157 core-seconds, pinned to one core of an otherwise busy machine, with 31,790 time points (7,065 and 8,832 with ideal inputs, 7,061 and 8,832 with pads, at Is,min and Is,max). A whole CI run of commit c96c7b1 then took 60 min 31 s on two cores of a slow machine, 3,129 s of it in the `cti_converter` signoff run. Since the pad runs stop after the first release and the second conversion, the four runs at tt took 81 core-seconds with 21,688 time points (2,467 and 3,324 with pads), pinned to one core, and the release at ss_cold_tc of `make crossing-release` 126 core-seconds with 26,404 time points. The whole `signoff run signoff/cti_converter.toml -v` on that tree took 25 min 31 s of wall time and 8,077 core-seconds on eight cores, beside pytest, `cti check`, two crossing runs and other bench runs of our own. The iteration counts of these runs were not recorded.
 
+Since commit 35d9ae1 the bench runs each current with ideal inputs and with 2 pF and 5 pF pads, and the pad runs go on to the sixth conversion after the release. On the extracted netlist of commit 3d44c5c its six ngspice runs took 193 to 221 core-seconds per crossing, with 47,245 to 60,977 time points, in `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` with five benches at once on eight cores. Over nine corners that is about 500 core-seconds more than the four runs of commit bba6b82.
+
 We tried `trtol=7` in place of `trtol=1` on the transfer bench at tt, ss_cold, ff_hot and fs_cold. It halved the time of a single point and agreed within 0.001 % of gain and INL at three corners, but at ff_hot it gave a gain error of 0.65 % and an INL of 0.236 % FS where `trtol=1` gives 0.40 % and 0.093 % FS, so the benches keep `trtol=1`.
 
 ## Offset, VDD-ramp and outage runs

@@ -13,16 +13,16 @@ The device names are those of the design record. Sizes, levels and the budget li
 | Input diodes | MIR, MIS | NMOS diodes at IR and IS, each two long devices in series; their gates NR and NS stay biased in power-down |
 | Ramps | MSNK, MSNKC, MRST, RAMP array; MSNKR, MSNKRC, MRSTR, RAMPR array | Cascoded copies of NR discharge each MiM array, a PMOS switch holds it at VDD during the reset |
 | OTAs | MO1A/B on MT1, MO2A/B on MT2 | NMOS pairs steer a copy of Ir or Is through R1 or R2 from VT; RT ties VT to VDD |
-| Comparators | MCkIA/B, RLkA/B, MCkT, MCkS; MCkFA/B, MCkTF, MCkPA/B, MCkCA/B, MCkNA/B | A resistor-loaded NMOS pair, then a folded cascode with a single-ended output |
+| Comparators | MCkIA/B, RLkA/B, MCkT, MCkS; MCkFA/B, MCkTF, MCkSF, MCkPA/B, MCkCA/B, MCkNA/B | A resistor-loaded NMOS pair, then a folded cascode with a single-ended output; the tail copies MCkT and MCkTF have their sources on VSS and are cut at their drains by MCkS and MCkSF |
 | Comparator bias | MCkBP, MCkBN, MCkBS, MCkBK | Each comparator's second-stage sources MCkPA/B on a PMOS diode of their own (VBPk), fed by a copy of Ir with its drain on the diode, cut in power-down and kicked by KICK like VBP |
-| Bias | MBN, MBNS, MBP, MBPNC, MBPGH, RBC, MNCD, MNCPD, MPSW, MVDDPPD, MGHA/B or RGH | PMOS gate VBP of the bias copies and cascode gate VBPC, the NMOS cascode gate NC from the long diode MNCD, and the high level of the OTA gate drive |
+| Bias | MBN, MBNS, MBP, MBPNC, MBPGH, RBC, MNCD, MNCPD, MPSW, MVDDPPD, MGHA/B or RGH, MVGHPD | PMOS gate VBP of the bias copies and cascode gate VBPC, the NMOS cascode gate NC from the long diode MNCD, and the high level of the OTA gate drive |
 | Reset boost | MTB, MTBS, MTBD | A copy of Ir that pulls VT down by RT·Ir while RESET is high and PD is low, and is steered to VDD otherwise |
 | Floor detector | MFDP, MFDN | A quarter of Ir against an NMOS on RAMP; its drain FLB rises once RAMP falls below the range, which sets T2 (review case Q7) |
-| Reset timer | MTMP, MTMS, MTMR, CTM | A quarter of Ir charges one MiM unit while RESET is high and PD is low; the unit is discharged otherwise |
-| Power-down pull-downs | MNCPD, MVDDPPD, MCkOPD | NC and VDDP to VSS while PD is high, each comparator output while PD is high and through the first reset after it |
+| Reset timer | MTMP, MTMS, MTMR, CTM, MTMSPD | A quarter of Ir charges one MiM unit while RESET is high and PD is low; the unit is discharged otherwise |
+| Power-down pull-downs | MNCPD, MVDDPPD, MVGHPD, MTMSPD, MCkOPD | NC, VDDP, the OTA gate level VGH and the timer source TMS to VSS while PD is high, each comparator output while PD is high and through the first reset after it |
 | Bias ready | MRDYP, MRDYN, MVBK | A PMOS copy from VBP against half of Ir from IR; until the PMOS side wins, KICK pulls VBP down |
-| Gate-line compensators | MCIR, MCRU, MCRD, XCRY, CCR, MCIS | MOS capacitors with the gate on IR or IS; MCIS has source and drain on PDC, the buffered PD, and MCIR on CRX, which MCRD pulls down once NC rises and MCRU pulls up slowly in power-down; CCR, a MiM unit from IR to CRY (CRX inverted) |
-| First hold | MTMX, CTMX | Half a timer unit more on TM during the first reset after power-down |
+| Gate-line compensators | MCIR, MCRU, MCRD, XCRY, MCCR, MCIS | MOS capacitors with the gate on IR or IS; MCIS has source and drain on PDC, the buffered PD, and MCIR on CRX, which MCRD pulls down once NC rises and MCRU pulls up slowly in power-down; MCCR, a PMOS with its gate on CRY (CRX inverted) and its source, drain and n-well on IR |
+| First hold | MTMX, CTMX | 0.3 of a timer unit more on TM during the first reset after power-down |
 | Supply detector | MSDP, MSDN, MSDS, MSDPU, MSRP, MSRN, MSRH, MSRHS | A PMOS diode fed by a quarter of Ir, read by an NMOS against a PMOS mirror; NRDY stays high until VDD carries both VGS, and MSRH adds hysteresis once the logic runs |
 | Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset latch, OTA gate drive, OUT and EOC |
 
@@ -111,16 +111,17 @@ OUT is high only between the T1 trip and the T2 trip of one conversion. Because 
 
 ## Release from power-down
 
-Power-down cuts the mirror copies at their cascode gates or cut switches, cuts VDDP and the comparator tails and holds both ramps at VDD. On the falling edge of PD the reset is held for its minimum time, and it ends only once both latches are clear.
+Power-down cuts the mirror copies at their cascode gates or at cut switches on their drains, so that every copy on IR and IS sits at VDS = 0, cuts VDDP and holds both ramps at VDD. Every node that would float in power-down and set the charge or timing of the release is held at VSS: NC, VDDP, the OTA gate level VGH and the timer source TMS. On the falling edge of PD the reset is held for its minimum time, and it ends only once both latches are clear.
 
 Three effects spoiled the first conversion after release in the first netlist, by 13 ns to 70 ns at Is,max against windows of 5.6 ns to 9.8 ns (review cases N3, N4, V1 and V2). Each now has its own part in the circuit.
 
 - VBP follows VDDP up when MPSW closes and falls back only on about 1 uA, so for 0.4 us to 0.6 us no PMOS copy conducts and the timer starts late. A PMOS copy from VBP (MRDYP) works against a copy of half of Ir (MRDYN). Until the PMOS side wins, RDY stays low and KICK pulls VBP down through MVBK, a long and narrow NMOS. At tt KICK is high for about 54 ns after release.
-- The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line, which lifted IR by 30 mV at once and 55 mV at its peak and settled with the 0.8 us time constant of the line. MCIR and MCIS are MOS capacitors with the gate on IR or IS, whose channel forms on release and takes up about that charge. Their gate area is a fixed fraction of the cut copies' gate area on the line (0.322 on IR and 0.29 on IS). MCIS has its source and drain on PDC. MCIR has them on CRX, which MCRD pulls down once NC rises, when the largest copies saturate, and which the long PMOS MCRU pulls up over about 0.2 us in power-down, while those copies fall into triode. Neither takes PD from the pin, because the charge they return depends on the edge and the low level of PD: a 1 us edge at ff_cold gave +22.7 ns, a 50 kOhm driver +10.4 ns, a low level of -50 mV +7.8 ns, and a 20 mV step on the pin during a conversion moved dt by 11.4 ns (review cases W1 to W4).
-- Against the copies, a MOS capacitor on the gate line takes up too much charge at -40 C and too little at 85 C. CCR, a MiM unit of about 100 fF from IR to CRY, gives back a share that does not change with temperature (0.196 fF per um² of the copies' gate area). What the compensators leave settles with the time constant of the line, which 5 pF on IR makes about twice as long, so it must stay small. With MCIR on PDC and no CCR, 5 pF on each input put the first conversion at Is,max 9.1 ns past the settled width at ff_cold, against a window of 5.9 ns, in the release bench's decks on signoff's extracted netlist of commit 49d292f (review case Y1). The corner spread of the MiM (low at ff, high at ss) now sets the largest errors, positive at the ff corners and negative at the ss corners, and the fraction on IR is chosen so that both use about the same share of their windows.
-- The comparator outputs float until the folded stages wake, up to 1.2 us after release at tt, and at sf_cold they came within 10 mV to 50 mV of the inverter threshold during the first ramp. The latch FIRST is set by PD and cleared when the first reset after it ends. Through that reset it holds both comparator outputs at VSS (PDH) and adds half a timer unit (CTMX through MTMX) to the timer node, so the first hold lasts 1.5 timer periods (0.81 us at ff_cold to 1.16 us at ss_hot in the sizing). Every later reset keeps the single unit and the rate.
+- The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line, which lifted IR by 30 mV at once and 55 mV at its peak and settled with the 0.8 us time constant of the line. MCIR and MCIS are MOS capacitors with the gate on IR or IS, whose channel forms on release and takes up about that charge. Their gate area is a fixed fraction of the cut copies' gate area on the line (0.332 on IR and 0.232 on IS). MCIS has its source and drain on PDC. MCIR has them on CRX, which MCRD pulls down once NC rises, when the largest copies saturate, and which the long PMOS MCRU pulls up over about 0.2 us in power-down, while those copies fall into triode. Neither takes PD from the pin, because the charge they return depends on the edge and the low level of PD: a 1 us edge at ff_cold gave +22.7 ns, a 50 kOhm driver +10.4 ns, a low level of -50 mV +7.8 ns, and a 20 mV step on the pin during a conversion moved dt by 11.4 ns (review cases W1 to W4).
+- Against the copies, a MOS capacitor on the gate line takes up too much charge at -40 C and too little at 85 C. MCIR is therefore made larger, and MCCR gives back a share that moves far less with temperature than MCIR's and far less with process than a MiM unit's. MCCR is a PMOS of 0.0236 um² per um² of the copies' gate area, with its source, drain and n-well on IR and its gate on CRY, which rises from VSS to VDD on release. Over that swing the device goes from 0.85 V below its well to 0.95 V above it, mostly in accumulation, where its capacitance is that of the gate oxide. Swept alone over that swing with its well at the corner's IR level, its charge lay 4 % above and below tt at sf and fs at 27 C, 11 % above at sf_cold and 7 % below at fs_hot, and it grows as the level of IR falls (review row Z4). A MiM unit in its place (CCR) carried the MiM corner spread of about 16 % into the first conversion. On the extracted netlist of commit b5d0b3f at the default gmin, with 5 pF pads, the first conversion at Is,max came 8.0 ns long at ff_cold and 8.4 ns short at ss_hot, and 0.7 ns long and 1.1 ns short with the MiM parameters held at their nominal corner. What the compensators leave settles with the time constant of the line, which 5 pF on IR makes about twice as long, so it must stay small at every corner.
+- The tail copies of both comparators sit on IR too. Cut at a shared source, that source floated in power-down to where the junction leakage left it, 0.33 V to 0.46 V at ff_cold, and so did their channel charge at release. Each is now cut at its drain like every other copy. With the shared source the first conversion at Is,max with 5 pF pads at ff_cold moved by 3.4 ns between gmin 1e-10 S and 1e-13 S. With the drain cuts it moved by 0.1 ns on a copy of the extracted netlist with the fractions of the time, and by 0.01 ns at ff_cold, sf_cold and ss_cold between 1e-12 S and 1e-13 S on the extracted netlist of commit 35d9ae1.
+- The comparator outputs float until the folded stages wake, up to 1.2 us after release at tt, and at sf_cold they came within 10 mV to 50 mV of the inverter threshold during the first ramp. The latch FIRST is set by PD and cleared when the first reset after it ends. Through that reset it holds both comparator outputs at VSS (PDH) and adds 0.3 of a timer unit (CTMX through MTMX) to the timer node, so the first hold lasts 1.3 timer periods (0.71 us at ff_cold to 1.01 us at ss_hot in the sizing). That hold also charges TMS from VSS, which takes about 0.1 us at ss_cold. Every later reset keeps the single unit and the rate.
 
-The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.43 us at ss_hot in simulation and 4.88 us at ss_cold with the card's coefficient on R, against 4.63 us and 4.36 us from the release bench below (review case Q10). The line is about 0.2 us short at ss_hot, because the VBP wake in it is the settling of the gate line alone. With the card's coefficient applied in simulation the release at ss_cold takes 5.54 us on the extracted netlist of commit bba6b82 (`cti crossings --only ss_cold_tc --benches startup`), over its 5 us limit, because the timer's copy on VBP runs at about 0.15 uA there and the first hold lasts 1.5 of its periods. A shorter hold spoils the first conversion at the fast corners, so this stays a listed miss (`doc/crossings.md`).
+The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.28 us at ss_hot in simulation and 4.74 us at ss_cold with the card's coefficient on R, against 4.81 us and 4.91 us (ss_cold, flat R) from the release bench below (review case Q10). The line is short because the VBP wake in it is the settling of the gate line alone and it takes neither the wiring on the timer nor the charging of TMS. With the card's coefficient applied in simulation the release at ss_cold takes 5.62 us on the extracted netlist of commit 3d44c5c (`cti crossings --only ss_cold_tc --benches startup`), over its 5 us limit, because the timer's copy on VBP runs at about 0.15 uA there. It stays a listed miss (`doc/crossings.md`).
 
 | Figure | Definition | Limit |
 |---|---|---|
@@ -128,29 +129,34 @@ The sizing's release line adds the VBP wake, the first hold and the first conver
 
 The 5 us limit does not keep a wrong pulse out by itself. With low R and C, t2 at Is,max is about 1.64 us, so two conversions with a 0.2 us reset end by about 3.7 us, and at Is,min a conversion takes about 0.8 us. A rule that waited for the first pulse of the settled width would therefore pass a false first reading.
 
-The release bench (`cti/benches/release.py`, signoff bench `startup`) runs at Is,min and at Is,max at each corner, each twice: once with ideal current sources on IR and IS, and once with each source into a pad node of 5 pF to VSS and then through 5 kOhm into the pin. The 5 pF stands for a pad, its clamps and the sensor wiring (review case Q18) and the 5 kOhm for a closed mux switch. There is no bench-side hold on IR or IS. It starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD. PD falls at 5 ns, the second conversion after that gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. Each of the three releases gives a time. The runs with pads stop after the second conversion, so they hold the first release alone, which keeps CI inside its hour. In the signoff run of commit bba6b82, whose pad runs still held all three releases, the first release gave the largest error of the three in 16 of the 18 pad runs and the largest error with pads at every corner; at Is,min at ff_cold and ff_hot a later release was larger by 0.31 ns and 0.02 ns (2.63 ns and 3.33 ns against windows of 5.9 ns). The figure is the largest of the eight times. The window and the settled widths are taken from the runs with the same kind of input. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where the settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value). PD reaches the pin through a 10 ns RC edge.
+The release bench (`cti/benches/release.py`, signoff bench `startup`) runs at Is,min and at Is,max at each corner, each three times: once with ideal current sources on IR and IS, and twice with each source into a pad node of 2 pF or 5 pF to VSS and then through 5 kOhm into the pin. The pad node stands for a pad, its clamps and the sensor wiring (review case Q18) and the 5 kOhm for a closed mux switch. There is no bench-side hold on IR or IS. Each run starts from an operating point in power-down, and ngspice stops on the run's own events to drive PD, which falls at 5 ns and reaches the pin through a 10 ns RC edge.
 
-These are the figures of the release bench at each corner with the corner's model lines, from `signoff run signoff/cti_converter.toml -v` on commit bba6b82, read from the waveforms of that run: the largest time, and for each kind of input the largest error of the first conversions against the settled width, with its window. The bench with one release behind the pads, run outside signoff on the same extracted netlist with the same model headers, gave the same times and errors to the last digit shown.
+- The runs with ideal inputs hold three releases. The second conversion after the first release gives the settled width, PD is asserted just after t1 of the third conversion (between t1 and t2, review case Q1) and released 1 us later, and asserted again at the EOC of the first conversion after that (during the reset) and released 1 us later. They run at gmin = 1e-10 S, as the other benches do.
+- The runs with pads hold the first release alone and go on to the sixth conversion after it. The mean of conversions 3 to 6 gives the settled width, which the pads move by up to 0.5 ns from the one with ideal inputs. They run at ngspice's default gmin of 1e-12 S, because at 1e-10 S the junction conductance set the power-down level of the nodes that float and moved the first conversion at the cold corners by up to 3 ns, where 1e-13 S moved it by 0.01 ns on the extracted netlist of commit 35d9ae1.
 
-| Corner | release_us | Worst first-width error, ideal inputs ns | Window ns | Worst first-width error, 5 pF pads ns | Window ns |
-|---|---|---|---|---|---|
-| tt | 3.74 | -0.91 | 7.82 | -3.33 | 7.82 |
-| ss_cold | 4.83 | -1.60 | 10.16 | -5.68 | 10.15 |
-| ss_hot | 4.78 | -3.60 | 10.06 | -7.64 | 10.05 |
-| ff_cold | 2.88 | +3.45 | 5.91 | +4.35 | 5.90 |
-| ff_hot | 2.88 | +3.59 | 5.87 | +3.46 | 5.87 |
-| sf_cold | 3.73 | -0.70 | 7.86 | -3.13 | 7.85 |
-| sf_hot | 3.68 | -1.69 | 7.80 | -4.32 | 7.79 |
-| fs_cold | 3.81 | -0.73 | 7.86 | -2.85 | 7.85 |
-| fs_hot | 3.81 | -1.44 | 7.80 | -3.80 | 7.79 |
+The window and the settled widths are taken from the runs with the same kind of input. The figure is the largest of the twelve times. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where a settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value).
 
-The release row therefore holds for two kinds of source on IR and IS: ideal current sources straight into the pins, for all three releases, and each source into 5 pF to VSS behind 5 kOhm, for the first release after a long power-down alone. In both, IR and IS are present through the whole power-down, so the pads sit at their power-down voltage when PD falls; a source that arrives or returns shortly before the release is the case of the IR rules in section "VDD-ramp and IR-outage benches", which give no lead for a pad. The largest errors use 74 % (ff_cold) and 76 % (ss_hot) of their windows, and they come from the first release after a long power-down at Is,max. The fraction on IR is tight: with MCIR's width 2.5 % smaller in the extracted netlist of commit bba6b82, the first conversion at ss_hot with pads came 11.05 ns short against 10.04 ns, and 2.5 % larger put ff_cold at +7.09 ns against 5.89 ns (the bench's decks, run outside signoff). With pads the conversions settle more slowly. In 45 us runs of the same decks at Is,max, the second conversion, which the bench takes as settled, differed from the width the run settled to by 0.02 ns (tt), 0.21 ns (ss_cold), 0.74 ns (ff_cold) and 0.84 ns (ss_hot), and that steady width lay 1.3 ns to 2.8 ns below the one with ideal inputs. Measured from the steady width, the first conversion with pads is 8.5 ns short at ss_hot against 10.06 ns and 5.1 ns long at ff_cold against 5.90 ns. At the crossings of the MiM against the transistors, `cti crossings --only ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` on the same netlist gave 3.11 us at ss_cold_rc_low and 4.51 us at ff_hot_rc_high, each the larger of the two kinds of input.
+These are the figures of the release bench at each corner with the corner's model lines, from `signoff run signoff/cti_converter.toml -v` on commit 3d44c5c, read from the waveforms of that run: the largest time, and for each kind of input the largest error of the first conversions against the settled width, with its window.
 
-On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again on the present circuit. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 3.4 % of margin at ss_cold, where the first conversion at Is,max ends 4.83 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
+| Corner | release_us | Worst first-width error, ideal inputs ns | Window ns | Worst first-width error, 2 pF pads ns | Window ns | Worst first-width error, 5 pF pads ns | Window ns |
+|---|---|---|---|---|---|---|---|
+| tt | 3.80 | -0.88 | 7.80 | -0.33 | 7.80 | -0.62 | 7.80 |
+| ss_cold | 4.91 | +0.20 | 10.13 | +0.37 | 10.13 | +0.41 | 10.13 |
+| ss_hot | 4.81 | +1.00 | 10.04 | +1.36 | 10.04 | +1.60 | 10.04 |
+| ff_cold | 2.96 | -0.69 | 5.89 | -1.20 | 5.89 | -1.65 | 5.89 |
+| ff_hot | 2.92 | -2.20 | 5.86 | -0.77 | 5.86 | -0.83 | 5.86 |
+| sf_cold | 3.85 | -0.58 | 7.84 | -1.21 | 7.84 | -1.96 | 7.84 |
+| sf_hot | 3.74 | -2.40 | 7.78 | -0.33 | 7.78 | -0.72 | 7.78 |
+| fs_cold | 3.86 | +0.70 | 7.84 | +0.98 | 7.84 | +1.14 | 7.83 |
+| fs_hot | 3.84 | +1.12 | 7.78 | +1.54 | 7.78 | +1.73 | 7.78 |
+
+The release row therefore holds for ideal current sources straight into the pins, for all three releases, and for each source into 2 pF or 5 pF to VSS behind 5 kOhm, for the first release after a long power-down. The largest errors use 38 % (ff_hot, ideal inputs) and 28 % (ff_cold, 5 pF pads) of their windows. Runs of the bench's pad deck with 1 pF on each input at ff_cold, ff_hot, sf_cold and fs_hot, on the extracted netlist of commit 3d44c5c outside signoff, put the first conversion -0.96 ns to +1.39 ns off the settled width at both currents, so we take the row to hold for any pad from 0 to 5 pF. In both kinds of run IR and IS are present through the whole power-down, so the pads sit at their power-down voltage when PD falls. A source that arrives or returns shortly before the release is the case of the IR rules in section "VDD-ramp and IR-outage benches". At the crossings of the MiM against the transistors and with the card's coefficient, `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` on the same netlist gave 3.20 us at ss_cold_rc_low, 4.53 us at ff_hot_rc_high, 4.27 us at ss_hot_tc, 3.32 us at ff_cold_tc and 5.62 us at ss_cold_tc, each the largest over the three kinds of input.
+
+On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again on the present circuit. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 1.9 % of margin at ss_cold, where the first conversion at Is,max ends 4.91 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
 
 ## Benches
 
-Every bench run writes its own `.spiceinit` beside its deck from the kit file (`ngbehavior=hsa`, as signoff sets it and the kit's models expect, one thread), so that a run behaves the same under signoff and under `cti check`; ngspice reads that file in place of any other. Every transient runs with the Gear method, `trtol=1`, `reltol=1e-4` and `gmin=1e-10`; the transfer and offset benches solve their operating point by gmin stepping alone (`noopiter`). At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19) flipped within one time step with no trip behind it, and at `trtol=7` a trip moved by up to 3.8 ns at ff_hot. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, at the default reltol the end of a reset after a long conversion stalled on a time step too small, and at the default gmin so did the fall of PD at fs_cold and ss_cold. The res_xhigh_po body is a behavioural source with a power in its expression. When the first Newton attempt at an operating point throws a node far out, ngspice prints a range error for it and then solves the point by gmin stepping; the benches accept exactly that sequence and fail on every other error. The same body turns negative some tens of volts across a segment, so an operating point can converge far outside the supply (review case N5). Each bench therefore gives the resistor nodes VDD as a nodeset for its operating point in power-down and refuses a run whose probed nodes leave the supply. The transfer and offset benches start from the settled reset instead, where gmin stepping landed on such a solution in three of 360 offset samples of the drawn-form netlist (VT at 897 V to 1,032 V, or D1A at -10 V). These two benches solve their operating point with node damping, which cuts every Newton step of more than 10 V during the operating point. On the extracted netlist one sample of 360 (ss_cold, seed 34, commit 1b6551e) still landed on VT at -34.5 V with node damping and with VDD as a node set. Where the first point of a run has VT, TH1 or TH2 off the supply, these benches therefore run the deck once more with the three nodes held through the operating point at their reset level, VDD - RT·(2·Ir + Is). That sample then gave 0.136 % FS. Every other deck runs once and unchanged. It kept those samples on the physical solution and moved the figures of the others by 0.0024 % FS and 0.017 ns at most (40 samples and the transfer at each of tt, ss_cold and ff_hot, against the benches without it). Other remedies moved the samples that had converged, because another solution path alone moves dt by up to 0.3 ns through the slow gate lines (VT held during the operating point moved the offset by up to 0.07 % FS, source stepping by 0.007 % FS at tt), and source stepping failed on one sample of the half-width-input netlist.
+Every bench run writes its own `.spiceinit` beside its deck from the kit file (`ngbehavior=hsa`, as signoff sets it and the kit's models expect, one thread), so that a run behaves the same under signoff and under `cti check`; ngspice reads that file in place of any other. Every transient runs with the Gear method, `trtol=1`, `reltol=1e-4` and `gmin=1e-10`, except the release runs with pads, which keep ngspice's default of 1e-12 (section "Release from power-down"); the transfer and offset benches solve their operating point by gmin stepping alone (`noopiter`). At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19) flipped within one time step with no trip behind it, and at `trtol=7` a trip moved by up to 3.8 ns at ff_hot. With the trapezoidal rule the currents through the large gate capacitances ring from point to point, at the default truncation limit a latch flipped within one time step in about one reset in twenty, at the default reltol the end of a reset after a long conversion stalled on a time step too small, and at the default gmin so did the fall of PD at fs_cold and ss_cold on the netlist of that time; the release runs with pads have run at it at every corner since commit 35d9ae1. The res_xhigh_po body is a behavioural source with a power in its expression. When the first Newton attempt at an operating point throws a node far out, ngspice prints a range error for it and then solves the point by gmin stepping; the benches accept exactly that sequence and fail on every other error. The same body turns negative some tens of volts across a segment, so an operating point can converge far outside the supply (review case N5). Each bench therefore gives the resistor nodes VDD as a nodeset for its operating point in power-down and refuses a run whose probed nodes leave the supply. The transfer and offset benches start from the settled reset instead, where gmin stepping landed on such a solution in three of 360 offset samples of the drawn-form netlist (VT at 897 V to 1,032 V, or D1A at -10 V). These two benches solve their operating point with node damping, which cuts every Newton step of more than 10 V during the operating point. On the extracted netlist one sample of 360 (ss_cold, seed 34, commit 1b6551e) still landed on VT at -34.5 V with node damping and with VDD as a node set. Where the first point of a run has VT, TH1 or TH2 off the supply, these benches therefore run the deck once more with the three nodes held through the operating point at their reset level, VDD - RT·(2·Ir + Is). That sample then gave 0.136 % FS. Every other deck runs once and unchanged. It kept those samples on the physical solution and moved the figures of the others by 0.0024 % FS and 0.017 ns at most (40 samples and the transfer at each of tt, ss_cold and ff_hot, against the benches without it). Other remedies moved the samples that had converged, because another solution path alone moves dt by up to 0.3 ns through the slow gate lines (VT held during the operating point moved the offset by up to 0.07 % FS, source stepping by 0.007 % FS at tt), and source stepping failed on one sample of the half-width-input netlist.
 
 Each transfer point runs in an ngspice process of its own. Run one after another in one process, a point could stall on a time step that the same point alone passes. A point starts from an operating point in the reset state with PD low, as the offset bench does (below), runs one conversion, a real reset and a second conversion, and stops on the second EOC; dt is the width of the second conversion, and the rate and the active current come from the period between the two EOC at Is,max. The first conversion straight from the settled reset runs about 0.5 ns short at tt and only 0.1 ns short at Is,min, because the comparators' second stages have not settled at the end of a real reset, which moved the INL by 0.019 % FS. The second conversion matched the earlier bench, which released the block from power-down with IR and IS held for the first microsecond and measured the second conversion after release, within 0.001 % of gain and INL at tt, ss_cold, ff_hot, fs_cold and sf_hot, at about half of its CPU time. G4 is read from one MiM unit and one copy of R2 in an operating point of their own, with the corner's models.
 
@@ -161,7 +167,7 @@ Each transfer point runs in an ngspice process of its own. Run one after another
 | Five conversions at Is,min and at Is,max | `cti check` | exactly one OUT pulse for each EOC (R5) |
 | Over range, Is = 10 uA | `cti check` | one OUT pulse per conversion, longer than at Is,max, and conversions go on (Q7) |
 | Input range at the lowest threshold | `tests/test_common_mode.py`, ss_cold and ff_hot | the dt slope changes by at most 1 % from the last step of the range to a step that takes TH2 50 mV below its lowest level |
-| Release, three releases at Is,min and at Is,max with ideal inputs, the first release also with 5 pF pads | signoff, every corner | release row |
+| Release, three releases at Is,min and at Is,max with ideal inputs, the first release also with 2 pF and with 5 pF pads | signoff, every corner | release row |
 | Offset, 40 mismatch samples | signoff, every corner | offset row |
 | VDD ramp of 100 us, Is,min with T1 set and Is,max with RESET set and the timer idle | `cti check` | first conversion on a settled supply within the window, every earlier one within the slew band (P1, Q2 to Q4) |
 | IR outage under PD, between t1 and t2 and during the reset, from an ideal source on IR | `cti check` | first conversion after the release under PD within the window; dt printed conversion by conversion (Q8) |
@@ -187,21 +193,21 @@ With each comparator on a bias of its own, `signoff sim signoff/cti_converter.to
 
 ### On the extracted netlist
 
-Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml -v` on commit 07747e1 gave these figures, every row met at every corner, with every bench feeding IR and IS from ideal current sources straight into the pins. The gain error includes the wiring on RAMP in G4, which added 129 fF, and the wiring on RAMP and RAMPR differed by 0.13 fF.
+Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml -v` on commit 3d44c5c ended in SIGNOFF PASS with these figures, every bench feeding IR and IS from ideal current sources straight into the pins (the release bench also from pads, below). The gain error includes the wiring on RAMP in G4, which added 132 fF, and the wiring on RAMP and RAMPR differed by 0.58 fF.
 
 | Corner | Gain error % | INL % FS | Zero uA | dt at Is,min ns | dt at Is,max ns | Offset mean % FS | Offset sigma % FS | Mean ± 3 sigma % FS | Release us |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.30 | 0.076 | 1.0051 | 103.2 | 1665 | 0.09 | 0.42 | -1.17 to 1.34 | 3.77 |
-| ss_cold | 1.02 | 0.072 | 1.0051 | 133.9 | 2161 | 0.11 | 0.42 | -1.14 to 1.36 | 4.87 |
-| ss_hot | 0.07 | 0.019 | 1.0001 | 133.7 | 2143 | -0.09 | 0.37 | -1.21 to 1.03 | 4.81 |
-| ff_cold | 0.56 | 0.089 | 1.0059 | 77.9 | 1257 | 0.12 | 0.50 | -1.38 to 1.61 | 2.91 |
-| ff_hot | -0.11 | 0.037 | 1.0052 | 76.8 | 1248 | 0.06 | 0.48 | -1.39 to 1.51 | 2.89 |
-| sf_cold | 0.83 | 0.122 | 1.0073 | 103.6 | 1673 | 0.18 | 0.43 | -1.11 to 1.47 | 3.76 |
-| sf_hot | -0.11 | 0.077 | 0.9969 | 103.8 | 1660 | -0.25 | 0.41 | -1.46 to 0.97 | 3.70 |
-| fs_cold | 0.75 | 0.069 | 1.0037 | 104.2 | 1673 | 0.07 | 0.47 | -1.35 to 1.48 | 3.84 |
-| fs_hot | 0.02 | 0.058 | 1.0041 | 103.0 | 1660 | 0.05 | 0.43 | -1.24 to 1.34 | 3.83 |
+| tt | 0.15 | 0.082 | 1.0062 | 102.8 | 1664 | 0.34 | 0.42 | -0.93 to 1.60 | 3.80 |
+| ss_cold | 0.86 | 0.086 | 1.0072 | 132.9 | 2159 | 0.37 | 0.40 | -0.82 to 1.56 | 4.91 |
+| ss_hot | -0.09 | 0.021 | 0.9995 | 133.7 | 2142 | 0.07 | 0.37 | -1.06 to 1.19 | 4.81 |
+| ff_cold | 0.40 | 0.104 | 1.0084 | 77.2 | 1256 | 0.46 | 0.50 | -1.05 to 1.96 | 2.96 |
+| ff_hot | -0.22 | 0.032 | 1.0054 | 76.7 | 1248 | 0.34 | 0.51 | -1.19 to 1.87 | 2.92 |
+| sf_cold | 0.68 | 0.117 | 1.0089 | 102.8 | 1672 | 0.43 | 0.42 | -0.84 to 1.70 | 3.85 |
+| sf_hot | -0.24 | 0.108 | 0.9950 | 104.1 | 1660 | -0.10 | 0.43 | -1.37 to 1.18 | 3.74 |
+| fs_cold | 0.57 | 0.098 | 1.0063 | 103.5 | 1671 | 0.37 | 0.45 | -0.99 to 1.74 | 3.86 |
+| fs_hot | -0.14 | 0.065 | 1.0047 | 102.9 | 1659 | 0.29 | 0.44 | -1.02 to 1.59 | 3.84 |
 
-The power-down current was 10.2 nA (fs_hot) to 12.4 nA (sf_hot), against 2.0 nA to 3.0 nA on the schematic, because the extracted devices carry their drain and source junctions. The rate was 224 kS/s to 375 kS/s. The active current was 17.5 uA (ss_cold) to 21.5 uA (ff_hot), and at ff_hot and sf_hot (20.2 uA) it misses the 20 uA stretch goal, which gates nothing; the comparators' own bias added about 3 uA (18.5 uA at ff_hot before).
+The power-down current was 0.33 nA (ss_hot) to 1.29 nA (sf_hot). The rate was 228 kS/s (ss_cold) to 385 kS/s. The active current was 17.2 uA (ss_cold) to 21.25 uA (ff_hot), and at ff_hot it misses the 20 uA stretch goal, which gates nothing (19.9 uA at sf_hot).
 
 Before the comparators had a bias of their own (commit 98351cb), INL missed at sf_hot with 0.515 % FS and the offset with -2.05 % FS (mean -0.78, sigma 0.42). Trials on that extracted netlist outside signoff (40 offset samples with signoff's seeds and one transfer run at sf_hot, release runs at four corners) found where both came from:
 
@@ -210,7 +216,7 @@ Before the comparators had a bias of their own (commit 98351cb), INL missed at s
 - The bias copy MBN that feeds VBP has its drain at VBP - Ir·RBC, 0.14 V to 0.20 V at ss_cold, tt, sf_hot and ff_cold, where it carries 0.62 uA to 0.78 uA instead of Ir = 1 uA (mismatch seed 1, start of a conversion), so the second-stage sources ran short of their current.
 - A resistor from VBP to each comparator's sources brought INL at sf_hot to 0.345 % FS (1 MOhm) or 0.413 % FS (300 kOhm) but delayed the comparators' wake, so the release row missed at ss_cold (5.21 us and 5.18 us). One new diode shared by both comparators gave 0.313 % FS, and a diode of their own for each comparator 0.065 % FS.
 
-With a diode of their own the comparators are isolated from each other and their sources get the full copy of Ir. At the size of the plain bias devices (4.6 um² and 5.4 um²) their mismatch moved each comparator's delay on its own, and a signoff run of that working tree gave an offset spread of 0.66 % FS at fs_cold (+2.19 % FS, the row missed). At half a source's gate area, as built, the spread is 0.37 % to 0.50 % FS. The other PMOS copies on VBP still run short of Ir. They were left so, because the reset timer, the floor detector and the release tuning rest on their currents.
+With a diode of their own the comparators are isolated from each other and their sources get the full copy of Ir. At the size of the plain bias devices (4.6 um² and 5.4 um²) their mismatch moved each comparator's delay on its own, and a signoff run of that working tree gave an offset spread of 0.66 % FS at fs_cold (+2.19 % FS, the row missed). Bias diode and copy take half the gate area that a source's offset share asks. The sources themselves are drawn at four times that area, because their mismatch also moves each comparator's trip delay, which the sizing's offset line does not count. At the area of the share, 120 fixed-seed samples at ff_cold on the extracted netlist of commit b31e15c gave a mean of 0.48 % FS and a sigma of 0.54 % FS (2.10 % FS as mean + 3 sigma), and at four times the area, on the extracted netlist of the same circuit with the first kick width, 0.38 % FS and 0.48 % FS (1.83 % FS). In signoff's 40 samples of commit 3d44c5c the row holds with 1.96 % FS at ff_cold. A change of the layout reorders the extracted devices and so deals the fixed-seed mismatch draws to other devices, When only the first-hold capacitor changed (commits 35d9ae1 and b31e15c), that figure moved from 1.75 % FS to 2.27 % FS, of which 0.12 % FS was a shift of the offset with no mismatch. The larger sources load each VBPk more, so each comparator's kick MCkBK is four times the minimum width and pulls VBPk below its level within the kick, from where the diode brings it back at once. At the minimum width the first conversion after release at Is,max came 13.4 ns short at ff_hot. The other PMOS copies on VBP still run short of Ir. They were left so, because the reset timer, the floor detector and the release tuning rest on their currents.
 
 ### Offset bench
 

@@ -33,10 +33,10 @@ The rows, from the bottom:
 
 1. The two ramp arrays.
 2. The mirror copies of Ir (MIR, MT1, MSNK, MSNKR) and of Is (MIS, MT2), each a common-centroid group.
-3. The timer unit, the first-hold unit and CCR, the bias copies of Ir as a common-centroid group, the NC diode and kick device, the compensators, and the small switches and cascodes, MCRD among them. CCR is a MiM unit whose met3 plate is a net of its own (CRY), carried down to met1 beside the unit inside its VSS guard ring.
+3. The timer unit and the first-hold unit, MCCR in an n-well of its own whose tap ring is tied to IR, the bias copies of Ir as a common-centroid group, the NC diode and kick device, the compensators, and the small switches and cascodes, MCRD, MVGHPD and MTMSPD among them.
 4. The logic gates.
 5. The VDDP and VDD PMOS devices (MCRU among the latter), and R1 with R2, RT and RBC.
-6. Comparator 1, then comparator 2 in the same order: its loads, its input pair, the tail copies, the second-stage NMOS pairs and the copy, switch and kick of its own bias, the PMOS loads, cascodes and bias diode, and its first gate (XK1A or XK2A).
+6. Comparator 1, then comparator 2 in the same order: its loads, its input pair, the tail copies with their drain switches, the second-stage NMOS pairs and the copy, switch and kick of its own bias, the PMOS loads, cascodes and bias diode, and its first gate (XK1A or XK2A).
 
 The tracks of comparator 2's channel copy those of comparator 1 net for net, and FLB, which only comparator 2 has, sits on a track of its own above an empty one. Without this the two comparators saw different neighbours, and the extracted zero moved by +62 nA at tt. RAMP and RAMPR carry trunks of the same height and tracks of the same total length, which holds their extracted wiring within the 5 fF of review case T4 (0.44 fF on commit 98351cb, 0.13 fF on 07747e1); the transfer bench fails a run where it does not. No other trunk runs within 6 um of theirs, each takes a track of its own above an empty one, and each reset switch sits between devices whose nets hold still during a conversion, because RSTB beside RAMP alone kicked it at every reset end and moved the zero by -15 nA. No trunk crosses an input pair. The timer array and its switches start the switch row, beside the logic that reads TM, and the gate-line compensators lie flat, so that their gate columns do not run beside the PDC columns.
 

@@ -42,7 +42,7 @@ In a sweep run once outside the tests, over every midpoint from VGS = 0.1 V to V
 | Cascode, folded cascode | gm/ID 15 | 1 um | from the table at its current |
 | Comparator input pair | gm/ID 24, lower where the load drop needs it | shortest table length that reaches the offset area | raised to the offset area |
 | OTA steering pair | gm/ID 12 | 1 um | from the table at Ir or Is,max |
-| PMOS bias and second-stage sources | gm/ID 6 | 4 um, stacked in series | to the second-stage share of the offset; each comparator's diode MCkBP as MBP |
+| PMOS bias and second-stage sources | gm/ID 6 | 4 um, stacked in series | sources to four times the area of the second-stage share of the offset, because their mismatch also moves the trip delay; each comparator's diode MCkBP as MBP |
 | Bias copy of Ir (MBN, MTB, MCkBN, comparator tails) | gm/ID 6 | 8 um, one device | from the table, no matching asked |
 | Timer and floor detector sources | gm/ID 6 at a quarter of Ir | 4 um, stacked in series | from the table |
 | Floor sense on RAMP | gm/ID 20 | 1 um | from the table at a quarter of Ir |
@@ -69,17 +69,17 @@ Every res_xhigh_po segment is a behavioural body that ngspice evaluates at every
 6. The OTA steering pairs and their gate level follow. Cascoded OTA tails are tried first, and plain ones where the gate level finds no window. The Is tail copy's ratio change over the range is read from the tables at its own drain level and its diode's, with the drain difference split over the series stack, and must add no more than 0.1 % FS of INL.
 7. The bias, the logic, the floor detector (review case Q7) and every budget line follow. The reset timer is sized from the hold and the reset time. The supply detector, the bias-ready detector, the gate-line compensators and the second timer capacitor of the first hold after power-down come next, then the leakage, release and rate lines. A budget that fails stops the sizing with a one-line error that names it, and nothing is written.
 
-The compensators are not sized from the tables: each is a fixed fraction of the gate area of the copies that power-down cuts on its line (0.322 on IR, 0.29 on IS), and CCR, the MiM unit that gives back the share of IR that does not change with temperature, holds 0.196 fF per um² of the IR copies' gate area. All three were taken from release runs at all nine corners, with ideal inputs and with pads of 0.5 pF to 10 pF on both inputs, and the release bench shows whether they still hold. MCRD, which pulls the IR compensator's drive down as NC rises, is 2 um wide, and MCRU, which pulls it up in power-down, is a minimum-width PMOS 6 um long. The supply detector's devices are sized at a gm/ID of 17.3 (PMOS diode) and 20.5 (NMOS sense) at a quarter of Ir, and its release level is the sum of their VSG and VGS from the tables, which must stay 30 mV below the supply at every corner.
+The compensators are not sized from the tables: each is a fixed fraction of the gate area of the copies that power-down cuts on its line (0.332 on IR, 0.232 on IS), and MCCR, the PMOS in accumulation that gives back the share of IR that barely moves with temperature, is a square of 0.0236 um² per um² of the IR copies' gate area. All three were taken from release runs at all nine corners, at Is,min and Is,max, with ideal inputs and with 2 pF and 5 pF pads on both inputs at ngspice's default gmin, and the release bench shows whether they still hold. MCRD, which pulls the IR compensator's drive down as NC rises, is 2 um wide, and MCRU, which pulls it up in power-down, is a minimum-width PMOS 6 um long. The supply detector's devices are sized at a gm/ID of 17.3 (PMOS diode) and 20.5 (NMOS sense) at a quarter of Ir, and its release level is the sum of their VSG and VGS from the tables, which must stay 30 mV below the supply at every corner.
 
 ## Budget lines
 
-The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit f77db5a, on tables from `cti tables` at commit 89098fe, which the later commits did not change. The rows for the first hold, the supply detector, the release, the leakage and the active current were written by the same commands on the working tree of the commit that added the supply detector (named in the converter note's release section). The active current row was written again when each comparator's sources got a bias diode of their own, which added two copies of Ir.
+The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit f77db5a, on tables from `cti tables` at commit 89098fe, which the later commits did not change. The rows for the first hold, the supply detector, the release, the leakage and the active current were written by the same commands on the working tree of the commit that added the supply detector (named in the converter note's release section). The active current row was written again when each comparator's sources got a bias diode of their own, which added two copies of Ir, the first hold and release rows at commit b31e15c, which shortened the first hold to 1.3 timer periods, and the offset row at commit 3d44c5c, where the second-stage sources took four times their offset area.
 
 | Line | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
 | C per ramp, R, RT | 3.27 pF, 122.4 kOhm, 12.0 kOhm | 5.59 pF, 71.6 kOhm, 9.97 kOhm | |
 | G from equation (4) | 0.400 us/uA | 0.400 us/uA | 0.4 us/uA (specification) |
-| Offset 3 sigma at the lowest R (ff_hot, ff_cold) | 40.4 nA | 39.0 nA | 42.5 nA, 85 % of the 50 nA share |
+| Offset 3 sigma at the lowest R (ff_hot, ff_cold) | 38.5 nA | 38.4 nA | 42.5 nA, 85 % of the 50 nA share |
 | Offset mean, allowance for dtau plus the approach charge difference | 7.5 nA | 7.7 nA | 15 nA |
 | Headroom at ss_cold with the card's coefficient | 1.0 mV above the guard | 120 mV (82 mV at ss_hot) | 0 or more |
 | Armed comparator load on RAMP | 0.51 % of C (ff_cold) | 2.96 % of C (ff_hot) | 3 % |
@@ -87,10 +87,10 @@ The figures below were written by `cti size specs/sky130_converter.toml` and `ct
 | Power-down leakage at 85 C | 0.10 nA | 85 nA | 200 nA |
 | Hold after power-down (minimum reset, R4) | 0.43 us (ss_cold) | 0.37 us (ss_hot) | |
 | Reset timer, shortest and longest | 0.54 us (ff_cold), 0.77 us (ss_hot) | 0.47 us (ff_hot), 0.60 us (ss_cold) | at least 1.25 times the hold |
-| First hold after power-down, shortest and longest | 0.81 us (ff_cold), 1.16 us (ss_hot) | 0.70 us (ff_hot), 0.90 us (ss_cold) | 1.5 timer periods |
+| First hold after power-down, shortest and longest | 0.71 us (ff_cold), 1.01 us (ss_hot) | 0.61 us (ff_hot), 0.78 us (ss_cold) | 1.3 timer periods |
 | Supply detector release level | 1.37 V (ff_hot) to 1.75 V (ss_cold) | 0.51 V (ff_hot) to 0.84 V (ss_cold) | at least 30 mV below the supply |
 | Floor detector below the lowest threshold, its load on RAMP | 206 mV (ss_cold), 0.18 % of C | 393 mV (ss_cold), 0.09 % of C | at least 150 mV |
-| First conversion after release, Is,max | 4.88 us with the coefficient (ss_cold), 4.43 us without (ss_hot) | 4.01 us | 5 us |
+| First conversion after release, Is,max | 4.74 us with the coefficient (ss_cold), 4.28 us without (ss_hot) | 3.89 us | 5 us |
 | Conversion rate at the slowest corner | 236 kS/s | 288 kS/s | 200 kS/s |
 | Active supply current without the inputs and logic | 19.75 uA | 19.75 uA | 20 uA |
 | Re-arm margin at Is = 0 with the reset boost, after switch drop and 3 sigma offset | 14.3 mV (ff_hot) | 15.6 mV (ff_hot) | more than 0 |

@@ -8,7 +8,7 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 |---|---|---|
 | `tests/test_sizing.py::test_sg13g2_first_stage_saturated_with_its_inputs_at_vdd` (strict xfail) | On SG13G2 the first comparator stage is saturated only up to the highest trip level plus 50 mV, not with its inputs at VDD | At 1.2 V no input gm/ID leaves the resistor load a drop that keeps a first-stage gain of 4 at VDD by the PSP saturation voltage. At VDD, during the re-arm, the pair only conducts forward with a gain of about 2.3 at tt (review case S3). Whether it still reports armed at every corner needs the re-arm bench, which is not built |
 
-| `make crossing-release` (CI stage after `signoff-cti_converter`; passes on the listed miss, fails when the row is met or a figure is missing) | The release at ss_cold with the resistor body's card coefficient takes 5.54 us at Is,max on the extracted netlist of commit bba6b82, against 5 us | The conversion alone takes 3.9 us there, and the first hold after power-down (1.5 periods of a timer that runs at about 0.15 uA of its 0.25 uA) takes the rest. Four attempts reached 4.84 us to 5.08 us, but every shorter hold spoiled the first conversion at a fast corner (design review rows C1 and X1 to X10, `doc/crossings.md`) |
+| `make crossing-release` (CI stage after `signoff-cti_converter`; passes on the listed miss, fails when the row is met or a figure is missing) | The release at ss_cold with the resistor body's card coefficient takes 5.62 us at Is,max on the extracted netlist of commit 3d44c5c, against 5 us | The conversion alone takes 3.9 us there, and the first hold after power-down (1.3 periods of a timer that runs at about 0.15 uA of its 0.25 uA, after it has charged TMS from VSS) takes the rest. Four attempts reached 4.84 us to 5.08 us, but every shorter hold spoiled the first conversion at a fast corner (design review rows C1 and X1 to X10, `doc/crossings.md`) |
 
 ## Misses of the crossing study
 
@@ -30,13 +30,13 @@ The figures are from `python3 -m cti crossings` on the extracted netlist of comm
 - A series stack of n devices is looked up as one device of width W/n at the table length. No bench has checked that yet.
 - The tail ratio line (review case T1) reads one table device at 8 um and splits the drain difference over the series stack. Review case T1 simulated 0.16 % to 0.35 % FS on SG13G2 with its own shorter tail devices, where the line gives 0.043 % FS for the sized stacks. On SKY130 the transfer bench gives the whole INL of the schematic, with no split by cause, and SG13G2 has no transfer bench yet.
 - The first-stage VDS at VDD in silicon (with the card's coefficient on the load) comes down to 0.10 V at sf_hot on SKY130, which the re-arm bench will have to show is enough.
-- The gate-line compensators MCIR and MCIS are a fixed fraction of the cut copies' gate area (0.322 on IR, 0.29 on IS), and CCR a fixed capacitance per um² of the IR copies' gate area, taken from release runs on copies of the netlist, not computed from the tables. With MCIR's width 2.5 % smaller in the extracted netlist of commit bba6b82 the first conversion at ss_hot with 5 pF pads came 11.05 ns short against a 10.04 ns window, and 2.5 % larger put ff_cold at +7.09 ns against 5.89 ns, so a change of the copies' geometry or a spec with other currents can break the release row without a sizing error. The release bench shows it. The MiM corner spread of CCR (low at ff, high at ss) sets the largest errors.
-- The release bench runs the releases after a short power-down (PD between t1 and t2, and PD during the reset) with ideal inputs only, to keep CI inside its hour. With 5 pF pads they were not the worst at any corner in the signoff run of commit bba6b82, but at Is,min at ff_cold and ff_hot they came 0.31 ns and 0.02 ns past the first release (2.63 ns and 3.33 ns against windows of 5.9 ns).
-- With 5 pF pads the second conversion after release, which the release bench takes as the settled width, is up to 0.84 ns off the width that a 45 us run settles to (ss_hot at Is,max, commit bba6b82), so the row reads the first conversion at ss_hot as 7.64 ns short where it is 8.5 ns short of the steady width, against 10.06 ns. The steady width with pads lies 1.3 ns to 2.8 ns below the one with ideal inputs at Is,max, and no transfer row runs with pads.
-- The release line of the sizing gives 4.43 us at ss_hot, where the release bench gave 4.63 us on commit 55680c4: the VBP wake in the line is the settling of the gate line alone, and the line is 0.2 us short. At ss_cold it gives 4.88 us with the card's coefficient against 4.36 us simulated with flat R, and the crossing study simulated 5.58 us with the coefficient on the extracted netlist, because the timer's copy on VBP runs short there and the line takes no wiring.
+- The gate-line compensators MCIR and MCIS are a fixed fraction of the cut copies' gate area (0.332 on IR, 0.232 on IS), and MCCR a fixed gate area per um² of the IR copies' gate area (0.0236), taken from release runs on copies of the extracted netlist, not computed from the tables. On the extracted netlist of the working tree that became commit 35d9ae1, before the fractions were set, MCIR's width at 1.25 instead of 1.19 times its earlier fraction (5 % more) moved the first conversion at Is,max with 5 pF pads by 6.8 ns at ff_cold and 8.6 ns at ss_hot, so a change of the copies' geometry or a spec with other currents can break the release row without a sizing error. The release bench shows it.
+- The release bench runs the releases after a short power-down (PD between t1 and t2, and PD during the reset) with ideal inputs only, to keep CI near its hour, and the runs with pads release only from the operating point in power-down (review row Z2). On the extracted netlist of commit 35d9ae1 with 5 pF pads at ff_cold, outside CI, a release after 3 us of power-down gave a first conversion +0.05 ns (Is,max) and -0.85 ns (Is,min) off the settled width and one after 10 us +0.16 ns and -0.80 ns, against -0.13 ns and -0.88 ns from the operating point.
+- The release line of the sizing gives 4.28 us at ss_hot, where the release bench gave 4.81 us on commit 3d44c5c: the VBP wake in the line is the settling of the gate line alone, and the line takes neither the wiring on the timer nor the charging of TMS. At ss_cold it gives 4.74 us with the card's coefficient, against 4.91 us simulated with flat R and 5.62 us with the coefficient on the same extracted netlist, because the timer's copy on VBP runs short there.
 - The release bench runs without mismatch, and no bench checks C1O and C2O against the inverter threshold during the first ramp after release with mismatch at sf_cold and ff_cold (review case V2).
 - Through the first reset after power-down PDH holds both comparator outputs low, so that reset ends on the timer alone, not on the comparators reporting armed (review case W6). No run has failed on it; none had mismatch.
 - When PD is asserted VBP swings to about -0.72 V, which forward-biases the n+ drain of MVBK into the substrate (review case W8).
+- MCCR's n-well sits on IR inside an n-tap ring on IR with no p-tap ring of its own, so stray substrate current reaches Ir, and the well injects into the substrate if IR falls below about -0.5 V (review row Z6).
 - The release bench drives PD from an ideal source with a 10 ns edge and a 1 us hold, never asserts PD during the first hold, and takes the settled width from the same run, so a fault that spoils every conversion alike passes its row (review case W9). The slow-edge, weak-driver and low-level cases of W1 to W3 ran once outside CI on commit 513f16c.
 - The INL of the schematic at tt bends at Is,min: dt there lies 3.0 ns above the least-squares line while the other ten points lie within 1.8 ns. The cause (comparator 1 switching 106 ns before comparator 2 trips) is a guess that no run has isolated.
 - ngspice prints `Error: ..., 2 out of range for ^ in line b.xdut.xrlNN_k.brbody` when the first Newton attempt at a transient's operating point throws a node far out, inside the behavioural body of a res_xhigh_po segment, and then solves the point by gmin stepping. This came up at ff_cold and ss_cold in signoff runs and not in the same decks run by hand, and depended on which analyses ran before in the same process. `bench.run` lets exactly this pattern pass (the range error, the behavioural source named on the next line, and gmin stepping completed within eight lines); every other error voids the run. Whether the solution after such a recovery can differ from a clean one has not been checked beyond the widths, which matched the other corners' trend.
@@ -63,10 +63,10 @@ The figures are from `python3 -m cti crossings` on the extracted netlist of comm
 - The first `tests/faults/halved_ramp_capacitor.patch` halved the RAMP array alone, so comparator 2 tripped before comparator 1 at Is,min and the transfer gave no figure (commit cbd18e9, schematic). It now halves both arrays.
 - The other PMOS copies on VBP (MBPNC, MBPGH, MRDYP, MFDP, MTMP) still run short of Ir: the copy MBN that feeds MBP sits below RBC with 0.14 V to 0.25 V of drain room and carried 0.62 uA (ss_cold) to 0.78 uA (ff_cold) of its 1 uA in the offset deck of mismatch seed 1 on the extracted netlist of commit 019dbbe. The sizing sets RBC from the sources' drain room and does not check what it leaves to MBN. The comparators' sources have their own bias since commit 07747e1 (review case L6). The reset timer, the floor detector and the release tuning rest on the short currents, so mending MBN means running the release study again. Part of the shortfall is the narrow width of MBN, not its drain room (review row X3), and a trial with an accurate VBP (attempt 4 in `doc/crossings.md`) moved the first conversion at ff_hot_tc to -10.6 ns against a 5.1 ns window.
 - The offset mean on the extracted netlist follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B by about 0.05 % FS per fF of difference between the two comparators (trials at sf_hot on commit 019dbbe, 40 samples each), which the twin channels hold to 0.3 fF. No check compares the two comparators' extracted wiring.
+- The offset row has little margin at ff_cold: signoff's 40 samples of commit 3d44c5c give 1.96 % FS against 2 % FS, and 120 fixed-seed samples of the same circuit with the first kick width gave 1.83 % FS (mean 0.38 % FS, sigma 0.48 % FS). A change of the layout reorders the extracted devices and so deals the mismatch draws to other devices, which moved the 40-sample figure from 1.75 % FS to 2.27 % FS between commits 35d9ae1 and b31e15c, so a later layout change can fail the row with no change of the true spread. The offset with no mismatch is 0.3 % FS to 0.4 % FS at most corners, and no centring of it is built.
 - KICK is a plain inverter of RDY, and since the comparators have their own bias VBP carries about a fifth of its former gate load, so RDY can end the kick on VBP1 and VBP2 while they still settle, and a dip of RDY during a conversion would kick both (review case L8). The release and transfer rows passed at nine corners on commit 07747e1; no run probes KICK after the first EOC.
 - The copies MCkBN that feed each comparator's bias diode sit in the comparator rows, as the tail copies do, at different distances from the IR diode, so a gradient between the rows gives a steady difference between the comparators' currents that no mismatch sample shows (review case L12).
-- The active current misses its 20 uA stretch goal at ff_hot (21.5 uA) and sf_hot (20.2 uA) on the extracted netlist of commit 07747e1, after the comparators' own bias added about 3 uA; the sizing's line, without the inputs and the logic, gives 19.75 uA. The goal gates nothing.
-- The first conversion after power-down at ff_cold, Is,max, lies 5.4 ns off the settled width against a 5.9 ns window on the extracted netlist (commit 3df188f). Less wiring on the timer node shortens the hold and moves it towards the edge, more wiring lengthens the release at ss_cold (5.02 us with 77 fF on TM).
+- The active current misses its 20 uA stretch goal at ff_hot (21.25 uA) on the extracted netlist of commit 3d44c5c (19.9 uA at sf_hot); the sizing's line, without the inputs and the logic, gives 19.75 uA. The goal gates nothing.
 - Two common-centroid groups are drawn with one unit per device: the second-stage pairs and loads of each comparator (MCkFA/FB, MCkNA/NB, MCkPA/PB, MCkCA/CB) sit side by side between two dummies, which matches them by neighbourhood but not by centroid. The bias copies of Ir (MTB, MBN, MRDYN, MSDN) differ in width, and their dummies take the first one's size.
 - The input pair unit draws an odd finger count with the pattern ending A B, so the centroids of the two devices lie half a finger pitch apart. The converter always draws an even count.
 - The resistor dummies and the MOS dummies are extracted as devices with every terminal on one net. signoff's LVS drops them, but every extracted bench simulates them (36 of the 310 instances of the extracted netlist).
