@@ -56,8 +56,8 @@ FIRST_TAIL = 1.0
 SECOND_TAIL = 0.5
 SECOND_SOURCE = 0.75
 # The second-stage sources are drawn at four times the area that their offset share asks. Their mismatch also
-# moves the comparator's trip delay, which the offset line does not count, and it set most of the offset
-# spread of the extracted netlist: 0.60 % FS sigma at ff_cold over 40 samples, 0.42 % FS at four times the area.
+# moves the comparator's trip delay, which the offset line does not count. Over 120 samples at ff_cold on the
+# extracted netlist the offset sigma fell from 0.54 % FS to 0.48 % FS at four times the area.
 SOURCE_AREA = 4.0
 TIMER_CURRENT = 0.25
 FLOOR_CURRENT = 0.25
@@ -76,8 +76,8 @@ DETECTOR_HEADROOM = 0.03        # V from the detector's release level up to the 
 # cuts on it, set by release runs at all nine corners with ideal inputs and with 2 pF and 5 pF pads.
 COMPENSATION = {"IR": 0.332, "IS": 0.232}
 # The IR compensator alone takes up more charge at -40 C than the copies give back and less at 85 C. It is
-# made larger, and a PMOS capacitor gives back a share that barely moves with temperature or process: its gate
-# rises on release and its n-well sits on IR, so it swings mostly in accumulation. Its gate area is given per
+# made larger, and a PMOS capacitor gives back a share that moves far less with process than a MiM capacitor's:
+# its gate rises on release and its n-well sits on IR, so it swings mostly in accumulation. Its gate area is given per
 # um2 of the copies' gate area. A MiM capacitor in its place carried the MiM corner spread (about 16 %) into
 # the first conversion, 8 ns at ff_cold with 5 pF pads.
 ACCUMULATION_COMPENSATION = 0.0236
@@ -1463,8 +1463,8 @@ class Sizing:
         # at once; at the minimum width it left the sources' larger gate load above that level, and the first
         # conversion after release came 13 ns short at ff_hot
         for k in (1, 2):
-            self.add(Device(f"MC{k}BK", "nmos", "kick", "comparator bias", snap(SOURCE_AREA * self.min_width, self.grid),
-                            self.pmos_length))
+            width = snap(SOURCE_AREA * self.min_width, self.grid)
+            self.add(Device(f"MC{k}BK", "nmos", "kick", "comparator bias", width, self.pmos_length))
 
         areas = {}
         for line, names in GATE_LINES.items():
