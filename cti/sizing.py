@@ -67,7 +67,7 @@ TIMER_MARGIN = 1.25             # shortest timer time over the longest hold or r
 FLOOR_GM_ID = 20.0
 FLOOR_GUARD = 0.15              # V from the floor up to the lowest threshold in silicon
 READY_FRACTION = 0.5            # of Ir, the NMOS side of the bias-ready detector against a full PMOS copy
-FIRST_HOLD = 1.3                # timer capacitance of the first reset after power-down, over every other one
+FIRST_HOLD = 1.4                # timer capacitance of the first reset after power-down, over every other one
 COMPENSATOR_LENGTH = 5.0        # um
 DETECTOR_CURRENT = 0.25         # of Ir, in the supply detector's diode and in its sense branch
 DETECTOR_GM_ID = {"pmos": 17.3, "nmos": 20.5}
@@ -1097,8 +1097,7 @@ class Sizing:
         self.add(self.switch("MBNS", "nmos", "bias", ir))
         self.add(replace(self.switch("MNCPD", "nmos", "bias", ir), role="pull-down"))
         self.add(replace(self.switch("MVDDPPD", "nmos", "bias", ir), role="pull-down"))
-        for name in ("MVGHPD", "MTMSPD"):
-            self.add(replace(self.switch(name, "nmos", "bias", 1e-9), role="pull-down"))
+        self.add(replace(self.switch("MVGHPD", "nmos", "bias", 1e-9), role="pull-down"))
 
         # during the reset an extra copy of Ir pulls VT down by RT·Ir, which doubles the re-arm margin at Is = 0.
         # The copy runs all the time and is steered to VDD outside the reset, because a copy that is cut and

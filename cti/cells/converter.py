@@ -200,7 +200,6 @@ def devices(record):
     # RESET TIMER, CHARGED ONLY WHILE RESET IS HIGH AND PD LOW
     b.mos("MTMP", "TMS", "VBP", "VDDP")
     b.mos("MTMS", "TM", "TONB", "TMS")
-    b.mos("MTMSPD", "TMS", "PDC", "VSS")
     b.mos("MTMR", "TM", "TONB", "VSS")
     b.mim("CTM", "TM", record["timer_capacitor"], "timer capacitor")
     b.mos("MTMX", "TM", "FIRST", "TMX")

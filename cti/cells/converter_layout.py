@@ -19,7 +19,7 @@ MIRRORS_IS = ["MIS", "MT2"]
 COPIES_IR = ["MTB", "MBN", "MRDYN", "MSDN"]
 BIAS_N = ["MNCD", "MVBK", "MCIR", "MCIS"]
 SWITCHES_N = ["MSNKC", "MSNKRC", "MO1A", "MO1B", "MO2A", "MO2B", "MTBS", "MTBD", "MVDDPPD", "MBNS", "MNCPD",
-              "MCRD", "MGHA", "MGHB", "MVGHPD", "MTMSPD", "MSDS", "MSRN", "MSRH", "MSRHS", "MFDN", "MFDD"]
+              "MCRD", "MGHA", "MGHB", "MVGHPD", "MSDS", "MSRN", "MSRH", "MSRHS", "MFDN", "MFDD"]
 # the timer node sits beside its own devices and the logic that reads it, because every fF on TM lengthens the
 # reset and the first conversion after power-down
 TIMER_N = ["MTMR", "MTMX"]
