@@ -555,5 +555,5 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - Z8
      - No failure in the pull-downs on VGH and TMS: 16 pA off-state leakage at ff 85 C; the first EOC at ss_cold stayed at 4.845 us.
      - None
-     - None.
+     - None. The TMS pull-down was later taken out, because it lengthened the release at ss_cold.
      - Release row at ss_cold.

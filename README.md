@@ -60,7 +60,7 @@ The tables are MATLAB structs in the layout of the gm/ID starter kit, because py
 
 ## Sign-off rows
 
-`signoff/cti_converter.toml` lists `cti_converter` with its layout and schematic, so signoff runs DRC, LVS and extraction on the whole block and every row below on the extracted netlist. The extraction keeps the default `parasitics = "c"`: wiring capacitance with no wire resistance. With `"rc"` Magic split the block into 42,851 resistors and one transfer point had not finished after 14 CPU-minutes, against about 15 s with `"c"`. The resistance that matters is small beside the circuit's own: a 100 um met3 track is about 12 Ohm, which is 1e-4 of R1 or R2 and 12 uV at the 1 uA of a ramp sink. The file also lists the bench `transfer` (`cti/benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in the settled reset, one process at a time, and measures dt on the second conversion, after a real reset. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`cti/benches/release.py`) runs at Is,min and at Is,max at each corner, once with ideal current sources on IR and IS and twice with each source into 2 pF or 5 pF through 5 kOhm to its pin, each run from an operating point in power-down. The runs with ideal inputs hold three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. The runs with pads hold the first alone, run at ngspice's default gmin and take the mean of conversions 3 to 6 after the release as the settled width. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`cti/benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The transfer bench also reads the wiring on RAMPR and fails a run where it differs from that on RAMP by more than 5 fF (review case T4), and prints the difference as wiring_difference_ff. The benches `transfer`, `offset` and `powerdown` feed IR and IS from ideal current sources straight into the pins, with no pad on them, as do the runs of `startup` with ideal inputs. `signoff run signoff/cti_converter.toml -v` on commit 3d44c5c ended in SIGNOFF PASS: every converter row was met at every corner on the extracted netlist with those sources, and the release row also with 2 pF and 5 pF pads behind 5 kOhm. The offset row held with 1.96 % FS at ff_cold and the release row with 4.91 us at ss_cold. In that run the active current missed its 20 uA stretch goal, which gates nothing, at ff_hot (21.25 uA). With a pad on IR, "CTI converter", section "VDD-ramp and IR-outage benches", gives no rule for how long before a release IR must be up or back.
+`signoff/cti_converter.toml` lists `cti_converter` with its layout and schematic, so signoff runs DRC, LVS and extraction on the whole block and every row below on the extracted netlist. The extraction keeps the default `parasitics = "c"`: wiring capacitance with no wire resistance. With `"rc"` Magic split the block into 42,851 resistors and one transfer point had not finished after 14 CPU-minutes, against about 15 s with `"c"`. The resistance that matters is small beside the circuit's own: a 100 um met3 track is about 12 Ohm, which is 1e-4 of R1 or R2 and 12 uV at the 1 uA of a ramp sink. The file also lists the bench `transfer` (`cti/benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in the settled reset, one process at a time, and measures dt on the second conversion, after a real reset. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`cti/benches/release.py`) runs at Is,min and at Is,max at each corner, once with ideal current sources on IR and IS and twice with each source into 2 pF or 5 pF through 5 kOhm to its pin, each run from an operating point in power-down. The runs with ideal inputs hold three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. The runs with pads hold the first alone, run at ngspice's default gmin and take the mean of conversions 3 to 6 after the release as the settled width. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`cti/benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The transfer bench also reads the wiring on RAMPR and fails a run where it differs from that on RAMP by more than 5 fF (review case T4), and prints the difference as wiring_difference_ff. The benches `transfer`, `offset` and `powerdown` feed IR and IS from ideal current sources straight into the pins, with no pad on them, as do the runs of `startup` with ideal inputs. `signoff run signoff/cti_converter.toml -v` on commit 6b0ac92 ended in SIGNOFF PASS: every converter row was met at every corner on the extracted netlist with those sources, and the release row also with 2 pF and 5 pF pads behind 5 kOhm. The offset row held with 1.52 % FS at ff_cold and the release row with 4.76 us at ss_cold. In that run the active current missed its 20 uA stretch goal, which gates nothing, at ff_hot (21.2 uA). With a pad on IR, "CTI converter", section "VDD-ramp and IR-outage benches", gives no rule for how long before a release IR must be up or back.
 
 `signoff/cti_converter.toml` lists `cti_ramp` with its layout and schematic and adds the project row `ramp_slope`. The bench `ramp` (`cti/benches/ramp_slope.py`, with its deck body in `benches/ramp_slope.sp`) simulates the extracted cell at every corner, biases the sink from ideal sources and measures the fall rate of RAMP between VDD - 0.1 V and VDD - 0.8 V. It compares that rate with I/Cx, where I is the sink current of a second copy of the cell in the same run with RAMP held across the same range, and Cx is the designed MiM capacitance evaluated with the corner's model card plus the extracted wiring capacitance on RAMP. The row holds -2 % to +2 % at all nine corners.
 

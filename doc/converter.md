@@ -18,11 +18,11 @@ The device names are those of the design record. Sizes, levels and the budget li
 | Bias | MBN, MBNS, MBP, MBPNC, MBPGH, RBC, MNCD, MNCPD, MPSW, MVDDPPD, MGHA/B or RGH, MVGHPD | PMOS gate VBP of the bias copies and cascode gate VBPC, the NMOS cascode gate NC from the long diode MNCD, and the high level of the OTA gate drive |
 | Reset boost | MTB, MTBS, MTBD | A copy of Ir that pulls VT down by RT·Ir while RESET is high and PD is low, and is steered to VDD otherwise |
 | Floor detector | MFDP, MFDN | A quarter of Ir against an NMOS on RAMP; its drain FLB rises once RAMP falls below the range, which sets T2 (review case Q7) |
-| Reset timer | MTMP, MTMS, MTMR, CTM, MTMSPD | A quarter of Ir charges one MiM unit while RESET is high and PD is low; the unit is discharged otherwise |
-| Power-down pull-downs | MNCPD, MVDDPPD, MVGHPD, MTMSPD, MCkOPD | NC, VDDP, the OTA gate level VGH and the timer source TMS to VSS while PD is high, each comparator output while PD is high and through the first reset after it |
+| Reset timer | MTMP, MTMS, MTMR, CTM | A quarter of Ir charges one MiM unit while RESET is high and PD is low; the unit is discharged otherwise |
+| Power-down pull-downs | MNCPD, MVDDPPD, MVGHPD, MCkOPD | NC, VDDP and the OTA gate level VGH to VSS while PD is high, each comparator output while PD is high and through the first reset after it |
 | Bias ready | MRDYP, MRDYN, MVBK | A PMOS copy from VBP against half of Ir from IR; until the PMOS side wins, KICK pulls VBP down |
 | Gate-line compensators | MCIR, MCRU, MCRD, XCRY, MCCR, MCIS | MOS capacitors with the gate on IR or IS; MCIS has source and drain on PDC, the buffered PD, and MCIR on CRX, which MCRD pulls down once NC rises and MCRU pulls up slowly in power-down; MCCR, a PMOS with its gate on CRY (CRX inverted) and its source, drain and n-well on IR |
-| First hold | MTMX, CTMX | 0.3 of a timer unit more on TM during the first reset after power-down |
+| First hold | MTMX, CTMX | 0.4 of a timer unit more on TM during the first reset after power-down |
 | Supply detector | MSDP, MSDN, MSDS, MSDPU, MSRP, MSRN, MSRH, MSRHS | A PMOS diode fed by a quarter of Ir, read by an NMOS against a PMOS mirror; NRDY stays high until VDD carries both VGS, and MSRH adds hysteresis once the logic runs |
 | Logic | LOGIC_NMOS, LOGIC_PMOS | Unit sizes of every own gate: latches, reset latch, OTA gate drive, OUT and EOC |
 
@@ -111,7 +111,7 @@ OUT is high only between the T1 trip and the T2 trip of one conversion. Because 
 
 ## Release from power-down
 
-Power-down cuts the mirror copies at their cascode gates or at cut switches on their drains, so that every copy on IR and IS sits at VDS = 0, cuts VDDP and holds both ramps at VDD. Every node that would float in power-down and set the charge or timing of the release is held at VSS: NC, VDDP, the OTA gate level VGH and the timer source TMS. On the falling edge of PD the reset is held for its minimum time, and it ends only once both latches are clear.
+Power-down cuts the mirror copies at their cascode gates or at cut switches on their drains, so that every copy on IR and IS sits at VDS = 0, cuts VDDP and holds both ramps at VDD. NC, VDDP and the OTA gate level VGH are held at VSS, so that the charge the copies return at release does not rest on where leakage leaves them. TMS, the source node of the timer switch, is left to float, because its level moves only the length of the first hold: held at VSS it had to be charged first, which lengthened the release at ss_cold by 0.1 us. On the falling edge of PD the reset is held for its minimum time, and it ends only once both latches are clear.
 
 Three effects spoiled the first conversion after release in the first netlist, by 13 ns to 70 ns at Is,max against windows of 5.6 ns to 9.8 ns (review cases N3, N4, V1 and V2). Each now has its own part in the circuit.
 
@@ -119,9 +119,9 @@ Three effects spoiled the first conversion after release in the first netlist, b
 - The copies that power-down cuts go from VDS = 0 to saturation on release and give part of their channel charge back to the gate line, which lifted IR by 30 mV at once and 55 mV at its peak and settled with the 0.8 us time constant of the line. MCIR and MCIS are MOS capacitors with the gate on IR or IS, whose channel forms on release and takes up about that charge. Their gate area is a fixed fraction of the cut copies' gate area on the line (0.332 on IR and 0.232 on IS). MCIS has its source and drain on PDC. MCIR has them on CRX, which MCRD pulls down once NC rises, when the largest copies saturate, and which the long PMOS MCRU pulls up over about 0.2 us in power-down, while those copies fall into triode. Neither takes PD from the pin, because the charge they return depends on the edge and the low level of PD: a 1 us edge at ff_cold gave +22.7 ns, a 50 kOhm driver +10.4 ns, a low level of -50 mV +7.8 ns, and a 20 mV step on the pin during a conversion moved dt by 11.4 ns (review cases W1 to W4).
 - Against the copies, a MOS capacitor on the gate line takes up too much charge at -40 C and too little at 85 C. MCIR is therefore made larger, and MCCR gives back a share that moves far less with temperature than MCIR's and far less with process than a MiM unit's. MCCR is a PMOS of 0.0236 um² per um² of the copies' gate area, with its source, drain and n-well on IR and its gate on CRY, which rises from VSS to VDD on release. Over that swing the device goes from 0.85 V below its well to 0.95 V above it, mostly in accumulation, where its capacitance is that of the gate oxide. Swept alone over that swing with its well at the corner's IR level, its charge lay 4 % above and below tt at sf and fs at 27 C, 11 % above at sf_cold and 7 % below at fs_hot, and it grows as the level of IR falls (review row Z4). A MiM unit in its place (CCR) carried the MiM corner spread of about 16 % into the first conversion. On the extracted netlist of commit b5d0b3f at the default gmin, with 5 pF pads, the first conversion at Is,max came 8.0 ns long at ff_cold and 8.4 ns short at ss_hot, and 0.7 ns long and 1.1 ns short with the MiM parameters held at their nominal corner. What the compensators leave settles with the time constant of the line, which 5 pF on IR makes about twice as long, so it must stay small at every corner.
 - The tail copies of both comparators sit on IR too. Cut at a shared source, that source floated in power-down to where the junction leakage left it, 0.33 V to 0.46 V at ff_cold, and so did their channel charge at release. Each is now cut at its drain like every other copy. With the shared source the first conversion at Is,max with 5 pF pads at ff_cold moved by 3.4 ns between gmin 1e-10 S and 1e-13 S. With the drain cuts it moved by 0.1 ns on a copy of the extracted netlist with the fractions of the time, and by 0.01 ns at ff_cold, sf_cold and ss_cold between 1e-12 S and 1e-13 S on the extracted netlist of commit 35d9ae1.
-- The comparator outputs float until the folded stages wake, up to 1.2 us after release at tt, and at sf_cold they came within 10 mV to 50 mV of the inverter threshold during the first ramp. The latch FIRST is set by PD and cleared when the first reset after it ends. Through that reset it holds both comparator outputs at VSS (PDH) and adds 0.3 of a timer unit (CTMX through MTMX) to the timer node, so the first hold lasts 1.3 timer periods (0.71 us at ff_cold to 1.01 us at ss_hot in the sizing). That hold also charges TMS from VSS, which takes about 0.1 us at ss_cold. Every later reset keeps the single unit and the rate.
+- The comparator outputs float until the folded stages wake, up to 1.2 us after release at tt, and at sf_cold they came within 10 mV to 50 mV of the inverter threshold during the first ramp. The latch FIRST is set by PD and cleared when the first reset after it ends. Through that reset it holds both comparator outputs at VSS (PDH) and adds 0.4 of a timer unit (CTMX through MTMX) to the timer node, so the first hold lasts 1.4 timer periods (0.76 us at ff_cold to 1.08 us at ss_hot in the sizing). At 1.3 periods the first conversion on a 100 us VDD ramp at Is,min came 0.17 ns under the slew band of `cti check`, and at 1.5 periods the release at ss_cold took 4.97 us. Every later reset keeps the single unit and the rate.
 
-The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.28 us at ss_hot in simulation and 4.74 us at ss_cold with the card's coefficient on R, against 4.81 us and 4.91 us (ss_cold, flat R) from the release bench below (review case Q10). The line is short because the VBP wake in it is the settling of the gate line alone and it takes neither the wiring on the timer nor the charging of TMS. With the card's coefficient applied in simulation the release at ss_cold takes 5.62 us on the extracted netlist of commit 3d44c5c (`cti crossings --only ss_cold_tc --benches startup`), over its 5 us limit, because the timer's copy on VBP runs at about 0.15 uA there. It stays a listed miss (`doc/crossings.md`).
+The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.35 us at ss_hot in simulation and 4.81 us at ss_cold with the card's coefficient on R, against 4.72 us and 4.76 us (ss_cold, flat R) from the release bench below (review case Q10). The line is short because the VBP wake in it is the settling of the gate line alone and it takes no wiring on the timer. With the card's coefficient applied in simulation the release at ss_cold takes 5.46 us on the extracted netlist of commit 6b0ac92 (`cti crossings --only ss_cold_tc --benches startup`), over its 5 us limit, because the timer's copy on VBP runs at about 0.15 uA there. It stays a listed miss (`doc/crossings.md`).
 
 | Figure | Definition | Limit |
 |---|---|---|
@@ -136,23 +136,23 @@ The release bench (`cti/benches/release.py`, signoff bench `startup`) runs at Is
 
 The window and the settled widths are taken from the runs with the same kind of input. The figure is the largest of the twelve times. It is printed as inf where a first conversion has no EOC, no OUT pulse, more than one, or a width outside the window, and where a settled width is missing, so a hung block fails the row (signoff reads a figure that is not one finite number as no value).
 
-These are the figures of the release bench at each corner with the corner's model lines, from `signoff run signoff/cti_converter.toml -v` on commit 3d44c5c, read from the waveforms of that run: the largest time, and for each kind of input the largest error of the first conversions against the settled width, with its window.
+These are the figures of the release bench at each corner with the corner's model lines, from `signoff run signoff/cti_converter.toml -v` on commit 6b0ac92, read from the waveforms of that run: the largest time, and for each kind of input the largest error of the first conversions against the settled width, with its window.
 
 | Corner | release_us | Worst first-width error, ideal inputs ns | Window ns | Worst first-width error, 2 pF pads ns | Window ns | Worst first-width error, 5 pF pads ns | Window ns |
 |---|---|---|---|---|---|---|---|
-| tt | 3.80 | -0.88 | 7.80 | -0.33 | 7.80 | -0.62 | 7.80 |
-| ss_cold | 4.91 | +0.20 | 10.13 | +0.37 | 10.13 | +0.41 | 10.13 |
-| ss_hot | 4.81 | +1.00 | 10.04 | +1.36 | 10.04 | +1.60 | 10.04 |
-| ff_cold | 2.96 | -0.69 | 5.89 | -1.20 | 5.89 | -1.65 | 5.89 |
-| ff_hot | 2.92 | -2.20 | 5.86 | -0.77 | 5.86 | -0.83 | 5.86 |
-| sf_cold | 3.85 | -0.58 | 7.84 | -1.21 | 7.84 | -1.96 | 7.84 |
-| sf_hot | 3.74 | -2.40 | 7.78 | -0.33 | 7.78 | -0.72 | 7.78 |
-| fs_cold | 3.86 | +0.70 | 7.84 | +0.98 | 7.84 | +1.14 | 7.83 |
-| fs_hot | 3.84 | +1.12 | 7.78 | +1.54 | 7.78 | +1.73 | 7.78 |
+| tt | 3.69 | -0.76 | 7.80 | -0.05 | 7.80 | -0.51 | 7.80 |
+| ss_cold | 4.76 | +0.30 | 10.13 | +0.51 | 10.13 | +0.61 | 10.13 |
+| ss_hot | 4.72 | +1.12 | 10.04 | +1.61 | 10.04 | +1.95 | 10.04 |
+| ff_cold | 2.83 | -0.73 | 5.89 | -1.20 | 5.89 | -1.56 | 5.89 |
+| ff_hot | 2.84 | -1.84 | 5.86 | +0.16 | 5.86 | -0.50 | 5.86 |
+| sf_cold | 3.67 | -0.67 | 7.84 | -1.30 | 7.84 | -1.98 | 7.84 |
+| sf_hot | 3.63 | -2.61 | 7.78 | -0.06 | 7.78 | -0.53 | 7.78 |
+| fs_cold | 3.75 | +0.81 | 7.84 | +1.14 | 7.84 | +1.36 | 7.84 |
+| fs_hot | 3.77 | +1.56 | 7.78 | +2.09 | 7.78 | +2.34 | 7.78 |
 
-The release row therefore holds for ideal current sources straight into the pins, for all three releases, and for each source into 2 pF or 5 pF to VSS behind 5 kOhm, for the first release after a long power-down. The largest errors use 38 % (ff_hot, ideal inputs) and 28 % (ff_cold, 5 pF pads) of their windows. Runs of the bench's pad deck with 1 pF on each input at ff_cold, ff_hot, sf_cold and fs_hot, on the extracted netlist of commit 3d44c5c outside signoff, put the first conversion -0.96 ns to +1.39 ns off the settled width at both currents, so we take the row to hold for any pad from 0 to 5 pF. In both kinds of run IR and IS are present through the whole power-down, so the pads sit at their power-down voltage when PD falls. A source that arrives or returns shortly before the release is the case of the IR rules in section "VDD-ramp and IR-outage benches". At the crossings of the MiM against the transistors and with the card's coefficient, `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` on the same netlist gave 3.20 us at ss_cold_rc_low, 4.53 us at ff_hot_rc_high, 4.27 us at ss_hot_tc, 3.32 us at ff_cold_tc and 5.62 us at ss_cold_tc, each the largest over the three kinds of input.
+The release row therefore holds for ideal current sources straight into the pins, for all three releases, and for each source into 2 pF or 5 pF to VSS behind 5 kOhm, for the first release after a long power-down. The largest errors use 34 % (sf_hot, ideal inputs) and 30 % (fs_hot, 5 pF pads) of their windows. Runs of the bench's pad deck with 1 pF on each input at ff_cold, ff_hot, sf_cold and fs_hot, on the extracted netlist of commit 6b0ac92 outside signoff, put the first conversion -0.99 ns to +1.88 ns off the settled width at both currents, so we take the row to hold for any pad from 0 to 5 pF. In both kinds of run IR and IS are present through the whole power-down, so the pads sit at their power-down voltage when PD falls. A source that arrives or returns shortly before the release is the case of the IR rules in section "VDD-ramp and IR-outage benches". At the crossings of the MiM against the transistors and with the card's coefficient, `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` on the same netlist gave 3.05 us at ss_cold_rc_low, 4.46 us at ff_hot_rc_high, 4.19 us at ss_hot_tc, 3.19 us at ff_cold_tc and 5.46 us at ss_cold_tc, each the largest over the three kinds of input.
 
-On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again on the present circuit. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 1.9 % of margin at ss_cold, where the first conversion at Is,max ends 4.91 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
+On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again on the present circuit. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 4.9 % of margin at ss_cold, where the first conversion at Is,max ends 4.76 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
 
 ## Benches
 
@@ -177,15 +177,15 @@ The schematic gave these figures in `signoff run signoff/cti_converter.toml -v` 
 
 | Corner | Gain error % | INL % FS | Zero uA | dt at Is,min ns | dt at Is,max ns | Rate kS/s | Active current uA |
 |---|---|---|---|---|---|---|---|
-| tt | 0.69 | 0.203 | 0.9939 | 106.1 | 1613 | 320 | 15.9 |
-| ss_cold | 1.37 | 0.326 | 0.9996 | 137.7 | 2098 | 246 | 14.4 |
-| ss_hot | 0.57 | 0.092 | 0.9859 | 138.4 | 2088 | 249 | 15.5 |
-| ff_cold | 1.05 | 0.242 | 0.9997 | 78.5 | 1211 | 420 | 16.1 |
-| ff_hot | 0.40 | 0.111 | 0.9895 | 78.0 | 1206 | 423 | 17.7 |
-| sf_cold | 1.32 | 0.314 | 1.0009 | 105.6 | 1620 | 319 | 15.2 |
-| sf_hot | 0.26 | 0.040 | 0.9813 | 107.8 | 1610 | 324 | 16.6 |
-| fs_cold | 1.13 | 0.318 | 0.9974 | 106.9 | 1618 | 316 | 15.0 |
-| fs_hot | 0.36 | 0.167 | 0.9918 | 106.1 | 1608 | 318 | 16.4 |
+| tt | 0.13 | 0.087 | 1.0066 | 102.7 | 1664 | 0.25 | 0.32 | -0.72 to 1.21 | 3.69 |
+| ss_cold | 0.86 | 0.089 | 1.0074 | 132.9 | 2159 | 0.32 | 0.32 | -0.64 to 1.28 | 4.76 |
+| ss_hot | -0.09 | 0.020 | 1.0001 | 133.5 | 2142 | -0.01 | 0.28 | -0.85 to 0.83 | 4.72 |
+| ff_cold | 0.38 | 0.111 | 1.0087 | 77.2 | 1256 | 0.38 | 0.38 | -0.76 to 1.52 | 2.83 |
+| ff_hot | -0.26 | 0.029 | 1.0065 | 76.4 | 1248 | 0.23 | 0.37 | -0.87 to 1.33 | 2.84 |
+| sf_cold | 0.66 | 0.127 | 1.0095 | 102.7 | 1671 | 0.37 | 0.34 | -0.64 to 1.38 | 3.67 |
+| sf_hot | -0.25 | 0.096 | 0.9964 | 103.7 | 1660 | -0.17 | 0.31 | -1.09 to 0.76 | 3.63 |
+| fs_cold | 0.56 | 0.102 | 1.0062 | 103.6 | 1671 | 0.30 | 0.36 | -0.77 to 1.37 | 3.75 |
+| fs_hot | -0.15 | 0.069 | 1.0051 | 102.8 | 1659 | 0.18 | 0.32 | -0.79 to 1.15 | 3.77 |
 
 The same run gave a power-down current of 2.0 nA (ss_hot) to 3.0 nA (ff_hot) at the four hot corners, with every gate input within 50 mV of a rail and Ir + Is,max drawn from the inputs' own supply (review cases T6 and Q15). Simulation holds R flat over temperature; the card's coefficient is applied only in the sizing's headroom and rate lines.
 
@@ -193,7 +193,7 @@ With each comparator on a bias of its own, `signoff sim signoff/cti_converter.to
 
 ### On the extracted netlist
 
-Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml -v` on commit 3d44c5c ended in SIGNOFF PASS with these figures, every bench feeding IR and IS from ideal current sources straight into the pins (the release bench also from pads, below). The gain error includes the wiring on RAMP in G4, which added 132 fF, and the wiring on RAMP and RAMPR differed by 0.58 fF.
+Since the layout exists, signoff runs every row on the netlist that Magic extracts from it, with wiring capacitance and no wire resistance. `signoff run signoff/cti_converter.toml -v` on commit 6b0ac92 ended in SIGNOFF PASS with these figures, every bench feeding IR and IS from ideal current sources straight into the pins (the release bench also from pads, below). The gain error includes the wiring on RAMP in G4, which added 133 fF, and the wiring on RAMP and RAMPR differed by 0.62 fF.
 
 | Corner | Gain error % | INL % FS | Zero uA | dt at Is,min ns | dt at Is,max ns | Offset mean % FS | Offset sigma % FS | Mean ± 3 sigma % FS | Release us |
 |---|---|---|---|---|---|---|---|---|---|
@@ -207,7 +207,7 @@ Since the layout exists, signoff runs every row on the netlist that Magic extrac
 | fs_cold | 0.57 | 0.098 | 1.0063 | 103.5 | 1671 | 0.37 | 0.45 | -0.99 to 1.74 | 3.86 |
 | fs_hot | -0.14 | 0.065 | 1.0047 | 102.9 | 1659 | 0.29 | 0.44 | -1.02 to 1.59 | 3.84 |
 
-The power-down current was 0.33 nA (ss_hot) to 1.29 nA (sf_hot). The rate was 228 kS/s (ss_cold) to 385 kS/s. The active current was 17.2 uA (ss_cold) to 21.25 uA (ff_hot), and at ff_hot it misses the 20 uA stretch goal, which gates nothing (19.9 uA at sf_hot).
+The power-down current was 0.33 nA (ss_hot) to 1.29 nA (sf_hot). The rate was 223 kS/s (ss_cold) to 372 kS/s. The active current was 17.2 uA (ss_cold) to 21.2 uA (ff_hot), and at ff_hot it misses the 20 uA stretch goal, which gates nothing.
 
 Before the comparators had a bias of their own (commit 98351cb), INL missed at sf_hot with 0.515 % FS and the offset with -2.05 % FS (mean -0.78, sigma 0.42). Trials on that extracted netlist outside signoff (40 offset samples with signoff's seeds and one transfer run at sf_hot, release runs at four corners) found where both came from:
 
@@ -216,7 +216,7 @@ Before the comparators had a bias of their own (commit 98351cb), INL missed at s
 - The bias copy MBN that feeds VBP has its drain at VBP - Ir·RBC, 0.14 V to 0.20 V at ss_cold, tt, sf_hot and ff_cold, where it carries 0.62 uA to 0.78 uA instead of Ir = 1 uA (mismatch seed 1, start of a conversion), so the second-stage sources ran short of their current.
 - A resistor from VBP to each comparator's sources brought INL at sf_hot to 0.345 % FS (1 MOhm) or 0.413 % FS (300 kOhm) but delayed the comparators' wake, so the release row missed at ss_cold (5.21 us and 5.18 us). One new diode shared by both comparators gave 0.313 % FS, and a diode of their own for each comparator 0.065 % FS.
 
-With a diode of their own the comparators are isolated from each other and their sources get the full copy of Ir. At the size of the plain bias devices (4.6 um² and 5.4 um²) their mismatch moved each comparator's delay on its own, and a signoff run of that working tree gave an offset spread of 0.66 % FS at fs_cold (+2.19 % FS, the row missed). Bias diode and copy take half the gate area that a source's offset share asks. The sources themselves are drawn at four times that area, because their mismatch also moves each comparator's trip delay, which the sizing's offset line does not count. At the area of the share, 120 fixed-seed samples at ff_cold on the extracted netlist of commit b31e15c gave a mean of 0.48 % FS and a sigma of 0.54 % FS (2.10 % FS as mean + 3 sigma), and at four times the area, on the extracted netlist of the same circuit with the first kick width, 0.38 % FS and 0.48 % FS (1.83 % FS). In signoff's 40 samples of commit 3d44c5c the row holds with 1.96 % FS at ff_cold. A change of the layout reorders the extracted devices and so deals the fixed-seed mismatch draws to other devices, When only the first-hold capacitor changed (commits 35d9ae1 and b31e15c), that figure moved from 1.75 % FS to 2.27 % FS, of which 0.12 % FS was a shift of the offset with no mismatch. The larger sources load each VBPk more, so each comparator's kick MCkBK is four times the minimum width and pulls VBPk below its level within the kick, from where the diode brings it back at once. At the minimum width the first conversion after release at Is,max came 13.4 ns short at ff_hot. The other PMOS copies on VBP still run short of Ir. They were left so, because the reset timer, the floor detector and the release tuning rest on their currents.
+With a diode of their own the comparators are isolated from each other and their sources get the full copy of Ir. At the size of the plain bias devices (4.6 um² and 5.4 um²) their mismatch moved each comparator's delay on its own, and a signoff run of that working tree gave an offset spread of 0.66 % FS at fs_cold (+2.19 % FS, the row missed). Bias diode and copy take half the gate area that a source's offset share asks. The sources themselves are drawn at four times that area, because their mismatch also moves each comparator's trip delay, which the sizing's offset line does not count. At the area of the share, 120 fixed-seed samples at ff_cold on the extracted netlist of commit b31e15c gave a mean of 0.48 % FS and a sigma of 0.54 % FS (2.10 % FS as mean + 3 sigma), and at four times the area, on the extracted netlist of the same circuit with the first kick width, 0.38 % FS and 0.48 % FS (1.83 % FS). In signoff's 40 samples of commit 3d44c5c the row held with 1.96 % FS at ff_cold, and of commit 6b0ac92 with 1.52 % FS. A change of the layout reorders the extracted devices and so deals the fixed-seed mismatch draws to other devices, When only the first-hold capacitor changed (commits 35d9ae1 and b31e15c), that figure moved from 1.75 % FS to 2.27 % FS, of which 0.12 % FS was a shift of the offset with no mismatch. The larger sources load each VBPk more, so each comparator's kick MCkBK is four times the minimum width and pulls VBPk below its level within the kick, from where the diode brings it back at once. At the minimum width the first conversion after release at Is,max came 13.4 ns short at ff_hot. The other PMOS copies on VBP still run short of Ir. They were left so, because the reset timer, the floor detector and the release tuning rest on their currents.
 
 ### Offset bench
 

@@ -145,7 +145,7 @@ The netlist was signoff's extracted netlist of commit 1432e44 (`signoff run sign
 
 Gain, INL and the power-down current hold at every crossing with wide margin. Two rows miss.
 
-- The release at ss_cold with the coefficient takes 5.58 us at Is,max, against 5 us. It is the one figure that signoff cannot show, so CI runs it on every extracted netlist (`make crossing-release`) and expects it as a listed miss. On the extracted netlist of commit 3d44c5c, whose release bench runs with 2 pF and 5 pF pads at the default gmin and whose first hold lasts 1.3 timer periods, `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` gave 5.623 us at ss_cold_tc, 3.199 us at ss_cold_rc_low, 4.530 us at ff_hot_rc_high, 4.271 us at ss_hot_tc and 3.323 us at ff_cold_tc. The other crossings and rows were not run again on that commit.
+- The release at ss_cold with the coefficient takes 5.58 us at Is,max, against 5 us. It is the one figure that signoff cannot show, so CI runs it on every extracted netlist (`make crossing-release`) and expects it as a listed miss. On the extracted netlist of commit 6b0ac92, whose release bench runs with 2 pF and 5 pF pads at the default gmin and whose first hold lasts 1.4 timer periods, `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` gave 5.461 us at ss_cold_tc, 3.046 us at ss_cold_rc_low, 4.464 us at ff_hot_rc_high, 4.191 us at ss_hot_tc and 3.186 us at ff_cold_tc. The other crossings and rows were not run again on that commit.
 - The offset misses at six crossings: at -40 C with low R and C (ss -2.30 % FS, fs -2.24 % FS, sigma 0.72 % FS to 0.76 % FS) and, by 0.07 % FS at most, at 85 C (ff and sf with high R and C, fs with low R and C, ff with the coefficient). Low R refers the comparator offsets up by 1/R2. At 85 C with high R the mean moves to -0.8 % FS to -0.9 % FS, where the lowest threshold sits lowest. Ten samples give sigma to about ±24 % (one standard error), so every one of these misses lies within that scatter of the limit. The two at -40 C with low R and C have the largest sigma of the study, and an earlier run of the study on the extracted netlist of commit 50d95bb, whose mismatch samples fall on other devices because the widths differ by 5 nm, missed there too (2.27 % FS and 2.08 % FS), while it met the four at 85 C.
 - At 1.71 V and ss_cold the supply detector, which releases at 1.75 V there in the sizing's line, held the block in power-down from the operating points of the transfer and offset benches. The release bench's operating point came up released and gave 5.03 us.
 

@@ -33,7 +33,7 @@ The rows, from the bottom:
 
 1. The two ramp arrays.
 2. The mirror copies of Ir (MIR, MT1, MSNK, MSNKR) and of Is (MIS, MT2), each a common-centroid group.
-3. The timer unit and the first-hold unit, MCCR in an n-well of its own whose tap ring is tied to IR, the bias copies of Ir as a common-centroid group, the NC diode and kick device, the compensators, and the small switches and cascodes, MCRD, MVGHPD and MTMSPD among them.
+3. The timer unit and the first-hold unit, MCCR in an n-well of its own whose tap ring is tied to IR, the bias copies of Ir as a common-centroid group, the NC diode and kick device, the compensators, and the small switches and cascodes, MCRD and MVGHPD among them.
 4. The logic gates.
 5. The VDDP and VDD PMOS devices (MCRU among the latter), and R1 with R2, RT and RBC.
 6. Comparator 1, then comparator 2 in the same order: its loads, its input pair, the tail copies with their drain switches, the second-stage NMOS pairs and the copy, switch and kick of its own bias, the PMOS loads, cascodes and bias diode, and its first gate (XK1A or XK2A).

@@ -73,7 +73,7 @@ The compensators are not sized from the tables: each is a fixed fraction of the 
 
 ## Budget lines
 
-The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit f77db5a, on tables from `cti tables` at commit 89098fe, which the later commits did not change. The rows for the first hold, the supply detector, the release, the leakage and the active current were written by the same commands on the working tree of the commit that added the supply detector (named in the converter note's release section). The active current row was written again when each comparator's sources got a bias diode of their own, which added two copies of Ir, the first hold and release rows at commit b31e15c, which shortened the first hold to 1.3 timer periods, and the offset row at commit 3d44c5c, where the second-stage sources took four times their offset area.
+The figures below were written by `cti size specs/sky130_converter.toml` and `cti size specs/sg13g2_converter.toml` at commit f77db5a, on tables from `cti tables` at commit 89098fe, which the later commits did not change. The rows for the first hold, the supply detector, the release, the leakage and the active current were written by the same commands on the working tree of the commit that added the supply detector (named in the converter note's release section). The active current row was written again when each comparator's sources got a bias diode of their own, which added two copies of Ir, the offset row at commit 3d44c5c, where the second-stage sources took four times their offset area, and the first hold and release rows at commit 6b0ac92, where the first hold lasts 1.4 timer periods.
 
 | Line | SKY130 | SG13G2 | Limit |
 |---|---|---|---|
@@ -87,10 +87,10 @@ The figures below were written by `cti size specs/sky130_converter.toml` and `ct
 | Power-down leakage at 85 C | 0.10 nA | 85 nA | 200 nA |
 | Hold after power-down (minimum reset, R4) | 0.43 us (ss_cold) | 0.37 us (ss_hot) | |
 | Reset timer, shortest and longest | 0.54 us (ff_cold), 0.77 us (ss_hot) | 0.47 us (ff_hot), 0.60 us (ss_cold) | at least 1.25 times the hold |
-| First hold after power-down, shortest and longest | 0.71 us (ff_cold), 1.01 us (ss_hot) | 0.61 us (ff_hot), 0.78 us (ss_cold) | 1.3 timer periods |
+| First hold after power-down, shortest and longest | 0.76 us (ff_cold), 1.08 us (ss_hot) | 0.65 us (ff_hot), 0.84 us (ss_cold) | 1.4 timer periods |
 | Supply detector release level | 1.37 V (ff_hot) to 1.75 V (ss_cold) | 0.51 V (ff_hot) to 0.84 V (ss_cold) | at least 30 mV below the supply |
 | Floor detector below the lowest threshold, its load on RAMP | 206 mV (ss_cold), 0.18 % of C | 393 mV (ss_cold), 0.09 % of C | at least 150 mV |
-| First conversion after release, Is,max | 4.74 us with the coefficient (ss_cold), 4.28 us without (ss_hot) | 3.89 us | 5 us |
+| First conversion after release, Is,max | 4.81 us with the coefficient (ss_cold), 4.35 us without (ss_hot) | 3.95 us | 5 us |
 | Conversion rate at the slowest corner | 236 kS/s | 288 kS/s | 200 kS/s |
 | Active supply current without the inputs and logic | 19.75 uA | 19.75 uA | 20 uA |
 | Re-arm margin at Is = 0 with the reset boost, after switch drop and 3 sigma offset | 14.3 mV (ff_hot) | 15.6 mV (ff_hot) | more than 0 |

@@ -8,7 +8,7 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 |---|---|---|
 | `tests/test_sizing.py::test_sg13g2_first_stage_saturated_with_its_inputs_at_vdd` (strict xfail) | On SG13G2 the first comparator stage is saturated only up to the highest trip level plus 50 mV, not with its inputs at VDD | At 1.2 V no input gm/ID leaves the resistor load a drop that keeps a first-stage gain of 4 at VDD by the PSP saturation voltage. At VDD, during the re-arm, the pair only conducts forward with a gain of about 2.3 at tt (review case S3). Whether it still reports armed at every corner needs the re-arm bench, which is not built |
 
-| `make crossing-release` (CI stage after `signoff-cti_converter`; passes on the listed miss, fails when the row is met or a figure is missing) | The release at ss_cold with the resistor body's card coefficient takes 5.62 us at Is,max on the extracted netlist of commit 3d44c5c, against 5 us | The conversion alone takes 3.9 us there, and the first hold after power-down (1.3 periods of a timer that runs at about 0.15 uA of its 0.25 uA, after it has charged TMS from VSS) takes the rest. Four attempts reached 4.84 us to 5.08 us, but every shorter hold spoiled the first conversion at a fast corner (design review rows C1 and X1 to X10, `doc/crossings.md`) |
+| `make crossing-release` (CI stage after `signoff-cti_converter`; passes on the listed miss, fails when the row is met or a figure is missing) | The release at ss_cold with the resistor body's card coefficient takes 5.46 us at Is,max on the extracted netlist of commit 6b0ac92, against 5 us | The conversion alone takes 3.9 us there, and the first hold after power-down (1.4 periods of a timer that runs at about 0.15 uA of its 0.25 uA) takes the rest. Four attempts reached 4.84 us to 5.08 us, but every shorter hold spoiled the first conversion at a fast corner (design review rows C1 and X1 to X10, `doc/crossings.md`) |
 
 ## Misses of the crossing study
 
@@ -32,7 +32,7 @@ The figures are from `python3 -m cti crossings` on the extracted netlist of comm
 - The first-stage VDS at VDD in silicon (with the card's coefficient on the load) comes down to 0.10 V at sf_hot on SKY130, which the re-arm bench will have to show is enough.
 - The gate-line compensators MCIR and MCIS are a fixed fraction of the cut copies' gate area (0.332 on IR, 0.232 on IS), and MCCR a fixed gate area per um² of the IR copies' gate area (0.0236), taken from release runs on copies of the extracted netlist, not computed from the tables. On the extracted netlist of the working tree that became commit 35d9ae1, before the fractions were set, MCIR's width at 1.25 instead of 1.19 times its earlier fraction (5 % more) moved the first conversion at Is,max with 5 pF pads by 6.8 ns at ff_cold and 8.6 ns at ss_hot, so a change of the copies' geometry or a spec with other currents can break the release row without a sizing error. The release bench shows it.
 - The release bench runs the releases after a short power-down (PD between t1 and t2, and PD during the reset) with ideal inputs only, to keep CI near its hour, and the runs with pads release only from the operating point in power-down (review row Z2). On the extracted netlist of commit 35d9ae1 with 5 pF pads at ff_cold, outside CI, a release after 3 us of power-down gave a first conversion +0.05 ns (Is,max) and -0.85 ns (Is,min) off the settled width and one after 10 us +0.16 ns and -0.80 ns, against -0.13 ns and -0.88 ns from the operating point.
-- The release line of the sizing gives 4.28 us at ss_hot, where the release bench gave 4.81 us on commit 3d44c5c: the VBP wake in the line is the settling of the gate line alone, and the line takes neither the wiring on the timer nor the charging of TMS. At ss_cold it gives 4.74 us with the card's coefficient, against 4.91 us simulated with flat R and 5.62 us with the coefficient on the same extracted netlist, because the timer's copy on VBP runs short there.
+- The release line of the sizing gives 4.35 us at ss_hot, where the release bench gave 4.72 us on commit 6b0ac92: the VBP wake in the line is the settling of the gate line alone, and the line takes no wiring on the timer. At ss_cold it gives 4.81 us with the card's coefficient, against 4.76 us simulated with flat R and 5.46 us with the coefficient on the same extracted netlist, because the timer's copy on VBP runs short there.
 - The release bench runs without mismatch, and no bench checks C1O and C2O against the inverter threshold during the first ramp after release with mismatch at sf_cold and ff_cold (review case V2).
 - Through the first reset after power-down PDH holds both comparator outputs low, so that reset ends on the timer alone, not on the comparators reporting armed (review case W6). No run has failed on it; none had mismatch.
 - When PD is asserted VBP swings to about -0.72 V, which forward-biases the n+ drain of MVBK into the substrate (review case W8).
@@ -63,10 +63,10 @@ The figures are from `python3 -m cti crossings` on the extracted netlist of comm
 - The first `tests/faults/halved_ramp_capacitor.patch` halved the RAMP array alone, so comparator 2 tripped before comparator 1 at Is,min and the transfer gave no figure (commit cbd18e9, schematic). It now halves both arrays.
 - The other PMOS copies on VBP (MBPNC, MBPGH, MRDYP, MFDP, MTMP) still run short of Ir: the copy MBN that feeds MBP sits below RBC with 0.14 V to 0.25 V of drain room and carried 0.62 uA (ss_cold) to 0.78 uA (ff_cold) of its 1 uA in the offset deck of mismatch seed 1 on the extracted netlist of commit 019dbbe. The sizing sets RBC from the sources' drain room and does not check what it leaves to MBN. The comparators' sources have their own bias since commit 07747e1 (review case L6). The reset timer, the floor detector and the release tuning rest on the short currents, so mending MBN means running the release study again. Part of the shortfall is the narrow width of MBN, not its drain room (review row X3), and a trial with an accurate VBP (attempt 4 in `doc/crossings.md`) moved the first conversion at ff_hot_tc to -10.6 ns against a 5.1 ns window.
 - The offset mean on the extracted netlist follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B by about 0.05 % FS per fF of difference between the two comparators (trials at sf_hot on commit 019dbbe, 40 samples each), which the twin channels hold to 0.3 fF. No check compares the two comparators' extracted wiring.
-- The offset row has little margin at ff_cold: signoff's 40 samples of commit 3d44c5c give 1.96 % FS against 2 % FS, and 120 fixed-seed samples of the same circuit with the first kick width gave 1.83 % FS (mean 0.38 % FS, sigma 0.48 % FS). A change of the layout reorders the extracted devices and so deals the mismatch draws to other devices, which moved the 40-sample figure from 1.75 % FS to 2.27 % FS between commits 35d9ae1 and b31e15c, so a later layout change can fail the row with no change of the true spread. The offset with no mismatch is 0.3 % FS to 0.4 % FS at most corners, and no centring of it is built.
+- The offset row has little margin at ff_cold: signoff's 40 samples gave 1.96 % FS against 2 % FS on commit 3d44c5c and 1.52 % FS on commit 6b0ac92, and 120 fixed-seed samples of the circuit of 3d44c5c with the first kick width gave 1.83 % FS (mean 0.38 % FS, sigma 0.48 % FS). A change of the layout reorders the extracted devices and so deals the mismatch draws to other devices, which moved the 40-sample figure from 1.75 % FS to 2.27 % FS between commits 35d9ae1 and b31e15c, so a later layout change can fail the row with no change of the true spread. The offset with no mismatch is 0.3 % FS to 0.4 % FS at most corners, and no centring of it is built.
 - KICK is a plain inverter of RDY, and since the comparators have their own bias VBP carries about a fifth of its former gate load, so RDY can end the kick on VBP1 and VBP2 while they still settle, and a dip of RDY during a conversion would kick both (review case L8). The release and transfer rows passed at nine corners on commit 07747e1; no run probes KICK after the first EOC.
 - The copies MCkBN that feed each comparator's bias diode sit in the comparator rows, as the tail copies do, at different distances from the IR diode, so a gradient between the rows gives a steady difference between the comparators' currents that no mismatch sample shows (review case L12).
-- The active current misses its 20 uA stretch goal at ff_hot (21.25 uA) on the extracted netlist of commit 3d44c5c (19.9 uA at sf_hot); the sizing's line, without the inputs and the logic, gives 19.75 uA. The goal gates nothing.
+- The active current misses its 20 uA stretch goal at ff_hot (21.2 uA) on the extracted netlist of commit 6b0ac92; the sizing's line, without the inputs and the logic, gives 19.75 uA. The goal gates nothing.
 - Two common-centroid groups are drawn with one unit per device: the second-stage pairs and loads of each comparator (MCkFA/FB, MCkNA/NB, MCkPA/PB, MCkCA/CB) sit side by side between two dummies, which matches them by neighbourhood but not by centroid. The bias copies of Ir (MTB, MBN, MRDYN, MSDN) differ in width, and their dummies take the first one's size.
 - The input pair unit draws an odd finger count with the pattern ending A B, so the centroids of the two devices lie half a finger pitch apart. The converter always draws an even count.
 - The resistor dummies and the MOS dummies are extracted as devices with every terminal on one net. signoff's LVS drops them, but every extracted bench simulates them (36 of the 310 instances of the extracted netlist).
