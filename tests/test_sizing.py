@@ -183,8 +183,8 @@ def test_release_at_is_max_against_hand_calculation(sky130_record):
     first = sky130_record["budgets"]["first_hold"]["corners_us"][corner] * 1e-6
     wake = reset["bias_wake_us"][corner] * 1e-6
     delay = reset["comparator_delay_ns"][corner] * 1e-9
-    # the second timer capacitor adds half a unit, less a little for its shorter perimeter
-    assert first / timer == pytest.approx(1.5, rel=0.03)
+    # the second timer capacitor adds 0.4 of a unit, less a little for its shorter perimeter
+    assert first / timer == pytest.approx(1.4, rel=0.03)
     # VBP wakes, the first reset runs on both timer capacitors, then the ramp falls from VDD past VT
     # (RT x 6 uA) to TH2 (R x 5 uA more) at 1 uA into C
     by_hand = wake + first + c * (rt * 6e-6 + r * 5e-6) / 1e-6 + delay
@@ -261,7 +261,7 @@ def test_each_comparator_sources_hang_on_a_diode_of_their_own(sky130_record):
     assert not on_shared & {"MC1PA", "MC1PB", "MC2PA", "MC2PB"}
 
 
-def test_comparator_bias_keeps_the_bias_density_at_half_a_source_area(sky130_record):
+def test_comparator_bias_keeps_the_bias_density_at_half_a_source_share(sky130_record):
     devices = sky130_record["devices"]
 
     def density(entry):
@@ -270,7 +270,8 @@ def test_comparator_bias_keeps_the_bias_density_at_half_a_source_area(sky130_rec
     def area(entry):
         return entry["w_um"] * entry["l_um"] * entry["series"]
 
-    half = area(devices["MC1PA"]) / 2.0
+    # the sources are drawn at four times their offset share, the diode and copy at half of that share
+    half = area(devices["MC1PA"]) / 8.0
     for k in (1, 2):
         assert density(devices[f"MC{k}BP"]) == pytest.approx(density(devices["MBP"]), rel=0.01)
         assert density(devices[f"MC{k}BN"]) == pytest.approx(density(devices["MBN"]), rel=0.01)
