@@ -77,9 +77,9 @@ DETECTOR_HEADROOM = 0.03        # V from the detector's release level up to the 
 COMPENSATION = {"IR": 0.332, "IS": 0.232}
 # The IR compensator alone takes up more charge at -40 C than the copies give back and less at 85 C. It is
 # made larger, and a PMOS capacitor gives back a share that moves far less with process than a MiM capacitor's:
-# its gate rises on release and its n-well sits on IR, so it swings mostly in accumulation. Its gate area is given per
-# um2 of the copies' gate area. A MiM capacitor in its place carried the MiM corner spread (about 16 %) into
-# the first conversion, 8 ns at ff_cold with 5 pF pads.
+# its gate rises on release and its n-well sits on IR, so it swings mostly in accumulation. Its gate area is
+# given per um2 of the copies' gate area. A MiM capacitor in its place carried the MiM corner spread (about
+# 16 %) into the first conversion, 8 ns at ff_cold with 5 pF pads.
 ACCUMULATION_COMPENSATION = 0.0236
 DRIVE_PULL_DOWN_WIDTH = 2.0     # um, so that the IR compensator's drive falls as NC passes its threshold
 DRIVE_PULL_UP_LENGTH = 6.0      # um, so that the drive rises over about 0.2 us, as the copies are cut

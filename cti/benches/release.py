@@ -119,12 +119,10 @@ def deck(record, corner, vdd, header, netlist, folder, name, current, inputs="id
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"option {OPTIONS_OF[inputs]}", "op"]
 
-    # run length
+    # run length: up to the last conversion that the settled width takes, and one more as a bound for pads
     releases = len(RELEASES_OF[inputs])
-    if inputs in PAD_KINDS:
-        waited, length = PAD_CONVERSIONS, PAD_CONVERSIONS + 1
-    else:
-        waited, length = SETTLED, CONVERSIONS
+    waited = SETTLED_OF[inputs][-1]
+    length = waited + 1 if inputs in PAD_KINDS else CONVERSIONS
     stop = stop_time(record, corner, current, releases, length)
     lines += control_lines(vdd, stop, f"{name}.dat", releases, waited)
     lines += [f"echo \"release {name} done\"", "quit", ".endc", ".end", ""]
