@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. Rows C1 to C3 were found by the crossing study of the extracted converter (``doc/crossings.md``), and rows Y1 to Y3 by runs with pads on the inputs. Rows Z1 to Z8 were found by another fresh reviewer, who read only the requirements and the plan that replaced CCR by a PMOS in accumulation and held VGH and TMS at VSS in power-down, with decks of the reviewer's own on a copy of the extracted netlist of commit b5d0b3f with that device added. Rows X1 to X10 were found by another fresh reviewer, who read only the architecture, the locked rows and a plan tried against C1 (the timer source on a diode of its own and a first hold of one timer period), with decks of the reviewer's own on that plan's schematic netlist; the plan was withdrawn. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
+We keep one row here for every failing case found in the plan "CTI converter and input mux: architecture", with its severity, the change it caused and the test or run that will show it. Rows R1 to R8 restate the findings of "Design review of the architecture", while rows P1 to P3 were found later by reading the plan and the specification, with nothing simulated. Rows S1 to S3 were found by the sizing from the gm/ID tables, and rows T1 to T8 by one fresh reviewer who read only the architecture, the locked rows and the changed plan in "CTI converter" and "Sizing", with small decks of the reviewer's own at sizes the reviewer chose. Rows N1 to N4 were found by the first transient runs of the converter netlist. Rows V1 to V9 were found by a second fresh reviewer, who read only the architecture, the locked rows and the converter and sizing notes as changed for the netlist, with decks of the reviewer's own on that netlist. Rows D1 to D7 were found by a fourth fresh reviewer, who read only the architecture, the locked rows and the supply detector as the converter and sizing notes describe it, with decks of the reviewer's own on the netlist of commit 9ceb1c6; the same reviewer found no failure with PD toggled on a supply ramp, in the power-down current of the detector (6 pA to 38 pA more) or in the release row at ff_hot and ss_hot. Rows L1 to L4 were found by the first runs of the benches on the extracted netlist of the converter layout. Rows W1 to W9 were found by a third fresh reviewer, who read only the architecture, the locked rows and the release change in "CTI converter", with decks of the reviewer's own on the netlist of commit 55680c4. In its runs at tt the same reviewer found no failure with PD pulses of 3 ns to 400 ns between t1 and t2 or during the first hold, or with Is = 0 or 10 uA during release, and an operating point at ff_hot gave 3.07 nA of power-down current with the new devices. Rows C1 to C3 were found by the crossing study of the extracted converter ("Crossing study of the SKY130 converter"), rows Y1 to Y3 by runs with pads on the inputs, and row Y4 by IR-outage and power-up runs without them. Rows Z1 to Z8 were found by another fresh reviewer, who read only the requirements and the plan that replaced CCR by a PMOS in accumulation and held VGH and TMS at VSS in power-down, with decks of the reviewer's own on a copy of the extracted netlist of commit b5d0b3f with that device added. Rows X1 to X10 were found by another fresh reviewer, who read only the architecture, the locked rows and a plan tried against C1 (the timer source on a diode of its own and a first hold of one timer period), with decks of the reviewer's own on that plan's schematic netlist; the plan was withdrawn. The netlist, its transfer, release and power-down benches and ``cti check`` are built today, while the converter layout and the offset and VDD-ramp benches are not, so several tests and runs below stand in ``signoff/pending`` under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +120,8 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - Q8
      - By reasoning. Ir feeds the ramp sink and the comparator bias, and the IR mux opens IR when EN is low and during a select change. With Ir at 0 the ramp stops and the comparators lose their bias. If IR opens between t1 and t2, OUT stays high through the outage, so 1 us of outage at Is,min turns a 0.1 us pulse into 1.1 us, which reads Is - Ir = 2.75 uA. If IR opens during the reset, the latches cannot clear until Ir returns, and by then the minimum time has run out, so the ramp starts with unsettled copies as in Q1. Every bench keeps IR connected.
      - No row would show it.
-     - The IR mux is enabled and switched only while PD is high, which the converter note states for a source with no capacitance at the pin (row Y2), so the held reset after PD covers the restart. A detector that holds RESET while the Ir mirror gate is low would also cover a reference that opens by itself.
-     - The IR-outage run of ``cti check`` at Is,min: an outage under PD gave no wrong reading with IR back 3.5 us before PD falls, while an outage between t1 and t2 or during the reset gave two wrong readings after IR returned (+223 ns and +15 ns, +285 ns and +17 ns against 105 ns at tt, on a netlist with the supply detector). The rule stands in "CTI converter", section "VDD-ramp and IR-outage benches", and in ``tests/misses.md``; a channel switch of the mux is not simulated yet.
+     - The IR mux is enabled and switched only while PD is high, as the converter note states, so the held reset after PD covers the restart. The note gives no lead from the return of IR to the fall of PD (rows Y2 and Y4), so the first conversions after it can read long. A detector that holds RESET while the Ir mirror gate is low would also cover a reference that opens by itself.
+     - The IR-outage run of ``cti check`` at Is,min at tt: an outage under PD gave no wrong reading with IR back 3.5 us before PD falls, while an outage between t1 and t2 or during the reset gave two wrong readings after IR returned (+223 ns and +15 ns, +285 ns and +17 ns against 105 ns at tt, on a netlist with the supply detector). The rule stands in "CTI converter", section "VDD-ramp and IR-outage benches", and in ``tests/misses.md``; no run of the project holds that lead at the other corners, and a channel switch of the mux is not simulated yet.
    * - Q9
      - By reasoning. When the minimum time has already passed (after power-up, or after PD with the timing of Q1), the reset ends on the clearing of the last latch. If that latch is T1 and the reset logic sees T1 fall before the OUT gate does, OUT = T1 AND NOT T2 AND NOT RESET is high for the skew between the two paths, a guess of 0.1 ns to 1 ns. The release figure counts a pulse of a few ns as the first pulse, and the one-pulse-per-EOC bench would count one pulse too many. Charge from the opening reset switch lifts RAMP away from both thresholds, so no comparator trips at this point.
      - Minor. Risk to the release row if the runt reaches the threshold of the figure script.
@@ -248,7 +248,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - The bias-ready detector (MRDYP against MRDYN) pulls VBP down through MVBK until a PMOS copy conducts, and the first reset after power-down runs 1.5 timer periods (CTMX through MTMX while FIRST is set).
      - The release bench on the schematic at all nine corners (commit 55680c4).
    * - N5
-     - Found by the transfer bench at fs_cold. The res_xhigh_po body in the kit's model is rbody·(1.1228 - 0.1228·sqrt(1 + (1.304·|V|·Efac)²)), which turns negative some tens of volts across a segment. One operating point in power-down converged, without an error, to VT = 64.9 V and TH1 = -3.7 V, and the transient then showed no conversion at all.
+     - Found by the transfer bench at fs_cold. The res_xhigh_po body in the kit's model is ``rbody·(1.1228 - 0.1228·sqrt(1 + (1.304·|V|·Efac)²))``, which turns negative some tens of volts across a segment. One operating point in power-down converged, without an error, to VT = 64.9 V and TH1 = -3.7 V, and the transient then showed no conversion at all.
      - Voids a bench run; with a looser figure script it could have passed a wrong number.
      - Every bench sets the resistor nodes (VT, TH1, TH2 and the first-stage drains) to VDD as a nodeset for its operating point in power-down, and refuses a run whose probed nodes leave the supply by more than 1 V. The margin is wide because the reset kicks TH1 up to 2.15 V through the gate of comparator 1's input device when it recharges RAMPR from the floor at Is = 10 uA (case V6).
      - ``tests/test_bench.py::test_within_rails_just_inside_and_past``; the transfer bench at fs_cold.
@@ -271,7 +271,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
      - Fresh reviewer, measured. A transient of the netlist costs about 1.8 s of CPU per simulated microsecond. The transfer run is 160 core-seconds per corner against 20 in the architecture's estimate, and an offset sample of two conversions after the hold takes 7 s to 8 s against 1.5 s, which puts 40 samples at nine corners above the whole CI budget.
      - Blocks landing of the offset row as planned.
      - The offset bench starts both conversions from an operating point in the reset state and stops each on its EOC. With the netlist in its drawn form (commit 96bf603) a sample costs 6.4 core-seconds at tt and a transfer run 84, which still misses 1.5 and 20.
-     - ``doc/ci_budget.md`` with the offset sample and the whole CI run; the attempts that did not reach 1.5 s are listed in ``tests/misses.md``.
+     - "CI budget" with the offset sample and the whole CI run; the attempts that did not reach 1.5 s are listed in ``tests/misses.md``.
    * - V5
      - Fresh reviewer, simulated. Above the range the floor detector ends the conversion, the reset lifts RAMP, FLB falls within 2 ns and comparator 2 reports armed at once, so T2 cleared and EOC lasted 1.7 ns to 2.5 ns (normal EOC pulses last 117 ns to 169 ns). The over-range bench of ``cti check`` passed it.
      - Medium. A reader of EOC can miss a conversion.
@@ -355,7 +355,7 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - D3
      - Same reviewer, simulated. With Ir missing the detector reports a good supply from about 0.53 V. With IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns at tt.
      - Risk; breaks the start without a PD toggle whenever IR comes with or after VDD.
-     - Open in the circuit. The rule of case Q8 is extended to power-up in the converter note: with a source that has no capacitance at the pin, PD is held high until IR has been present for 3.5 us (row Y2). A fail-safe detector (a weak pull-up on NRDY that an Ir copy must overcome) would remove the rule.
+     - Open in the circuit. The converter note asks that PD is held high at power-up until IR is present and gives no lead after that (rows Y2 and Y4), so the first conversions after the release can read long. A fail-safe detector (a weak pull-up on NRDY that an Ir copy must overcome) would remove the rule.
      - Listed in ``tests/misses.md``; no bench switches IR in late.
    * - D4
      - Same reviewer, simulated at ss_cold, Is,max. The thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2: an 80 mV dip for 2 us read +309 ns with a normal EOC, and a 100 mV dip tripped the detector, which cut OUT to a 1008 ns pulse with no EOC.
@@ -440,18 +440,18 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - C1
      - Crossing study, simulated. With the resistor body's temperature coefficient from its model card applied (1.182 at -40 C on the high corner), the release at ss_cold takes 5.58 us at Is,max on the extracted netlist, against 5 us. The conversion alone takes 3.9 us there, the timer runs at about 0.16 uA of its 0.25 uA because MBN feeds VBP with 0.12 V of drain room, and the first hold lasts 1.5 timer periods.
      - High (silicon at ss and -40 C); no locked corner shows it.
-     - Not mended. Four attempts (``doc/crossings.md``, "Release at ss_cold with the coefficient") brought it to 4.84 us to 5.08 us, but each shorter first hold spoiled the first conversion at a fast corner, by up to -10.6 ns against a 5.1 ns window at ff_hot, because the IR gate line settles with a time constant near 1 us.
+     - Not mended. Four attempts ("Crossing study of the SKY130 converter", section "Release at ss_cold with the coefficient") brought it to 4.84 us to 5.08 us, but each shorter first hold spoiled the first conversion at a fast corner, by up to -10.6 ns against a 5.1 ns window at ff_hot, because the IR gate line settles with a time constant near 1 us.
      - ``make crossing-release`` runs the release bench at ss_cold with the coefficient on the extracted netlist in every CI run and expects this listed miss (``tests/misses.md``).
    * - C2
      - Crossing study, simulated. The offset of ten fixed-seed samples reaches 2.27 % FS (mean plus 3 sigma) at ss and -40 C with low R and C, and 2.08 % FS at fs and -40 C with low R and C, against 2 % FS. Low R refers the comparator offsets up, and the cold slow PMOS slows the second stages.
      - Medium (ten samples; a 40-sample estimate scatters by about 11 %).
      - Not mended.
-     - Listed in ``tests/misses.md`` with the figures of ``doc/crossings.md``.
+     - Listed in ``tests/misses.md`` with the figures of "Crossing study of the SKY130 converter".
    * - C3
      - Crossing study, simulated. At 1.71 V and ss_cold the supply detector, which releases at 1.75 V there in the sizing's line, held the block in power-down in the transfer and offset benches, while the release bench's operating point came up released (5.03 us).
      - Note (the specification names 1.8 V and gives no tolerance).
      - None; the supply range is a datasheet item.
-     - ``doc/crossings.md``; listed in ``tests/misses.md``.
+     - "Crossing study of the SKY130 converter"; listed in ``tests/misses.md``.
    * - X1
      - Fresh reviewer of the withdrawn plan, simulated. MTDK held the new timer diode VBT at 0 V through power-down, so after release MTMP carried 1.65 uA at +20 ns and 0.56 uA at +100 ns (tt), the first hold lasted 0.25 us at ff -40 C and 0.20 us at ff 85 C against 0.54 us and 0.59 us in the sizing, and at ff -40 C both comparators tripped 50 ns after it with no valid pulse.
      - High
@@ -510,13 +510,18 @@ The review of the plan changes made for P1 to P3 is recorded below.
    * - Y2
      - With 5 pF on IR, the 3.5 us leads of Q8 and D3 left the first conversion long (commit 49d292f).
      - Wrong first readings.
-     - Both rules narrowed to sources without pin capacitance; no pad lead given.
+     - No lead given, with or without a pad (row Y4).
      - None; ``tests/misses.md``.
    * - Y3
      - At default gmin with 1 to 5 pF pads, the first conversion at Is,max at ff_cold came 8.0 ns long (window 5.85 ns).
      - Stops the release row.
      - MCCR replaces CCR; tail copies cut at drains.
      - Release row, 2 pF and 5 pF pads.
+   * - Y4
+     - With no pad capacitance (extracted netlist, commit b5d0b3f), both 3.5 us leads left the first conversion at Is,max long at ff_hot; the power-up lead also at tt and sf_hot.
+     - Wrong first readings.
+     - Both leads withdrawn.
+     - None; ``tests/misses.md``.
    * - Z1
      - Comparator nodes float in power-down (C1S, C1TAIL, X1A, Y1A and their twins). The first conversion at ff_cold moved by 0.4 ns from gmin 1e-12 to 1e-13 and by 1.9 ns between power-downs of 1 us and 3 us.
      - High

@@ -2,7 +2,7 @@
 
 `cti` turns a typed specification into a differential current-to-time interval converter on SKY130 and SG13G2, and draws the 4:1 analog input mux that sits in front of it. The converter discharges two equal on-chip MiM capacitors with cascoded copies of the reference current Ir and compares each falling ramp with a threshold that an OTA places R·Ir or R·Is below a common top node. The pulse between the two trips is dt = (C·R/Ir)·(Is - Ir), equation (4) of "Differential current-to-time interval converter for current-mode sensors" (section II). Every view (SPICE, GDS and the device record) is written from one device list, and the layout is drawn with klayout.db from our own primitives.
 
-Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), writes the whole SKY130 converter netlist from that record (`cti build`) and simulates it at tt against the gain and INL rows and its own benches, among them two VDD ramps and an IR outage (`cti check`). signoff runs the transfer, release and offset benches on that netlist at all nine corners, the offset bench with 40 mismatch samples at each, and the power-down bench at the four hot corners. `cti build` also draws the whole converter `cti_converter` from the same device list, and signoff runs its DRC, LVS and extraction and every converter row on the extracted netlist. It also draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink, still from fixed first-cut sizes. The mux, the SG13G2 benches and the views of the release are still open and are listed in `signoff/pending`. `cti crossings` runs the same benches once at the crossings of the ranges, with the resistor's temperature coefficient applied where signoff's models leave it out, outside CI (`doc/crossings.md`). The design is described in `doc/converter.md`, the sizing in `doc/sizing.md` and the layout in `doc/layout.md`.
+Today the tool sweeps gm/ID tables for both kits (`cti tables`), sizes every converter device from them into a design record (`cti size`), writes the whole SKY130 converter netlist from that record (`cti build`) and simulates it at tt against the gain and INL rows and its own benches, among them two VDD ramps and an IR outage (`cti check`). signoff runs the transfer, release and offset benches on that netlist at all nine corners, the offset bench with 40 mismatch samples at each, and the power-down bench at the four hot corners. `cti build` also draws the whole converter `cti_converter` from the same device list, and signoff runs its DRC, LVS and extraction and every converter row on the extracted netlist. It also draws the ramp generator cell `cti_ramp`: a 3.6 pF MiM unit array inside a closed substrate guard ring tied to VSS, the PMOS reset switch to VDD and the cascoded NMOS discharge sink, still from fixed first-cut sizes. The mux, the SG13G2 benches and the views of the release are still open and are listed in `signoff/pending`. `cti crossings` runs the same benches once at the crossings of the ranges, with the resistor's temperature coefficient applied where signoff's models leave it out, outside CI ("Crossing study of the SKY130 converter"). The design is described in "CTI converter", the sizing in "Sizing" and the layout in "Converter layout", all in `doc/`.
 
 ## Prerequisites
 
@@ -40,7 +40,7 @@ On a fresh machine two commands do all the set-up:
 | `cti size specs/sky130_converter.toml` | the typed specification and the tables | `build/<kit>/cti_converter.design.json` |
 | `cti build --kit sky130` | the kit file and the design record | `build/<kit>/cti_converter.{spice,gds,json}` (netlist, layout and device list) and `build/<kit>/cti_ramp.{spice,gds,json}` |
 | `cti check specs/sky130_converter.toml` | the netlist, the design record and the locked gain and INL rows | `build/<kit>/check/`, one folder per ngspice run; prints the gain error, the INL and the zero of the transfer line and exits non-zero when a row or an own bench fails, or when the zero lies further from Ir than the mean offset allowance of the design record; `--transfer` runs the transfer alone |
-| `cti crossings --netlist NETLIST` | a netlist (signoff's extracted one for the study), the design record and the kit's locked limits file | `build/crossings/`: one folder per bench run with its model header, and `results.json`; prints one table per row with figure, limit and margin. It runs the transfer, release, offset (ten fixed seeds) and power-down benches at the 21 crossings of `doc/crossings.md`, outside CI. `--only` and `--benches` choose a part, `--report` prints the tables of an earlier run. It exits 3 when a row misses with every figure in, and 1 when a figure is missing |
+| `cti crossings --netlist NETLIST` | a netlist (signoff's extracted one for the study), the design record and the kit's locked limits file | `build/crossings/`: one folder per bench run with its model header, and `results.json`; prints one table per row with figure, limit and margin. It runs the transfer, release, offset (ten fixed seeds) and power-down benches at the 21 crossings of "Crossing study of the SKY130 converter", outside CI. `--only` and `--benches` choose a part, `--report` prints the tables of an earlier run. It exits 3 when a row misses with every figure in, and 1 when a figure is missing |
 
 A specification that is malformed or that no sizing can meet stops `cti size` with a one-line error that names the key or the budget, and nothing is written. The typed specification holds one `[converter]` table of quantities with their units, such as `gain = "0.4 us/uA"`.
 
@@ -60,7 +60,7 @@ The tables are MATLAB structs in the layout of the gm/ID starter kit, because py
 
 ## Sign-off rows
 
-`signoff/cti_converter.toml` lists `cti_converter` with its layout and schematic, so signoff runs DRC, LVS and extraction on the whole block and every row below on the extracted netlist. The extraction keeps the default `parasitics = "c"`: wiring capacitance with no wire resistance. With `"rc"` Magic split the block into 42,851 resistors and one transfer point had not finished after 14 CPU-minutes, against about 15 s with `"c"`. The resistance that matters is small beside the circuit's own: a 100 um met3 track is about 12 Ohm, which is 1e-4 of R1 or R2 and 12 uV at the 1 uA of a ramp sink. The file also lists the bench `transfer` (`cti/benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in the settled reset, one process at a time, and measures dt on the second conversion, after a real reset. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`cti/benches/release.py`) runs at Is,min and at Is,max at each corner, once with ideal current sources on IR and IS and twice with each source into 2 pF or 5 pF through 5 kOhm to its pin, each run from an operating point in power-down. The runs with ideal inputs hold three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. The runs with pads hold the first alone, run at ngspice's default gmin and take the mean of conversions 3 to 6 after the release as the settled width. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`cti/benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The transfer bench also reads the wiring on RAMPR and fails a run where it differs from that on RAMP by more than 5 fF (review case T4), and prints the difference as wiring_difference_ff. The benches `transfer`, `offset` and `powerdown` feed IR and IS from ideal current sources straight into the pins, with no pad on them, as do the runs of `startup` with ideal inputs. `signoff run signoff/cti_converter.toml -v` on commit 6b0ac92 ended in SIGNOFF PASS: every converter row was met at every corner on the extracted netlist with those sources, and the release row also with 2 pF and 5 pF pads behind 5 kOhm. The offset row held with 1.52 % FS at ff_cold and the release row with 4.76 us at ss_cold. In that run the active current missed its 20 uA stretch goal, which gates nothing, at ff_hot (21.2 uA). With a pad on IR, "CTI converter", section "VDD-ramp and IR-outage benches", gives no rule for how long before a release IR must be up or back.
+`signoff/cti_converter.toml` lists `cti_converter` with its layout and schematic, so signoff runs DRC, LVS and extraction on the whole block and every row below on the extracted netlist. The extraction keeps the default `parasitics = "c"`: wiring capacitance with no wire resistance. With `"rc"` Magic split the block into 42,851 resistors and one transfer point had not finished after 14 CPU-minutes, against about 15 s with `"c"`. The resistance that matters is small beside the circuit's own: a 100 um met3 track is about 12 Ohm, which is 1e-4 of R1 or R2 and 12 uV at the 1 uA of a ramp sink. The file also lists the bench `transfer` (`cti/benches/transfer.py`). At each corner the bench runs 11 Is points from 1.25 uA to 5 uA, each in its own ngspice process from an operating point in the settled reset, one process at a time, and measures dt on the second conversion, after a real reset. It prints gain_error_pct against G4 = Cx·Rx/Ir, where Cx is the designed MiM array with the corner's card plus the wiring capacitance on RAMP read from `$SIGNOFF_NETLIST` (none on the schematic) and Rx is a copy of R2 simulated in the same deck, and inl_pct_fs, rate_ksps and idd_active_ua. The bench `startup` (`cti/benches/release.py`) runs at Is,min and at Is,max at each corner, once with ideal current sources on IR and IS and twice with each source into 2 pF or 5 pF through 5 kOhm to its pin, each run from an operating point in power-down. The runs with ideal inputs hold three releases: the first, one after PD asserted just after t1, and one after PD asserted during a reset. The runs with pads hold the first alone, run at ngspice's default gmin and take the mean of conversions 3 to 6 after the release as the settled width. It prints release_us, the longest time from a fall of PD to the EOC of the first conversion after it, or inf where that conversion does not carry exactly one OUT pulse within the window of the settled width. The bench `offset` (`cti/benches/offset.py`) runs once per corner and mismatch sample, with two conversions at 25 % and 75 % of the Is range from an operating point in the reset state, and prints offset_pct_fs; signoff takes mean ± 3 sigma of 40 samples. The bench `powerdown` prints idd_pd_na at the four hot corners. The transfer bench also reads the wiring on RAMPR and fails a run where it differs from that on RAMP by more than 5 fF (review case T4), and prints the difference as wiring_difference_ff. The benches `transfer`, `offset` and `powerdown` feed IR and IS from ideal current sources straight into the pins, with no pad on them, as do the runs of `startup` with ideal inputs. `signoff run signoff/cti_converter.toml -v` on commit 6b0ac92 ended in SIGNOFF PASS: every converter row was met at every corner on the extracted netlist with those sources, and the release row also with 2 pF and 5 pF pads behind 5 kOhm at ngspice's default gmin. With the runs of 1 pF pads outside signoff that "CTI converter", section "Release from power-down", gives, the release row holds for a pad of 0 to 5 pF behind 5 kOhm on each input, with IR and IS present through the whole power-down; no run went above 5 pF. The offset row held with 1.52 % FS at ff_cold and the release row with 4.76 us at ss_cold. In that run the active current missed its 20 uA stretch goal, which gates nothing, at ff_hot (21.2 uA). For IR that arrives or returns shortly before a release, with or without a pad, that note's section "VDD-ramp and IR-outage benches" gives no lead, and the first conversions after that release can read long.
 
 `signoff/cti_converter.toml` lists `cti_ramp` with its layout and schematic and adds the project row `ramp_slope`. The bench `ramp` (`cti/benches/ramp_slope.py`, with its deck body in `benches/ramp_slope.sp`) simulates the extracted cell at every corner, biases the sink from ideal sources and measures the fall rate of RAMP between VDD - 0.1 V and VDD - 0.8 V. It compares that rate with I/Cx, where I is the sink current of a second copy of the cell in the same run with RAMP held across the same range, and Cx is the designed MiM capacitance evaluated with the corner's model card plus the extracted wiring capacitance on RAMP. The row holds -2 % to +2 % at all nine corners.
 

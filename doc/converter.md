@@ -121,7 +121,7 @@ Three effects spoiled the first conversion after release in the first netlist, b
 - The tail copies of both comparators sit on IR too. Cut at a shared source, that source floated in power-down to where the junction leakage left it, 0.33 V to 0.46 V at ff_cold, and so did their channel charge at release. Each is now cut at its drain like every other copy. With the shared source the first conversion at Is,max with 5 pF pads at ff_cold moved by 3.4 ns between gmin 1e-10 S and 1e-13 S. With the drain cuts it moved by 0.1 ns on a copy of the extracted netlist with the fractions of the time, and by 0.01 ns at ff_cold, sf_cold and ss_cold between 1e-12 S and 1e-13 S on the extracted netlist of commit 35d9ae1.
 - The comparator outputs float until the folded stages wake, up to 1.2 us after release at tt, and at sf_cold they came within 10 mV to 50 mV of the inverter threshold during the first ramp. The latch FIRST is set by PD and cleared when the first reset after it ends. Through that reset it holds both comparator outputs at VSS (PDH) and adds 0.4 of a timer unit (CTMX through MTMX) to the timer node, so the first hold lasts 1.4 timer periods (0.76 us at ff_cold to 1.08 us at ss_hot in the sizing). At 1.3 periods the first conversion on a 100 us VDD ramp at Is,min came 0.17 ns under the slew band of `cti check`, and at 1.5 periods the release at ss_cold took 4.97 us. Every later reset keeps the single unit and the rate.
 
-The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.35 us at ss_hot in simulation and 4.81 us at ss_cold with the card's coefficient on R, against 4.72 us and 4.76 us (ss_cold, flat R) from the release bench below (review case Q10). The line is short because the VBP wake in it is the settling of the gate line alone and it takes no wiring on the timer. With the card's coefficient applied in simulation the release at ss_cold takes 5.46 us on the extracted netlist of commit 6b0ac92 (`cti crossings --only ss_cold_tc --benches startup`), over its 5 us limit, because the timer's copy on VBP runs at about 0.15 uA there. It stays a listed miss (`doc/crossings.md`).
+The sizing's release line adds the VBP wake, the first hold and the first conversion at each corner. It gives 4.35 us at ss_hot in simulation and 4.81 us at ss_cold with the card's coefficient on R, against 4.72 us and 4.76 us (ss_cold, flat R) from the release bench below (review case Q10). The line is short because the VBP wake in it is the settling of the gate line alone and it takes no wiring on the timer. With the card's coefficient applied in simulation the release at ss_cold takes 5.46 us on the extracted netlist of commit 6b0ac92 (`cti crossings --only ss_cold_tc --benches startup`), over its 5 us limit, because the timer's copy on VBP runs at about 0.15 uA there. It stays a listed miss ("Crossing study of the SKY130 converter").
 
 | Figure | Definition | Limit |
 |---|---|---|
@@ -150,7 +150,7 @@ These are the figures of the release bench at each corner with the corner's mode
 | fs_cold | 3.75 | +0.81 | 7.84 | +1.14 | 7.84 | +1.36 | 7.84 |
 | fs_hot | 3.77 | +1.56 | 7.78 | +2.09 | 7.78 | +2.34 | 7.78 |
 
-The release row therefore holds for ideal current sources straight into the pins, for all three releases, and for each source into 2 pF or 5 pF to VSS behind 5 kOhm, for the first release after a long power-down. The largest errors use 34 % (sf_hot, ideal inputs) and 30 % (fs_hot, 5 pF pads) of their windows. Runs of the bench's pad deck with 1 pF on each input at ff_cold, ff_hot, sf_cold and fs_hot, on the extracted netlist of commit 6b0ac92 outside signoff, put the first conversion -0.99 ns to +1.88 ns off the settled width at both currents, so we take the row to hold for any pad from 0 to 5 pF. In both kinds of run IR and IS are present through the whole power-down, so the pads sit at their power-down voltage when PD falls. A source that arrives or returns shortly before the release is the case of the IR rules in section "VDD-ramp and IR-outage benches". At the crossings of the MiM against the transistors and with the card's coefficient, `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` on the same netlist gave 3.05 us at ss_cold_rc_low, 4.46 us at ff_hot_rc_high, 4.19 us at ss_hot_tc, 3.19 us at ff_cold_tc and 5.46 us at ss_cold_tc, each the largest over the three kinds of input.
+The release row therefore holds for ideal current sources straight into the pins, for all three releases, and for each source into 2 pF or 5 pF to VSS behind 5 kOhm, for the first release after a long power-down. The largest errors use 34 % (sf_hot, ideal inputs) and 30 % (fs_hot, 5 pF pads) of their windows. Runs of the bench's pad deck with 1 pF on each input at ff_cold, ff_hot, sf_cold and fs_hot, on the extracted netlist of commit 6b0ac92 outside signoff, put the first conversion -0.99 ns to +1.88 ns off the settled width at both currents, so we take the row to hold for any pad from 0 to 5 pF. In both kinds of run IR and IS are present through the whole power-down, so the pads sit at their power-down voltage when PD falls. A source that arrives or returns shortly before the release is the case of section "VDD-ramp and IR-outage benches", which gives no lead for it. No run of the bench's pad deck went above 5 pF. At the crossings of the MiM against the transistors and with the card's coefficient, `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` on the same netlist gave 3.05 us at ss_cold_rc_low, 4.46 us at ff_hot_rc_high, 4.19 us at ss_hot_tc, 3.19 us at ff_cold_tc and 5.46 us at ss_cold_tc, each the largest over the three kinds of input.
 
 On the netlist of commit 513f16c, before the drawn form, runs outside the bench at Is,max with a PD edge of 1 us (ff_cold, ss_hot, ss_cold), a 2 us edge (ss_hot), a 50 kOhm PD driver and a PD low level of +50 mV and -50 mV (ff_cold) stayed within the window, the closest at -7.57 ns against 9.74 ns for the 2 us edge at ss_hot; they have not been run again on the present circuit. Counted from the start of a 1 us edge rather than its midpoint, the release at ss_hot took 5.19 us on that netlist, so the datasheet must give the release time from the PD crossing at half the supply. The row keeps 4.9 % of margin at ss_cold, where the first conversion at Is,max ends 4.76 us after PD falls. The card's coefficient on R, which simulation does not show, lengthens that conversion in silicon (review case V3).
 
@@ -246,6 +246,6 @@ Two ramp runs stand in `cti check`, each 100 us long: Is,min with comparator 1 f
 
 Without the supply detector the block started converting at about VDD = 1.0 V, where comparator outputs at 0.42 V already read as armed. At Is,min the first pulses came at 1.05 V to 1.16 V and lasted 126 ns to 230 ns against about 84 ns, and with T1 set at power-up OUT was high for 13.5 us from about 0.5 V. At Is,max with RESET set and the timer idle EOC went high from about 0.63 V with no OUT pulse. The first conversion after VDD settled was right in every state. With the detector all twelve power-up states with comparator 1 first, three with comparator 2 first and the Is,max case passed on the 100 us ramp, and one state on the 1 ms ramp, with the first reading at 1.57 V and 1.54 V. Readings between the release of the detector and the final supply are short by up to 6 % on a 100 us ramp (review case Q2) and long by up to 3.2 % on a low steady supply (1.40 V at ff_hot, review case D2), so the first valid reading is the first conversion after VDD has settled. The judge of the earlier conversions therefore requires one OUT pulse per EOC with a width between the settled width shortened by the slew, less the window, and 5 % above the settled width; a stale-latch pulse as in review cases P1 and Q3 is several times longer.
 
-The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt (+199 ns and +16 ns, or +251 ns and +18 ns, against 100 ns in `cti check` on commit 07747e1). An outage under PD gave no wrong reading. For a source with no capacitance at the pin the block therefore needs the rule of review case Q8: IR may be opened or switched only while PD is high, and must be back at least 3.5 us before PD falls. The same holds at power-up, because the supply detector reads a copy of Ir and reports a good supply while Ir is missing: with IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns (review case D3). With such a source PD must therefore be held high at power-up until IR has been present for 3.5 us. With a pad on IR neither 3.5 us rule holds, and the first conversions after the release read long: Ir must first charge the pad and the IR gate line to the diode's voltage, and at 1 uA each pF takes 1 us per volt. Runs outside the project's benches on the extracted netlist of commit 49d292f with the card's coefficient on the res_xhigh_po body, with IR and IS each from a current source into 5 pF to VSS and through 5 kOhm into the pin and PD from a sky130_fd_sc_hd__buf_2, put the first conversion after the release outside its window at tt, ss_cold and ff_hot when IR came back 3.5 us before PD fell, and at tt, ss_cold, ff_hot, fs_cold and sf_hot when PD fell 3.5 us after a 1 us VDD ramp that brought IR and IS up with it. They were not repeated on the present circuit, and no run of the project gives a lead for a pad on IR, so this note gives none. The supply must also stay steady during a conversion: the thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2 at ss_cold at Is,max, and an 80 mV dip for 2 us read +309 ns (review case D4). An OUT pulse that PD or the detector cuts short comes without an EOC and is void.
+The IR outage gives two wrong readings when IR opens between t1 and t2 or during the reset: the pulse in progress holds, because the IR gate line holds for about 100 ns, but the two conversions after IR returns read +223 ns and +15 ns, or +285 ns and +17 ns, against a settled 105 ns at tt (+199 ns and +16 ns, or +251 ns and +18 ns, against 100 ns in `cti check` on commit 07747e1). An outage under PD gave no wrong reading in `cti check`, where IR comes back 3.5 us before PD falls, at tt and Is,min alone. IR may therefore be opened or switched only while PD is high (review case Q8). This note gives no lead by which IR must be back before PD falls: with that lead of 3.5 us and no capacitance at the pin, runs outside the project's benches put the first conversion at Is,max outside its window at ff_hot (review row Y4), and no run of the project holds any lead at every corner. The first conversions after a release that follows the return of IR can therefore read long, by more than the window. The same holds at power-up, because the supply detector reads a copy of Ir and reports a good supply while Ir is missing: with IR connected 5 us after VDD settled, EOC stayed high for 20 us with no OUT pulse and the first three conversions after IR arrived read +78 ns, +7.5 ns and +0.8 ns (review case D3). PD must therefore be held high at power-up until IR is present, and the first conversions after that release can read long, since no run of the project sets how long IR must be present before it. With a pad on IR they read longer (review row Y2): Ir must first charge the pad and the IR gate line to the diode's voltage, and at 1 uA each pF takes 1 us per volt. The supply must also stay steady during a conversion: the thresholds follow VDD while the ramps are referred to VSS, about 3.9 ns per mV between t1 and t2 at ss_cold at Is,max, and an 80 mV dip for 2 us read +309 ns (review case D4). An OUT pulse that PD or the detector cuts short comes without an EOC and is void.
 
 The one-pulse-per-EOC bench does not show the stale latch, because the false pulse is followed by exactly one EOC.

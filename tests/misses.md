@@ -8,11 +8,11 @@ Test cases that fail and stay in the suite, and weaknesses found by probes or by
 |---|---|---|
 | `tests/test_sizing.py::test_sg13g2_first_stage_saturated_with_its_inputs_at_vdd` (strict xfail) | On SG13G2 the first comparator stage is saturated only up to the highest trip level plus 50 mV, not with its inputs at VDD | At 1.2 V no input gm/ID leaves the resistor load a drop that keeps a first-stage gain of 4 at VDD by the PSP saturation voltage. At VDD, during the re-arm, the pair only conducts forward with a gain of about 2.3 at tt (review case S3). Whether it still reports armed at every corner needs the re-arm bench, which is not built |
 
-| `make crossing-release` (CI stage after `signoff-cti_converter`; passes on the listed miss, fails when the row is met or a figure is missing) | The release at ss_cold with the resistor body's card coefficient takes 5.46 us at Is,max on the extracted netlist of commit 6b0ac92, against 5 us | The conversion alone takes 3.9 us there, and the first hold after power-down (1.4 periods of a timer that runs at about 0.15 uA of its 0.25 uA) takes the rest. Four attempts reached 4.84 us to 5.08 us, but every shorter hold spoiled the first conversion at a fast corner (design review rows C1 and X1 to X10, `doc/crossings.md`) |
+| `make crossing-release` (CI stage after `signoff-cti_converter`; passes on the listed miss, fails when the row is met or a figure is missing) | The release at ss_cold with the resistor body's card coefficient takes 5.46 us at Is,max on the extracted netlist of commit 6b0ac92, against 5 us | The conversion alone takes 3.9 us there, and the first hold after power-down (1.4 periods of a timer that runs at about 0.15 uA of its 0.25 uA) takes the rest. Four attempts reached 4.84 us to 5.08 us, but every shorter hold spoiled the first conversion at a fast corner (design review rows C1 and X1 to X10, "Crossing study of the SKY130 converter") |
 
 ## Misses of the crossing study
 
-The figures are from `python3 -m cti crossings` on the extracted netlist of commit 1432e44 (`doc/crossings.md`).
+The figures are from `python3 -m cti crossings` on the extracted netlist of commit 1432e44 ("Crossing study of the SKY130 converter").
 
 - The offset, mean ± 3 sigma of ten fixed-seed samples, misses ±2 % FS at -40 C with low R and C (ss -2.30 % FS, fs -2.24 % FS) and by at most 0.07 % FS at 85 C (ff and sf with high R and C -2.05 % FS and -2.01 % FS, fs with low R and C -2.01 % FS, ff with the coefficient -2.07 % FS). Low R refers the comparator offsets up, and at 85 C with high R the mean sits at -0.8 % FS to -0.9 % FS (review row C2).
 - At 1.71 V and ss_cold the supply detector held the block in power-down from the operating points of the transfer and offset benches, while the release bench's came up released (5.03 us). The specification gives no supply tolerance (review row C3).
@@ -50,18 +50,18 @@ The figures are from `python3 -m cti crossings` on the extracted netlist of comm
 - The offset bench starts each conversion from the settled reset state. Against the second conversion after release it agreed within 0.02 % FS on seven of ten samples, and differed by 0.049 % and 0.068 % FS on two samples at tt, where the issue asks for 0.05 % FS, because the comparators' second-stage nodes have not settled at the end of a real reset.
 - No offset sample carries an Is = 0 conversion (review case T3): from the settled reset state it would not show the re-arm within the timer, and `python3 -m cti.benches offset --zero` costs 37 % more.
 - The supply detector releases at 1.75 V at ss_cold in the sizing's line and at 1.7375 V in simulation, with a sigma of 8.2 mV over 300 mismatch samples (highest 1.762 V), so a supply 3 % low would keep about 15 % of ss_cold parts in power-down; the specification gives no supply tolerance and the sizing keeps 30 mV without mismatch (review case D5). It falls back 30 mV to 38 mV lower (D6).
-- The detector is a start-up guard only: readings at Is,max are within the window only from about 1.62 V (ff_hot) and 1.72 V (tt), while it releases from 1.36 V (review case D2). It reports a good supply while Ir is missing, so IR arriving after VDD gives a stuck EOC and then wrong readings (+78 ns, +7.5 ns); for a source with no capacitance at the pin the converter note asks for PD high until IR has been present for 3.5 us, and no circuit or bench covers it (D3).
+- The detector is a start-up guard only: readings at Is,max are within the window only from about 1.62 V (ff_hot) and 1.72 V (tt), while it releases from 1.36 V (review case D2). It reports a good supply while Ir is missing, so IR arriving after VDD gives a stuck EOC and then wrong readings (+78 ns, +7.5 ns); the converter note asks for PD high at power-up until IR is present and gives no lead after that, so the first conversions after the release can read long; no circuit or bench covers it (D3, review row Y4).
 - A supply dip between t1 and t2 moves dt by about 3.9 ns per mV at ss_cold (D4); the VDD-ramp bench's forced power-up states are overwritten by PDL, so they mainly show that PDL clears everything (D7).
 - The VDD-ramp runs of `cti check` are two 100 us ramps; the other power-up states and skews and the 1 ms ramps ran once outside CI, on a copy of the release-study netlist with a detector of about the same size, not on the generated netlist.
 - The first reading on a rising supply at Is,min came about 6 ns short, 1.4 ns inside the slew band of the VDD-ramp judge, and at Is,max the shortest reading on the rising supply sat at the edge of the band.
-- An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt; +199 ns and +16 ns, +251 ns and +18 ns on commit 07747e1), which the datasheet rule of review case Q8 covers for a source with no capacitance at the pin (IR opened or switched only while PD is high, back at least 3.5 us before PD falls); no circuit holds the reset while Ir is missing. Shorter spacings than 3.5 us were not run.
-- With a pad on IR neither 3.5 us rule holds (review row Y2; the runs that showed it, on the extracted netlist of commit 49d292f, are in "CTI converter", section "VDD-ramp and IR-outage benches"). No bench opens or brings up IR behind a pad, the runs were not repeated on the present circuit, and no lead for a pad capacitance has been run.
+- An IR outage between t1 and t2 or during the reset gives two wrong readings after IR returns (+223 ns and +15 ns, +285 ns and +17 ns at tt; +199 ns and +16 ns, +251 ns and +18 ns on commit 07747e1), which the converter note's rule of review case Q8 avoids (IR opened or switched only while PD is high); no circuit holds the reset while Ir is missing. The note gives no lead from the return of IR to the fall of PD, so the first conversions after such a release can read long: with 3.5 us and no capacitance at the pin, runs outside the project's benches found the first conversion at Is,max long at ff_hot (review row Y4), `cti check` runs that lead at tt and Is,min alone, and no run of the project holds any lead at every corner.
+- With a pad on IR the first conversions after IR returns or arrives read longer still (review row Y2, runs outside the project's benches on the extracted netlist of commit 49d292f, not repeated on the present circuit). No bench opens or brings up IR behind a pad; without a pad `cti check` opens it at tt alone, and no bench brings it up late.
 - `bench.run` lets lines that start with `doAnalyses:` pass; ngspice prints "Too many iterations without convergence" there both after a `stop when` and on a real abort, so a transient cut short that way is caught only by the later checks of the waveform. The offset bench accepts that line only right after its own stop condition.
 - At `trtol=3` the T2 latch of one offset sample of 360 (fs_hot, seed 19, in the CI run of commit 9ceb1c6) flipped within one time step with K2 low, so run b had no OUT pulse and signoff failed the schematic item. The offset and transfer benches went back to `trtol=1`, which gave a normal 1241.6 ns pulse on that sample at 8.9 s of CPU against 7.0 s. A latch flip of this kind can still come at `trtol=1` more rarely; only the check of one pulse per conversion would show it.
 - On a slow day the whole `.ci/run` ends past its 60 minutes: it took 67 min 45 s on commit 56304d5 and 73 min 24 s on commit aab04cb, for the benches and netlist that took 54 min 37 s on commit 5b50eff (CI budget note, section "Whole runs at 5b50eff, 56304d5 and aab04cb"). The first release as planned needs about 16,083 core-seconds, more than twice what two cores give in 60 minutes.
 - A trial of the converter benches on the SG13G2 netlist (decks written by `cti.benches.offset.deck` and `cti.benches.transfer.decks` from `build/sg13g2/cti_converter.design.json`, at tt, outside CI) found that they do not run as written. `cti.spice` writes sizes in um with no unit suffix, which the IHP models read as metres (the kit file's `size_suffix = "u"` is used only by the tables), and `transfer.reference_lines` does the same. The sg13g2 kit file gives no `models.spiceinit`. With the units mended by hand, the offset operating point at `reltol=1e-4` converged only with 1 pS from every node to ground, one run in five still ended with NaN on node IR as comparator 2 switched, and the SG13G2 comparators take about 1 us from the ramp crossing to K1 or K2, twice the 0.5 us that `common.conversion_time` allows for both. The nominal transfer gave a zero at 0.72 uA (-7.4 % FS), and at Is,min K1 glitched high as the reset ended. These belong to the SG13G2 benches (`release1:sg13g2:tables_sizing_benches`).
 - The first `tests/faults/halved_ramp_capacitor.patch` halved the RAMP array alone, so comparator 2 tripped before comparator 1 at Is,min and the transfer gave no figure (commit cbd18e9, schematic). It now halves both arrays.
-- The other PMOS copies on VBP (MBPNC, MBPGH, MRDYP, MFDP, MTMP) still run short of Ir: the copy MBN that feeds MBP sits below RBC with 0.14 V to 0.25 V of drain room and carried 0.62 uA (ss_cold) to 0.78 uA (ff_cold) of its 1 uA in the offset deck of mismatch seed 1 on the extracted netlist of commit 019dbbe. The sizing sets RBC from the sources' drain room and does not check what it leaves to MBN. The comparators' sources have their own bias since commit 07747e1 (review case L6). The reset timer, the floor detector and the release tuning rest on the short currents, so mending MBN means running the release study again. Part of the shortfall is the narrow width of MBN, not its drain room (review row X3), and a trial with an accurate VBP (attempt 4 in `doc/crossings.md`) moved the first conversion at ff_hot_tc to -10.6 ns against a 5.1 ns window.
+- The other PMOS copies on VBP (MBPNC, MBPGH, MRDYP, MFDP, MTMP) still run short of Ir: the copy MBN that feeds MBP sits below RBC with 0.14 V to 0.25 V of drain room and carried 0.62 uA (ss_cold) to 0.78 uA (ff_cold) of its 1 uA in the offset deck of mismatch seed 1 on the extracted netlist of commit 019dbbe. The sizing sets RBC from the sources' drain room and does not check what it leaves to MBN. The comparators' sources have their own bias since commit 07747e1 (review case L6). The reset timer, the floor detector and the release tuning rest on the short currents, so mending MBN means running the release study again. Part of the shortfall is the narrow width of MBN, not its drain room (review row X3), and a trial with an accurate VBP (attempt 4 in "Crossing study of the SKY130 converter") moved the first conversion at ff_hot_tc to -10.6 ns against a 5.1 ns window.
 - The offset mean on the extracted netlist follows the wiring on the comparators' folding nodes X1A/X1B and X2A/X2B by about 0.05 % FS per fF of difference between the two comparators (trials at sf_hot on commit 019dbbe, 40 samples each), which the twin channels hold to 0.3 fF. No check compares the two comparators' extracted wiring.
 - The offset row has little margin at ff_cold: signoff's 40 samples gave 1.96 % FS against 2 % FS on commit 3d44c5c and 1.52 % FS on commit 6b0ac92, and 120 fixed-seed samples of the circuit of 3d44c5c with the first kick width gave 1.83 % FS (mean 0.38 % FS, sigma 0.48 % FS). A change of the layout reorders the extracted devices and so deals the mismatch draws to other devices, which moved the 40-sample figure from 1.75 % FS to 2.27 % FS between commits 35d9ae1 and b31e15c, so a later layout change can fail the row with no change of the true spread. The offset with no mismatch is 0.3 % FS to 0.4 % FS at most corners, and no centring of it is built.
 - KICK is a plain inverter of RDY, and since the comparators have their own bias VBP carries about a fifth of its former gate load, so RDY can end the kick on VBP1 and VBP2 while they still settle, and a dip of RDY during a conversion would kick both (review case L8). The release and transfer rows passed at nine corners on commit 07747e1; no run probes KICK after the first EOC.
