@@ -145,7 +145,7 @@ The netlist was signoff's extracted netlist of commit 1432e44 (`signoff run sign
 
 Gain, INL and the power-down current hold at every crossing with wide margin. Two rows miss.
 
-- The release at ss_cold with the coefficient takes 5.58 us at Is,max, against 5 us. It is the one figure that signoff cannot show, so CI runs it on every extracted netlist (`make crossing-release`) and expects it as a listed miss. On the extracted netlist of commit 6b0ac92, whose release bench runs with 2 pF and 5 pF pads at the default gmin and whose first hold lasts 1.4 timer periods, `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` gave 5.461 us at ss_cold_tc, 3.046 us at ss_cold_rc_low, 4.464 us at ff_hot_rc_high, 4.191 us at ss_hot_tc and 3.186 us at ff_cold_tc. The other crossings and rows were not run again on that commit.
+- The release at ss_cold with the coefficient took 5.58 us at Is,max in the study's run, against 5 us. It is the one figure that signoff cannot show, so CI runs it on every extracted netlist (`make crossing-release`) and expects it as a listed miss. On the extracted netlist of commit 6b0ac92, whose release bench runs with 2 pF and 5 pF pads at the default gmin and whose first hold lasts 1.4 timer periods, `cti crossings --only ss_cold_tc ss_cold_rc_low ff_hot_rc_high ss_hot_tc ff_cold_tc --benches startup` gave 5.461 us at ss_cold_tc, 3.046 us at ss_cold_rc_low, 4.464 us at ff_hot_rc_high, 4.191 us at ss_hot_tc and 3.186 us at ff_cold_tc. The other crossings and rows were not run again on that commit.
 - The offset misses at six crossings: at -40 C with low R and C (ss -2.30 % FS, fs -2.24 % FS, sigma 0.72 % FS to 0.76 % FS) and, by 0.07 % FS at most, at 85 C (ff and sf with high R and C, fs with low R and C, ff with the coefficient). Low R refers the comparator offsets up by 1/R2. At 85 C with high R the mean moves to -0.8 % FS to -0.9 % FS, where the lowest threshold sits lowest. Ten samples give sigma to about ±24 % (one standard error), so every one of these misses lies within that scatter of the limit. The two at -40 C with low R and C have the largest sigma of the study, and an earlier run of the study on the extracted netlist of commit 50d95bb, whose mismatch samples fall on other devices because the widths differ by 5 nm, missed there too (2.27 % FS and 2.08 % FS), while it met the four at 85 C.
 - At 1.71 V and ss_cold the supply detector, which releases at 1.75 V there in the sizing's line, held the block in power-down from the operating points of the transfer and offset benches. The release bench's operating point came up released and gave 5.03 us.
 
@@ -153,7 +153,7 @@ Both misses stand in `tests/misses.md` with these figures. The rate at ss_cold w
 
 ### Release at ss_cold with the coefficient
 
-The release runs from the fall of PD to the EOC of the first conversion. In a probe of the Is,max deck at ss_cold with the coefficient (the same deck with more nodes written, on the extracted netlist of commit 50d95bb, which has the same circuit) the ramp leaves VDD 1.68 us after the fall of PD and the EOC follows 3.90 us later. The conversion itself is (VDD - VT + R·Is,max)·C/Ir with R 18 % high, so only the wait before the ramp can give. That wait is the first hold after power-down, 1.5 timer periods, with the timer charged by a PMOS copy on VBP. MBN, which feeds VBP, sits below RBC with 0.12 V of drain room there, so the timer ran at about 0.15 uA of its 0.25 uA (its node rose at 0.437 V/us with about 0.34 pF on it).
+The release runs from the fall of PD to the EOC of the first conversion. In a probe of the Is,max deck at ss_cold with the coefficient (the same deck with more nodes written, on the extracted netlist of commit 50d95bb, which has the same circuit) the ramp leaves VDD 1.68 us after the fall of PD and the EOC follows 3.90 us later. The conversion itself is (VDD - VT + R·Is,max)·C/Ir with R 18 % high, so only the wait before the ramp can give. That wait is the first hold after power-down, 1.5 timer periods on that netlist (1.4 since commit 6b0ac92), with the timer charged by a PMOS copy on VBP. MBN, which feeds VBP, sits below RBC with 0.12 V of drain room there, so the timer ran at about 0.15 uA of its 0.25 uA (its node rose at 0.437 V/us with about 0.34 pF on it).
 
 The first hold cannot simply shrink, because the first conversion must match the settled one within 0.5 % of the full-scale width, 5.1 ns to 6.9 ns at the fast corners. Released from power-down, the cut copies on the IR gate line move it, and with about 5.6 pF of gate area on the 6 uS of the IR diode it settles with a time constant near 1 us. The compensators cancel most of the charge, and the hold lets the rest decay. The attempts, each on copies of the netlist outside the repository:
 
